@@ -1,0 +1,75 @@
+# Honlo build and test
+
+SIGNOFF ?= signoff
+CONFIG := signoff/honlo.toml
+CORNER ?= tt
+PYTHON ?= python3
+BENCHES := inductor startup tuning phase_noise power first_decisions calibration
+
+.PHONY: all build test unit signoff pending calibrate sizer device-fit $(BENCHES) \
+        sweep-supply-temperature sweep-noise-codes clean
+
+all: build
+
+# Build the logic's co-simulation library
+build: build/cosim/honlo_cal_cosim.so
+
+build/cosim/honlo_cal_cosim.so: rtl/honlo_cal_pkg.sv rtl/honlo_cal.sv rtl/honlo_cal_cosim.sv
+	@echo "building the logic's Verilator library"
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- -j 2 -Wall --top-module honlo_cal_cosim $(abspath rtl/honlo_cal_pkg.sv) $(abspath rtl/honlo_cal.sv) $(abspath rtl/honlo_cal_cosim.sv) > vlnggen.log 2>&1
+	@# vlnggen names its output after a .v source only and exits 0 when Verilator fails, so take the library by hand
+	mv build/cosim/.so $@
+
+# Run the project's own tests, then the sign-off
+test: build unit signoff pending
+
+unit: build
+	@echo "running the sizer and measurement tests"
+	$(PYTHON) -m pytest -q tests
+	@echo "running the logic's unit test in Icarus"
+	mkdir -p build/tests
+	iverilog -g2012 -Wall -Wno-timescale -o build/tests/honlo_cal_unit rtl/honlo_cal_pkg.sv rtl/honlo_cal.sv tests/honlo_cal_unit.sv
+	vvp -n build/tests/honlo_cal_unit
+	@echo "running the logic in ngspice through d_cosim"
+	tclsh tests/cosim_logic.tcl
+
+signoff: build
+	@echo "checking the lock"
+	$(SIGNOFF) lock
+	@for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    echo "running signoff on $$config"; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
+
+pending:
+	@echo "open items in signoff/pending"
+	@cat signoff/pending
+
+# Run the main job, the whole-circuit calibration at typical
+calibrate: build
+	$(SIGNOFF) sim $(CONFIG) calibration --corner $(CORNER)
+
+# Run one bench at one corner
+$(BENCHES): build
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# Size the core
+sizer:
+	$(PYTHON) sizer/honlo_sizer.py
+
+device-fit:
+	$(PYTHON) sizer/fit_devices.py
+
+# Sweeps that are too long for CI
+sweep-supply-temperature:
+	@echo "the full search across supply and temperature needs the real-number model, which is not built yet"
+	@exit 1
+
+sweep-noise-codes:
+	@echo "the phase-noise sweep over all codes is not built yet"
+	@exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,12 @@
+Honlo first two search decisions on transistors
+.param ref_delay=0 enable_time=52n
+.include whole_circuit.inc
+
+.control
+set num_threads=1
+save en ref div code4 code3 code2 code1 code0 done fail xtop.run xtop.xcore.gatep
+tran 10p 1.6u 0 10p
+wrdata whole_circuit.dat v(en) v(div) v(xtop.run) v(code4) v(code3) v(code2) v(code1) v(code0) v(done) v(fail) v(xtop.xcore.gatep)
+rusage time
+.endc
+.end

@@ -1,0 +1,164 @@
+Honlo tuning bench
+
+* Supply and reference
+vsup vdd 0 {vdd}
+iref iref 0 dc 200u
+
+* Enable and code pins through driver resistance
+ven ens 0 {vdd}
+ren ens en 500
+vc4 c4s 0 {vdd*b4}
+vc3 c3s 0 {vdd*b3}
+vc2 c2s 0 {vdd*b2}
+vc1 c1s 0 {vdd*b1}
+vc0 c0s 0 {vdd*b0}
+rc4 c4s code4 500
+rc3 c3s code3 500
+rc2 c2s code2 500
+rc1 c1s code1 500
+rc0 c0s code0 500
+
+* Tuning voltage
+vvt vts 0 {vt}
+rvt vts vtune 1k
+cvt vtune 0 2p
+
+* Core, inductor and tank loads
+xdut vdd 0 iref en vtune outp outn code4 code3 code2 code1 code0 honlo_core
+xl outp outn honlo_inductor
+xbufp outp 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xbufn outn 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* Wire estimate per tank node, placed here because the core file must stay clean for LVS
+cwirep outp 0 30f
+cwiren outn 0 30f
+
+.param b4=1 b3=0 b2=0 b1=0 b0=0 vt=0.9
+.ic v(outp)=0.8 v(outn)=0.6
+
+.control
+set num_threads=1
+
+* Read the supply from an operating point
+save v(vdd)
+op
+let vsupply = v(vdd)
+set supply = "$&vsupply"
+
+* Keep the results in the constant plot, since every run makes a new plot
+setplot const
+let vdd = $supply
+let failed = 0
+let fmid = vector(32)
+let fspan = vector(32)
+save v(outp) v(outn) v(xdut.gatep) v(vtune) i(vsup)
+let vgbmax = 0
+let amp16 = 0
+let amp31 = 0
+let idd = 0
+
+* Sweep codes and three tuning voltages
+* Keep vtune within vdd/2 +- 0.43 V, the datasheet range, because a wider range takes the
+* varactor's gate-to-body peak past 1.8 V at ff_cold
+let ncode = 0
+while ncode < 32
+  let b4 = floor(ncode/16)
+  let b3 = floor(ncode/8) - 2*floor(ncode/16)
+  let b2 = floor(ncode/4) - 2*floor(ncode/8)
+  let b1 = floor(ncode/2) - 2*floor(ncode/4)
+  let b0 = ncode - 2*floor(ncode/2)
+  alterparam b4 = $&b4
+  alterparam b3 = $&b3
+  alterparam b2 = $&b2
+  alterparam b1 = $&b1
+  alterparam b0 = $&b0
+  let nstep = 0
+  while nstep < 3
+    let vt = vdd/2 + (nstep - 1)*0.43
+    alterparam vt = $&vt
+    reset
+    tran 10p 50n 0 uic
+
+    * Measure in the run's own plot and carry the values over as text
+    let t1 = 0
+    let t26 = 0
+    let vpp = 0
+    let iavg = 0
+    let vgb = 0
+    meas tran t1 when v(outp)=v(outn) rise=1 from=25n
+    meas tran t26 when v(outp)=v(outn) rise=26 from=25n
+    let vd = v(outp) - v(outn)
+    let vg = v(vtune) - v(xdut.gatep)
+    meas tran vpp pp vd from=25n to=50n
+    meas tran iavg avg i(vsup) from=25n to=50n
+    meas tran vgb max vg from=25n to=50n
+    set t1v = "$&t1"
+    set t26v = "$&t26"
+    set vppv = "$&vpp"
+    set iavgv = "$&iavg"
+    set vgbv = "$&vgb"
+    setplot const
+    destroy all
+
+    let t1 = $t1v
+    let t26 = $t26v
+    if t26 <= t1
+      let failed = failed + 1
+      echo "tuning: no oscillation at code $&ncode step $&nstep"
+      let t26 = t1 + 1
+    end
+    let f = 25/(t26 - t1)
+    if nstep = 0
+      let fhigh = f
+    end
+    if nstep = 1
+      let fmid[ncode] = f
+      if ncode = 16
+        let amp16 = $vppv/2
+        let idd = -$iavgv
+      end
+      if ncode = 31
+        let amp31 = $vppv/2
+      end
+    end
+    if nstep = 2
+      let up = (fhigh - fmid[ncode])/fmid[ncode]*100
+      let down = (fmid[ncode] - f)/fmid[ncode]*100
+      let span = up
+      if down < up
+        let span = down
+      end
+      let fspan[ncode] = span
+      if $vgbv > vgbmax
+        let vgbmax = $vgbv
+      end
+    end
+    let nstep = nstep + 1
+  end
+  let fshow = fmid[ncode]/1e9
+  let sshow = fspan[ncode]
+  echo "tuning: code $&ncode f $&fshow GHz span $&sshow %"
+  let ncode = ncode + 1
+end
+
+* Print figures only when every measure succeeded
+if failed = 0
+  let spanmin = vecmin(fspan)
+  let f0 = fmid[0]/1e9
+  let f8 = fmid[8]/1e9
+  let f16 = fmid[16]/1e9
+  let f24 = fmid[24]/1e9
+  let f31 = fmid[31]/1e9
+  let iddm = idd*1e3
+  echo "span_min_pct = $&spanmin"
+  echo "f0_ghz = $&f0"
+  echo "f8_ghz = $&f8"
+  echo "f16_ghz = $&f16"
+  echo "f24_ghz = $&f24"
+  echo "f31_ghz = $&f31"
+  echo "vgb_peak_v = $&vgbmax"
+  echo "amp16_v = $&amp16"
+  echo "amp31_v = $&amp31"
+  echo "idd_ma = $&iddm"
+end
+.endc
+.end

@@ -1,0 +1,90 @@
+* Honlo VCO core
+.subckt honlo_core vdd vss iref en vtune outp outn code4 code3 code2 code1 code0
+
+* Cross-coupled pairs
+* nfet at 16 uA/um, the density at which its gm equals the pfet's at the same current
+xmn1 outp outn vss vss sky130_fd_pr__nfet_01v8 w=130 l=0.15 nf=26 ad=18.8 as=18.8 pd=137 ps=137
+xmn2 outn outp vss vss sky130_fd_pr__nfet_01v8 w=130 l=0.15 nf=26 ad=18.8 as=18.8 pd=137 ps=137
+* pfet at 2.3 uA/um for headroom, n-well on its sources to remove body effect
+xmp1 outp outn tail tail sky130_fd_pr__pfet_01v8 w=925 l=0.15 nf=185 ad=134 as=134 pd=980 ps=980
+xmp2 outn outp tail tail sky130_fd_pr__pfet_01v8 w=925 l=0.15 nf=185 ad=134 as=134 pd=980 ps=980
+
+* Tail mirror and enable
+* 200 uA reference mirrored 1:21 to a 4.2 mA tail for the ss_hot amplitude at code 31,
+* long channel for output resistance
+xmref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2
+xmtail tail nbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 m=21 ad=2.9 as=2.9 pd=21.2 ps=21.2
+* The reference diode stays on while en is low so that the bench current keeps a path,
+* and only the tail gate is switched
+xmpass iref en nbias vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmoff nbias en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+
+* Varactor pair
+* Coupling MIM equals the varactor's largest capacitance, so the gate sees half the tank swing
+xccp outp gatep sky130_fd_pr__cap_mim_m3_1 w=45.2 l=45.2
+xccn outn gaten sky130_fd_pr__cap_mim_m3_1 w=45.2 l=45.2
+* Gates held at vss through 2 kOhm, which puts the C-V step near vdd/2 and settles within the start-up wait
+xrgp gatep vss vss sky130_fd_pr__res_high_po_0p35 l=1.2
+xrgn gaten vss vss sky130_fd_pr__res_high_po_0p35 l=1.2
+* 4.1 pF in inversion, sized for a 2% span at ss_cold, where the C-V step sits highest
+xmvp vtune gatep vtune vtune sky130_fd_pr__pfet_01v8 w=1020 l=0.5 nf=204 ad=148 as=148 pd=1082 ps=1082
+xmvn vtune gaten vtune vtune sky130_fd_pr__pfet_01v8 w=1020 l=0.5 nf=204 ad=148 as=148 pd=1082 ps=1082
+
+* Fixed MIM fills the rest of the tank at 1.8 GHz
+xcfp outp vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xcfn outn vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+
+* Bank drivers
+* Two inverters give the switch gate and its inverse for the bias resistors
+xbd0 vdd vss code0 on0 off0 honlo_core_driver
+xbd1 vdd vss code1 on1 off1 honlo_core_driver
+xbd2 vdd vss code2 on2 off2 honlo_core_driver
+xbd3 vdd vss code3 on3 off3 honlo_core_driver
+xbd4 vdd vss code4 on4 off4 honlo_core_driver
+
+* Bank bit 0
+* Unit MIM of 93 fF a side, switch of 9.2 um a unit for a bank Q near 40,
+* bias resistors scaled with the bit to settle within the 4-cycle code wait
+xc0p outp a0 sky130_fd_pr__cap_mim_m3_1 w=6.68 l=6.68
+xc0n outn b0 sky130_fd_pr__cap_mim_m3_1 w=6.68 l=6.68
+xs0 a0 on0 b0 vss sky130_fd_pr__nfet_01v8 w=9.2 l=0.15 nf=2 ad=1.33 as=1.33 pd=9.8 ps=9.8
+xr0a a0 off0 vss sky130_fd_pr__res_high_po_0p35 l=153
+xr0b b0 off0 vss sky130_fd_pr__res_high_po_0p35 l=153
+
+* Bank bit 1
+xc1p outp a1 sky130_fd_pr__cap_mim_m3_1 w=6.68 l=6.68 m=2
+xc1n outn b1 sky130_fd_pr__cap_mim_m3_1 w=6.68 l=6.68 m=2
+xs1 a1 on1 b1 vss sky130_fd_pr__nfet_01v8 w=18.4 l=0.15 nf=4 ad=2.67 as=2.67 pd=19.6 ps=19.6
+xr1a a1 off1 vss sky130_fd_pr__res_high_po_0p35 l=76
+xr1b b1 off1 vss sky130_fd_pr__res_high_po_0p35 l=76
+
+* Bank bit 2
+xc2p outp a2 sky130_fd_pr__cap_mim_m3_1 w=6.68 l=6.68 m=4
+xc2n outn b2 sky130_fd_pr__cap_mim_m3_1 w=6.68 l=6.68 m=4
+xs2 a2 on2 b2 vss sky130_fd_pr__nfet_01v8 w=36.8 l=0.15 nf=8 ad=5.34 as=5.34 pd=39.0 ps=39.0
+xr2a a2 off2 vss sky130_fd_pr__res_high_po_0p35 l=37.6
+xr2b b2 off2 vss sky130_fd_pr__res_high_po_0p35 l=37.6
+
+* Bank bit 3
+xc3p outp a3 sky130_fd_pr__cap_mim_m3_1 w=6.68 l=6.68 m=8
+xc3n outn b3 sky130_fd_pr__cap_mim_m3_1 w=6.68 l=6.68 m=8
+xs3 a3 on3 b3 vss sky130_fd_pr__nfet_01v8 w=73.6 l=0.15 nf=16 ad=10.7 as=10.7 pd=78.0 ps=78.0
+xr3a a3 off3 vss sky130_fd_pr__res_high_po_0p35 l=18.4
+xr3b b3 off3 vss sky130_fd_pr__res_high_po_0p35 l=18.4
+
+* Bank bit 4
+xc4p outp a4 sky130_fd_pr__cap_mim_m3_1 w=6.68 l=6.68 m=16
+xc4n outn b4 sky130_fd_pr__cap_mim_m3_1 w=6.68 l=6.68 m=16
+xs4 a4 on4 b4 vss sky130_fd_pr__nfet_01v8 w=147.2 l=0.15 nf=32 ad=21.4 as=21.4 pd=156 ps=156
+xr4a a4 off4 vss sky130_fd_pr__res_high_po_0p35 l=8.8
+xr4b b4 off4 vss sky130_fd_pr__res_high_po_0p35 l=8.8
+
+.ends honlo_core
+
+* Bank bit driver
+.subckt honlo_core_driver vdd vss bit on off
+xmp1 off bit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmn1 off bit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xmp2 on off vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xmn2 on off vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+.ends honlo_core_driver

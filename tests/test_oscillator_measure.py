@@ -1,0 +1,80 @@
+"""Oscillator measurement tests"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from oscillator_measure import MeasureError, crossings, frequency, isf_figures, phase_noise_dbc, phase_shift  # noqa: E402
+
+F0 = 1.8e9
+TIME = np.arange(0, 20e-9, 2e-12)
+
+
+def sine(delay=0.0, frequency_hz=F0):
+    return np.sin(2 * np.pi * frequency_hz * (TIME - delay))
+
+
+def test_rising_crossings_of_a_sine():
+    edges = crossings(TIME, sine())
+    assert edges[0] == pytest.approx(1 / F0, abs=1e-15)
+    assert edges[1] - edges[0] == pytest.approx(1 / F0, abs=1e-15)
+    falling = crossings(TIME, sine(), rising=False)
+    assert falling[0] == pytest.approx(0.5 / F0, abs=1e-15)
+
+
+def test_frequency_of_a_sine():
+    assert frequency(TIME, sine(), 1e-9) == pytest.approx(F0, rel=1e-6)
+    assert frequency(TIME, sine(frequency_hz=F0 / 2), 1e-9) == pytest.approx(F0 / 2, rel=1e-6)
+
+
+def test_phase_shift_sign_and_size():
+    period = 1 / F0
+    reference = crossings(TIME, sine())
+    early = crossings(TIME, sine(delay=-1e-12))
+    late = crossings(TIME, sine(delay=2e-12))
+    assert phase_shift(reference, early, period, 5e-9) == pytest.approx(2 * math.pi * F0 * 1e-12, rel=1e-3)
+    assert phase_shift(reference, late, period, 5e-9) == pytest.approx(-2 * math.pi * F0 * 2e-12, rel=1e-3)
+
+
+def test_isf_rms_and_mean():
+    phases = 2 * np.pi * np.arange(16) / 16
+    rms, mean = isf_figures(3.0 * np.sin(phases))
+    assert rms == pytest.approx(3.0 / math.sqrt(2), rel=1e-9)
+    assert mean == pytest.approx(0.0, abs=1e-12)
+    rms, mean = isf_figures(1.0 + 0 * phases, modulation=np.where(phases < np.pi, 2.0, 0.0))
+    assert mean == pytest.approx(1.0)
+    assert rms == pytest.approx(math.sqrt(2.0))
+
+
+def test_phase_noise_of_a_known_term():
+    # 1e-22 A^2/Hz through 1e10 rad/C at 1 MHz gives 1e-2 / (8 pi^2 1e12)
+    expected = 10 * math.log10(1e-2 / (8 * math.pi ** 2 * 1e12))
+    assert phase_noise_dbc(1e6, [(1e-22, 1e10)]) == pytest.approx(expected, abs=1e-9)
+    assert phase_noise_dbc(1e6, [(1e-22, 1e10), (1e-22, 1e10)]) == pytest.approx(expected + 10 * math.log10(2), abs=1e-9)
+    assert phase_noise_dbc(2e6, [(1e-22, 1e10)]) == pytest.approx(expected - 20 * math.log10(2), abs=1e-9)
+
+
+@pytest.mark.parametrize("time, value", [
+    (TIME[:1], sine()[:1]),
+    (TIME, sine()[:-1]),
+    (TIME[::-1], sine()),
+    (TIME, np.where(TIME > 5e-9, np.nan, sine())),
+])
+def test_garbled_waveforms_fail(time, value):
+    with pytest.raises(MeasureError):
+        crossings(time, value)
+
+
+def test_missing_oscillation_fails():
+    with pytest.raises(MeasureError):
+        frequency(TIME, 0 * TIME + 0.5, 1e-9)
+    with pytest.raises(MeasureError):
+        phase_shift(crossings(TIME, sine()), crossings(TIME, sine(delay=0.3 / F0)), 1 / F0, 5e-9)
+    with pytest.raises(MeasureError):
+        phase_noise_dbc(1e6, [(float("nan"), 1e10)])
+    with pytest.raises(MeasureError):
+        isf_figures([1.0, 2.0])

@@ -1,0 +1,101 @@
+"""Whole-circuit measurement tests"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import whole_circuit  # noqa: E402
+from oscillator_measure import MeasureError  # noqa: E402
+
+VDD = 1.8
+STEP = 0.05e-9
+
+
+def square(time, frequency_hz, start=0.0):
+    phase = (time - start) * frequency_hz
+    return np.where((phase % 1.0) < 0.5, VDD, 0.0) * (time >= start)
+
+
+def search(vco_hz, codes, windows, stop, done_at=None):
+    """Waveforms of a search: run windows, div gated by run, and code steps after each window."""
+    time = np.arange(0, stop, STEP)
+    run = np.zeros_like(time)
+    for opening, closing in windows:
+        run[(time >= opening) & (time < closing)] = VDD
+    if done_at is not None:
+        run[time >= done_at] = VDD
+    gated = square(time, vco_hz / 16) * (run > 0)
+    code = np.full_like(time, codes[0], dtype=int)
+    for (opening, closing), value in zip(windows, codes[1:]):
+        code[time >= closing + 50e-9] = value
+    waves = {"en": np.where(time > 50e-9, VDD, 0.0), "div": gated, "run": run, "fail": 0 * time,
+             "done": np.where(time > (done_at or stop * 2), VDD, 0.0), "gate": 0.5 + 0 * time}
+    for bit in range(5):
+        waves[f"code{bit}"] = np.where((code >> bit) & 1, VDD, 0.0)
+    return time, waves
+
+
+def test_counts_margins_and_time_of_two_fast_decisions():
+    # 1.9 GHz counts 47 or 48 in 400 ns, above 45, so the code rises twice
+    windows = [(300e-9, 700e-9), (850e-9, 1250e-9)]
+    time, waves = search(1.9e9, [16, 24, 28], windows, 1.6e-6)
+    figures = whole_circuit.decisions(time, waves, VDD)
+    assert figures["count_1"] in (47, 48)
+    assert figures["margin_1"] == figures["count_1"] - 45
+    assert (figures["code_1"], figures["code_2"]) == (24, 28)
+    assert figures["time_us"] == pytest.approx((1250e-9 + 50e-9 - 50e-9) * 1e6, abs=0.01)
+
+
+def test_two_slow_decisions():
+    windows = [(300e-9, 700e-9), (850e-9, 1250e-9)]
+    time, waves = search(1.7e9, [16, 8, 4], windows, 1.6e-6)
+    figures = whole_circuit.decisions(time, waves, VDD)
+    assert figures["count_1"] in (42, 43)
+    assert figures["margin_2"] < 0
+    assert (figures["code_1"], figures["code_2"]) == (8, 4)
+
+
+def test_step_against_its_count_fails():
+    windows = [(300e-9, 700e-9), (850e-9, 1250e-9)]
+    time, waves = search(1.7e9, [16, 8, 12], windows, 1.6e-6)
+    with pytest.raises(MeasureError):
+        whole_circuit.decisions(time, waves, VDD)
+
+
+def test_frequency_after_done_and_error():
+    windows = [(300e-9, 700e-9)]
+    time, waves = search(1.79e9, [16, 21], windows, 2.0e-6, done_at=1.0e-6)
+    figures = whole_circuit.calibration(time, waves, VDD)
+    assert figures["f_ghz"] == pytest.approx(1.79, rel=1e-3)
+    assert figures["error_pct"] == pytest.approx(100 * 0.01 / 1.8, rel=0.05)
+    assert figures["code"] == 21
+    assert figures["fail"] == 0
+
+
+def test_cpu_rate_from_the_log():
+    assert whole_circuit.cpu_rate("Total analysis time (seconds) = 320.5\n", 2e-6) == pytest.approx(160.25)
+    with pytest.raises(MeasureError):
+        whole_circuit.cpu_rate("", 2e-6)
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        whole_circuit.load(tmp_path / "absent.dat")
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("0 1 2\nnot numbers\n")
+    with pytest.raises(MeasureError):
+        whole_circuit.load(garbled)
+    short = tmp_path / "short.dat"
+    short.write_text("\n".join("0 1 0 1" for _ in range(20)))
+    with pytest.raises(MeasureError):
+        whole_circuit.load(short)
+
+
+def test_no_enable_fails():
+    time, waves = search(1.8e9, [16, 24, 28], [(300e-9, 700e-9), (850e-9, 1250e-9)], 1.6e-6)
+    waves["en"] = 0 * time
+    with pytest.raises(MeasureError):
+        whole_circuit.decisions(time, waves, VDD)
