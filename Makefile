@@ -57,7 +57,7 @@ $(BENCHES): build
 
 # Size the core
 sizer:
-	$(PYTHON) sizer/honlo_sizer.py
+	$(PYTHON) sizer/size_core.py
 
 device-fit:
 	$(PYTHON) sizer/fit_devices.py

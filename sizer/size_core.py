@@ -13,8 +13,7 @@ SIZES = HERE / "sizes.json"
 
 BOLTZMANN = 1.380649e-23
 F_TARGET = 1.8e9
-# Code 16 is placed 1.4% above the first search threshold (1.80 GHz) at typical,
-# so that the first decision is clear of it at every corner
+# Code 16 is placed 1.4% above 1.80 GHz at typical, where the first search threshold lies
 F_CODE16 = 1.825e9
 F_OFFSET = 1e6
 GAMMA_RMS = 0.7

@@ -10,12 +10,12 @@ xmp1 outp outn tail tail sky130_fd_pr__pfet_01v8 w=925 l=0.15 nf=185 ad=134 as=1
 xmp2 outn outp tail tail sky130_fd_pr__pfet_01v8 w=925 l=0.15 nf=185 ad=134 as=134 pd=980 ps=980
 
 * Tail mirror and enable
-* 200 uA reference mirrored 1:21 to a 4.2 mA tail for the ss_hot amplitude at code 31,
+* 200 uA reference mirrored 1:21 to a 4.2 mA tail, which holds 0.75 V at ss_hot and code 31,
 * long channel for output resistance
 xmref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2
 xmtail tail nbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 m=21 ad=2.9 as=2.9 pd=21.2 ps=21.2
-* The reference diode stays on while en is low so that the bench current keeps a path,
-* and only the tail gate is switched
+* Switch only the tail gate and leave the reference diode on while en is low, so that the
+* reference current keeps its path and the iref pin stays inside the supply
 xmpass iref en nbias vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xmoff nbias en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
@@ -23,14 +23,14 @@ xmoff nbias en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6
 * Coupling MIM equals the varactor's largest capacitance, so the gate sees half the tank swing
 xccp outp gatep sky130_fd_pr__cap_mim_m3_1 w=45.2 l=45.2
 xccn outn gaten sky130_fd_pr__cap_mim_m3_1 w=45.2 l=45.2
-* Gates held at vss through 2 kOhm, which puts the C-V step near vdd/2 and settles within the start-up wait
+* Gates held at vss through 2 kOhm, which puts the C-V step near vdd/2 and settles in about 15 ns
 xrgp gatep vss vss sky130_fd_pr__res_high_po_0p35 l=1.2
 xrgn gaten vss vss sky130_fd_pr__res_high_po_0p35 l=1.2
 * 4.1 pF in inversion, sized for a 2% span at ss_cold, where the C-V step sits highest
 xmvp vtune gatep vtune vtune sky130_fd_pr__pfet_01v8 w=1020 l=0.5 nf=204 ad=148 as=148 pd=1082 ps=1082
 xmvn vtune gaten vtune vtune sky130_fd_pr__pfet_01v8 w=1020 l=0.5 nf=204 ad=148 as=148 pd=1082 ps=1082
 
-* Fixed MIM fills the rest of the tank at 1.8 GHz
+* Fixed MIM trims code 16 to the sizer's 1.825 GHz at typical
 xcfp outp vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 xcfn outn vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 

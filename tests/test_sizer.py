@@ -28,8 +28,9 @@ def test_rejects_low_density():
     with pytest.raises(Infeasible):
         size_core.CoreModel(size_core.load_fit(), spec).size()
 
-    print("sizer: the same case at 3 uA/um is feasible", flush=True)
-    spec = dict(spec, pmos_density_ua_um=(3.0, 3.0), nmos_density_ua_um=(3.0, 3.0))
+    # Control the case with densities inside the plan's windows, 4 uA/um pfet and 8 uA/um nfet
+    print("sizer: the same case at 4 and 8 uA/um is feasible", flush=True)
+    spec = dict(spec, pmos_density_ua_um=(4.0, 4.0), nmos_density_ua_um=(8.0, 8.0))
     size_core.CoreModel(size_core.load_fit(), spec).size()
 
 

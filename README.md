@@ -1,0 +1,100 @@
+# Honlo
+
+Honlo is a self-calibrating 1.8 GHz complementary LC VCO on SKY130 for the local oscillator of a sub-GHz transceiver, which divides it by two to its band. It runs from 1.7 to 1.9 V and from -40 to 85 C. At every power-up its SystemVerilog logic searches a 5-bit MIM bank by counting the VCO divided by 16 against a 40 MHz reference, so process spread and wiring are taken up by the bank and the varactor only has to cover a few percent. Its main figure is phase noise at 1 MHz offset after calibration.
+
+```
+                 vdd
+                  |
+      iref --> [tail mirror, PMOS] <-- en
+                  | tail
+          [PMOS cross-coupled pair]
+   outp ----+-----------+-----------+---- outn      honlo_inductor between outp and outn
+            | bank 5 b  | varactor  |
+            | MIM + nfet| I-MOS pfet|<-- vtune
+          [NMOS cross-coupled pair]
+                  |
+                 vss
+   outp, outn --> [honlo_buffer] --> lo, lob --> transceiver
+                        |
+                  [honlo_div16] <-- run
+                        |
+                       div
+                        |
+   ref (40 MHz) --> [honlo_cal] --> code[4:0] --> bank
+   en -------------------^      --> run, done, fail
+```
+
+## Results
+
+Every figure below comes from the schematic (the core is not drawn yet), from the run named beside it. Runs named `signoff run` are the CI run of `signoff run signoff/honlo.toml`; the others are `signoff sim signoff/honlo.toml BENCH` runs made while designing. The phase noise is an estimate from `.noise` and impulse injection, because ngspice has no periodic noise analysis.
+
+RESULTS_TABLE
+
+Rows that are not met, and parts that are not built yet, are listed in `signoff/pending` with their reasons.
+
+## Set-up and use
+
+The project needs the `signoff` command installed on the machine, with ngspice 45, Verilator, Icarus Verilog and the sky130A kit in `$PDK_ROOT`. `signoff` is the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+Install the Python packages and build the logic's co-simulation library:
+
+```
+python3 -m pip install -r requirements.txt && make build
+```
+
+Run the main job, the whole-circuit calibration at typical on transistors with the logic in the loop. It prints the code that the logic found and the error from 1.8 GHz (about 45 minutes on one thread):
+
+```
+make calibrate
+```
+
+Run the tests, which are the project's own tests followed by `signoff run` on each configuration in `signoff/`, and then print the pending list:
+
+```
+make test
+```
+
+While designing, run one bench at one corner with `make BENCH CORNER=tt` (for example `make startup`), which calls `signoff sim signoff/honlo.toml BENCH --corner tt`.
+
+## Ports of honlo_top
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V |
+| iref | input | reference current of 200 uA drawn out of the pin (ideal and noiseless in the benches) |
+| en | input | enable; low resets the logic and switches the core and buffer off |
+| vtune | input | fine tuning voltage |
+| ref | input | 40 MHz reference clock |
+| lo, lob | output | CMOS LO to the transceiver |
+| div | output | VCO divided by 16, low while run is low |
+| code4 to code0 | output | bank code after the standard-cell drivers |
+| done, fail | output | calibration status |
+| cal_* | logic side | the calibration logic's own pins, which the bench connects to `honlo_cal` through d_cosim |
+
+## Calibration logic
+
+`rtl/honlo_cal.sv` holds the search. While en is low the code is 16 and run is low. After en rises the logic waits 8 reference cycles, then makes six decisions and a final comparison. Each window is the time that run is high, and the divider counts from its held state only while run is high. A count at or above the target means the VCO is too fast, so the code rises by the step. The counter is clocked by div and counts in Gray code, so a last div pulse cut short when run falls changes at most one bit.
+
+| Decision | Step | Window (reference cycles) | Target count |
+|---|---|---|---|
+| 1 | 8 from 16 | 16 | 45 |
+| 2 | 4 | 16 | 45 |
+| 3 | 3 | 32 | 90 |
+| 4 | 2 | 64 | 180 |
+| 5 | 1 | 64 | 180 |
+| 6 | 1 | 160 | 450 |
+| final | choose the nearer of the last two codes | 160 | 450 |
+
+A window that counts nothing, or a final count more than 10% from 450, raises fail and keeps the nearest code seen. Every wait is bounded in reference cycles. After done, run stays high and the divider runs freely. The targets of decisions 1 and 2 must never exceed 46 counts, and elaboration stops with an error if they do.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one hand-written subcircuit per block, and `honlo_top` |
+| `rtl/` | the calibration logic and its d_cosim wrapper |
+| `benches/` | ngspice decks and the measurement scripts of the benches |
+| `sizer/` | the geometric-program sizer, its device sweep and the generated device fit |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests, test cases and planted faults |
+| `doc/` | the datasheet, the design review table and the design notes |
