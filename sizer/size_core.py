@@ -13,8 +13,9 @@ SIZES = HERE / "sizes.json"
 
 BOLTZMANN = 1.380649e-23
 F_TARGET = 1.8e9
-# Code 16 is placed 1.4% above 1.80 GHz at typical, where the first search threshold lies
-F_CODE16 = 1.825e9
+# Place code 16 at 1.833 GHz at typical, so that at ss_hot, the slowest corner on the tuning
+# bench, it still clears the first search threshold of 45 counts (1.78 GHz) by 1%
+F_CODE16 = 1.833e9
 F_OFFSET = 1e6
 GAMMA_RMS = 0.7
 L_MIN_UM = 0.15
