@@ -1,6 +1,10 @@
 """Oscillator measurements"""
 
+import re
+
 import numpy as np
+
+DEVICE_TOTAL = re.compile(r"^onoise[._]([a-z])\.(\S+)$")
 
 
 class MeasureError(ValueError):
@@ -97,3 +101,23 @@ def phase_noise_dbc(offset, terms):
     if total <= 0:
         raise MeasureError("no noise was given")
     return float(10 * np.log10(total))
+
+
+def device_noise(vectors, instances):
+    """Output noise density of each device inside the named instances, from ngspice's noise vectors.
+
+    ngspice names a MOSFET's total onoise.m.PATH with parts PATH.id and so on, and a
+    resistor's total onoise_r.PATH with parts PATH_thermal, so a total is a vector with parts.
+    """
+    names = sorted(vectors)
+    prefixes = tuple(f"{instance}." for instance in instances)
+    found = {}
+    for name in names:
+        match = DEVICE_TOTAL.match(name)
+        if not match or not match[2].startswith(prefixes):
+            continue
+        if any(other.startswith((name + ".", name + "_")) for other in names):
+            found[f"{match[1]}.{match[2]}"] = float(vectors[name])
+    if not found:
+        raise MeasureError(f"no device noise inside {', '.join(instances)}")
+    return found

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from oscillator_measure import MeasureError, crossings, frequency, isf_figures, phase_noise_dbc, phase_shift  # noqa: E402
+from oscillator_measure import MeasureError, crossings, device_noise, frequency, isf_figures, phase_noise_dbc, phase_shift  # noqa: E402
 
 TARGET_HZ = 1.8e9
 OFFSET_HZ = 1e6
@@ -156,11 +156,9 @@ def noise_plot(runner, code, frequency_hz, place, devices):
     runner.run(tag, body, control)
     vectors = read_raw(runner.folder / f"{tag}.raw")
     transfer = vectors["onoise_spectrum"] / vectors["inoise_spectrum"]
-    densities = {}
-    for name, value in vectors.items():
-        device = name[len("onoise."):]
-        if name.startswith("onoise.") and any(other.startswith(name + ".") for other in vectors) and devices(device):
-            densities[device] = (value / transfer) ** 2
+    # Take every device of the core, inductor and buffer, and none of the bench's sources
+    found = device_noise(vectors, ("xcore", "xinductor", "xbuffer"))
+    densities = {device: (value / transfer) ** 2 for device, value in found.items() if devices(device)}
     if not densities:
         raise MeasureError(f"no device noise in {tag}")
     return densities

@@ -14,6 +14,7 @@ TARGET_HZ = 1.8e9
 REFERENCE_HZ = 40e6
 DIVIDE = 16
 EARLY_TARGETS = (45, 45)
+GATE_AVERAGE_S = 10e-9
 COLUMNS = ("en", "div", "run", "code4", "code3", "code2", "code1", "code0", "done", "fail", "gate")
 
 
@@ -76,6 +77,14 @@ def divided_frequency(time, waves, half, start, stop):
     return DIVIDE * (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def mean_between(time, values, start, stop):
+    """Time average of a vector between two moments."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(points, time, values)
+    return float(np.trapezoid(samples, points) / (stop - start))
+
+
 def cpu_rate(log, simulated):
     """CPU seconds per simulated microsecond from ngspice's own account."""
     match = re.search(r"Total analysis time \(seconds\) = ([\d.eE+-]+)", log)
@@ -108,7 +117,9 @@ def decisions(time, waves, vdd):
         figures[f"count_{index + 1}"] = count
         figures[f"margin_{index + 1}"] = count - EARLY_TARGETS[index]
         figures[f"code_{index + 1}"] = codes[-1]
-        figures[f"gate_v_{index + 1}"] = float(np.interp(opening, time, waves["gate"]))
+        figures[f"f_ghz_{index + 1}"] = divided_frequency(time, waves, half, opening, closing) / 1e9
+        # Average the gate node over 10 ns, because it carries half the tank swing
+        figures[f"gate_v_{index + 1}"] = mean_between(time, waves["gate"], opening - GATE_AVERAGE_S, opening)
 
     # Check that each step went the way its count says
     for index in range(2):

@@ -13,9 +13,10 @@ SIZES = HERE / "sizes.json"
 
 BOLTZMANN = 1.380649e-23
 F_TARGET = 1.8e9
-# Place code 16 at 1.833 GHz at typical, so that at ss_hot, the slowest corner on the tuning
-# bench, it still clears the first search threshold of 45 counts (1.78 GHz) by 1%
-F_CODE16 = 1.833e9
+# Place code 16 at 1.821 GHz at typical, which the corner table of the whole circuit sets:
+# f(16) then stays 1% above the first search threshold (1.78 GHz) at ss_hot and f(24) 1% below
+# the second at ss_cold
+F_CODE16 = 1.821e9
 F_OFFSET = 1e6
 GAMMA_RMS = 0.7
 L_MIN_UM = 0.15
@@ -46,12 +47,12 @@ SPEC = {
     "equal_gm": True,
 }
 
-# Fixed loads on each tank node: buffer input and wire estimate
-C_LOAD_SIDE = 0.13e-12
+# Fixed loads on each tank node: buffer input (5 fF) and the top level's wire estimate (15 fF)
+C_LOAD_SIDE = 0.02e-12
 
-# Capacitance on each tank node that the tuning bench finds above this model at
-# code 16 and typical (large-signal pair and varactor charge), added to the budget
-C_EXCESS_SIDE = 0.10e-12
+# Capacitance on each tank node that the whole circuit shows above this model at code 16
+# and typical (large-signal pair and varactor charge), added to the budget
+C_EXCESS_SIDE = 0.21e-12
 
 # Bank unit: the switch width follows the unit for constant Q, so its
 # off-state capacitance is a fixed fraction of the unit. The figure per um is

@@ -21,18 +21,18 @@ xmoff nbias en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6
 
 * Varactor pair
 * Coupling MIM equals the varactor's largest capacitance, so the gate sees half the tank swing
-xccp outp gatep sky130_fd_pr__cap_mim_m3_1 w=45.0 l=45.0
-xccn outn gaten sky130_fd_pr__cap_mim_m3_1 w=45.0 l=45.0
+xccp outp gatep sky130_fd_pr__cap_mim_m3_1 w=45.3 l=45.3
+xccn outn gaten sky130_fd_pr__cap_mim_m3_1 w=45.3 l=45.3
 * Gates held at vss through 2 kOhm, which puts the C-V step near vdd/2 and settles in about 15 ns
 xrgp gatep vss vss sky130_fd_pr__res_high_po_0p35 l=1.2
 xrgn gaten vss vss sky130_fd_pr__res_high_po_0p35 l=1.2
-* 4.07 pF in inversion, sized for a 2% span at ss_cold, where the C-V step sits highest
-xmvp vtune gatep vtune vtune sky130_fd_pr__pfet_01v8 w=1010 l=0.5 nf=202 ad=146 as=146 pd=1071 ps=1071
-xmvn vtune gaten vtune vtune sky130_fd_pr__pfet_01v8 w=1010 l=0.5 nf=202 ad=146 as=146 pd=1071 ps=1071
+* 4.13 pF in inversion, sized for a 2% span at ss_cold, where the C-V step sits highest
+xmvp vtune gatep vtune vtune sky130_fd_pr__pfet_01v8 w=1025 l=0.5 nf=205 ad=149 as=149 pd=1087 ps=1087
+xmvn vtune gaten vtune vtune sky130_fd_pr__pfet_01v8 w=1025 l=0.5 nf=205 ad=149 as=149 pd=1087 ps=1087
 
-* Fixed MIM trims code 16 to the sizer's 1.833 GHz at typical
-xcfp outp vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-xcfn outn vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+* Fixed MIM of 53 fF a side fills the tank to the sizer's 1.821 GHz at code 16 and typical
+xcfp outp vss sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95
+xcfn outn vss sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95
 
 * Bank drivers
 * Two inverters give the switch gate and its inverse for the bias resistors
@@ -43,38 +43,38 @@ xbd3 vdd vss code3 on3 off3 honlo_core_driver
 xbd4 vdd vss code4 on4 off4 honlo_core_driver
 
 * Bank bit 0
-* Unit MIM of 92 fF a side, switch of 9.2 um a unit for a bank Q near 40,
+* Unit MIM of 93 fF a side, switch of 9.2 um a unit for a bank Q near 40,
 * bias resistors scaled with the bit to settle within the 4-cycle code wait
-xc0p outp a0 sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65
-xc0n outn b0 sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65
+xc0p outp a0 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69
+xc0n outn b0 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69
 xs0 a0 on0 b0 vss sky130_fd_pr__nfet_01v8 w=9.2 l=0.15 nf=2 ad=1.33 as=1.33 pd=9.8 ps=9.8
 xr0a a0 off0 vss sky130_fd_pr__res_high_po_0p35 l=153
 xr0b b0 off0 vss sky130_fd_pr__res_high_po_0p35 l=153
 
 * Bank bit 1
-xc1p outp a1 sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65 m=2
-xc1n outn b1 sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65 m=2
+xc1p outp a1 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69 m=2
+xc1n outn b1 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69 m=2
 xs1 a1 on1 b1 vss sky130_fd_pr__nfet_01v8 w=18.4 l=0.15 nf=4 ad=2.67 as=2.67 pd=19.6 ps=19.6
 xr1a a1 off1 vss sky130_fd_pr__res_high_po_0p35 l=76
 xr1b b1 off1 vss sky130_fd_pr__res_high_po_0p35 l=76
 
 * Bank bit 2
-xc2p outp a2 sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65 m=4
-xc2n outn b2 sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65 m=4
+xc2p outp a2 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69 m=4
+xc2n outn b2 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69 m=4
 xs2 a2 on2 b2 vss sky130_fd_pr__nfet_01v8 w=36.8 l=0.15 nf=8 ad=5.34 as=5.34 pd=39.0 ps=39.0
 xr2a a2 off2 vss sky130_fd_pr__res_high_po_0p35 l=37.6
 xr2b b2 off2 vss sky130_fd_pr__res_high_po_0p35 l=37.6
 
 * Bank bit 3
-xc3p outp a3 sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65 m=8
-xc3n outn b3 sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65 m=8
+xc3p outp a3 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69 m=8
+xc3n outn b3 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69 m=8
 xs3 a3 on3 b3 vss sky130_fd_pr__nfet_01v8 w=73.6 l=0.15 nf=16 ad=10.7 as=10.7 pd=78.0 ps=78.0
 xr3a a3 off3 vss sky130_fd_pr__res_high_po_0p35 l=18.4
 xr3b b3 off3 vss sky130_fd_pr__res_high_po_0p35 l=18.4
 
 * Bank bit 4
-xc4p outp a4 sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65 m=16
-xc4n outn b4 sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65 m=16
+xc4p outp a4 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69 m=16
+xc4n outn b4 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69 m=16
 xs4 a4 on4 b4 vss sky130_fd_pr__nfet_01v8 w=147.2 l=0.15 nf=32 ad=21.4 as=21.4 pd=156 ps=156
 xr4a a4 off4 vss sky130_fd_pr__res_high_po_0p35 l=8.8
 xr4b b4 off4 vss sky130_fd_pr__res_high_po_0p35 l=8.8

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from oscillator_measure import MeasureError, crossings, frequency, isf_figures, phase_noise_dbc, phase_shift  # noqa: E402
+from oscillator_measure import MeasureError, crossings, device_noise, frequency, isf_figures, phase_noise_dbc, phase_shift  # noqa: E402
 
 F0 = 1.8e9
 TIME = np.arange(0, 20e-9, 2e-12)
@@ -78,3 +78,27 @@ def test_missing_oscillation_fails():
         phase_noise_dbc(1e6, [(float("nan"), 1e10)])
     with pytest.raises(MeasureError):
         isf_figures([1.0, 2.0])
+
+
+def test_device_noise_takes_transistors_and_resistors_of_the_circuit():
+    # A MOSFET total has parts after a dot, a resistor total after an underscore
+    print("measure: device noise vectors", flush=True)
+    vectors = {
+        "onoise_spectrum": 9.0, "inoise_spectrum": 1.0,
+        "onoise.m.xcore.xmn1.msky130_fd_pr__nfet_01v8": 2.0,
+        "onoise.m.xcore.xmn1.msky130_fd_pr__nfet_01v8.id": 1.9,
+        "onoise.m.xcore.xmn1.msky130_fd_pr__nfet_01v8.1overf": 0.1,
+        "onoise_r.xinductor.r1": 3.0, "onoise_r.xinductor.r1_thermal": 3.0, "onoise_r.xinductor.r1_1overf": 0.0,
+        "onoise_rtune": 5.0, "onoise_rtune_thermal": 5.0,
+        "onoise_r.xother.r2": 7.0, "onoise_r.xother.r2_thermal": 7.0,
+    }
+    found = device_noise(vectors, ("xcore", "xinductor"))
+    assert found == {"m.xcore.xmn1.msky130_fd_pr__nfet_01v8": 2.0, "r.xinductor.r1": 3.0}
+
+
+def test_device_noise_without_devices_fails():
+    print("measure: noise vectors with no device", flush=True)
+    with pytest.raises(MeasureError):
+        device_noise({"onoise_spectrum": 1.0, "onoise_rtune": 1.0, "onoise_rtune_thermal": 1.0}, ("xcore",))
+    with pytest.raises(MeasureError):
+        device_noise({}, ("xcore",))

@@ -46,7 +46,19 @@ def test_counts_margins_and_time_of_two_fast_decisions():
     assert figures["count_1"] in (47, 48)
     assert figures["margin_1"] == figures["count_1"] - 45
     assert (figures["code_1"], figures["code_2"]) == (24, 28)
+    assert figures["f_ghz_1"] == pytest.approx(1.9, rel=1e-3)
     assert figures["time_us"] == pytest.approx((1250e-9 + 50e-9 - 50e-9) * 1e6, abs=0.01)
+
+
+def test_gate_is_averaged_over_the_swing():
+    # A 0.6 V swing at 1.8 GHz on a 0.2 V level reads 0.2 V, at whatever phase the window opens
+    print("whole circuit: gate level under a tank swing", flush=True)
+    windows = [(300.1e-9, 700e-9), (850.2e-9, 1250e-9)]
+    time, waves = search(1.9e9, [16, 24, 28], windows, 1.6e-6)
+    waves["gate"] = 0.2 + 0.6 * np.sin(2 * np.pi * 1.8e9 * time) + np.where(time > 800e-9, 0.1, 0.0)
+    figures = whole_circuit.decisions(time, waves, VDD)
+    assert figures["gate_v_1"] == pytest.approx(0.2, abs=0.02)
+    assert figures["gate_v_2"] == pytest.approx(0.3, abs=0.02)
 
 
 def test_two_slow_decisions():
