@@ -6,16 +6,196 @@ These notes keep the corner table behind the bank and the first two search targe
 Corner table
 ------------
 
-The first search decisions compare a 16-cycle count of div, so a count is f times 25 ns and the threshold of 45 counts stands for 1.80 GHz. The targets of decisions 1 and 2 are never above 46 counts (1.84 GHz), so the later steps (3, 2, 1, 1) can still reach the right code from either side. Code 16 is placed above 1.80 GHz at typical so that it clears the threshold by at least 1% at every corner, and the code after decision 1 (8 or 24) clears it too.
+The first two decisions count div over 16 reference cycles (400 ns). The divider leaves its held state on run's rising edge and gives its first rising edge after 8 VCO periods, half a division, so a count of N stands for a VCO frequency of (N - 0.5) times 40 MHz. A target of 45 counts therefore sits at 1.78 GHz. The targets of decisions 1 and 2 must never exceed 46 counts, so that the later steps (3, 2, 1, 1) can still reach the right code from either side.
 
-CORNER_TABLE
+The bank is placed so that f(16) clears 1.78 GHz by at least 1% at every corner, and so does the code after decision 1. With code 16 above the threshold everywhere, decision 1 always goes to code 24, and f(24) must then stay at least 1% below 1.78 GHz. Both targets are 45 counts.
+
+The first estimate comes from the sizer (``make sizer``), which scales every MIM-borne capacitance by the kit's MIM corner and takes the pairs from the corner fit.
+
+.. list-table:: Sizer estimate, f(code) in GHz at vtune = vdd/2
+   :header-rows: 1
+
+   * - Corner
+     - f(0)
+     - f(8)
+     - f(16)
+     - f(24)
+     - f(31)
+   * - tt
+     - 2.092
+     - 1.943
+     - 1.821
+     - 1.720
+     - 1.644
+   * - ss_hot
+     - 1.988
+     - 1.839
+     - 1.719
+     - 1.620
+     - 1.546
+   * - ss_cold
+     - 1.993
+     - 1.845
+     - 1.726
+     - 1.627
+     - 1.553
+   * - ff_cold
+     - 2.203
+     - 2.052
+     - 1.929
+     - 1.825
+     - 1.747
+
+The tuning bench (``signoff sim signoff/honlo.toml tuning --corner CORNER``, on the schematic core with the buffer and the top level's wire estimate on the tank) gives these figures. The CI run of ``signoff run`` simulates the same decks with the same netlists, and its figures are in ``build/signoff/honlo/spec/values.csv``.
+
+.. list-table:: Tuning bench, f(code) in GHz at vtune = vdd/2, and the smallest fine-tuning span
+   :header-rows: 1
+
+   * - Corner
+     - f(0)
+     - f(8)
+     - f(16)
+     - f(24)
+     - f(31)
+     - Span (%)
+   * - tt
+     - 2.119
+     - 1.964
+     - 1.840
+     - 1.735
+     - 1.657
+     - 4.04
+   * - ss_hot
+     - 2.124
+     - 1.955
+     - 1.815
+     - 1.697
+     - 1.609
+     - 3.54
+   * - ss_cold
+     - 2.273
+     - 2.059
+     - 1.895
+     - 1.764
+     - 1.668
+     - 2.56
+   * - ff_cold
+     - 2.123
+     - 1.974
+     - 1.854
+     - 1.753
+     - 1.678
+     - 3.94
+
+The sizer's corner estimates miss by up to 9% (ss_cold). The sizer holds the varactor at its typical C-V point and scales it with the MIM, but at ss_cold the varactor's threshold rises and it sits lower on its C-V curve, which raises every code. The bank is therefore placed from the whole circuit, not from the estimate.
+
+The whole circuit decides on the frequency that it runs in each window, which the first_decisions bench prints as ``f_ghz_1`` and ``f_ghz_2`` (``signoff sim signoff/honlo.toml first_decisions --corner CORNER``).
+
+.. list-table:: First two decisions of the whole circuit
+   :header-rows: 1
+
+   * - Corner
+     - f(16) in window 1 (GHz)
+     - Count 1
+     - f(24) in window 2 (GHz)
+     - Count 2
+     - Clearance 1 (%)
+     - Clearance 2 (%)
+   * - tt
+     - FD_TT_F1
+     - FD_TT_C1
+     - FD_TT_F2
+     - FD_TT_C2
+     - FD_TT_M1
+     - FD_TT_M2
+   * - ss_hot
+     - 1.809
+     - 45
+     - 1.693
+     - 42
+     - 1.6
+     - 4.9
+   * - ss_cold
+     - 1.887
+     - 47
+     - 1.760
+     - 44
+     - 6.0
+     - 1.1
+   * - ff_cold
+     - FD_FF_F1
+     - FD_FF_C1
+     - FD_FF_F2
+     - FD_FF_C2
+     - FD_FF_M1
+     - FD_FF_M2
+
+The clearance is the window's frequency against 1.78 GHz. The smallest, 1.1% at ss_cold in decision 2, is above the 1% that the plan asks for.
+
+Reference phase
+---------------
+
+The bench ``first_decisions_delayed`` repeats first_decisions at typical with ref delayed by 4.4 ns, half a div period. It runs outside CI (``signoff sim signoff/honlo.toml first_decisions_delayed --corner tt``). DELAYED_RESULT
 
 Whole-circuit CPU time
 ----------------------
+
+The whole-circuit benches run ngspice on one thread with d_cosim and the Verilator library of the logic. The rate is ngspice's own total analysis time over the simulated time, printed by the bench as ``cpu_s_per_us``. The figures below come from the ``signoff sim`` runs named above, made while other benches shared the 8 cores.
 
 CPU_TIME
 
 Design failures
 ---------------
 
-FAILURES
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The hand estimate of the tank put code 16 at 2.07 GHz.
+     - The pairs' own capacitance had been left out of the tank.
+     - The sizer counts the pairs' capacitance in its tank budget.
+   * - The tuning curve stepped near vtune = 0.7 V.
+     - The varactor's C-V step sat inside the vtune range.
+     - The coupling MIM and the gate bias move the step near vdd/2.
+   * - An oversized varactor broke the ss_cold span.
+     - The C-V step moves by about 0.2 V over temperature, so a varactor centred at typical runs out of span at ss_cold.
+     - The varactor is sized for a 2% span at ss_cold, where the step sits highest.
+   * - The first core's fine-tuning span was negative at ss_cold (first recorded attempt at the fine_tuning row).
+     - Same cause as above, with the first core's gate bias.
+     - The second core holds the gates at vss through 2 kOhm and sizes the varactor for ss_cold. The smallest span is now 2.56% (ss_cold).
+   * - The first core's amplitude at ss_hot and code 31 was low.
+     - The inductor's Q falls with frequency and temperature (6.3 at ss_hot), and the tail current was sized at typical.
+     - The sizer holds the amplitude at ss_hot and code 31, which sets a 4.2 mA tail.
+   * - With en low, the iref pin was pulled to -0.64 V.
+     - The enable switch cut the reference diode off, so the bench's current source had no path.
+     - The reference diode stays on, and only the tail gate is switched.
+   * - A count of 45 read 1.78 GHz, not 1.80 GHz.
+     - The divider's first edge comes half a division after run rises, so counts round to the nearest, not down.
+     - The corner table and the clearances are taken against (N - 0.5) times 40 MHz.
+   * - The tuning bench read f(16) about 1% below the whole circuit, and with its table decision 2 at ss_cold cleared its threshold by 0.6%.
+     - The bench loaded each tank node with 130 fF for the buffer and wiring, but the buffer's input is about 5 fF.
+     - The tuning bench loads the tank with honlo_buffer and the top level's wire estimate, and the bank is placed from the whole circuit's windows.
+   * - The phase-noise estimate left out every resistor, the inductor's loss among them.
+     - ngspice names a resistor's noise vectors with an underscore (onoise_r.PATH_thermal) and a MOSFET's with a dot, and only the dotted form was read.
+     - Both forms are read, bench sources are left out, and a unit test holds the selection.
+   * - The varactor gate read 0.2 to 0.4 V at a window's opening.
+     - The bench sampled a node that carries half the tank swing at one instant.
+     - The bench averages the gate node over the 10 ns before each window.
+   * - The buffer's input bias sat about 0.15 V low.
+     - An nfet alone switched the bias resistor, and it clipped the top of the swing.
+     - A transmission gate switches the resistor.
+   * - The divider's first stage could glitch on the VCO edges that keep arriving while run is low.
+     - q1's pull-down stayed active in the held state.
+     - An nfet on run in series with the pull-down, and a1 held high while run is low.
+   * - The b nodes of stages 2 to 4 floated while run was low.
+     - Their clocks then sit high, so nothing drives b.
+     - Each b is held low while run is low.
+   * - An empty window selected the nearest code.
+     - The logic compared a zero count like any other.
+     - A window that counts nothing raises fail.
+   * - Tool traps in ngspice, vlnggen and Icarus.
+     - Control-language variables named code or step fail, vectors are lost on reset, ``$&$name`` does not expand in foreach, ``<`` inside let is read as a redirection, ``rusage totaltime`` prints nothing, vlnggen names its output ``.so`` and exits 0 when Verilator fails, ``ref`` is a reserved word in SystemVerilog, and Icarus's ``$error`` takes a plain string only.
+     - The decks use other names, carry values over in the const plot and avoid those forms. The build moves vlnggen's output by name, so a missing library stops it. The logic's clock port is ``ref_clk`` and its messages are plain strings.

@@ -60,8 +60,8 @@ The plan of Honlo was reviewed before design work by reading and hand arithmetic
    * - S2
      - A first-decision threshold raised above 1.84 GHz for clearance leaves fast silicon out of the later steps' reach, about 1.6% off.
      - Misses the residual-error row on parts inside the spread
-     - The thresholds of decisions 1 and 2 never exceed 46 counts (1.84 GHz), and the bank's centre is placed for the 1% clearance instead.
-     - The logic's parameters hold the limit. The spread walk with the final targets belongs to the model-based logic bench, which is not built yet and is listed.
+     - The thresholds of decisions 1 and 2 never exceed 46 counts, and elaboration stops if they do. Both are 45 counts (1.78 GHz, because a count rounds to the nearest division), and the fixed MIM places the bank so that the whole circuit clears 1.78 GHz by at least 1.1% in both decisions at every corner.
+     - The first_decisions bench prints each window's frequency and count at every corner, and the design notes keep the table. The spread walk with the final targets belongs to the model-based logic bench, which is not built yet and is listed.
    * - S3
      - Rows that must be extracted would be judged on the schematic core.
      - A schematic pass hides a miss of about 1 dB at ss_hot

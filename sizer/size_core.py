@@ -13,9 +13,9 @@ SIZES = HERE / "sizes.json"
 
 BOLTZMANN = 1.380649e-23
 F_TARGET = 1.8e9
-# Place code 16 at 1.821 GHz at typical, which the corner table of the whole circuit sets:
-# f(16) then stays 1% above the first search threshold (1.78 GHz) at ss_hot and f(24) 1% below
-# the second at ss_cold
+# Place code 16 at 1.821 GHz at typical in this model. The whole circuit runs about 1% higher,
+# where f(16) clears the first search threshold (1.78 GHz) by 1% at ss_hot and f(24) stays
+# 1% below the second at ss_cold.
 F_CODE16 = 1.821e9
 F_OFFSET = 1e6
 GAMMA_RMS = 0.7

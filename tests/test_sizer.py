@@ -34,6 +34,13 @@ def test_rejects_low_density():
     size_core.CoreModel(size_core.load_fit(), spec).size()
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: at the tail that the amplitude rows need, 3 uA/um pairs leave too little tank for the bank")
+def test_three_microamp_pairs_are_feasible():
+    print("sizer: 3 uA/um on both pairs", flush=True)
+    spec = dict(size_core.SPEC, pmos_density_ua_um=(3.0, 3.0), nmos_density_ua_um=(3.0, 3.0), equal_gm=False)
+    size_core.CoreModel(size_core.load_fit(), spec).size()
+
+
 def test_rejects_excess_loop_gain():
     print("sizer: loop gain of 40 must be infeasible", flush=True)
     spec = dict(size_core.SPEC, loop_gain_tt=40.0)
