@@ -3,6 +3,7 @@
 import re
 
 import numpy as np
+from scipy.signal import resample
 
 DEVICE_TOTAL = re.compile(r"^onoise[._]([a-z])\.(\S+)$")
 
@@ -65,6 +66,35 @@ def phase_shift(reference_edges, disturbed_edges, period, after):
     if np.max(np.abs(lead)) > period / 4:
         raise MeasureError("the disturbed waveform moved by more than a quarter period")
     return float(2 * np.pi * np.mean(lead[-3:]) / period)
+
+
+def injection_isf(shift_positive, shift_negative, charge):
+    """ISF sample in rad/C from the phase shifts of a positive and a negative injection.
+
+    Half the difference keeps the part of the response that is odd in the charge. The
+    pulse's breakpoints alone move ngspice's phase by a similar amount for either sign,
+    and the difference cancels that."""
+    values = np.asarray([shift_positive, shift_negative, charge], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a phase shift or the charge is not a number")
+    if not charge > 0:
+        raise MeasureError("the injected charge must be positive")
+    return float((shift_positive - shift_negative) / (2 * charge))
+
+
+def periodic_resample(samples, count):
+    """Samples of one period at equal phases, taken again at count equal phases.
+
+    The ISF is smooth, so its Fourier series carries it to the finer grid on which a
+    sharp noise modulation is sampled."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 8:
+        raise MeasureError("a period needs at least 8 samples")
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("a sample is not a number")
+    if count < samples.size:
+        raise MeasureError("the finer grid must hold at least as many phases")
+    return resample(samples, count)
 
 
 def isf_figures(phase_per_charge, modulation=None):

@@ -9,14 +9,17 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from oscillator_measure import MeasureError, crossings, device_noise, frequency, isf_figures, phase_noise_dbc, phase_shift  # noqa: E402
+from oscillator_measure import MeasureError, crossings, device_noise, frequency, injection_isf, isf_figures, periodic_resample, phase_noise_dbc, phase_shift  # noqa: E402
 
 TARGET_HZ = 1.8e9
 OFFSET_HZ = 1e6
 PHASES = 16
+FINE_PHASES = 256
 CHARGE = 5e-15
 SETTLE = 40e-9
-AFTER = 12e-9
+# Read the phase 40 to 60 ns after each pulse, because the varactor gates settle for about 40 ns and carry part of it
+AFTER = 60e-9
+READ_FROM = 40e-9
 STEP = 2e-12
 
 FIXTURE = """
@@ -107,7 +110,8 @@ def oscillate(runner, code, tag, injection="", extra_save=""):
     body = FIXTURE.replace("CODE_LINES", code_lines(code)).replace("TAIL_PORT", "tail_node") + injection
     body += "\n.ic v(outp)=0.9 v(outn)=0.8\n"
     stop = SETTLE + AFTER
-    control = (f"tran {STEP} {stop} 0 {STEP}\nlinearize\n"
+    # Save the probes before the run, because wrdata of an unsaved device probe writes its last value only
+    control = (f"save outp outn tail_node {extra_save}\ntran {STEP} {stop} 0 {STEP}\nlinearize\n"
                f"wrdata {tag}.dat v(outp)-v(outn) v(tail_node) {extra_save}\n")
     runner.run(tag, body, control)
     return waveform(runner.folder / f"{tag}.dat", 2 + len(extra_save.split()))
@@ -194,28 +198,36 @@ def main():
     time, vectors = oscillate(runner, code, "reference", extra_save=" ".join(probes))
     differential, gms = vectors[0], vectors[2:]
     period = 1 / frequency(time, differential, SETTLE - 15e-9)
+
+    # Check that each pair device's transconductance follows the cycle
+    cycle = (time > SETTLE - period) & (time <= SETTLE)
+    for (name, _), gm in zip(pairs, gms):
+        if not np.ptp(gm[cycle]) > 0.1 * np.max(np.abs(gm[cycle])):
+            raise MeasureError(f"the transconductance of {name} does not vary over the cycle")
     reference_edges = crossings(time, differential)
     start = reference_edges[reference_edges > SETTLE - 2 * period][0]
     late = time > SETTLE - 5e-9
     amplitude = (np.max(differential[late]) - np.min(differential[late])) / 2
     say(f"amplitude_v = {amplitude:.4f}")
 
-    # Inject charge at equal phases, across the tank and into the tail
+    # Inject charge of both signs at equal phases, across the tank and into the tail
     isf = {"tank": [], "tail": []}
     nodes = {"tank": ("outn", "outp"), "tail": ("0", "tail_node")}
     width = 4e-12
     for index in range(PHASES):
         moment = start + period * index / PHASES
         for place, (low, high) in nodes.items():
-            pulse = (f"\niinject {low} {high} pwl(0 0 {moment:.6e} 0 {moment + width / 2:.6e} "
-                     f"{2 * CHARGE / width:.6e} {moment + width:.6e} 0)\n")
-            time_hit, (hit, _) = oscillate(runner, code, f"inject_{place}_{index}", injection=pulse)
-            shift = phase_shift(reference_edges, crossings(time_hit, hit), period, moment + 4e-9)
-            isf[place].append(shift / CHARGE)
+            shifts = []
+            for sign, tag in ((1, "positive"), (-1, "negative")):
+                pulse = (f"\niinject {low} {high} pwl(0 0 {moment:.6e} 0 {moment + width / 2:.6e} "
+                         f"{2 * sign * CHARGE / width:.6e} {moment + width:.6e} 0)\n")
+                time_hit, (hit, _) = oscillate(runner, code, f"inject_{place}_{index}_{tag}", injection=pulse)
+                shifts.append(phase_shift(reference_edges, crossings(time_hit, hit), period, moment + READ_FROM))
+            isf[place].append(injection_isf(shifts[0], shifts[1], CHARGE))
         say(f"phase_noise: phase {index + 1} of {PHASES}, tank {isf['tank'][-1]:.4g} rad/C, tail {isf['tail'][-1]:.4g} rad/C")
 
     # Noise modulation of each pair device, from its transconductance over the cycle
-    phases = start + period * np.arange(PHASES) / PHASES
+    phases = start + period * np.arange(FINE_PHASES) / FINE_PHASES
     gm_op = operating_gm(runner, code, probes)
     modulation = {name.lower(): np.sqrt(np.maximum(np.interp(phases, time, gm), 0) / op)
                   for (name, _), gm, op in zip(pairs, gms, gm_op)}
@@ -235,7 +247,7 @@ def main():
     for band, densities, place_isf, white in sources:
         for device, density in densities.items():
             pair = next((name for name in modulation if f".{name}." in device.lower() + "."), None)
-            rms, mean = isf_figures(place_isf, modulation[pair] if pair else None)
+            rms, mean = isf_figures(periodic_resample(place_isf, FINE_PHASES), modulation[pair] if pair else None)
             weight = rms if white else mean
             terms.append((density, weight))
             shares[f"{device} {band}"] = density * weight ** 2

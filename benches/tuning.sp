@@ -58,7 +58,7 @@ let amp31 = 0
 let idd = 0
 
 * Sweep codes and three tuning voltages
-* Keep vtune within vdd/2 +- 0.43 V, the datasheet range, because a wider range takes the
+* Keep vtune within vdd/2 +- 0.43 V, the range of the vtune port, because a wider range takes the
 * varactor's gate-to-body peak past 1.8 V at ff_cold
 let ncode = 0
 while ncode < 32

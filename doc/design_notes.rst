@@ -102,12 +102,12 @@ The whole circuit decides on the frequency that it runs in each window, which th
      - Clearance 1 (%)
      - Clearance 2 (%)
    * - tt
-     - FD_TT_F1
-     - FD_TT_C1
-     - FD_TT_F2
-     - FD_TT_C2
-     - FD_TT_M1
-     - FD_TT_M2
+     - 1.826
+     - 46
+     - 1.724
+     - 43
+     - 2.6
+     - 3.1
    * - ss_hot
      - 1.809
      - 45
@@ -123,26 +123,106 @@ The whole circuit decides on the frequency that it runs in each window, which th
      - 6.0
      - 1.1
    * - ff_cold
-     - FD_FF_F1
-     - FD_FF_C1
-     - FD_FF_F2
-     - FD_FF_C2
-     - FD_FF_M1
-     - FD_FF_M2
+     - 1.841
+     - 46
+     - 1.742
+     - 44
+     - 3.4
+     - 2.1
 
 The clearance is the window's frequency against 1.78 GHz. The smallest, 1.1% at ss_cold in decision 2, is above the 1% that the plan asks for.
 
 Reference phase
 ---------------
 
-The bench ``first_decisions_delayed`` repeats first_decisions at typical with ref delayed by 4.4 ns, half a div period. It runs outside CI (``signoff sim signoff/honlo.toml first_decisions_delayed --corner tt``). DELAYED_RESULT
+The bench ``first_decisions_delayed`` repeats first_decisions at typical with ref delayed by 4.4 ns, half a div period. It runs outside CI (``signoff sim signoff/honlo.toml first_decisions_delayed --corner tt``). At typical it counted 46 and then 43, the same decisions as with ref in phase, so the codes again went 16, 24, 20, and the two decisions took 1.23 µs as before.
+
+Phase-noise estimate
+--------------------
+
+ngspice has no periodic noise analysis, so the phase_noise bench builds the estimate from the impulse sensitivity function, in the form of the phase noise model of Design and optimization of LC oscillators, section 5. It injects 5 fC at 16 equal phases of the calibrated cycle, across the tank and into the tail node, once with each sign, and keeps half the difference of the two phase shifts. It weights each device's noise density from ``.noise`` by its effective ISF. For the pair devices that ISF is multiplied by a noise modulation, the square root of the device's transconductance over the cycle against its value at the operating point, sampled at 256 phases.
+
+Two things about the measured ISF are not what a textbook LC tank gives.
+
+* A pulse of zero charge alone moved the phase by about a tenth of the ISF's peak, the same for either sign. The breakpoints of the pulse change ngspice's steps. Half the difference of the two signs cancels it.
+* After a pulse at the peak of the swing, where a lossless tank would gain no phase, the phase went on moving for about 40 ns. The amplitude kick reaches the frequency through the varactor, and the varactor's gate bias settles through its 2 kOhm resistors. The bench reads the phase 40 to 60 ns after the pulse, so that noise at 1 MHz, which is far slower, sees the whole response.
+
+The bench (``signoff sim signoff/honlo.toml phase_noise --corner CORNER``, schematic core) gives these estimates at 1 MHz offset.
+
+.. list-table:: Phase-noise estimate at the calibrated code
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - f (GHz)
+     - Amplitude (V)
+     - Phase noise (dBc/Hz)
+     - Flicker of the nfet pair (share)
+   * - tt
+     - 18
+     - 1.799
+     - 1.36
+     - -115.91
+     - 67%
+   * - ss_hot
+     - 17
+     - 1.793
+     - 1.01
+     - -116.82
+     - 60%
+   * - ss_cold
+     - 21
+     - 1.804
+     - 1.29
+     - -118.09
+     - 56%
+   * - ff_cold
+     - 19
+     - 1.803
+     - 1.76
+     - -118.79
+     - 74%
+
+Every corner meets the binding -112 dBc/Hz with 3.9 dB or more to spare on the schematic. The stretch row, -118 dBc/Hz at typical, is missed by 2.1 dB and stands in ``signoff/pending``. The nfet pair's flicker noise, up-converted through the mean of its effective ISF, leads at every corner, followed by the tail's white and flicker noise. The bench modulates flicker noise like white noise, by the square root of the transconductance. Flicker noise that followed the transconductance itself would lower the nfet pair's term by about 2 dB at typical, so the figures above lean to the pessimistic side.
 
 Whole-circuit CPU time
 ----------------------
 
 The whole-circuit benches run ngspice on one thread with d_cosim and the Verilator library of the logic. The rate is ngspice's own total analysis time over the simulated time, printed by the bench as ``cpu_s_per_us``. The figures below come from the ``signoff sim`` runs named above, made while other benches shared the 8 cores.
 
-CPU_TIME
+.. list-table:: CPU time of the whole-circuit benches, one ngspice thread
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Rate (CPU s per simulated µs)
+     - Simulated time (µs)
+   * - first_decisions
+     - tt
+     - 194
+     - 1.23
+   * - first_decisions
+     - ss_hot
+     - 161
+     - 1.23
+   * - first_decisions
+     - ss_cold
+     - 187
+     - 1.23
+   * - first_decisions
+     - ff_cold
+     - 311
+     - 1.23
+   * - first_decisions_delayed
+     - tt
+     - 189
+     - 1.23
+   * - calibration
+     - tt
+     - CAL_RATE
+     - CAL_TIME
+
+The first_decisions bench therefore takes 4 to 7 minutes at each corner, and the calibration bench CAL_MINUTES minutes at typical. The bench's time limit in ``signoff/honlo.toml`` (``minutes``) leaves room for a machine with every core busy.
 
 Design failures
 ---------------
@@ -181,6 +261,15 @@ Design failures
    * - The phase-noise estimate left out every resistor, the inductor's loss among them.
      - ngspice names a resistor's noise vectors with an underscore (onoise_r.PATH_thermal) and a MOSFET's with a dot, and only the dotted form was read.
      - Both forms are read, bench sources are left out, and a unit test holds the selection.
+   * - The phase-noise estimate gave two of the four pair devices far more noise than their mirror images, and which two changed from corner to corner.
+     - The bench wrote the pairs' transconductance with wrdata without saving it first, and ngspice then writes a device probe's last value at every time point. Each device's noise modulation was a constant, zero for the devices that were off at the end of the run.
+     - The bench saves the probes before the transient and fails when a transconductance does not vary over the cycle. It samples the modulation at 256 phases and carries the ISF to them by its Fourier series.
+   * - The injected ISF was not odd over half a cycle, and it was read before the phase had settled.
+     - A pulse's breakpoints alone move ngspice's phase, the same for either sign of charge, and the varactor's gates settle for about 40 ns after a pulse, while the phase was read 4 to 12 ns after it.
+     - The bench injects both signs and keeps half the difference, and it reads the phase 40 to 60 ns after the pulse.
+   * - The corrected phase-noise estimate missed the stretch row at typical by 2.1 dB (-115.91 against -118 dBc/Hz), the first recorded attempt at it.
+     - The nfet pair runs at the shortest channel, 0.15 um, and its flicker noise gives two thirds of the total.
+     - Open. A longer nfet channel lowers that flicker noise, but its capacitance takes tank budget from the bank, so the sizer must weigh the two before the core changes.
    * - The varactor gate read 0.2 to 0.4 V at a window's opening.
      - The bench sampled a node that carries half the tank swing at one instant.
      - The bench averages the gate node over the 10 ns before each window.
@@ -197,5 +286,5 @@ Design failures
      - The logic compared a zero count like any other.
      - A window that counts nothing raises fail.
    * - Tool traps in ngspice, vlnggen and Icarus.
-     - Control-language variables named code or step fail, vectors are lost on reset, ``$&$name`` does not expand in foreach, ``<`` inside let is read as a redirection, ``rusage totaltime`` prints nothing, vlnggen names its output ``.so`` and exits 0 when Verilator fails, ``ref`` is a reserved word in SystemVerilog, and Icarus's ``$error`` takes a plain string only.
-     - The decks use other names, carry values over in the const plot and avoid those forms. The build moves vlnggen's output by name, so a missing library stops it. The logic's clock port is ``ref_clk`` and its messages are plain strings.
+     - Control-language variables named code or step fail, vectors are lost on reset, ``$&$name`` does not expand in foreach, ``<`` inside let is read as a redirection, ``rusage totaltime`` prints nothing, vlnggen names its output ``.so`` and exits 0 when Verilator fails, ``ref`` is a reserved word in SystemVerilog, Icarus's ``$error`` takes a plain string only, and a d_cosim instance that can't load its library prints an error while ngspice simulates on without the logic.
+     - The decks use other names, carry values over in the const plot and avoid those forms. The build moves vlnggen's output by name, so a missing library stops it, and every make target that runs a bench builds the library first. The logic's clock port is ``ref_clk`` and its messages are plain strings.

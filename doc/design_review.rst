@@ -66,4 +66,4 @@ The plan of Honlo was reviewed before design work by reading and hand arithmetic
      - Rows that must be extracted would be judged on the schematic core.
      - A schematic pass hides a miss of about 1 dB at ss_hot
      - The startup, phase-noise, tuning and model benches take the core's netlist extracted from the layout of the same build once the core is drawn, and fail if it is missing.
-     - The core is not drawn yet, so these rows stand in ``signoff/pending`` as schematic results.
+     - Not built yet. The core is not drawn, so these rows are simulated on the schematic core, and the rule stands in ``signoff/pending`` under extracted-core-benches until the drawn core's netlist replaces it.

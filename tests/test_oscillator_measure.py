@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from oscillator_measure import MeasureError, crossings, device_noise, frequency, isf_figures, phase_noise_dbc, phase_shift  # noqa: E402
+from oscillator_measure import MeasureError, crossings, device_noise, frequency, injection_isf, isf_figures, periodic_resample, phase_noise_dbc, phase_shift  # noqa: E402
 
 F0 = 1.8e9
 TIME = np.arange(0, 20e-9, 2e-12)
@@ -48,6 +48,33 @@ def test_isf_rms_and_mean():
     rms, mean = isf_figures(1.0 + 0 * phases, modulation=np.where(phases < np.pi, 2.0, 0.0))
     assert mean == pytest.approx(1.0)
     assert rms == pytest.approx(math.sqrt(2.0))
+
+
+def test_injection_isf_keeps_the_odd_part():
+    # Give both signs a common 1 mrad offset, as the pulse's breakpoints do
+    assert injection_isf(3e-3 + 1e-3, -3e-3 + 1e-3, 5e-15) == pytest.approx(3e-3 / 5e-15, rel=1e-12)
+    assert injection_isf(-3e-3 + 1e-3, 3e-3 + 1e-3, 5e-15) == pytest.approx(-3e-3 / 5e-15, rel=1e-12)
+    assert injection_isf(2e-3, -2e-3, 1e-15) == pytest.approx(2 * injection_isf(2e-3, -2e-3, 2e-15), rel=1e-12)
+
+
+def test_injection_isf_of_garbled_input_fails():
+    for arguments in [(float("nan"), 0.0, 5e-15), (1e-3, -1e-3, 0.0), (1e-3, -1e-3, -5e-15)]:
+        with pytest.raises(MeasureError):
+            injection_isf(*arguments)
+
+
+def test_periodic_resample_of_a_sine():
+    coarse = 2.0 * np.sin(2 * np.pi * np.arange(16) / 16 + 0.3)
+    fine = periodic_resample(coarse, 64)
+    assert fine == pytest.approx(2.0 * np.sin(2 * np.pi * np.arange(64) / 64 + 0.3), abs=1e-9)
+    shifted = periodic_resample(np.roll(coarse, 4), 64)
+    assert shifted == pytest.approx(np.roll(fine, 16), abs=1e-9)
+
+
+def test_periodic_resample_of_garbled_input_fails():
+    for samples, count in [([1.0] * 4, 16), ([1.0] * 15 + [float("nan")], 64), ([1.0] * 16, 8)]:
+        with pytest.raises(MeasureError):
+            periodic_resample(samples, count)
 
 
 def test_phase_noise_of_a_known_term():

@@ -26,9 +26,26 @@ Honlo is a self-calibrating 1.8 GHz complementary LC VCO on SKY130 for the local
 
 ## Results
 
-Every figure below comes from the schematic (the core is not drawn yet), from the run named beside it. Runs named `signoff run` are the CI run of `signoff run signoff/honlo.toml`; the others are `signoff sim signoff/honlo.toml BENCH` runs made while designing. The phase noise is an estimate from `.noise` and impulse injection, because ngspice has no periodic noise analysis.
+Every figure below comes from the schematic, because the core is not drawn yet. Each was printed by `signoff sim signoff/honlo.toml BENCH --corner CORNER`, with the bench named in the last column, and is taken at vtune = vdd/2 where the row doesn't sweep it. The CI run of `signoff run signoff/honlo.toml` simulates the same decks and writes its own figures to `build/signoff/honlo/`. The phase noise is an estimate from `.noise` and impulse injection, because ngspice has no periodic noise analysis. A dash marks a corner that the row doesn't judge.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| startup, smallest amplitude of 10 mismatch samples (V) | at least 0.6 | 1.198 | 0.820 | 1.158 | 1.687 | startup |
+| phase_noise at 1 MHz, estimate (dBc/Hz) | at most -112, at tt at most -118 (stretch) | -115.91 | -116.82 | -118.09 | -118.79 | phase_noise |
+| fine_tuning, smallest span over the codes (%) | at least 2 | 4.04 | 3.54 | 2.56 | 3.94 | tuning |
+| first_decisions_time (us) | at most 2 | 1.23 | 1.23 | 1.23 | 1.23 | first_decisions |
+| first_decisions, match with the model | at least 1 | not built | not built | not built | not built | none yet |
+| calibration, error from 1.8 GHz (%) | at most 0.8 | CAL_ERROR | - | - | - | calibration |
+| power (mW) | at most 14 | 8.12 | - | - | - | power |
+| residual_error, initial_error, model_agreement | see the specification | not built | not built | not built | not built | none yet |
+| inductor_q at 1.8 GHz (printed) | none | 9.96 | 6.33 | 9.97 | 18.18 | inductor |
+| varactor_gate_body (V) | at most 1.8 | 1.674 | 1.572 | 1.654 | 1.768 | tuning |
+| divider_toggle (GHz) | at least 2.5 | 3.6 | 3.6 | 3.2 | 3.6 | div16 |
+| divider_first_edge (VCO periods) | 8 | 8 | 8 | 8 | 8 | div16 |
+| divider_held_low (V) | at most 0.1 | 5.0e-7 | 1.4e-6 | 1.2e-7 | 2.4e-7 | div16 |
+| buffer_input_capacitance (fF) | at most 100 | 4.43 | 4.35 | 3.55 | 4.68 | buffer |
+
+The logic bench, the reset test and the OpenROAD flow rows are not built yet. The whole-circuit figures of the first two decisions, the corner table of the bank and the CPU time of each whole-circuit bench are in `doc/design_notes.rst`.
 
 Rows that are not met, and parts that are not built yet, are listed in `signoff/pending` with their reasons.
 
@@ -63,7 +80,7 @@ While designing, run one bench at one corner with `make BENCH CORNER=tt` (for ex
 | vdd, vss | supply | 1.7 to 1.9 V |
 | iref | input | reference current of 200 uA drawn out of the pin (ideal and noiseless in the benches) |
 | en | input | enable; low resets the logic and switches the core and buffer off |
-| vtune | input | fine tuning voltage |
+| vtune | input | fine tuning voltage, from vdd/2 - 0.43 V to vdd/2 + 0.43 V |
 | ref | input | 40 MHz reference clock |
 | lo, lob | output | CMOS LO to the transceiver |
 | div | output | VCO divided by 16, low while run is low |
@@ -99,4 +116,4 @@ A window that counts nothing, or a final count more than 10% from 450, raises fa
 | `sizer/` | the geometric-program sizer, its device sweep and the generated device fit |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, test cases and planted faults |
-| `doc/` | the datasheet, the design review table and the design notes |
+| `doc/` | the design review table and the design notes |
