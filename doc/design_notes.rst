@@ -219,10 +219,10 @@ The whole-circuit benches run ngspice on one thread with d_cosim and the Verilat
      - 1.23
    * - calibration
      - tt
-     - CAL_RATE
-     - CAL_TIME
+     - 112
+     - 14.5
 
-The first_decisions bench therefore takes 4 to 7 minutes at each corner, and the calibration bench CAL_MINUTES minutes at typical. The bench's time limit in ``signoff/honlo.toml`` (``minutes``) leaves room for a machine with every core busy.
+The first_decisions bench therefore takes 4 to 7 minutes at each corner, and the calibration bench about 27 minutes of CPU time at typical (33 minutes on the clock, with five other runs on the machine). At typical the logic found code 18 at 1.799 GHz, 0.056% from 1.8 GHz, and raised done at 13.98 µs; before the search, code 16 was 1.45% away. The bench's time limit in ``signoff/honlo.toml`` (``minutes``) leaves room for a machine with every core busy.
 
 Design failures
 ---------------

@@ -35,7 +35,7 @@ Every figure below comes from the schematic, because the core is not drawn yet. 
 | fine_tuning, smallest span over the codes (%) | at least 2 | 4.04 | 3.54 | 2.56 | 3.94 | tuning |
 | first_decisions_time (us) | at most 2 | 1.23 | 1.23 | 1.23 | 1.23 | first_decisions |
 | first_decisions, match with the model | at least 1 | not built | not built | not built | not built | none yet |
-| calibration, error from 1.8 GHz (%) | at most 0.8 | CAL_ERROR | - | - | - | calibration |
+| calibration, error from 1.8 GHz (%) | at most 0.8 | 0.056 | - | - | - | calibration |
 | power (mW) | at most 14 | 8.12 | - | - | - | power |
 | residual_error, initial_error, model_agreement | see the specification | not built | not built | not built | not built | none yet |
 | inductor_q at 1.8 GHz (printed) | none | 9.96 | 6.33 | 9.97 | 18.18 | inductor |
@@ -59,7 +59,7 @@ Install the Python packages and build the logic's co-simulation library:
 python3 -m pip install -r requirements.txt && make build
 ```
 
-Run the main job, the whole-circuit calibration at typical on transistors with the logic in the loop. It prints the code that the logic found and the error from 1.8 GHz (about 45 minutes on one thread):
+Run the main job, the whole-circuit calibration at typical on transistors with the logic in the loop. It prints the code that the logic found and the error from 1.8 GHz (about 35 minutes on one thread):
 
 ```
 make calibrate
