@@ -46,7 +46,7 @@ The first estimate comes from the sizer (``make sizer``), which scales every MIM
      - 1.825
      - 1.747
 
-The tuning bench (``signoff sim signoff/honlo.toml tuning --corner CORNER``, on the schematic core with the buffer and the top level's wire estimate on the tank) gives these figures. The CI run of ``signoff run`` simulates the same decks with the same netlists, and its figures are in ``build/signoff/honlo/spec/values.csv``.
+The tuning bench (``signoff sim signoff/honlo.toml tuning --corner CORNER``, on the schematic core with the buffer and the top level's wire estimate on the tank) gives these figures. The CI run of ``signoff run`` simulates the same decks with the same netlists, writes its figures to ``build/signoff/honlo/spec/values.csv``, and printed the same figures at every corner.
 
 .. list-table:: Tuning bench, f(code) in GHz at vtune = vdd/2, and the smallest fine-tuning span
    :header-rows: 1
@@ -222,7 +222,7 @@ The whole-circuit benches run ngspice on one thread with d_cosim and the Verilat
      - 112
      - 14.5
 
-The first_decisions bench therefore takes 4 to 7 minutes at each corner, and the calibration bench about 27 minutes of CPU time at typical (33 minutes on the clock, with five other runs on the machine). At typical the logic found code 18 at 1.799 GHz, 0.056% from 1.8 GHz, and raised done at 13.98 µs; before the search, code 16 was 1.45% away. The bench's time limit in ``signoff/honlo.toml`` (``minutes``) leaves room for a machine with every core busy.
+In the CI run of ``signoff run``, with all 8 cores busy, first_decisions ran at 127, 100, 126 and 189 CPU s per µs (tt, ss_hot, ss_cold, ff_cold) and the calibration at 123, and the whole of CI took 42 minutes. The first_decisions bench therefore takes 2 to 7 minutes at each corner, and the calibration bench about 27 minutes of CPU time at typical (33 minutes on the clock, with five other runs on the machine). At typical the logic found code 18 at 1.799 GHz, 0.056% from 1.8 GHz, and raised done at 13.98 µs; before the search, code 16 was 1.45% away. The bench's time limit in ``signoff/honlo.toml`` (``minutes``) leaves room for a machine with every core busy.
 
 Design failures
 ---------------

@@ -26,7 +26,7 @@ Honlo is a self-calibrating 1.8 GHz complementary LC VCO on SKY130 for the local
 
 ## Results
 
-Every figure below comes from the schematic, because the core is not drawn yet. Each was printed by `signoff sim signoff/honlo.toml BENCH --corner CORNER`, with the bench named in the last column, and is taken at vtune = vdd/2 where the row doesn't sweep it. The CI run of `signoff run signoff/honlo.toml` simulates the same decks and writes its own figures to `build/signoff/honlo/`. The phase noise is an estimate from `.noise` and impulse injection, because ngspice has no periodic noise analysis. A dash marks a corner that the row doesn't judge.
+Every figure below comes from the schematic, because the core is not drawn yet. Each was printed by `signoff sim signoff/honlo.toml BENCH --corner CORNER`, with the bench named in the last column, and is taken at vtune = vdd/2 where the row doesn't sweep it. The CI run of `signoff run signoff/honlo.toml` simulates the same decks, writes its own figures to `build/signoff/honlo/`, and printed the same figures. The phase noise is an estimate from `.noise` and impulse injection, because ngspice has no periodic noise analysis. A dash marks a corner that the row doesn't judge.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
