@@ -200,29 +200,29 @@ The whole-circuit benches run ngspice on one thread with d_cosim and the Verilat
    * - first_decisions
      - tt
      - 194
-     - 1.23
+     - 1.6
    * - first_decisions
      - ss_hot
      - 161
-     - 1.23
+     - 1.6
    * - first_decisions
      - ss_cold
      - 187
-     - 1.23
+     - 1.6
    * - first_decisions
      - ff_cold
      - 311
-     - 1.23
+     - 1.6
    * - first_decisions_delayed
      - tt
      - 189
-     - 1.23
+     - 1.6
    * - calibration
      - tt
      - 112
      - 14.5
 
-In the CI run of ``signoff run``, with all 8 cores busy, first_decisions ran at 127, 100, 126 and 189 CPU s per µs (tt, ss_hot, ss_cold, ff_cold) and the calibration at 123, and the whole of CI took 42 minutes. The first_decisions bench therefore takes 2 to 7 minutes at each corner, and the calibration bench about 27 minutes of CPU time at typical (33 minutes on the clock, with five other runs on the machine). At typical the logic found code 18 at 1.799 GHz, 0.056% from 1.8 GHz, and raised done at 13.98 µs; before the search, code 16 was 1.45% away. The bench's time limit in ``signoff/honlo.toml`` (``minutes``) leaves room for a machine with every core busy.
+In the CI run of ``signoff run``, with all 8 cores busy, first_decisions ran at 127, 100, 126 and 189 CPU s per µs (tt, ss_hot, ss_cold, ff_cold) and the calibration at 123, and the whole of CI took 42 minutes. The first_decisions bench therefore takes 3 to 9 minutes at each corner, and the calibration bench about 27 minutes of CPU time at typical (33 minutes on the clock, with five other runs on the machine). At typical the logic found code 18 at 1.799 GHz, 0.056% from 1.8 GHz, and raised done at 13.98 µs; before the search, code 16 was 1.45% away. The bench's time limit in ``signoff/honlo.toml`` (``minutes``) leaves room for a machine with every core busy.
 
 Design failures
 ---------------
