@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/honlo.toml
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES := inductor buffer div16 startup tuning phase_noise power first_decisions first_decisions_delayed calibration
+BENCHES := inductor buffer div16 core_off startup tuning phase_noise power first_decisions first_decisions_delayed calibration
 
 .PHONY: all build test unit signoff pending calibrate sizer device-fit $(BENCHES) \
         sweep-supply-temperature sweep-noise-codes clean
