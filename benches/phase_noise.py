@@ -235,11 +235,12 @@ def main():
     # Densities from .noise at the biased core
     in_mirror = lambda device: any(f".{name.lower()}." in device.lower() + "." for name in mirror)
     in_tank = lambda device: not in_mirror(device)
+    fine = {place: periodic_resample(values, FINE_PHASES) for place, values in isf.items()}
     sources = [
-        ("white", noise_plot(runner, code, f0, "tank", in_tank), isf["tank"], True),
-        ("flicker", noise_plot(runner, code, OFFSET_HZ, "tank", in_tank), isf["tank"], False),
-        ("white", noise_plot(runner, code, 2 * f0, "tail", in_mirror), isf["tail"], True),
-        ("flicker", noise_plot(runner, code, OFFSET_HZ, "tail", in_mirror), isf["tail"], False),
+        ("white", noise_plot(runner, code, f0, "tank", in_tank), fine["tank"], True),
+        ("flicker", noise_plot(runner, code, OFFSET_HZ, "tank", in_tank), fine["tank"], False),
+        ("white", noise_plot(runner, code, 2 * f0, "tail", in_mirror), fine["tail"], True),
+        ("flicker", noise_plot(runner, code, OFFSET_HZ, "tail", in_mirror), fine["tail"], False),
     ]
 
     # Weight each device by its effective ISF
@@ -247,7 +248,7 @@ def main():
     for band, densities, place_isf, white in sources:
         for device, density in densities.items():
             pair = next((name for name in modulation if f".{name}." in device.lower() + "."), None)
-            rms, mean = isf_figures(periodic_resample(place_isf, FINE_PHASES), modulation[pair] if pair else None)
+            rms, mean = isf_figures(place_isf, modulation[pair] if pair else None)
             weight = rms if white else mean
             terms.append((density, weight))
             shares[f"{device} {band}"] = density * weight ** 2
