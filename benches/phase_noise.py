@@ -32,12 +32,8 @@ renable enable_source en 1k
 CODE_LINES
 xcore vdd 0 iref en vtune outp outn code4 code3 code2 code1 code0 TAIL_PORT honlo_core_probe
 xinductor outp outn honlo_inductor
-xbuffer vdd 0 en outp outn lo lob honlo_buffer
-cwire_p outp 0 15f
-cwire_n outn 0 15f
-xload_lo lo 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xload_lob lob 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-"""
+.include "TANK_LOAD"
+""".replace("TANK_LOAD", str(Path(__file__).resolve().parent / "tank_load.inc"))
 
 
 def say(text):

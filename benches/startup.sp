@@ -27,13 +27,8 @@ rbit0 bit0_source code0 1k
 * Core, tank and buffer load
 xcore vdd 0 iref en vtune outp outn code4 code3 code2 code1 code0 honlo_core
 xinductor outp outn honlo_inductor
-xbuffer vdd 0 en outp outn lo lob honlo_buffer
-
-* Estimated wire loads
-cwire_p outp 0 15f
-cwire_n outn 0 15f
-xload_lo lo 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xload_lob lob 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* Load the tank as honlo_top does
+.include tank_load.inc
 
 * Seeded noise across the tank
 inoise outp outn dc 0 ac 1 trrandom(2 {ts_noise} 0 {sigma})

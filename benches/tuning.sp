@@ -26,12 +26,8 @@ cvt vtune 0 2p
 * Core, inductor and tank loads
 xdut vdd 0 iref en vtune outp outn code4 code3 code2 code1 code0 honlo_core
 xl outp outn honlo_inductor
-* Load the tank as honlo_top does, with the buffer and its wire estimate
-xbuffer vdd 0 en outp outn lo lob honlo_buffer
-cwirep outp 0 15f
-cwiren outn 0 15f
-xload_lo lo 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xload_lob lob 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* Load the tank as honlo_top does
+.include tank_load.inc
 
 .param b4=1 b3=0 b2=0 b1=0 b0=0 vt=0.9
 .ic v(outp)=0.8 v(outn)=0.6
