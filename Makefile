@@ -6,13 +6,21 @@ CORNER ?= tt
 PYTHON ?= python3
 BENCHES := inductor buffer div16 core_off startup tuning phase_noise power first_decisions first_decisions_delayed calibration
 
-.PHONY: all build test unit signoff pending calibrate sizer device-fit $(BENCHES) \
+.PHONY: all setup build test unit signoff pending calibrate sizer device-fit $(BENCHES) \
         sweep-supply-temperature sweep-noise-codes clean
 
 all: build
 
+# Install the Python packages
+setup: build/setup.done
+
+build/setup.done: requirements.txt
+	@echo "installing the Python packages"
+	$(PYTHON) -m pip install -q -r requirements.txt
+	mkdir -p build && touch $@
+
 # Build the logic's co-simulation library
-build: build/cosim/honlo_cal_cosim.so
+build: setup build/cosim/honlo_cal_cosim.so
 
 build/cosim/honlo_cal_cosim.so: rtl/honlo_cal_pkg.sv rtl/honlo_cal.sv rtl/honlo_cal_cosim.sv
 	@echo "building the logic's Verilator library"
@@ -56,10 +64,10 @@ $(BENCHES): build
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # Size the core
-sizer:
+sizer: setup
 	$(PYTHON) sizer/size_core.py
 
-device-fit:
+device-fit: setup
 	$(PYTHON) sizer/fit_devices.py
 
 # Sweeps that are too long for CI
