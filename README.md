@@ -53,19 +53,13 @@ Rows that are not met, and parts that are not built yet, are listed in `signoff/
 
 The project needs the `signoff` command installed on the machine, with ngspice 45, Verilator, Icarus Verilog and the sky130A kit in `$PDK_ROOT`. `signoff` is the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Install the Python packages and build the logic's co-simulation library:
-
-```
-python3 -m pip install -r requirements.txt && make build
-```
-
-Run the main job, the whole-circuit calibration at typical on transistors with the logic in the loop. It prints the code that the logic found and the error from 1.8 GHz (about 35 minutes on one thread):
+Run the main job, the whole-circuit calibration at typical on transistors with the logic in the loop. It installs the Python packages and builds the logic's co-simulation library on first use, then prints the code that the logic found and the error from 1.8 GHz (about 35 minutes on one thread):
 
 ```
 make calibrate
 ```
 
-Run the tests, which are the project's own tests followed by `signoff run` on each configuration in `signoff/`, and then print the pending list:
+Run the tests, which do the same set-up, draw the core, run the project's own tests and then `signoff run` on each configuration in `signoff/`, and print the pending list:
 
 ```
 make test
