@@ -23,6 +23,8 @@ CORNERS = {
 # Current densities that the fit must cover, in uA/um
 FIT_RANGE = (1.0, 12.0)
 WIDTH_UM = 10.0
+LENGTH_UM = 0.15
+FLICKER_HZ = 1e6
 
 
 def header(corner):
@@ -51,7 +53,20 @@ def run_sweep(corner, workdir):
     data = {}
     for device in ("nfet", "pfet"):
         table = np.loadtxt(Path(workdir) / f"sweep_{device}.txt", skiprows=1)
-        data[device] = table[:, 1:8]
+        data[device] = {"table": table[:, 1:8]}
+
+    # Read the flicker copies
+    for line in (Path(workdir) / "flicker.txt").read_text().splitlines():
+        words = line.split()
+        if len(words) != 3 or words[0] not in data:
+            raise RuntimeError(f"ngspice wrote an unreadable flicker line at {corner}: {line!r}")
+        density, gm = float(words[1]), float(words[2])
+        if not (density > 0 and gm > 0):
+            raise RuntimeError(f"no flicker noise or transconductance for the {words[0]} at {corner}")
+        data[words[0]]["flicker"] = (density, gm)
+    missing = [device for device in data if "flicker" not in data[device]]
+    if missing:
+        raise RuntimeError(f"no flicker figure for {', '.join(missing)} at {corner}")
     return data
 
 
@@ -61,8 +76,13 @@ def power_fit(x, y):
     return {"coef": float(np.exp(intercept)), "exp": float(slope), "max_log_error": float(residual)}
 
 
-def fit_device(table):
-    vgs, current, gm, gds, cgg, cgd, cdb = table.T
+def flicker_coefficient(density, gm):
+    # Gate-referred flicker density times gate area and frequency, in V^2 um^2
+    return density * FLICKER_HZ * WIDTH_UM * LENGTH_UM / gm ** 2
+
+
+def fit_device(data):
+    vgs, current, gm, gds, cgg, cgd, cdb = data["table"].T
     density = current / WIDTH_UM * 1e6
     keep = (density >= FIT_RANGE[0]) & (density <= FIT_RANGE[1])
     if keep.sum() < 5:
@@ -73,13 +93,14 @@ def fit_device(table):
         "gm_over_id": power_fit(j, gm[keep] / current[keep]),
         "gds_over_id": power_fit(j, gds[keep] / current[keep]),
         "node_cap_f_per_um": power_fit(j, node_cap),
+        "flicker_v2_um2": flicker_coefficient(*data["flicker"]),
         "vgs_v": {"density": [float(v) for v in j[::4]], "value": [float(v) for v in vgs[keep][::4]]},
     }
 
 
 def main():
     fits = {"generated": "by sizer/fit_devices.py from sizer/device_sweep.sp; do not edit",
-            "length_um": 0.15, "density_unit": "uA/um", "fit_range": list(FIT_RANGE), "corners": {}}
+            "length_um": LENGTH_UM, "density_unit": "uA/um", "fit_range": list(FIT_RANGE), "corners": {}}
     with tempfile.TemporaryDirectory() as workdir:
         for corner in CORNERS:
             print(f"fit_devices: sweeping {corner}", flush=True)

@@ -21,6 +21,15 @@ F_OFFSET = 1e6
 GAMMA_RMS = 0.7
 L_MIN_UM = 0.15
 
+# Flicker noise of the nfet pair, as the phase_noise bench saw it at typical on the schematic:
+# code 18, 1.36 V differential amplitude, -115.91 dBc/Hz with 67% from the nfet pair's flicker.
+# Its effective ISF mean, referred to the charge of the 2.52 pF tank at that amplitude, is
+# the Gamma_dc below; gamma_dc_from_bench() repeats the arithmetic.
+BENCH_NFET_FLICKER_DBC = -115.91 + 10 * math.log10(0.67)
+BENCH_AMPLITUDE_V = 1.36
+BENCH_TANK_F = 2.52e-12
+BENCH_NFET = {"w_um": 130.0, "l_um": 0.15, "current_a": 2.1e-3}
+
 # Inductor Q at 1.8 GHz from the kit's met5 resistor, measured with the inductor Q bench
 Q_CORNER = {"tt": 10.0, "ss_hot": 6.35, "ss_cold": 10.0, "ff_cold": 18.2}
 TEMP_C = {"tt": 27, "ss_hot": 85, "ss_cold": -40, "ff_cold": -40}
@@ -102,6 +111,8 @@ def load_fit(path=FIT):
                     float(entry[key]["exp"])
                     if not coef > 0:
                         raise FitError(f"device fit {path}: {corner} {device} {key} is not positive")
+                if not float(entry["flicker_v2_um2"]) > 0:
+                    raise FitError(f"device fit {path}: {corner} {device} flicker_v2_um2 is not positive")
     except (KeyError, TypeError, ValueError) as err:
         raise FitError(f"device fit {path} lacks {err} for a corner or device")
     return data
@@ -111,6 +122,15 @@ def monomial(coef, **exps):
     return Posynomial([(coef, exps)])
 
 
+def gamma_dc_from_bench(model):
+    # Refer the bench's nfet flicker phase noise to its own tank charge
+    point = {"itail": 2 * BENCH_NFET["current_a"], "wn": BENCH_NFET["w_um"], "ln": BENCH_NFET["l_um"]}
+    density = 0.5 * model.flicker("tt", "nfet").value(point)
+    charge = BENCH_TANK_F * BENCH_AMPLITUDE_V
+    noise = 10 ** (BENCH_NFET_FLICKER_DBC / 10)
+    return math.sqrt(noise * 8 * math.pi ** 2 * F_OFFSET ** 2 * charge ** 2 / density)
+
+
 class CoreModel:
     def __init__(self, fit, spec=SPEC):
         self.fit = fit["corners"]
@@ -118,11 +138,16 @@ class CoreModel:
         self.w0 = 2 * math.pi * F_TARGET
         self.w_low = 2 * math.pi * F_LOW
         self.w_high = 2 * math.pi * F_HIGH
+        self.gamma_dc = gamma_dc_from_bench(self)
 
     # Device figures as monomials of the variables
+    # Only the nfet pair's channel length is free. The pfet pair stays at minimum length for headroom.
+    def length(self, device):
+        return monomial(1.0, ln=1) if device == "nfet" else monomial(L_MIN_UM)
+
     def density(self, device):
         width = "wn" if device == "nfet" else "wp"
-        return monomial(0.5e6 / L_MIN_UM, itail=1, **{width: -1, "lch": 1})
+        return monomial(0.5e6 / L_MIN_UM, itail=1, **{width: -1}) * self.length(device)
 
     def ratio(self, corner, device, key):
         entry = self.fit[corner][device][key]
@@ -132,11 +157,18 @@ class CoreModel:
         return self.ratio(corner, device, "gm_over_id") * monomial(0.5, itail=1)
 
     def gds(self, corner, device):
-        return self.ratio(corner, device, "gds_over_id") * monomial(0.5 * L_MIN_UM, itail=1, lch=-1)
+        return self.ratio(corner, device, "gds_over_id") * monomial(0.5 * L_MIN_UM, itail=1) / self.length(device)
 
     def node_cap(self, corner, device):
         width = "wn" if device == "nfet" else "wp"
-        return self.ratio(corner, device, "node_cap_f_per_um") * monomial(1 / L_MIN_UM, lch=1, **{width: 1})
+        return self.ratio(corner, device, "node_cap_f_per_um") * monomial(1 / L_MIN_UM, **{width: 1}) * self.length(device)
+
+    def flicker(self, corner, device):
+        # Drain flicker density of one device at the offset, from the gate-referred coefficient
+        width = "wn" if device == "nfet" else "wp"
+        area = monomial(1.0, **{width: 1}) * self.length(device)
+        coefficient = self.fit[corner][device]["flicker_v2_um2"]
+        return coefficient / F_OFFSET * self.gm(corner, device) ** 2 / area
 
     # Differential tank capacitances
     def device_cap(self, corner="tt"):
@@ -168,15 +200,20 @@ class CoreModel:
     def phase_noise(self):
         kt4 = 4 * BOLTZMANN * (273.15 + TEMP_C["tt"])
         tank = self.tank_conductance("tt", self.w0, 16)
-        channel = monomial(0.5 * NOISE_GAMMA, itail=1, lch=-1) * (
-            L_MIN_UM / ESAT_L_V["nfet"] + L_MIN_UM / ESAT_L_V["pfet"])
+        channel = 0
         gate = 0
         for device in ("nfet", "pfet"):
+            saturation = ESAT_L_V[device] / L_MIN_UM * self.length(device)
+            channel = channel + 0.5 * NOISE_GAMMA * monomial(1.0, itail=1) / saturation
             cgs = self.node_cap("tt", device) * 0.5
-            gate = gate + 0.5 * NOISE_DELTA * self.w0 ** 2 * ESAT_L_V[device] / 5 * cgs ** 2 * monomial(
-                1 / L_MIN_UM, lch=1, itail=-1)
+            gate = gate + 0.5 * NOISE_DELTA * self.w0 ** 2 * saturation / 5 * cgs ** 2 * monomial(1.0, itail=-1)
         charge = monomial(SWITCHING_GAIN * Q_CORNER["tt"] / self.w0, itail=1)
-        return GAMMA_RMS ** 2 / (8 * math.pi ** 2 * F_OFFSET ** 2) * kt4 * (tank + channel + gate) / charge ** 2
+        white = GAMMA_RMS ** 2 * kt4 * (tank + channel + gate)
+        return (white + self.gamma_dc ** 2 * self.pair_flicker()) / (8 * math.pi ** 2 * F_OFFSET ** 2) / charge ** 2
+
+    # Differential flicker density of the nfet pair, half of one device's as for the channel noise
+    def pair_flicker(self):
+        return 0.5 * self.flicker("tt", "nfet")
 
     def problem(self):
         spec = self.spec
@@ -221,7 +258,7 @@ class CoreModel:
             eq.append(self.gm("tt", "nfet") / self.gm("tt", "pfet"))
 
         bounds = {"itail": (0.5e-3, spec["tail_max_a"]), "ind": spec["inductance_h"],
-                  "lch": (L_MIN_UM, 0.5), "wn": (20, 3000), "wp": (20, 3000),
+                  "ln": (L_MIN_UM, 0.5), "wn": (20, 3000), "wp": (20, 3000),
                   "cu": (10e-15, 1e-12), "cv": (0.1e-12, 20e-12), "ctank": (0.5e-12, 10e-12)}
         return self.phase_noise(), ineq, eq, bounds
 
@@ -257,6 +294,10 @@ def report(model, point):
         freq = qfactor / (2 * math.pi * math.sqrt(point["ind"] * cap))
         lines.append(f"  f({code}) = {freq / 1e9:.3f} GHz")
     lines.append(f"  phase noise estimate at 1 MHz, typical: {point['pn_dbc']:.1f} dBc/Hz")
+    charge = SWITCHING_GAIN * Q_CORNER["tt"] / model.w0 * point["itail"]
+    flicker = model.gamma_dc ** 2 * model.pair_flicker().value(point) / (8 * math.pi ** 2 * F_OFFSET ** 2 * charge ** 2)
+    lines.append(f"  nfet pair flicker at 1 MHz: {10 * math.log10(flicker):.1f} dBc/Hz with Gamma_dc {model.gamma_dc:.3f},"
+                 f" channel {point['ln']:.3f} um")
 
     # Scale every MIM-borne part by the corner and take the pairs from the corner fit
     lines.append("Estimated f(code) in GHz at each corner")
@@ -287,7 +328,7 @@ def main(argv):
 
     print(report(model, point))
     sizes = {"generated": "by sizer/size_core.py from sizer/device_fit.json; do not edit",
-             "wn_um": point["wn"], "wp_um": point["wp"], "l_um": point["lch"],
+             "wn_um": point["wn"], "wp_um": point["wp"], "ln_um": point["ln"], "lp_um": L_MIN_UM,
              "itail_a": point["itail"], "inductance_h": point["ind"],
              "bank_unit_f": point["cu"], "varactor_cmax_f": point["cv"], "ctank_f": point["ctank"],
              "fixed_mim_f": point["ctank"] - (model.fixed_cap() + 16 * model.unit_step()).value(point),
