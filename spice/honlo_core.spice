@@ -20,9 +20,10 @@ xmpass iref en nbias vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.4
 xmoff nbias en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * Varactor pair
-* Coupling MIM equals the varactor's largest capacitance, so the gate sees half the tank swing
-xccp outp gatep sky130_fd_pr__cap_mim_m3_1 w=45.3 l=45.3
-xccn outn gaten sky130_fd_pr__cap_mim_m3_1 w=45.3 l=45.3
+* Coupling MIM equals the varactor's largest capacitance, so the gate sees half the tank swing;
+* four 22.65 um units in place of one 45.3 um plate, which the kit's generator cannot draw
+xccp outp gatep sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65 m=4
+xccn outn gaten sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65 m=4
 * Gates held at vss through 2 kOhm, which puts the C-V step near vdd/2 and settles in about 15 ns
 xrgp gatep vss vss sky130_fd_pr__res_high_po_0p35 l=1.2
 xrgn gaten vss vss sky130_fd_pr__res_high_po_0p35 l=1.2

@@ -1,0 +1,654 @@
+# Honlo core layout
+
+set out build/layout
+file mkdir $out
+load honlo_core
+snap internal
+
+# Drawing primitives, in microns
+proc q {v} { expr {round($v * 200.0) / 200.0} }
+proc R {layer x1 y1 x2 y2} {
+    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    paint $layer
+}
+proc sq {layer x y h} { set x [q $x]; set y [q $y]; R $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
+proc hwire {layer x1 x2 y h} { R $layer [expr {min($x1,$x2)}] [expr {$y-$h}] [expr {max($x1,$x2)}] [expr {$y+$h}] }
+proc vwire {layer x y1 y2 h} { R $layer [expr {$x-$h}] [expr {min($y1,$y2)}] [expr {$x+$h}] [expr {max($y1,$y2)}] }
+
+# Place vias from metal $from up to metal $to
+proc stack {x y from to} {
+    set x [q $x]; set y [q $y]
+    for {set k $from} {$k < $to} {incr k} {
+        switch $k {
+            1 { R m1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+                sq via1 $x $y 0.13; sq m2 $x $y 0.16 }
+            2 { sq m2 $x $y 0.25; sq via2 $x $y 0.2; sq m3 $x $y 0.25 }
+            3 { sq m3 $x $y 0.3; sq via3 $x $y 0.2; sq m4 $x $y 0.3 }
+            4 { sq m4 $x $y 1.0; sq via4 $x $y 0.6; sq m5 $x $y 1.0 }
+        }
+    }
+}
+
+# Generate a kit device centred at (cx, cy); returns its bounding box
+proc place {gen name pars cx cy} {
+    box values 0 0 0 0
+    eval [list magic::gencell sky130::$gen $name] $pars
+    select cell $name
+    set b [box values]
+    set f [expr {1.0 / 200.0}]
+    set hw [expr {([lindex $b 2] - [lindex $b 0]) * $f / 2.0}]
+    set hh [expr {([lindex $b 3] - [lindex $b 1]) * $f / 2.0}]
+    move to [q [expr {$cx - $hw}]]um [q [expr {$cy - $hh}]]um
+    select clear
+    return [list [expr {$cx-$hw}] [expr {$cy-$hh}] [expr {$cx+$hw}] [expr {$cy+$hh}]]
+}
+
+# MIM unit with its top plate brought up to metal5 beside the plate contact
+proc mim {name w cx cy} {
+    set bb [place sky130_fd_pr__cap_mim_m3_1 $name [list w $w l $w ccov 20] $cx $cy]
+    return $bb
+}
+proc mim_top {cx w cy} {
+    set xm [expr {$cx - 0.73 - 0.1 * ($w - 0.4)}]
+    set xv [q [expr {($cx - 0.73 - $w / 2.0 + $xm) / 2.0}]]
+    R m4 [expr {$xv - 0.65}] [expr {$cy - 0.65}] [expr {$xm + 0.4}] [expr {$cy + 0.65}]
+    sq via4 $xv $cy 0.6
+    sq m5 $xv $cy 1.0
+}
+proc mim_dummy {cx w cy} {
+    set xm [expr {$cx - 0.73 + 0.1 * ($w - 0.4)}]
+    R m4 [expr {$xm - 0.4}] [expr {$cy - 0.5}] [expr {$cx + $w / 2.0 - 0.73 + 1.6}] [expr {$cy + 0.5}]
+}
+
+# MOS devices: record geometry for strapping
+proc mos {name type w l nf cx cy} {
+    global D
+    set pars [list w $w l $l nf $nf]
+    lappend pars viagt 100
+    set bb [place sky130_fd_pr__${type}_01v8 $name $pars $cx $cy]
+    set p [expr {$l < 0.2 ? 0.48 : 0.79}]
+    set D($name) [dict create cx $cx cy $cy w $w l $l nf $nf p $p type $type bb $bb]
+    gate_bars $name
+    return $bb
+}
+proc dv {name key} { global D; dict get $D($name) $key }
+proc strips {name parity} {
+    set nf [dv $name nf]; set p [dv $name p]; set cx [dv $name cx]
+    set xs {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        if {$parity eq "all" || ($parity eq "even" && $i % 2 == 0) || ($parity eq "odd" && $i % 2 == 1)} {
+            lappend xs [expr {$cx + ($i - $nf / 2.0) * $p}]
+        }
+    }
+    return $xs
+}
+proc gate_x {name j} {
+    expr {[dv $name cx] + ($j + 0.5 - [dv $name nf] / 2.0) * [dv $name p]}
+}
+proc top_bar {name} { expr {[dv $name cy] + [dv $name w] / 2.0 + 0.30} }
+proc bottom_bar {name} { expr {[dv $name cy] - [dv $name w] / 2.0 - 0.30} }
+proc ring_top {name} { expr {[lindex [dv $name bb] 3] - ([dv $name type] eq "pfet" ? 0.265 : 0.21)} }
+
+# Join every gate contact by a metal1 bar above and below the fingers
+proc gate_bars {name} {
+    set x1 [expr {[gate_x $name 0] - 0.23}]
+    set x2 [expr {[gate_x $name [expr {[dv $name nf] - 1}]] + 0.23}]
+    foreach y [list [top_bar $name] [bottom_bar $name]] {
+        hwire m1 $x1 $x2 $y 0.14
+    }
+}
+
+# Drop source or drain strips onto a metal2 track at y
+proc sd_track {name parity y x1 x2} {
+    foreach x [strips $name $parity] {
+        R m1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+        sq via1 $x $y 0.13
+    }
+    set xs [strips $name $parity]
+    set lo [expr {min($x1, $x2, [lindex $xs 0] - 0.2)}]
+    set hi [expr {max($x1, $x2, [lindex $xs end] + 0.2)}]
+    hwire m2 $lo $hi $y 0.16
+}
+
+# Tie both gate bars to a metal2 track through a metal3 riser at x
+proc gate_tie {name x ytrack} {
+    set yt [top_bar $name]; set yb [bottom_bar $name]
+    stack $x $yt 1 3
+    stack $x $yb 1 3
+    vwire m3 $x $yb $yt 0.2
+    stack $x $ytrack 2 3
+}
+
+# Tie an n-well guard ring to a metal2 track through a metal3 riser at x
+proc ring_tie {name x ytrack} {
+    set yr [ring_top $name]
+    stack $x $yr 1 3
+    vwire m3 $x $yr $ytrack 0.2
+    stack $x $ytrack 2 3
+}
+
+# Label a port on metal
+proc pin {name layer x1 y1 x2 y2 index} {
+    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    label $name c $layer
+    port make $index
+}
+
+# Place devices left to right from x, with a gap between bounding boxes
+proc row {specs x gap} {
+    set placed {}
+    foreach spec $specs {
+        lassign $spec name type w l nf cy
+        set width [mos_width $type $w $l $nf]
+        mos $name $type $w $l $nf [q [expr {$x + $width / 2.0}]] $cy
+        set x [expr {$x + $width + $gap}]
+    }
+    return $x
+}
+
+# Bounding-box width of a generated MOS device
+proc mos_width {type w l nf} {
+    set p [expr {$l < 0.2 ? 0.48 : 0.79}]
+    if {$type eq "nfet"} {
+        set base [expr {$l < 0.2 ? 2.52 : 3.14}]
+    } else {
+        set base [expr {$l < 0.2 ? 3.11 : 3.25}]
+        if {$l < 0.2} { return [expr {$base + ($nf - 3) * $p}] }
+    }
+    if {$nf == 1} { return [expr {$base - $p}] }
+    return [expr {$base + ($nf - 2) * $p}]
+}
+
+# Floorplan
+set W 182.0
+set Ytop 218.0
+set yvtune 209.5
+set yvdd 213.0
+
+# Cross-coupled pairs: four devices a side in ABBA rows, dummies at the row ends
+proc pair_rows {type w nf dummy_nf ys gap rail} {
+    global pairx
+    set tracks [expr {$type eq "nfet" ? {2.3 0.8} : {2.2 0.7}}]
+    lassign $tracks ts td
+    set k 0
+    foreach cy $ys order {{A B B A} {B A A B}} {
+        set specs [list [list ${type}_d${k}l $type $w 0.15 $dummy_nf $cy]]
+        set i 0
+        foreach u $order {
+            lappend specs [list ${type}_${u}${k}$i $type $w 0.15 $nf $cy]
+            incr i
+        }
+        lappend specs [list ${type}_d${k}r $type $w 0.15 $dummy_nf $cy]
+        set width [expr {2 * [mos_width $type $w 0.15 $dummy_nf] + 4 * [mos_width $type $w 0.15 $nf] + 5 * $gap}]
+        set x0 [expr {-$width / 2.0}]
+        row $specs $x0 $gap
+        set x1 [expr {-$x0}]
+        set pairx $x1
+
+        # Tracks: rail above and below, outp and outn between
+        set yp [expr {$cy + $td}]; set yn [expr {$cy - $td}]
+        set names [lmap s $specs {lindex $s 0}]
+        foreach name $names {
+            set unit [string index $name [expr {[string length $type] + 1}]]
+            if {$unit eq "d"} {
+                sd_track $name all [expr {$cy + $ts}] $x0 $x1
+                sd_track $name all [expr {$cy - $ts}] $x0 $x1
+                gate_tie $name [dv $name cx] [expr {$cy + $ts}]
+                ring_tie $name [expr {[dv $name cx] + 0.9}] [expr {$cy + $ts}]
+                continue
+            }
+            sd_track $name even [expr {$cy + $ts}] $x0 $x1
+            sd_track $name even [expr {$cy - $ts}] $x0 $x1
+            if {$unit eq "A"} {
+                sd_track $name odd $yp -55 $x1
+                gate_tie $name [dv $name cx] $yn
+            } else {
+                sd_track $name odd $yn $x0 55
+                gate_tie $name [dv $name cx] $yp
+            }
+            ring_tie $name [expr {[dv $name cx] + ($type eq "pfet" ? 2.0 : 1.0)}] [expr {$cy + $ts}]
+        }
+        stack -55 $yp 2 5
+        stack 55 $yn 2 5
+
+        # Rail tracks reach the side rails (vss) or stay local (tail)
+        if {$rail eq "vss"} {
+            global W
+            foreach y [list [expr {$cy + $ts}] [expr {$cy - $ts}]] {
+                hwire m2 [expr {-$W + 2}] [expr {$W - 2}] $y 0.16
+                stack [expr {-$W + 2}] $y 2 3
+                stack [expr {$W - 2}] $y 2 3
+            }
+        }
+        incr k
+    }
+}
+
+proc pairs {} {
+    pair_rows nfet 6.5 5 2 {138.0 150.0} 1.2 vss
+    pair_rows pfet 6.25 37 4 {163.0 176.0} 1.4 tail
+}
+
+# Tail mirror: reference diode among the tail units, dummies at both ends
+proc tail {} {
+    global pairx yvdd
+    set cy 190.0
+    set gap 1.4
+    set specs [list [list tail_dl pfet 5 0.5 2 $cy]]
+    foreach i {0 1 2} { lappend specs [list tail_t$i pfet 5 0.5 14 $cy] }
+    lappend specs [list tail_ref pfet 5 0.5 4 $cy]
+    foreach i {3 4 5} { lappend specs [list tail_t$i pfet 5 0.5 14 $cy] }
+    lappend specs [list tail_dr pfet 5 0.5 2 $cy]
+    set width [expr {2 * [mos_width pfet 5 0.5 2] + 6 * [mos_width pfet 5 0.5 14] + [mos_width pfet 5 0.5 4] + 8 * $gap}]
+    set x0 [expr {-$width / 2.0}]
+    set x1 [expr {-$x0}]
+    row $specs $x0 $gap
+
+    # Tracks: vdd on sources, tail and iref on drains, nbias above the row
+    set yv [expr {$cy + 1.6}]; set yt $cy; set yi [expr {$cy - 1.6}]
+    set ynb [expr {$cy + 4.6}]
+    foreach spec $specs {
+        set name [lindex $spec 0]
+        set cx [dv $name cx]
+        switch -glob $name {
+            tail_d* {
+                sd_track $name all $yv $x0 $x1
+                gate_tie $name $cx $yv
+            }
+            tail_ref {
+                sd_track $name even $yv $x0 $x1
+                sd_track $name odd $yi $cx 62
+                gate_tie $name $cx $yi
+            }
+            default {
+                sd_track $name even $yv $x0 $x1
+                sd_track $name odd $yt [expr {$x0 + 4}] [expr {$x1 - 4}]
+                stack $cx [top_bar $name] 1 2
+                vwire m2 $cx [top_bar $name] $ynb 0.16
+            }
+        }
+        ring_tie $name [expr {$cx + 1.2}] $yv
+    }
+    hwire m2 [expr {$x0 + 4}] 64 $ynb 0.16
+
+    # Sources up to the vdd bar
+    foreach x [list [expr {$x0 + 0.3}] [expr {$x1 - 0.3}] [expr {[dv tail_ref cx] - 1.2}]] {
+        stack $x $yv 2 3
+        vwire m3 $x $yv $yvdd 0.3
+        stack $x $yvdd 3 4
+    }
+
+    # Tail node down to the PMOS pair's source tracks
+    foreach name {pfet_d0l pfet_A00 pfet_B02 pfet_A03} {
+        set x [expr {[lindex [dv $name bb] 2] + 0.7}]
+        stack $x $yt 2 3
+        vwire m3 $x $yt [expr {163.0 - 2.2}] 0.2
+        foreach y {165.2 160.8 178.2 173.8} { stack $x $y 2 3 }
+    }
+
+    # Enable switches beside the mirror
+    tail_switches $cy $yi $ynb
+}
+
+# Enable switches: pass joins the tail gate to the diode, off pulls it to vdd
+proc tail_switches {cy yi ynb} {
+    global yvdd Ytop
+    set yen [expr {$Ytop - 1.5}]
+    mos pass nfet 5 0.15 2 58.0 $cy
+    sd_track pass odd $yi 55 62.8
+    foreach x [strips pass even] {
+        stack $x [expr {$cy + 1.2}] 1 3
+        vwire m3 $x [expr {$cy + 1.2}] $ynb 0.2
+        stack $x $ynb 2 3
+    }
+    gate_side pass 60.5
+    gate_tie pass 60.5 $yen
+    vwire m3 60.5 [bottom_bar pass] $Ytop 0.2
+
+    mos off pfet 2 0.15 1 54.0 197.6
+    lassign [strips off all] xs xd
+    stack $xs 198.2 1 3
+    stack $xs [ring_top off] 1 3
+    vwire m3 $xs 198.2 $yvdd 0.2
+    stack $xs $yvdd 3 4
+    stack $xd 197.0 1 2
+    hwire m2 $xd 55.8 197.0 0.16
+    stack 55.8 197.0 2 3
+    vwire m3 55.8 197.0 $ynb 0.2
+    stack 55.8 $ynb 2 3
+    gate_side off 52.3
+    gate_tie off 52.3 $yen
+    vwire m3 52.3 [bottom_bar off] $yen 0.2
+    hwire m2 52.3 60.5 $yen 0.16
+
+    # Pins of the mirror
+    stack 62.5 $yi 2 3
+    vwire m3 62.5 $yi $Ytop 0.2
+    pin iref m3 62.3 [expr {$Ytop - 1}] 62.7 $Ytop 3
+    pin en m3 60.3 [expr {$Ytop - 1}] 60.7 $Ytop 4
+}
+
+# Extend both gate bars sideways to x
+proc gate_side {name x} {
+    foreach y [list [top_bar $name] [bottom_bar $name]] {
+        set xe [expr {[dv $name cx] + ($x > [dv $name cx] ? -0.3 : 0.3)}]
+        hwire m1 $xe $x $y 0.14
+        R m1 [expr {$x-0.2}] [expr {$y-0.14}] [expr {$x+0.2}] [expr {$y+0.14}]
+    }
+}
+
+# Bank: unit MIMs in two mirrored halves with a dummy ring, bit centroids on the centre row
+set bank_pattern {
+    {d 4 4 4 4 3 d}
+    {4 3 2 1 4 3 4}
+    {4 3 2 0 2 3 4}
+    {4 3 2 1 4 3 4}
+    {d 4 4 4 4 3 d}
+}
+set bank_y0 75.0
+set bank_pitch {9.75 8.3}
+proc bank_unit {x y} { expr {0} }
+proc a_x {k side} { expr {$side * (23.0 - $k)} }
+
+proc bank {} {
+    global bank_pattern bank_y0 bank_pitch
+    lassign $bank_pitch px py
+    foreach side {-1 1} {
+        set half [expr {$side < 0 ? "p" : "n"}]
+        set track_span [dict create]
+        for {set r 0} {$r < 7} {incr r} {
+            set uy [expr {$bank_y0 + 3.545 + $r * $py}]
+            for {set c 0} {$c < 9} {incr c} {
+                set ux [expr {$side * (24.0 + 4.275 + (8 - $c) * $px)}]
+                set bit d
+                if {$r >= 1 && $r <= 5 && $c >= 1 && $c <= 7} {
+                    set bit [lindex $bank_pattern [expr {$r - 1}] [expr {$c - 1}]]
+                }
+                if {$side > 0} { set ux [expr {$ux + 1.46}] }
+                set name bank_${half}_${r}_$c
+                mim $name 6.69 $ux $uy
+                if {$bit eq "d"} {
+                    # Dummy: top plate strapped to its own bottom plate
+                    mim_dummy $ux 6.69 $uy
+                    continue
+                }
+                mim_top $ux 6.69 $uy
+                set ty [expr {$uy - 2.6 + 1.2 * $bit}]
+                set vx [expr {$ux + 3.0}]
+                stack $vx $ty 2 3
+                set ax [a_x $bit $side]
+                hwire m2 $vx $ax $ty 0.16
+            }
+        }
+
+        # Bit lines from the array down to the switches and resistors
+        foreach k {0 1 2 3 4} {
+            set ax [a_x $k $side]
+            set ytop [expr {$bank_y0 + 3.545 + 5 * $py + 2.2}]
+            vwire m3 $ax [bank_res_top $k] $ytop 0.2
+            for {set r 1} {$r <= 5} {incr r} {
+                set row [lindex $bank_pattern [expr {$r - 1}]]
+                if {[lsearch $row $k] >= 0} {
+                    stack $ax [expr {$bank_y0 + 3.545 + $r * $py - 2.6 + 1.2 * $k}] 2 3
+                }
+            }
+        }
+
+        # Tank sheet over the active units
+        set x1 [expr {$side * (24.0 + 4.275 + 7 * $px + 4.5)}]
+        set x2 [expr {$side * (24.0 + 4.275 + 1 * $px - 4.5)}]
+        R m5 [expr {min($x1,$x2)}] [expr {$bank_y0 + $py - 1.0}] [expr {max($x1,$x2)}] [expr {$bank_y0 + 6 * $py + 0.2}]
+    }
+}
+
+# Bias resistors: series segments of one length per bit, a side left of the axis
+set res_len {0 21.855 7 1 25.335 3 2 12.535 3 3 18.4 1 4 8.8 1}
+set res_cy 41.0
+proc bank_res_top {k} {
+    global res_len res_cy
+    set l [dict get [res_info $k] l]
+    expr {$res_cy + $l / 2.0 + 1.0}
+}
+proc bank_res_bottom {k} {
+    global res_cy
+    set l [dict get [res_info $k] l]
+    expr {$res_cy - $l / 2.0 - 1.0}
+}
+proc res_info {k} {
+    global res_len
+    foreach {bit l n} $res_len { if {$bit == $k} { return [dict create l $l n $n] } }
+}
+
+proc bank_resistors {} {
+    global res_cy
+    set slot 0
+    set first [dict create]
+    foreach k {4 3 2 1 0} {
+        set l [dict get [res_info $k] l]
+        set n [dict get [res_info $k] n]
+        set yt [bank_res_top $k]; set yb [bank_res_bottom $k]
+        foreach side {-1 1} {
+            set half [expr {$side < 0 ? "a" : "b"}]
+            for {set i 0} {$i < $n} {incr i} {
+                set x [expr {$side * (3.0 + 2.4 * ($slot + $i))}]
+                place sky130_fd_pr__res_high_po_0p35 res_${half}${k}_$i [list l $l] $x $res_cy
+                if {$i > 0} {
+                    set yj [expr {$i % 2 == 1 ? $yt : $yb}]
+                    hwire m1 [expr {$x - $side * 2.4}] $x $yj 0.13
+                }
+                if {$i == 0} { dict set first $k$half $x }
+                if {$i == $n - 1} {
+                    stack $x $yt 1 2
+                    hwire m2 $x [a_x $k $side] $yt 0.16
+                    stack [a_x $k $side] $yt 2 3
+                }
+            }
+            stack [dict get $first $k$half] $yb 1 2
+        }
+        hwire m2 [dict get $first ${k}a] [dict get $first ${k}b] $yb 0.16
+        incr slot $n
+    }
+}
+
+# Bank switches side by side below the array
+set switch_cy 66.0
+proc bank_switches {} {
+    global switch_cy
+    set specs {}
+    foreach k {4 3 2 1 0} {
+        lappend specs [list switch$k nfet 9.2 0.15 [expr {1 << $k}] $switch_cy]
+    }
+    set width 0
+    foreach s $specs { set width [expr {$width + [mos_width nfet 9.2 0.15 [lindex $s 4]] + 1.2}] }
+    row $specs [expr {-($width - 1.2) / 2.0}] 1.2
+    foreach k {0 1 2 3 4} {
+        set name switch$k
+        set ya [expr {$switch_cy + 0.4 + 0.9 * $k}]
+        set yb [expr {$switch_cy - 0.4 - 0.9 * $k}]
+        set xs [strips $name all]
+        sd_track $name even $ya [a_x $k -1] [lindex $xs end]
+        sd_track $name odd $yb [lindex $xs 0] [a_x $k 1]
+        stack [a_x $k -1] $ya 2 3
+        stack [a_x $k 1] $yb 2 3
+    }
+}
+proc switch_gate_x {k} { gate_x switch$k 0 }
+
+# Bit drivers along the bottom edge: two inverters a bit
+set driver_x {4 -72.0 3 -54.0 2 -36.0 1 36.0 0 54.0}
+proc inverter {name x wn wp} {
+    set cyn [expr {9.0 - $wn / 2.0}]
+    set cyp [expr {16.0 + $wp / 2.0}]
+
+    # A missing gate contact shifts the device inside its guard ring
+    place sky130_fd_pr__nfet_01v8 ${name}_n [list w $wn l 0.15 nf 1 topc 0] $x [expr {$cyn - 0.155}]
+    place sky130_fd_pr__pfet_01v8 ${name}_p [list w $wp l 0.15 nf 1 botc 0 viagt 100] $x [expr {$cyp + 0.18}]
+    set xs [expr {$x - 0.24}]; set xd [expr {$x + 0.24}]
+
+    # Sources to the rails, drains joined
+    vwire m1 $xs 9.0 11.13 0.115
+    stack $xs 11.0 1 2
+    vwire m1 $xs 13.87 16.0 0.115
+    stack $xs 14.0 1 2
+    vwire m1 $xd 9.0 16.0 0.115
+    stack $xd 12.5 1 3
+
+    # Gates through one riser left of the devices
+    set yb [expr {$cyn - $wn / 2.0 - 0.3}]
+    set yt [expr {$cyp + $wp / 2.0 + 0.3}]
+    hwire m1 [expr {$x + 0.23}] [expr {$x - 1.7}] $yb 0.14
+    hwire m1 [expr {$x + 0.23}] [expr {$x - 1.7}] $yt 0.14
+    stack [expr {$x - 1.5}] $yb 1 3
+    stack [expr {$x - 1.5}] $yt 1 3
+    vwire m3 [expr {$x - 1.5}] $yb $yt 0.2
+
+    # N-well to vdd
+    set yr [expr {$cyp + $wp / 2.0 + 0.715 + 0.115}]
+    stack [expr {$x - 0.6}] $yr 1 3
+    vwire m3 [expr {$x - 0.6}] 14.0 $yr 0.2
+    stack [expr {$x - 0.6}] 14.0 2 3
+    return [list $yb $yt]
+}
+
+proc drivers {} {
+    global driver_x W
+    foreach {k x} $driver_x {
+        lassign [inverter drv${k}_in $x 1 2] yb1
+        inverter drv${k}_out [expr {$x + 6.0}] 2 4
+
+        # Input from the code pin
+        vwire m3 [expr {$x - 1.5}] 0 $yb1 0.2
+        pin code$k m3 [expr {$x - 1.7}] 0 [expr {$x - 1.3}] 1.0 [expr {11 - $k}]
+
+        # First output to the second inverter and the bias resistors
+        hwire m2 [expr {$x + 0.24}] [expr {$x + 4.5}] 12.5 0.16
+        stack [expr {$x + 4.5}] 12.5 2 3
+        set yoff [bank_res_bottom $k]
+        vwire m3 [expr {$x + 0.24}] 12.5 $yoff 0.2
+        stack [expr {$x + 0.24}] $yoff 2 3
+        hwire m2 [expr {$x + 0.24}] 0 $yoff 0.16
+
+        # Second output up to the switch gate
+        set yon [expr {22.0 + 0.6 * $k}]
+        set xo [expr {$x + 6.24}]
+        set xg [switch_gate_x $k]
+        vwire m3 $xo 12.5 $yon 0.2
+        stack $xo $yon 2 3
+        hwire m2 $xo $xg $yon 0.16
+        stack $xg $yon 2 3
+        vwire m3 $xg $yon [top_bar switch$k] 0.2
+        stack $xg [bottom_bar switch$k] 1 3
+        stack $xg [top_bar switch$k] 1 3
+    }
+    hwire m2 [expr {-$W + 2}] [expr {$W - 2}] 11.0 0.16
+    hwire m2 [expr {-$W + 7}] [expr {$W - 7}] 14.0 0.16
+    foreach x [list [expr {-$W + 2}] [expr {$W - 2}]] { stack $x 11.0 2 3 }
+    foreach x [list [expr {-$W + 7}] [expr {$W - 7}]] { stack $x 14.0 2 3 }
+}
+
+# Varactors, coupling MIMs and gate resistors, mirrored about the axis
+proc varactors {} {
+    global yvtune
+    foreach side {-1 1} {
+        set half [expr {$side < 0 ? "p" : "n"}]
+        set xg [expr {$side * 120.0}]
+        set xt [expr {$side * 159.0}]
+
+        # Coupling MIM, four equal units
+        foreach {i cx cy} {0 92.25 170.4 1 92.25 194.65 2 66.54 170.4 3 66.54 194.65} {
+            set x [expr {$side * ($cx + 12.86)}]
+            mim couple_${half}$i 22.65 $x $cy
+            foreach dy {-6 0 6} { mim_top $x 22.65 [expr {$cy + $dy}] }
+        }
+        set xa [expr {$side * 67.0}]; set xb [expr {$side * 118.0}]
+        R m3 [expr {min($xa,$xb)}] 158.9 [expr {max($xa,$xb)}] 206.2
+        R m5 [expr {min($xa,$xb) - ($side < 0 ? 0 : 0)}] 158.9 [expr {max($xa,$xb)}] 206.2
+        R m5 [expr {min($side * 50.0, $xa)}] 158.9 [expr {max($side * 50.0, $xa)}] 206.2
+        hwire m3 $xg $xb 180.0 1.0
+
+        # Varactor units
+        for {set i 0} {$i < 5} {incr i} {
+            set cy [expr {162.0 + 8.6 * $i}]
+            set name var_${half}$i
+            mos $name pfet 5 0.5 41 [expr {$side * 138.5}] $cy
+            sd_track $name all $cy $xt [expr {$side * 121.0}]
+            stack $xt $cy 2 3
+            ring_tie $name [expr {$side * 138.5 + 1.0}] $cy
+            set yb [top_bar $name]
+            hwire m1 [expr {$side * 137.0}] $xg $yb 0.14
+            stack $xg $yb 1 3
+        }
+        vwire m3 $xt 162.0 $yvtune 0.2
+        stack $xt $yvtune 3 4
+        vwire m3 $xg 148.4 [top_bar var_${half}4] 0.2
+
+        # Gate bias resistor
+        place sky130_fd_pr__res_high_po_0p35 rgate_$half {l 1.2} $xg 150.0
+        stack $xg 152.3 1 2
+        stack $xg 148.4 1 3
+    }
+    hwire m4 -159.5 159.5 $yvtune 0.5
+    pin vtune m4 -159 [expr {$yvtune - 0.5}] -158 [expr {$yvtune + 0.5}] 5
+}
+
+# Fixed tank MIMs beside the bank
+proc fixed_caps {} {
+    global W
+    foreach side {-1 1} {
+        set half [expr {$side < 0 ? "p" : "n"}]
+        set x [expr {$side * 124.0}]
+        set bb [mim fixed_$half 4.95 $x 104.0]
+        mim_top $x 4.95 104.0
+        set vx [expr {[lindex $bb 2] - 0.6}]
+        stack $vx 104.0 2 3
+        hwire m2 $vx [expr {$side * ($W - 2)}] 104.0 0.16
+        stack [expr {$side * ($W - 2)}] 104.0 2 3
+        R m5 [expr {min($x - 3, $side * 100)}] 100.0 [expr {max($x + 3, $side * 100)}] 108.0
+    }
+}
+
+# Tank buses, supply rails and the remaining pins
+proc buses {} {
+    global W Ytop yvdd bank_y0
+    foreach side {-1 1} {
+        set x1 [expr {$side * 50.0}]; set x2 [expr {$side * 60.0}]
+        R m5 [expr {min($x1,$x2)}] [expr {$bank_y0 + 7.0}] [expr {max($x1,$x2)}] $Ytop
+        set xs [expr {$side * ($W - 2)}]; set xv [expr {$side * ($W - 7)}]
+        vwire m3 $xs 0 153.0 2.0
+        vwire m3 $xv 11.0 [expr {$yvdd + 1.5}] 2.0
+        stack $xs 1.5 3 4
+        stack $xv $yvdd 3 4
+    }
+    R m4 -$W 0 $W 3.0
+    R m4 -$W [expr {$yvdd - 1.5}] $W [expr {$yvdd + 1.5}]
+    pin vdd m4 -$W [expr {$yvdd - 1.5}] [expr {-$W + 4}] [expr {$yvdd + 1.5}] 1
+    pin vss m4 -$W 0 [expr {-$W + 4}] 3.0 2
+    pin outp m5 -60.0 [expr {$Ytop - 2}] -50.0 $Ytop 6
+    pin outn m5 50.0 [expr {$Ytop - 2}] 60.0 $Ytop 7
+}
+
+pairs
+tail
+bank_switches
+bank_resistors
+bank
+drivers
+varactors
+fixed_caps
+buses
+
+select top cell
+drc catchup
+drc check
+drc catchup
+puts "honlo_core: [drc list count total] Magic DRC errors"
+foreach {why boxes} [drc listall why] {
+    puts "honlo_core: [llength $boxes] x $why at [lrange $boxes 0 5]"
+}
+set here [pwd]
+cd $out
+writeall force honlo_core
+gds write honlo_core.gds
+cd $here
+puts "honlo_core: wrote $out/honlo_core.gds"
+quit -noprompt
