@@ -6,7 +6,7 @@ CORNER ?= tt
 PYTHON ?= python3
 BENCHES := inductor buffer div16 core_off startup tuning phase_noise power first_decisions first_decisions_delayed calibration
 
-.PHONY: all setup build test unit signoff pending calibrate sizer device-fit $(BENCHES) \
+.PHONY: all setup build layout test unit signoff pending calibrate sizer device-fit $(BENCHES) \
         sweep-supply-temperature sweep-noise-codes clean
 
 all: build
@@ -28,6 +28,19 @@ build/cosim/honlo_cal_cosim.so: rtl/honlo_cal_pkg.sv rtl/honlo_cal.sv rtl/honlo_
 	cd build/cosim && ngspice vlnggen -- -j 2 -Wall --top-module honlo_cal_cosim $(abspath rtl/honlo_cal_pkg.sv) $(abspath rtl/honlo_cal.sv) $(abspath rtl/honlo_cal_cosim.sv) > vlnggen.log 2>&1
 	@# vlnggen names its output after a .v source only and exits 0 when Verilator fails, so take the library by hand
 	mv build/cosim/.so $@
+
+# Draw the core in Magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/honlo_core.gds
+
+build/layout/honlo_core.gds: layout/honlo_core.tcl
+	@echo "drawing honlo_core in Magic"
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/honlo_core.tcl > build/layout/magic.log 2>&1 || \
+	    { grep "honlo_core:" build/layout/magic.log; rm -f $@; exit 1; }
+	@grep "honlo_core:" build/layout/magic.log
+	@test -s $@
 
 # Run the project's own tests, then the sign-off
 test: build unit signoff pending

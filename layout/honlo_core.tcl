@@ -29,8 +29,23 @@ proc stack {x y from to} {
     }
 }
 
+# Stop on a request past the generator's limits, which it would clamp with only a warning
+proc check_limits {gen name pars} {
+    set limits [sky130::${gen}_defaults]
+    foreach {key bound test} {w wmax <= l lmax <= w wmin >= l lmin >=} {
+        if {![dict exists $pars $key] || ![dict exists $limits $bound]} { continue }
+        set value [dict get $pars $key]
+        set limit [dict get $limits $bound]
+        if {!([expr "$value $test $limit"])} {
+            puts stderr "honlo_core: $name asks $key = $value, past the generator's $bound of $limit"
+            exit 1
+        }
+    }
+}
+
 # Generate a kit device centred at (cx, cy); returns its bounding box
 proc place {gen name pars cx cy} {
+    check_limits $gen $name $pars
     box values 0 0 0 0
     eval [list magic::gencell sky130::$gen $name] $pars
     select cell $name
@@ -161,15 +176,14 @@ proc mos_width {type w l nf} {
 
 # Floorplan
 set W 182.0
-set Ytop 218.0
-set yvtune 209.5
-set yvdd 213.0
+set Ytop 236.0
+set yvtune 228.5
+set yvdd 232.0
+set pfet_rows {168.5 195.5}
+set pfet_track 6.0
 
 # Cross-coupled pairs: four devices a side in ABBA rows, dummies at the row ends
-proc pair_rows {type w nf dummy_nf ys gap rail} {
-    global pairx
-    set tracks [expr {$type eq "nfet" ? {2.3 0.8} : {2.2 0.7}}]
-    lassign $tracks ts td
+proc pair_rows {type w nf dummy_nf ys gap rail ts td} {
     set k 0
     foreach cy $ys order {{A B B A} {B A A B}} {
         set specs [list [list ${type}_d${k}l $type $w 0.15 $dummy_nf $cy]]
@@ -183,7 +197,6 @@ proc pair_rows {type w nf dummy_nf ys gap rail} {
         set x0 [expr {-$width / 2.0}]
         row $specs $x0 $gap
         set x1 [expr {-$x0}]
-        set pairx $x1
 
         # Tracks: rail above and below, outp and outn between
         set yp [expr {$cy + $td}]; set yn [expr {$cy - $td}]
@@ -194,7 +207,7 @@ proc pair_rows {type w nf dummy_nf ys gap rail} {
                 sd_track $name all [expr {$cy + $ts}] $x0 $x1
                 sd_track $name all [expr {$cy - $ts}] $x0 $x1
                 gate_tie $name [dv $name cx] [expr {$cy + $ts}]
-                ring_tie $name [expr {[dv $name cx] + 0.9}] [expr {$cy + $ts}]
+                ring_tie $name [expr {[dv $name cx] + 0.8}] [expr {$cy + $ts}]
                 continue
             }
             sd_track $name even [expr {$cy + $ts}] $x0 $x1
@@ -225,28 +238,29 @@ proc pair_rows {type w nf dummy_nf ys gap rail} {
 }
 
 proc pairs {} {
-    pair_rows nfet 6.5 5 2 {138.0 150.0} 1.2 vss
-    pair_rows pfet 6.25 37 4 {163.0 176.0} 1.4 tail
+    global pfet_rows pfet_track
+    pair_rows nfet 6.5 5 2 {138.0 150.0} 1.2 vss 2.3 0.8
+    pair_rows pfet 23.125 10 2 $pfet_rows 1.4 tail $pfet_track 2.0
 }
 
 # Tail mirror: reference diode among the tail units, dummies at both ends
 proc tail {} {
-    global pairx yvdd
-    set cy 190.0
+    global yvdd pfet_rows pfet_track
+    set cy 216.0
     set gap 1.4
-    set specs [list [list tail_dl pfet 5 0.5 2 $cy]]
-    foreach i {0 1 2} { lappend specs [list tail_t$i pfet 5 0.5 14 $cy] }
-    lappend specs [list tail_ref pfet 5 0.5 4 $cy]
-    foreach i {3 4 5} { lappend specs [list tail_t$i pfet 5 0.5 14 $cy] }
-    lappend specs [list tail_dr pfet 5 0.5 2 $cy]
-    set width [expr {2 * [mos_width pfet 5 0.5 2] + 6 * [mos_width pfet 5 0.5 14] + [mos_width pfet 5 0.5 4] + 8 * $gap}]
+    set specs [list [list tail_dl pfet 10 0.5 2 $cy]]
+    foreach i {0 1 2} { lappend specs [list tail_t$i pfet 10 0.5 7 $cy] }
+    lappend specs [list tail_ref pfet 10 0.5 2 $cy]
+    foreach i {3 4 5} { lappend specs [list tail_t$i pfet 10 0.5 7 $cy] }
+    lappend specs [list tail_dr pfet 10 0.5 2 $cy]
+    set width [expr {4 * [mos_width pfet 10 0.5 2] + 6 * [mos_width pfet 10 0.5 7] + 8 * $gap}]
     set x0 [expr {-$width / 2.0}]
     set x1 [expr {-$x0}]
     row $specs $x0 $gap
 
     # Tracks: vdd on sources, tail and iref on drains, nbias above the row
-    set yv [expr {$cy + 1.6}]; set yt $cy; set yi [expr {$cy - 1.6}]
-    set ynb [expr {$cy + 4.6}]
+    set yv [expr {$cy + 3.0}]; set yt $cy; set yi [expr {$cy - 3.0}]
+    set ynb [expr {$cy + 6.6}]
     foreach spec $specs {
         set name [lindex $spec 0]
         set cx [dv $name cx]
@@ -282,8 +296,11 @@ proc tail {} {
     foreach name {pfet_d0l pfet_A00 pfet_B02 pfet_A03} {
         set x [expr {[lindex [dv $name bb] 2] + 0.7}]
         stack $x $yt 2 3
-        vwire m3 $x $yt [expr {163.0 - 2.2}] 0.2
-        foreach y {165.2 160.8 178.2 173.8} { stack $x $y 2 3 }
+        vwire m3 $x $yt [expr {[lindex $pfet_rows 0] - $pfet_track}] 0.2
+        foreach y $pfet_rows {
+            stack $x [expr {$y + $pfet_track}] 2 3
+            stack $x [expr {$y - $pfet_track}] 2 3
+        }
     }
 
     # Enable switches beside the mirror
@@ -294,7 +311,7 @@ proc tail {} {
 proc tail_switches {cy yi ynb} {
     global yvdd Ytop
     set yen [expr {$Ytop - 1.5}]
-    mos pass nfet 5 0.15 2 58.0 $cy
+    mos pass nfet 10 0.15 1 58.0 $cy
     sd_track pass odd $yi 55 62.8
     foreach x [strips pass even] {
         stack $x [expr {$cy + 1.2}] 1 3
@@ -305,16 +322,18 @@ proc tail_switches {cy yi ynb} {
     gate_tie pass 60.5 $yen
     vwire m3 60.5 [bottom_bar pass] $Ytop 0.2
 
-    mos off pfet 2 0.15 1 54.0 197.6
+    set yoff [expr {$ynb + 3.0}]
+    mos off pfet 2 0.15 1 54.0 $yoff
     lassign [strips off all] xs xd
-    stack $xs 198.2 1 3
+    set ys [expr {$yoff + 0.6}]; set yd [expr {$yoff - 0.6}]
+    stack $xs $ys 1 3
     stack $xs [ring_top off] 1 3
-    vwire m3 $xs 198.2 $yvdd 0.2
+    vwire m3 $xs $ys $yvdd 0.2
     stack $xs $yvdd 3 4
-    stack $xd 197.0 1 2
-    hwire m2 $xd 55.8 197.0 0.16
-    stack 55.8 197.0 2 3
-    vwire m3 55.8 197.0 $ynb 0.2
+    stack $xd $yd 1 2
+    hwire m2 $xd 55.8 $yd 0.16
+    stack 55.8 $yd 2 3
+    vwire m3 55.8 $yd $ynb 0.2
     stack 55.8 $ynb 2 3
     gate_side off 52.3
     gate_tie off 52.3 $yen
@@ -566,21 +585,21 @@ proc varactors {} {
         R m5 [expr {min($side * 50.0, $xa)}] 158.9 [expr {max($side * 50.0, $xa)}] 206.2
         hwire m3 $xg $xb 180.0 1.0
 
-        # Varactor units
-        for {set i 0} {$i < 5} {incr i} {
-            set cy [expr {162.0 + 8.6 * $i}]
-            set name var_${half}$i
-            mos $name pfet 5 0.5 41 [expr {$side * 138.5}] $cy
-            sd_track $name all $cy $xt [expr {$side * 121.0}]
-            stack $xt $cy 2 3
-            ring_tie $name [expr {$side * 138.5 + 1.0}] $cy
-            set yb [top_bar $name]
-            hwire m1 [expr {$side * 137.0}] $xg $yb 0.14
-            stack $xg $yb 1 3
+        # Varactor, wide fingers to keep the extracted device count low
+        set cy 172.0
+        set name var_$half
+        mos $name pfet 25 0.5 41 [expr {$side * 138.5}] $cy
+        foreach dy {-8.0 0.0 8.0} {
+            sd_track $name all [expr {$cy + $dy}] $xt [expr {$side * 121.0}]
+            stack $xt [expr {$cy + $dy}] 2 3
         }
-        vwire m3 $xt 162.0 $yvtune 0.2
+        ring_tie $name [expr {$side * 138.5 + 1.0}] [expr {$cy + 8.0}]
+        set yb [top_bar $name]
+        hwire m1 [expr {$side * 137.0}] $xg $yb 0.14
+        stack $xg $yb 1 3
+        vwire m3 $xt [expr {$cy - 8.0}] $yvtune 0.2
         stack $xt $yvtune 3 4
-        vwire m3 $xg 148.4 [top_bar var_${half}4] 0.2
+        vwire m3 $xg 148.4 $yb 0.2
 
         # Gate bias resistor
         place sky130_fd_pr__res_high_po_0p35 rgate_$half {l 1.2} $xg 150.0
