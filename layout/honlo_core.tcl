@@ -387,8 +387,9 @@ proc bank {} {
                 set name bank_${half}_${r}_$c
                 mim $name 6.69 $ux $uy
                 if {$bit eq "d"} {
-                    # Dummy: top plate strapped to its own bottom plate
+                    # Dummy: both plates on vss, since a floating plate leaves ngspice a singular matrix
                     mim_dummy $ux 6.69 $uy
+                    stack [expr {$ux + 3.0}] [expr {$uy - 3.2}] 2 3
                     continue
                 }
                 mim_top $ux 6.69 $uy
@@ -398,6 +399,15 @@ proc bank {} {
                 set ax [a_x $bit $side]
                 hwire m2 $vx $ax $ty 0.16
             }
+        }
+
+        # Dummy lines out to the vss rail
+        global W
+        for {set r 0} {$r < 7} {incr r} {
+            set y [expr {$bank_y0 + 3.545 + $r * $py - 3.2}]
+            set xin [expr {$side * 28.275 + ($side > 0 ? 1.46 : 0) + 3.0}]
+            hwire m2 $xin [expr {$side * ($W - 2)}] $y 0.16
+            stack [expr {$side * ($W - 2)}] $y 2 3
         }
 
         # Bit lines from the array down to the switches and resistors
