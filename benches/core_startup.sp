@@ -54,6 +54,7 @@ let differential = v(outp)-v(outn)
 meas tran high16 max differential from=100n to=105n
 meas tran low16 min differential from=100n to=105n
 let amplitude16 = (high16-low16)/2
+set amplitude16 = "$&amplitude16"
 echo "amplitude_code16 = $&amplitude16"
 
 * Start at code 31, the largest tank capacitance
@@ -67,7 +68,7 @@ let amplitude31 = (high31-low31)/2
 echo "amplitude_code31 = $&amplitude31"
 
 * Report the worse code
-let amplitude = amplitude16
+let amplitude = $amplitude16
 if amplitude31 < amplitude
   let amplitude = amplitude31
 end
