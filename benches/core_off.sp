@@ -4,7 +4,7 @@ Honlo core with enable low
 vsup vdd 0 {vdd}
 iref iref 0 dc 200u
 
-* Enable held low and code 16 through driver resistance
+* Enable and settle held low, code 16 through driver resistance
 ven ens 0 0
 ren ens en 500
 vc4 c4s 0 {vdd}
@@ -20,7 +20,7 @@ rvt vts vtune 1k
 cvt vtune 0 2p
 
 * Core, inductor and tank loads
-xdut vdd 0 iref en vtune outp outn code4 code3 code2 code1 code0 honlo_core
+xdut vdd 0 iref en 0 vtune outp outn code4 code3 code2 code1 code0 honlo_core
 xl outp outn honlo_inductor
 * Load the tank as honlo_top does
 .include tank_load.inc

@@ -16,6 +16,10 @@ xenable enable_in 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__buf_2
 vrun run_source 0 pulse(0 {vdd} 20n 100p 100p 1 2)
 rrun run_source run_in 500
 xrun run_in 0 0 vdd_logic vdd_logic run sky130_fd_sc_hd__buf_2
+* Hold settle high from en to run, as the logic does before its first window
+vsettle settle_source 0 pulse(0 {vdd} 1n 100p 100p 19n 1)
+rsettle settle_source settle_in 500
+xsettle settle_in 0 0 vdd_logic vdd_logic settle sky130_fd_sc_hd__buf_2
 
 * Bank at code 16
 vhigh bit_high 0 {vdd}
@@ -26,7 +30,7 @@ rbit1 code1 0 1k
 rbit0 code0 0 1k
 
 * Core, tank, buffer and divider
-xcore vdd_core 0 iref en vtune outp outn code4 code3 code2 code1 code0 honlo_core
+xcore vdd_core 0 iref en settle vtune outp outn code4 code3 code2 code1 code0 honlo_core
 xinductor outp outn honlo_inductor
 xbuffer vdd_buffer 0 en outp outn lo lob honlo_buffer
 xdivider vdd_divider 0 lo run div honlo_div16

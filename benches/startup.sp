@@ -11,6 +11,8 @@ rtune vtune_drive vtune 1k
 venable enable_source 0 pulse({en_start*vdd} {vdd} 5n 100p 100p 1 2)
 renable enable_source enable_in 500
 xenable enable_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+* Raise settle with en and hold it, as the logic does until its first window
+xsettle enable_in 0 0 vdd vdd settle sky130_fd_sc_hd__buf_2
 
 * Bank code through a source impedance
 vbit4 bit4_source 0 {vdd*floor(code/16)}
@@ -25,7 +27,7 @@ rbit1 bit1_source code1 1k
 rbit0 bit0_source code0 1k
 
 * Core, tank and buffer load
-xcore vdd 0 iref en vtune outp outn code4 code3 code2 code1 code0 honlo_core
+xcore vdd 0 iref en settle vtune outp outn code4 code3 code2 code1 code0 honlo_core
 xinductor outp outn honlo_inductor
 * Load the tank as honlo_top does
 .include tank_load.inc

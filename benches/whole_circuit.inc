@@ -17,7 +17,7 @@ renable enable_source en 500
 * Whole circuit
 .include ../spice/honlo_top.spice
 xtop vdd 0 iref en vtune ref code4 code3 code2 code1 code0 div lo lob done fail
-+ cal_ref cal_div cal_en cal_code4 cal_code3 cal_code2 cal_code1 cal_code0 cal_run cal_done cal_fail honlo_top
++ cal_ref cal_div cal_en cal_code4 cal_code3 cal_code2 cal_code1 cal_code0 cal_run cal_done cal_fail cal_settle honlo_top
 
 * Loads of the outputs
 xload_lo lo 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -31,6 +31,6 @@ cwire_fail fail 0 10f
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 ain [cal_ref cal_div cal_en] [ref_d div_d en_d] logic_in
-acal [ref_d div_d en_d] [code4_d code3_d code2_d code1_d code0_d run_d done_d fail_d] honlo_cal_logic
-aout [code4_d code3_d code2_d code1_d code0_d run_d done_d fail_d]
-+ [cal_code4 cal_code3 cal_code2 cal_code1 cal_code0 cal_run cal_done cal_fail] logic_out
+acal [ref_d div_d en_d] [code4_d code3_d code2_d code1_d code0_d run_d done_d fail_d settle_d] honlo_cal_logic
+aout [code4_d code3_d code2_d code1_d code0_d run_d done_d fail_d settle_d]
++ [cal_code4 cal_code3 cal_code2 cal_code1 cal_code0 cal_run cal_done cal_fail cal_settle] logic_out

@@ -12,7 +12,8 @@ module honlo_cal
   output logic [4:0] code,
   output logic       run,
   output logic       done,
-  output logic       fail
+  output logic       fail,
+  output logic       settle
 );
 
   localparam int PRODUCT_WIDTH = COUNT_WIDTH + TIMER_WIDTH;
@@ -149,6 +150,18 @@ module honlo_cal
   assign nearer_than_last = product_t'(error) * product_t'(WINDOW_6)
                           < product_t'(last_error) * product_t'(WINDOW_FINAL);
   assign final_fail = 32'(error) * 100 > 32'(TARGET_FINAL) * FAIL_PERCENT;
+
+  // Hold the tail filter's switch from en until the first window
+  // settle follows en at once, because reset_n releases only two reference edges later and
+  // the core's tail filter must be bypassed from the moment the tail turns on.
+  logic first_window;
+
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) first_window <= 1'b0;
+    else if (state == STARTUP && timer == cycles_t'(START_WAIT - 1)) first_window <= 1'b1;
+  end
+
+  assign settle = en & ~first_window;
 
   // Step the search
   always_ff @(posedge ref_clk or negedge reset_n) begin

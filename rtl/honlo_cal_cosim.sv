@@ -5,11 +5,11 @@ module honlo_cal_cosim #(
   parameter int TARGET_2 = honlo_cal_pkg::EARLY_TARGET
 ) (
   input  logic [2:0] inputs,
-  output logic [7:0] outputs
+  output logic [8:0] outputs
 );
 
   // d_cosim takes the most significant bit of each vector first, so the instance
-  // line lists [ref div en] and [code4 code3 code2 code1 code0 run done fail].
+  // line lists [ref div en] and [code4 code3 code2 code1 code0 run done fail settle].
   honlo_cal #(
     .TARGET_1 (TARGET_1),
     .TARGET_2 (TARGET_2)
@@ -17,10 +17,11 @@ module honlo_cal_cosim #(
     .ref_clk (inputs[2]),
     .div     (inputs[1]),
     .en      (inputs[0]),
-    .code    (outputs[7:3]),
-    .run     (outputs[2]),
-    .done    (outputs[1]),
-    .fail    (outputs[0])
+    .code    (outputs[8:4]),
+    .run     (outputs[3]),
+    .done    (outputs[2]),
+    .fail    (outputs[1]),
+    .settle  (outputs[0])
   );
 
 endmodule

@@ -1,5 +1,5 @@
 * Honlo VCO core
-.subckt honlo_core vdd vss iref en vtune outp outn code4 code3 code2 code1 code0
+.subckt honlo_core vdd vss iref en settle vtune outp outn code4 code3 code2 code1 code0
 
 * Cross-coupled pairs
 * nfet at 16 uA/um, the density at which its gm equals the pfet's at the same current
@@ -14,9 +14,23 @@ xmp2 outn outp tail tail sky130_fd_pr__pfet_01v8 w=925 l=0.15 nf=185 ad=134 as=1
 * long channel for output resistance
 xmref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2
 xmtail tail nbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 m=21 ad=2.9 as=2.9 pd=21.2 ps=21.2
-* Switch only the tail gate and leave the reference diode on while en is low, so that the
-* reference current keeps its path and the iref pin stays inside the supply
-xmpass iref en nbias vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
+
+* Tail gate filter
+* 1.1 MOhm and 10 pF put the corner near 15 kHz, so the diode's flicker noise, multiplied by
+* 21 squared in the tail, is filtered at 1 MHz, and the resistor's own noise, 4kT/(R(wC)^2), stays small
+xrfilter iref nfilter vss sky130_fd_pr__res_high_po_0p35 l=1094
+xcfilter nfilter vdd sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=6
+* Transmission gate across the resistor while settle is high, so that the diode recharges the
+* filter within tens of ns after enable instead of the filter's 11 us
+xmsettlen iref settle nfilter vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmsettlep iref settleb nfilter vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmsettleip settleb settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xmsettlein settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.6 ps=1.6
+
+* Switch only the tail gate and leave the diode and filter biased while en is low, so that the
+* reference current keeps its path and the filter does not discharge. The switch is wide because
+* its channel noise reaches the tail gate unfiltered.
+xmpass nfilter en nbias vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2
 xmoff nbias en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * Varactor pair

@@ -1,9 +1,9 @@
 * Honlo top level
 .subckt honlo_top vdd vss iref en vtune ref code4 code3 code2 code1 code0 div lo lob done fail
-+ cal_ref cal_div cal_en cal_code4 cal_code3 cal_code2 cal_code1 cal_code0 cal_run cal_done cal_fail
++ cal_ref cal_div cal_en cal_code4 cal_code3 cal_code2 cal_code1 cal_code0 cal_run cal_done cal_fail cal_settle
 
 * Oscillator, tank, buffer and divider
-xcore vdd vss iref en_drive vtune outp outn code4 code3 code2 code1 code0 honlo_core
+xcore vdd vss iref en_drive settle vtune outp outn code4 code3 code2 code1 code0 honlo_core
 xinductor outp outn honlo_inductor
 xbuffer vdd vss en_drive outp outn lo lob honlo_buffer
 xdivider vdd vss lo run div honlo_div16
@@ -25,6 +25,7 @@ xcode0_drive cal_code0 vss vss vdd vdd code0 sky130_fd_sc_hd__buf_2 $ as code4
 xrun_drive cal_run vss vss vdd vdd run sky130_fd_sc_hd__buf_2 $ run gates across all four divider stages
 xdone_drive cal_done vss vss vdd vdd done sky130_fd_sc_hd__buf_1 $ status pin, light load
 xfail_drive cal_fail vss vss vdd vdd fail sky130_fd_sc_hd__buf_1 $ status pin, light load
+xsettle_drive cal_settle vss vss vdd vdd settle sky130_fd_sc_hd__buf_2 $ tail filter switch and its inverter
 
 * Estimated wire loads
 * These are plain capacitors, since they stand for routing and not for kit devices.
@@ -40,4 +41,5 @@ cwire_code3 code3 vss 10f $ as code4
 cwire_code2 code2 vss 10f $ as code4
 cwire_code1 code1 vss 10f $ as code4
 cwire_code0 code0 vss 10f $ as code4
+cwire_settle settle vss 10f $ logic to the core's tail filter
 .ends honlo_top

@@ -28,9 +28,9 @@ xgate vco_divided run 0 0 vdd vdd div sky130_fd_sc_hd__and2_1
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 ain [ref div en] [ref_d div_d en_d] logic_in
-acal [ref_d div_d en_d] [code4_d code3_d code2_d code1_d code0_d run_d done_d fail_d] honlo_cal_logic
-aout [code4_d code3_d code2_d code1_d code0_d run_d done_d fail_d]
-+ [code4_a code3_a code2_a code1_a code0_a run_a done_a fail_a] logic_out
+acal [ref_d div_d en_d] [code4_d code3_d code2_d code1_d code0_d run_d done_d fail_d settle_d] honlo_cal_logic
+aout [code4_d code3_d code2_d code1_d code0_d run_d done_d fail_d settle_d]
++ [code4_a code3_a code2_a code1_a code0_a run_a done_a fail_a settle_a] logic_out
 
 * Output drivers
 xcode4 code4_a 0 0 vdd vdd code4 sky130_fd_sc_hd__buf_2
@@ -41,6 +41,7 @@ xcode0 code0_a 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
 xrun run_a 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
 xdone done_a 0 0 vdd vdd done sky130_fd_sc_hd__buf_1
 xfail fail_a 0 0 vdd vdd fail sky130_fd_sc_hd__buf_1
+xsettle settle_a 0 0 vdd vdd settle sky130_fd_sc_hd__buf_2
 
 * Estimated wire loads
 cwire4 code4 0 10f
@@ -51,10 +52,11 @@ cwire0 code0 0 10f
 cwire_run run 0 10f
 cwire_done done 0 10f
 cwire_fail fail 0 10f
+cwire_settle settle 0 10f
 
 .control
 set num_threads=1
-save vdd en run done fail code4 code3 code2 code1 code0
+save vdd en run done fail settle code4 code3 code2 code1 code0
 tran 1n 17.6u
 let supply = v(vdd)[0]
 let half = supply / 2
@@ -87,7 +89,17 @@ meas tran slow_after_d1 find code when v(run)=half rise=10
 meas tran slow_after_d2 find code when v(run)=half rise=11
 meas tran slow_after_d3 find code when v(run)=half rise=12
 
+* Measure settle from en to the first window, and again after the toggle
+meas tran settle_reset find v(settle) at=50n
+meas tran settle_start find v(settle) at=200n
+meas tran settle_fall when v(settle)=half fall=1
+meas tran run_rise when v(run)=half rise=1
+meas tran settle_search max v(settle) from=1u to=14.5u
+meas tran settle_off find v(settle) at=14.7u
+meas tran settle_restart find v(settle) at=14.9u
+
 * Print in ns and us
+let settle_lag_ns = (settle_fall - run_rise) * 1e9
 let decision2_us = (decision2_time - enable_time) * 1e6
 let done_us = (done_time - enable_time) * 1e6
 let window1 = window1 * 1e9
@@ -119,6 +131,12 @@ echo "reset_done = $&reset_done"
 echo "slow_after_d1 = $&slow_after_d1"
 echo "slow_after_d2 = $&slow_after_d2"
 echo "slow_after_d3 = $&slow_after_d3"
+echo "settle_reset = $&settle_reset"
+echo "settle_start = $&settle_start"
+echo "settle_lag_ns = $&settle_lag_ns"
+echo "settle_search = $&settle_search"
+echo "settle_off = $&settle_off"
+echo "settle_restart = $&settle_restart"
 rusage trantime
 .endc
 .end

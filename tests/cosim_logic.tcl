@@ -76,6 +76,12 @@ set checks {
     slow_after_d1    7.9    8.1
     slow_after_d2    3.9    4.1
     slow_after_d3    0.9    1.1
+    settle_reset     0.0    0.2
+    settle_start     1.6    2.0
+    settle_lag_ns   -0.5    0.5
+    settle_search    0.0    0.2
+    settle_off       0.0    0.2
+    settle_restart   1.6    2.0
 }
 
 # Compare

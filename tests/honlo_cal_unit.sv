@@ -15,6 +15,7 @@ module honlo_cal_unit;
   logic       run;
   logic       done;
   logic       fail;
+  logic       settle;
 
   honlo_cal dut (
     .ref_clk (ref_clk),
@@ -23,7 +24,8 @@ module honlo_cal_unit;
     .code    (code),
     .run     (run),
     .done    (done),
-    .fail    (fail)
+    .fail    (fail),
+    .settle  (settle)
   );
 
   int passed = 0;
@@ -73,6 +75,13 @@ module honlo_cal_unit;
   int      code_changes;
 
   always @(posedge run) window_start = $realtime;
+
+  // Record settle's edges
+  realtime settle_fall;
+  int      settle_rises;
+
+  always @(negedge settle) settle_fall = $realtime;
+  always @(posedge settle) settle_rises++;
 
   always @(negedge run) begin
     if (window_count < 16) windows[window_count] = ($realtime - window_start) / REF_PERIOD_NS;
@@ -149,8 +158,27 @@ module honlo_cal_unit;
 
     // Check reset with en low
     repeat (5) @(posedge ref_clk);
-    check("reset holds code 16 with run low", code == 16 && !run && !done && !fail,
-          $sformatf("code %0d run %b done %b fail %b", code, run, done, fail));
+    check("reset holds code 16 with run low", code == 16 && !run && !done && !fail && settle === 1'b0,
+          $sformatf("code %0d run %b done %b fail %b settle %b", code, run, done, fail, settle));
+
+    // Check settle from en to the first window
+    $display("settle");
+    centre_ghz    = 1.8;
+    slope         = 0.0127;
+    divider_alive = 1'b1;
+    start_search();
+    #1.0;
+    check("settle rises with en, before reset releases", settle === 1'b1 && run === 1'b0,
+          $sformatf("settle %b run %b", settle, run));
+    @(posedge run);
+    window_start = $realtime;
+    #0.001;
+    check("settle falls as the first window opens", settle === 1'b0 && $abs(settle_fall - window_start) < 0.001,
+          $sformatf("settle %b, %.3f ns before run", settle, window_start - settle_fall));
+    settle_rises = 0;
+    finish_search(cycles);
+    check("settle stays low through the search", done && settle === 1'b0 && settle_rises == 0,
+          $sformatf("done %b settle %b, %0d rises", done, settle, settle_rises));
 
     // Check windows and timing on a nominal curve
     $display("nominal curve");
@@ -213,9 +241,12 @@ module honlo_cal_unit;
     #(10 * REF_PERIOD_NS);
     en = 1'b0;
     #0.1;
-    check("en low returns to reset at once", code == 16 && !run && !done && !fail,
-          $sformatf("code %0d run %b done %b fail %b", code, run, done, fail));
+    check("en low returns to reset at once", code == 16 && !run && !done && !fail && settle === 1'b0,
+          $sformatf("code %0d run %b done %b fail %b settle %b", code, run, done, fail, settle));
+    settle_rises = 0;
     curve("search after the toggle", 1.80, 0.0127, cycles);
+    check("settle rises again after the toggle", settle_rises == 1 && settle === 1'b0,
+          $sformatf("%0d rises, settle %b", settle_rises, settle));
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "honlo_cal unit test failed");
