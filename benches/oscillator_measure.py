@@ -151,3 +151,169 @@ def device_noise(vectors, instances):
     if not found:
         raise MeasureError(f"no device noise inside {', '.join(instances)}")
     return found
+
+
+def referred_densities(vectors, instances):
+    """Noise current density of each device, in A^2/Hz, at the test source of a .noise run.
+
+    ngspice gives each device's output noise in V/sqrt(Hz), and the ratio of the output
+    to the input noise spectrum is the transfer from the test current to the output."""
+    try:
+        transfer = float(vectors["onoise_spectrum"]) / float(vectors["inoise_spectrum"])
+    except (KeyError, ZeroDivisionError) as error:
+        raise MeasureError(f"the noise vectors hold no usable spectrum: {error}") from error
+    if not (np.isfinite(transfer) and transfer > 0):
+        raise MeasureError(f"the transfer to the output is {transfer}")
+    return {device: (value / transfer) ** 2 for device, value in device_noise(vectors, instances).items()}
+
+
+def spice_lines(text):
+    """Statements of a SPICE text, lower case, with continuations joined and comments removed."""
+    lines = []
+    for line in text.lower().split("\n"):
+        line = re.split(r"\s[$;]|^[$;]", line)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise MeasureError("a continuation line opens the text")
+            lines[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuits(text):
+    """Ports and statements of each subcircuit in a SPICE text."""
+    found, current = {}, None
+    for line in spice_lines(text):
+        words = line.split()
+        if words[0] == ".subckt":
+            if current is not None:
+                raise MeasureError(f"subcircuit {words[1]} opens inside another")
+            ports = [word for word in words[2:] if "=" not in word]
+            current = found.setdefault(words[1], (ports, []))
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            current[1].append(line)
+    return found
+
+
+def leaf_kind(model):
+    """Kind of a kit device from its model name."""
+    for part, kind in (("fet", "mos"), ("__res", "resistor"), ("__cap", "capacitor"), ("diode", "diode"), ("__ind", "inductor")):
+        if part in model:
+            return kind
+    return None
+
+
+def flatten(elements, definitions, prefix="", nets=None):
+    """Leaf devices under element lines as (path, kind, model, nets), with nets named from the top.
+
+    kind is mos, resistor, capacitor or diode for kit devices, and resistor, inductor,
+    parasitic or source for plain elements. A MOS device's nets are drain, gate, source
+    and body. Node 0 is global, and a block's own nets take its path as a prefix."""
+    nets = nets or {}
+
+    def rename(net):
+        if net in nets:
+            return nets[net]
+        return net if net == "0" or not prefix else prefix + net
+
+    leaves = []
+    for line in elements:
+        words = [word for word in line.split() if "=" not in word]
+        if not words or words[0].startswith("."):
+            continue
+        name = words[0]
+        path = prefix + name
+        if name[0] == "x":
+            model = words[-1]
+            terminals = [rename(net) for net in words[1:-1]]
+            if model in definitions:
+                ports, body = definitions[model]
+                if len(ports) != len(terminals):
+                    raise MeasureError(f"{path} gives {len(terminals)} nets to {model}, which has {len(ports)} ports")
+                leaves += flatten(body, definitions, path + ".", dict(zip(ports, terminals)))
+                continue
+            kind = leaf_kind(model)
+            if kind is None:
+                raise MeasureError(f"{path} uses {model}, which is neither a subcircuit of the netlist nor a kit device")
+            leaves.append((path, kind, model, terminals))
+        elif name[0] == "m":
+            leaves.append((path, "mos", words[5] if len(words) > 5 else "", [rename(net) for net in words[1:5]]))
+        elif name[0] in "rcldvie":
+            kind = {"r": "resistor", "c": "parasitic", "l": "inductor", "d": "diode"}.get(name[0], "source")
+            leaves.append((path, kind, name[0], [rename(net) for net in words[1:3]]))
+        else:
+            raise MeasureError(f"{path} is an element that the noise places do not know")
+    return leaves
+
+
+NOISY = ("mos", "resistor", "diode")
+
+
+def assign_places(leaves, tank, tail, supplies):
+    """Place of each device, tank or tail, by its distance in nets from the places' nodes.
+
+    A MOS device with a drain or source on a tank node belongs to the tank. Every other
+    device takes the place whose node it reaches through fewer nets, never through a
+    supply or the other place's nodes. The tank's search crosses no net of the bench,
+    because the blocks meet there only through the bench's sources, and the tail's search
+    stays inside the block that holds the tail node. Plain capacitors stand for wiring
+    and join nothing. A device that reaches neither place, or both at one distance, is
+    an error."""
+    tank, tail = set(tank), set(tail)
+    blocks = {net.rpartition(".")[0] + "." for net in tail}
+    linking = [leaf for leaf in leaves if leaf[1] != "parasitic"]
+    searches = {
+        "tank": (tank, tail, linking, lambda net: "." in net or net in tank),
+        "tail": (tail, tank, [leaf for leaf in linking if leaf[0].startswith(tuple(blocks))], lambda net: True),
+    }
+    distance = {}
+    for place, (seeds, other, members, crosses) in searches.items():
+        reached, frontier, hops = {}, set(seeds), 0
+        while frontier:
+            for net in frontier:
+                reached[net] = hops
+            following = set()
+            for _, _, _, terminals in members:
+                if any(net in frontier and crosses(net) for net in terminals):
+                    following |= {net for net in terminals if net not in reached}
+            frontier, hops = following - supplies - other, hops + 1
+        distance[place] = (reached, {leaf[0] for leaf in members})
+
+    places, stray = {}, []
+    for path, kind, _, terminals in leaves:
+        if kind in ("parasitic", "source", "inductor"):
+            continue
+        if kind == "mos" and (terminals[0] in tank or terminals[2] in tank):
+            places[path] = "tank"
+            continue
+        near = {}
+        for place, (reached, members) in distance.items():
+            hops = [reached[net] for net in terminals if net in reached]
+            if path in members and hops:
+                near[place] = min(hops)
+        if not near or (len(near) == 2 and near["tank"] == near["tail"]):
+            stray.append(path)
+        else:
+            places[path] = min(near, key=near.get)
+    if stray:
+        raise MeasureError(f"devices in no place: {', '.join(stray)}")
+    return places
+
+
+def noise_owners(found, places):
+    """Device of each noise vector, by the longest device path that starts its name.
+
+    A vector that no placed device owns is an error, because its noise would go uncounted."""
+    owners = {}
+    for name in found:
+        path = name.partition(".")[2]
+        candidates = [device for device in places if path == device or path.startswith(device + ".")]
+        if not candidates:
+            raise MeasureError(f"the noise of {name} belongs to no placed device")
+        owners[name] = max(candidates, key=len)
+    return owners

@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from oscillator_measure import MeasureError, crossings, device_noise, frequency, injection_isf, isf_figures, periodic_resample, phase_noise_dbc, phase_shift  # noqa: E402
+from oscillator_measure import (MeasureError, NOISY, assign_places, crossings, flatten, frequency, injection_isf, isf_figures,  # noqa: E402
+                                noise_owners, periodic_resample, phase_noise_dbc, phase_shift, referred_densities, spice_lines, subcircuits)
 
 TARGET_HZ = 1.8e9
 OFFSET_HZ = 1e6
@@ -22,6 +23,10 @@ AFTER = 60e-9
 READ_FROM = 40e-9
 STEP = 2e-12
 
+# Tie settle low, as after the first window
+PORT_NETS = {"vdd": "vdd", "vss": "0", "iref": "iref", "en": "en", "settle": "0", "vtune": "vtune", "outp": "outp", "outn": "outn",
+             **{f"code{bit}": f"code{bit}" for bit in range(5)}}
+TANK_LOAD = Path(__file__).resolve().parent / "tank_load.inc"
 FIXTURE = """
 vsupply vdd 0 {vdd}
 ireference iref 0 dc 200u
@@ -30,42 +35,71 @@ rtune vtune_drive vtune 1k
 venable enable_source 0 {vdd}
 renable enable_source en 1k
 CODE_LINES
-xcore vdd 0 iref en vtune outp outn code4 code3 code2 code1 code0 TAIL_PORT honlo_core_probe
+CORE_LINE
 xinductor outp outn honlo_inductor
-.include "TANK_LOAD"
-""".replace("TANK_LOAD", str(Path(__file__).resolve().parent / "tank_load.inc"))
+"""
+PUSH_STEP = 200e-6
 
 
 def say(text):
     print(text, flush=True)
 
 
-def core_devices(netlist):
-    """Pair devices, the PMOS pair's source node and the tail mirror of honlo_core, by their connections."""
-    match = re.search(r"(?ims)^\.subckt\s+honlo_core\s+([^\n]*)\n(.*?)^\.ends", netlist.replace("\n+", " "))
-    if not match:
-        raise MeasureError("the netlist has no subcircuit honlo_core")
-    devices = []
-    for line in match[2].split("\n"):
-        words = line.split()
-        if len(words) >= 6 and words[0][0].lower() in "xm" and "fet" in words[5].lower():
-            devices.append((words[0], words[1].lower(), words[2].lower(), words[3].lower(), words[5].lower()))
-    pairs = [device for device in devices if {device[1], device[2]} == {"outp", "outn"}]
-    sources = {device[3] for device in pairs if "pfet" in device[4]}
-    if len(pairs) < 4 or len(sources) != 1:
-        raise MeasureError(f"no cross-coupled pairs with one PMOS source node in honlo_core: {pairs}")
-    tail = sources.pop()
-    gates = {device[2] for device in devices if device[1] == tail and "pfet" in device[4]}
-    mirror = [device[0] for device in devices if device[2] in gates and "pfet" in device[4]]
-    if not mirror:
-        raise MeasureError(f"no PMOS drives the tail node {tail}")
-    return [(device[0], device[4]) for device in pairs], tail, mirror
+class Core:
+    """The core's devices and places by connectivity, and its closed and open-loop copies."""
 
+    def __init__(self, netlist):
+        self.definitions = subcircuits(netlist)
+        if "honlo_core" not in self.definitions:
+            raise MeasureError("the netlist has no subcircuit honlo_core")
+        self.ports, self.body = self.definitions["honlo_core"]
+        missing = [port for port in self.ports if port not in PORT_NETS]
+        if missing or len(self.ports) != len(PORT_NETS):
+            raise MeasureError(f"honlo_core has ports {' '.join(self.ports)}, not those the bench drives")
 
-def probe_netlist(netlist, tail):
-    """The core again, under another name, with its tail node as one more port."""
-    match = re.search(r"(?ims)^\.subckt\s+honlo_core\s+([^\n]*)\n(.*?)^\.ends\s*\S*", netlist.replace("\n+", " "))
-    return f".subckt honlo_core_probe {match[1]} {tail}\n{match[2]}.ends honlo_core_probe\n"
+        # Find the pairs and the tail node
+        # Take the blocks and their loads, and none of the bench's sources and resistors
+        blocks = [line for line in spice_lines(self.fixture("honlo_core", "") + TANK_LOAD.read_text()) if line.startswith("x")]
+        self.leaves = flatten(blocks, self.definitions)
+        self.pairs = [leaf for leaf in self.leaves if leaf[0].startswith("xcore.") and leaf[1] == "mos"
+                      and {leaf[3][0], leaf[3][1]} == {"outp", "outn"}]
+        sources = {leaf[3][2] for leaf in self.pairs if "pfet" in leaf[2]}
+        if len(self.pairs) < 4 or len(sources) != 1 or any(leaf[0].count(".") != 1 for leaf in self.pairs):
+            raise MeasureError(f"no cross-coupled pairs with one PMOS source node at the top of honlo_core: {self.pairs}")
+        self.tail = sources.pop()
+        if not self.tail.startswith("xcore."):
+            raise MeasureError(f"the tail node {self.tail} is a port of honlo_core")
+
+        # Place every device
+        self.places = assign_places(self.leaves, {"outp", "outn"}, {self.tail}, {"vdd", "0"})
+        self.kinds = {leaf[0]: leaf[1] for leaf in self.leaves}
+
+    def fixture(self, model, extra):
+        nets = " ".join(PORT_NETS[port] for port in self.ports)
+        return FIXTURE.replace("CORE_LINE", f"xcore {nets}{extra} {model}")
+
+    def probes(self):
+        """The core with its tail node as one more port, closed and with the pair gates held."""
+        tail = self.tail.partition(".")[2]
+        held = {leaf[0].partition(".")[2] for leaf in self.pairs}
+        opened = []
+        for line in self.body:
+            words = line.split()
+            if words[0] in held:
+                words[2] = f"held_{words[2]}"
+            opened.append(" ".join(words))
+        closed = "\n".join(self.body)
+        return (f".subckt honlo_core_probe {' '.join(self.ports)} {tail}\n{closed}\n.ends honlo_core_probe\n"
+                f".subckt honlo_core_open {' '.join(self.ports)} {tail} held_outp held_outn\n" + "\n".join(opened) +
+                "\n.ends honlo_core_open\n")
+
+    def count(self, place):
+        """Devices of a place by kind."""
+        found = {}
+        for device, where in self.places.items():
+            if where == place:
+                found[self.kinds[device]] = found.get(self.kinds[device], 0) + 1
+        return found
 
 
 def code_lines(code):
@@ -77,8 +111,18 @@ def code_lines(code):
 
 
 class Runner:
-    def __init__(self, folder, header, netlist, probe):
-        self.folder, self.header, self.netlist, self.probe, self.count = folder, header, netlist, probe, 0
+    def __init__(self, folder, header, netlist, core):
+        self.folder, self.header, self.netlist, self.core, self.count = folder, header, netlist, core, 0
+        self.probe = core.probes()
+
+    def body(self, code, opened=None, extra=""):
+        """The bench around the closed core, or around the open core with its pair gates held."""
+        if opened is None:
+            core = self.core.fixture("honlo_core_probe", " tail_node")
+        else:
+            core = self.core.fixture("honlo_core_open", " tail_node held_outp held_outn")
+            core += f"vheld_p held_outp 0 dc {opened[0]:.6f}\nvheld_n held_outn 0 dc {opened[1]:.6f}\n"
+        return core.replace("CODE_LINES", code_lines(code)) + f".include \"{TANK_LOAD}\"\n" + extra
 
     def run(self, name, body, control):
         """Run one deck and return its log, failing on any error."""
@@ -103,8 +147,7 @@ def waveform(path, columns):
 
 def oscillate(runner, code, tag, injection="", extra_save=""):
     """Transient from a small imbalance; returns time and the differential voltage."""
-    body = FIXTURE.replace("CODE_LINES", code_lines(code)).replace("TAIL_PORT", "tail_node") + injection
-    body += "\n.ic v(outp)=0.9 v(outn)=0.8\n"
+    body = runner.body(code, extra=injection + "\n.ic v(outp)=0.9 v(outn)=0.8\n")
     stop = SETTLE + AFTER
     # Save the probes before the run, because wrdata of an unsaved device probe writes its last value only
     control = (f"save outp outn tail_node {extra_save}\ntran {STEP} {stop} 0 {STEP}\nlinearize\n"
@@ -146,65 +189,107 @@ def read_raw(path):
     return dict(zip(names, values))
 
 
-def noise_plot(runner, code, frequency_hz, place, devices):
-    """Noise density of each device, in A^2/Hz, referred to a test current at the place."""
+def noise_plot(runner, code, held, frequency_hz, place):
+    """Noise density of each device of a place, in A^2/Hz, at a test current there, with the loop open."""
     nodes, output = {"tank": ("outp outn", "v(outp,outn)"), "tail": ("vdd tail_node", "v(tail_node)")}[place]
-    body = FIXTURE.replace("CODE_LINES", code_lines(code)).replace("TAIL_PORT", "tail_node") + f"\nitest {nodes} dc 0 ac 1\n"
+    body = runner.body(code, opened=held, extra=f"itest {nodes} dc 0 ac 1\n")
     tag = f"noise_{place}_{frequency_hz:.0f}"
     control = (f"set filetype=ascii\nnoise {output} itest lin 2 {frequency_hz} {1.001 * frequency_hz} 1\n"
                f"setplot noise1\nwrite {tag}.raw\n")
     runner.run(tag, body, control)
     vectors = read_raw(runner.folder / f"{tag}.raw")
-    transfer = vectors["onoise_spectrum"] / vectors["inoise_spectrum"]
-    # Take every device of the core, inductor and buffer, and none of the bench's sources
-    found = device_noise(vectors, ("xcore", "xinductor", "xbuffer"))
-    densities = {device: (value / transfer) ** 2 for device, value in found.items() if devices(device)}
-    if not densities:
-        raise MeasureError(f"no device noise in {tag}")
+
+    # Take every device of the simulated blocks, and none of the bench's sources
+    blocks = tuple(sorted({device.partition(".")[0] for device in runner.core.places}))
+    found = referred_densities(vectors, blocks)
+    owners = noise_owners(found, runner.core.places)
+    densities = {}
+    for name, density in found.items():
+        if runner.core.places[owners[name]] == place:
+            densities[owners[name]] = densities.get(owners[name], 0.0) + density
+
+    # Check that every noisy device of the place made noise
+    silent = [device for device, where in runner.core.places.items()
+              if where == place and runner.core.kinds[device] in NOISY and device not in densities]
+    if silent:
+        raise MeasureError(f"{', '.join(silent)} made no noise in {tag}")
     return densities
 
 
-def operating_gm(runner, code, probes):
-    body = FIXTURE.replace("CODE_LINES", code_lines(code)).replace("TAIL_PORT", "tail_node")
-    control = "op\n" + "\n".join(f"print {probe}" for probe in probes)
-    log = runner.run("operating_point", body, control)
-    values = [float(value) for value in re.findall(r"(?m)^@\S+\s*=\s*(\S+)", log)]
-    if len(values) != len(probes) or min(values) <= 0:
-        raise MeasureError("the pairs' operating transconductance was not printed")
-    return values
+def operating_point(runner, code, probes):
+    """Tank voltages and the pairs' transconductance at the closed core's operating point."""
+    names = ["v(outp)", "v(outn)"] + probes
+    log = runner.run("operating_point", runner.body(code), "op\n" + "\n".join(f"print {name}" for name in names))
+    values = []
+    for name in names:
+        match = re.search(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log)
+        if not match:
+            raise MeasureError(f"{name} was not printed at the operating point")
+        values.append(float(match[1]))
+    if min(values[2:]) <= 0 or abs(values[0] - values[1]) > 0.02:
+        raise MeasureError(f"the operating point is not the balanced one: {dict(zip(names, values))}")
+    return values[:2], values[2:]
+
+
+def pushing(runner, code):
+    """Frequency change per change of tail current, from a current added to the tail node."""
+    found = []
+    for sign, tag in ((1, "push_up"), (-1, "push_down")):
+        time, (differential, _) = oscillate(runner, code, tag, injection=f"\nipush vdd tail_node dc {sign * PUSH_STEP:.6e}\n")
+        found.append(frequency(time, differential, SETTLE + AFTER - 40e-9))
+    return (found[0] - found[1]) / (2 * PUSH_STEP)
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist_path = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    netlist = Path(netlist_path).read_text()
     say(f"phase_noise: corner {os.environ.get('SIGNOFF_CORNER', '?')}, an estimate from .noise and impulse injection")
 
-    # Find the devices and expose the tail
-    pairs, tail, mirror = core_devices(netlist)
-    runner = Runner(folder, header, netlist_path, probe_netlist(netlist, tail))
-    say(f"phase_noise: pairs {', '.join(name for name, _ in pairs)}, tail node {tail}, mirror {', '.join(mirror)}")
+    # Place every device of the simulated blocks
+    core = Core(Path(netlist_path).read_text())
+    runner = Runner(folder, header, netlist_path, core)
+    say(f"phase_noise: pairs {', '.join(leaf[0] for leaf in core.pairs)}, tail node {core.tail}")
+    for place in ("tank", "tail"):
+        counted = core.count(place)
+        say(f"phase_noise: {place} place holds {sum(counted.values())} devices: "
+            + ", ".join(f"{number} {kind}" for kind, number in sorted(counted.items())))
+        say(f"devices_{place} = {sum(number for kind, number in counted.items() if kind in NOISY)}")
+    say(f"phase_noise: tail place: {', '.join(sorted(device for device, where in core.places.items() if where == 'tail'))}")
 
     # Calibrated code
     code, f0 = find_code(runner)
     say(f"phase_noise: calibrated code {code} at {f0 / 1e9:.4f} GHz")
 
+    # Densities from .noise at the biased core with its cross-coupling open
+    probes = [f"@m.{leaf[0]}.m{leaf[2]}[gm]" for leaf in core.pairs]
+    held, gm_op = operating_point(runner, code, probes)
+    say(f"phase_noise: pair gates held at {held[0]:.4f} and {held[1]:.4f} V in the open-loop .noise runs")
+    plots = [
+        ("white", noise_plot(runner, code, held, f0, "tank"), "tank", True),
+        ("flicker", noise_plot(runner, code, held, OFFSET_HZ, "tank"), "tank", False),
+        ("white", noise_plot(runner, code, held, 2 * f0, "tail"), "tail", True),
+        ("flicker", noise_plot(runner, code, held, OFFSET_HZ, "tail"), "tail", False),
+    ]
+
     # Reference run with the pairs' transconductance
-    probes = [f"@m.xcore.{name}.m{kind}[gm]" for name, kind in pairs]
     time, vectors = oscillate(runner, code, "reference", extra_save=" ".join(probes))
     differential, gms = vectors[0], vectors[2:]
     period = 1 / frequency(time, differential, SETTLE - 15e-9)
 
     # Check that each pair device's transconductance follows the cycle
     cycle = (time > SETTLE - period) & (time <= SETTLE)
-    for (name, _), gm in zip(pairs, gms):
+    for leaf, gm in zip(core.pairs, gms):
         if not np.ptp(gm[cycle]) > 0.1 * np.max(np.abs(gm[cycle])):
-            raise MeasureError(f"the transconductance of {name} does not vary over the cycle")
+            raise MeasureError(f"the transconductance of {leaf[0]} does not vary over the cycle")
     reference_edges = crossings(time, differential)
     start = reference_edges[reference_edges > SETTLE - 2 * period][0]
     late = time > SETTLE - 5e-9
     amplitude = (np.max(differential[late]) - np.min(differential[late])) / 2
     say(f"amplitude_v = {amplitude:.4f}")
+
+    # Pushing by the tail current
+    push = pushing(runner, code)
+    say(f"pushing_mhz_per_ma = {push / 1e9:.4f}")
 
     # Inject charge of both signs at equal phases, across the tank and into the tail
     isf = {"tank": [], "tail": []}
@@ -224,36 +309,32 @@ def main():
 
     # Noise modulation of each pair device, from its transconductance over the cycle
     phases = start + period * np.arange(FINE_PHASES) / FINE_PHASES
-    gm_op = operating_gm(runner, code, probes)
-    modulation = {name.lower(): np.sqrt(np.maximum(np.interp(phases, time, gm), 0) / op)
-                  for (name, _), gm, op in zip(pairs, gms, gm_op)}
+    modulation = {leaf[0]: np.sqrt(np.maximum(np.interp(phases, time, gm), 0) / op)
+                  for leaf, gm, op in zip(core.pairs, gms, gm_op)}
 
-    # Densities from .noise at the biased core
-    in_mirror = lambda device: any(f".{name.lower()}." in device.lower() + "." for name in mirror)
-    in_tank = lambda device: not in_mirror(device)
+    # Carry each ISF to the fine grid
     fine = {place: periodic_resample(values, FINE_PHASES) for place, values in isf.items()}
-    sources = [
-        ("white", noise_plot(runner, code, f0, "tank", in_tank), fine["tank"], True),
-        ("flicker", noise_plot(runner, code, OFFSET_HZ, "tank", in_tank), fine["tank"], False),
-        ("white", noise_plot(runner, code, 2 * f0, "tail", in_mirror), fine["tail"], True),
-        ("flicker", noise_plot(runner, code, OFFSET_HZ, "tail", in_mirror), fine["tail"], False),
-    ]
+    sources = [(band, densities, fine[place], white) for band, densities, place, white in plots]
 
     # Weight each device by its effective ISF
     terms, shares = [], {}
     for band, densities, place_isf, white in sources:
         for device, density in densities.items():
-            pair = next((name for name in modulation if f".{name}." in device.lower() + "."), None)
-            rms, mean = isf_figures(place_isf, modulation[pair] if pair else None)
+            rms, mean = isf_figures(place_isf, modulation.get(device))
             weight = rms if white else mean
             terms.append((density, weight))
-            shares[f"{device} {band}"] = density * weight ** 2
+            shares[(device, band)] = (density, density * weight ** 2)
 
-    # Print the estimate and the largest shares
+    # Print the estimate and every share above 0.1%
     estimate = phase_noise_dbc(OFFSET_HZ, terms)
-    total = sum(shares.values())
-    for name, value in sorted(shares.items(), key=lambda item: -item[1])[:12]:
-        say(f"phase_noise: share {100 * value / total:5.1f}% {name}")
+    total = sum(share for _, share in shares.values())
+    for (device, band), (density, share) in sorted(shares.items(), key=lambda item: -item[1][1]):
+        if share >= 1e-3 * total:
+            say(f"phase_noise: share {100 * share / total:5.1f}% {device} {band} ({core.places[device]}, {density:.3e} A^2/Hz)")
+    for place in ("tank", "tail"):
+        for band in ("white", "flicker"):
+            part = sum(share for (device, kind), (_, share) in shares.items() if kind == band and core.places[device] == place)
+            say(f"share_{place}_{band}_pct = {100 * part / total:.2f}")
     tank_rms, _ = isf_figures(isf["tank"])
     _, tail_dc = isf_figures(isf["tail"])
     say(f"isf_tank_rms = {tank_rms:.4e}")
@@ -261,7 +342,7 @@ def main():
     say(f"code = {code}")
     say(f"f_ghz = {f0 / 1e9:.5f}")
     say(f"pn_1mhz_dbc = {estimate:.2f}")
-    say(f"phase_noise: an estimate on the schematic from {runner.count} ngspice runs")
+    say(f"phase_noise: an estimate from {runner.count} ngspice runs on {netlist_path}")
 
 
 if __name__ == "__main__":
