@@ -15,7 +15,7 @@ REFERENCE_HZ = 40e6
 DIVIDE = 16
 EARLY_TARGETS = (45, 45)
 GATE_AVERAGE_S = 10e-9
-COLUMNS = ("en", "div", "run", "code4", "code3", "code2", "code1", "code0", "done", "fail", "gate")
+COLUMNS = ("en", "div", "run", "code4", "code3", "code2", "code1", "code0", "done", "fail", "gate", "tail")
 
 
 def load(path):
@@ -85,6 +85,14 @@ def mean_between(time, values, start, stop):
     return float(np.trapezoid(samples, points) / (stop - start))
 
 
+def tail_currents(time, waves, found):
+    """Mean tail current in the first and last of the windows, in mA."""
+    first, last = (1e3 * abs(mean_between(time, waves["tail"], *found[index])) for index in (0, -1))
+    if not first > 0:
+        raise MeasureError("the tail carries no current in the first window")
+    return {"tail_first_ma": first, "tail_last_ma": last, "tail_drift_pct": 100 * (last - first) / first}
+
+
 def cpu_rate(log, simulated):
     """CPU seconds per simulated microsecond from ngspice's own account."""
     match = re.search(r"Total analysis time \(seconds\) = ([\d.eE+-]+)", log)
@@ -120,6 +128,7 @@ def decisions(time, waves, vdd):
         figures[f"f_ghz_{index + 1}"] = divided_frequency(time, waves, half, opening, closing) / 1e9
         # Average the gate node over 10 ns, because it carries half the tank swing
         figures[f"gate_v_{index + 1}"] = mean_between(time, waves["gate"], opening - GATE_AVERAGE_S, opening)
+    figures.update(tail_currents(time, waves, found))
 
     # Check that each step went the way its count says
     for index in range(2):
@@ -142,6 +151,7 @@ def calibration(time, waves, vdd):
     final = divided_frequency(time, waves, half, done[0] + 30e-9, time[-1])
     initial = divided_frequency(time, waves, half, *found[0])
     return {
+        **tail_currents(time, waves, found),
         "code": code_at(time, waves, time[-1], half),
         "fail": int(waves["fail"][-1] > half),
         "done_us": (done[0] - enable[0]) * 1e6,

@@ -32,7 +32,8 @@ def search(vco_hz, codes, windows, stop, done_at=None):
     for (opening, closing), value in zip(windows, codes[1:]):
         code[time >= closing + 50e-9] = value
     waves = {"en": np.where(time > 50e-9, VDD, 0.0), "div": gated, "run": run, "fail": 0 * time,
-             "done": np.where(time > (done_at or stop * 2), VDD, 0.0), "gate": 0.5 + 0 * time}
+             "done": np.where(time > (done_at or stop * 2), VDD, 0.0), "gate": 0.5 + 0 * time,
+             "tail": -4.2e-3 + 0 * time}
     for bit in range(5):
         waves[f"code{bit}"] = np.where((code >> bit) & 1, VDD, 0.0)
     return time, waves
@@ -59,6 +60,28 @@ def test_gate_is_averaged_over_the_swing():
     figures = whole_circuit.decisions(time, waves, VDD)
     assert figures["gate_v_1"] == pytest.approx(0.2, abs=0.02)
     assert figures["gate_v_2"] == pytest.approx(0.3, abs=0.02)
+
+
+@pytest.mark.parametrize("first, last", [(4.2e-3, 4.0e-3), (4.0e-3, 4.2e-3)])
+def test_tail_current_in_the_first_and_last_windows(first, last):
+    # The PMOS drain current is negative, and a ripple at the VCO frequency averages out
+    print(f"whole circuit: tail current from {first * 1e3} to {last * 1e3} mA", flush=True)
+    windows = [(300e-9, 700e-9), (850e-9, 1250e-9)]
+    time, waves = search(1.9e9, [16, 24, 28], windows, 1.6e-6)
+    level = np.where(time < 800e-9, first, last)
+    waves["tail"] = -level * (1 + 0.3 * np.sin(2 * np.pi * 3.6e9 * time))
+    figures = whole_circuit.decisions(time, waves, VDD)
+    assert figures["tail_first_ma"] == pytest.approx(first * 1e3, rel=0.01)
+    assert figures["tail_last_ma"] == pytest.approx(last * 1e3, rel=0.01)
+    assert figures["tail_drift_pct"] == pytest.approx(100 * (last - first) / first, abs=0.2)
+
+
+def test_tail_without_current_fails():
+    windows = [(300e-9, 700e-9), (850e-9, 1250e-9)]
+    time, waves = search(1.9e9, [16, 24, 28], windows, 1.6e-6)
+    waves["tail"] = 0 * time
+    with pytest.raises(MeasureError):
+        whole_circuit.decisions(time, waves, VDD)
 
 
 def test_two_slow_decisions():
