@@ -16,10 +16,9 @@ xenable enable_in 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__buf_2
 vrun run_source 0 pulse(0 {vdd} 20n 100p 100p 1 2)
 rrun run_source run_in 500
 xrun run_in 0 0 vdd_logic vdd_logic run sky130_fd_sc_hd__buf_2
-* Hold settle high from en to run, as the logic does before its first window
-vsettle settle_source 0 pulse(0 {vdd} 1n 100p 100p 19n 1)
-rsettle settle_source settle_in 500
-xsettle settle_in 0 0 vdd_logic vdd_logic settle sky130_fd_sc_hd__buf_2
+* Raise settle with en and hold it through the run, as the logic does for its first 250 ns,
+* so that the tail reaches its current before the 50 ns measure starts
+xsettle enable_in 0 0 vdd_logic vdd_logic settle sky130_fd_sc_hd__buf_2
 
 * Bank at code 16
 vhigh bit_high 0 {vdd}

@@ -98,6 +98,8 @@ While designing, run one bench at one corner with `make BENCH CORNER=tt` (for ex
 
 The divider's first edge comes half a division after run rises, so a count of N over 16 reference cycles stands for (N - 0.5) times 40 MHz, and the target of 45 counts sits at 1.78 GHz. The bank is placed so that code 16 and then code 24 clear that frequency by at least 1% at every corner (see the corner table in `doc/design_notes.rst`).
 
+The logic's settle output is high from the moment en rises until the first window opens, and low otherwise. It closes the switch across the core's tail-filter resistor, so that the reference diode charges the 10 pF filter directly while the oscillator starts. The filter's own time constant is about 11 µs, and with the switch open its 1.1 MOhm resistor keeps the diode's noise off the tail gate.
+
 A window that counts nothing, or a final count more than 10% from 450, raises fail and keeps the nearest code seen. Every wait is bounded in reference cycles. After done, run stays high and the divider runs freely. The targets of decisions 1 and 2 must never exceed 46 counts, and elaboration stops with an error if they do.
 
 ## Files
