@@ -15,7 +15,7 @@ REFERENCE_HZ = 40e6
 DIVIDE = 16
 EARLY_TARGETS = (45, 45)
 GATE_AVERAGE_S = 10e-9
-COLUMNS = ("en", "div", "run", "code4", "code3", "code2", "code1", "code0", "done", "fail", "gate", "tail")
+COLUMNS = ("en", "div", "run", "code4", "code3", "code2", "code1", "code0", "done", "fail", "gate", "bias", "tail")
 
 
 def load(path):
@@ -86,11 +86,13 @@ def mean_between(time, values, start, stop):
 
 
 def tail_currents(time, waves, found):
-    """Mean tail current in the first and last of the windows, in mA."""
+    """Mean tail current and tail gate voltage in the first and last of the windows, in mA and V."""
     first, last = (1e3 * abs(mean_between(time, waves["tail"], *found[index])) for index in (0, -1))
     if not first > 0:
         raise MeasureError("the tail carries no current in the first window")
-    return {"tail_first_ma": first, "tail_last_ma": last, "tail_drift_pct": 100 * (last - first) / first}
+    gate_first, gate_last = (mean_between(time, waves["bias"], *found[index]) for index in (0, -1))
+    return {"tail_first_ma": first, "tail_last_ma": last, "tail_drift_pct": 100 * (last - first) / first,
+            "tail_gate_drift_mv": 1e3 * (gate_last - gate_first)}
 
 
 def cpu_rate(log, simulated):

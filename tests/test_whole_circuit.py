@@ -33,7 +33,7 @@ def search(vco_hz, codes, windows, stop, done_at=None):
         code[time >= closing + 50e-9] = value
     waves = {"en": np.where(time > 50e-9, VDD, 0.0), "div": gated, "run": run, "fail": 0 * time,
              "done": np.where(time > (done_at or stop * 2), VDD, 0.0), "gate": 0.5 + 0 * time,
-             "tail": -4.2e-3 + 0 * time}
+             "bias": 0.65 + 0 * time, "tail": -4.2e-3 + 0 * time}
     for bit in range(5):
         waves[f"code{bit}"] = np.where((code >> bit) & 1, VDD, 0.0)
     return time, waves
@@ -70,10 +70,12 @@ def test_tail_current_in_the_first_and_last_windows(first, last):
     time, waves = search(1.9e9, [16, 24, 28], windows, 1.6e-6)
     level = np.where(time < 800e-9, first, last)
     waves["tail"] = -level * (1 + 0.3 * np.sin(2 * np.pi * 3.6e9 * time))
+    waves["bias"] = np.where(time < 800e-9, 0.650, 0.652)
     figures = whole_circuit.decisions(time, waves, VDD)
     assert figures["tail_first_ma"] == pytest.approx(first * 1e3, rel=0.01)
     assert figures["tail_last_ma"] == pytest.approx(last * 1e3, rel=0.01)
     assert figures["tail_drift_pct"] == pytest.approx(100 * (last - first) / first, abs=0.2)
+    assert figures["tail_gate_drift_mv"] == pytest.approx(2.0, abs=0.01)
 
 
 def test_tail_without_current_fails():
