@@ -147,7 +147,26 @@ Two things about the measured ISF are not what a textbook LC tank gives.
 * A pulse of zero charge alone moved the phase by about a tenth of the ISF's peak, the same for either sign. The breakpoints of the pulse change ngspice's steps. Half the difference of the two signs cancels it.
 * After a pulse at the peak of the swing, where a lossless tank would gain no phase, the phase went on moving for about 40 ns. The amplitude kick reaches the frequency through the varactor, and the varactor's gate bias settles through its 2 kOhm resistors. The bench reads the phase 40 to 60 ns after the pulse, so that noise at 1 MHz, which is far slower, sees the whole response.
 
-The bench (``signoff sim signoff/honlo.toml phase_noise --corner CORNER``, schematic core) gives these estimates at 1 MHz offset.
+Noise places
+~~~~~~~~~~~~
+
+Every device of the simulated blocks (core, inductor, buffer and the tank load) is assigned to one of two places, the tank (outp and outn) or the tail (the PMOS pair's common source), and the bench stops if one is left over. The assignment uses connections only, so it serves the schematic and a flat extracted core alike, whatever the devices are called:
+
+* A MOS device with a drain or source on outp or outn belongs to the tank. These are the pairs.
+* Every other device takes the place whose node it reaches through fewer nets. Neither search crosses a supply or the other place's node. The tank's search crosses only the blocks' own nets, because the blocks meet elsewhere only through the bench's sources. The tail's search stays inside the core. Plain capacitors stand for wiring and join nothing, so an extracted coupling capacitance cannot move a device.
+
+The pairs' common source node is found the same way, as the one source node of the PMOS devices whose drain and gate are the two tank nodes. Each ``.noise`` vector must belong to a placed device, and each placed MOS device and resistor must make noise, so a poly resistor that ngspice turns silent stops the bench. At typical the schematic gives 66 noisy devices in the tank place and 9 in the tail place. The tail place holds the reference diode, the tail device, the enable switches, the filter resistor and capacitor, and the settle switch with its inverter.
+
+The ``.noise`` runs open the cross-coupling. A copy of the core holds every pair gate at the voltage of the closed core's operating point (0.780 V at typical and code 18), and the densities are referred to a test current at the place through this open-loop transfer. The tank runs at f0 (white) and 1 MHz (flicker band), the tail runs at 2 f0 and 1 MHz. The pushing, the frequency change per change of tail current, is taken from two transients with 200 µA added to and taken from the tail node.
+
+Tail filter
+~~~~~~~~~~~
+
+The reference diode's flicker noise reached the tail multiplied by 21 squared, and with the diode counted the estimate at typical was -111.55 dBc/Hz, over the binding -112. The tail gate is therefore fed from the diode through a 1.1 MOhm res_high_po_0p35 resistor, with a 10.2 pF MIM array (six units of 29 µm) from the filtered node to vdd, which puts the corner near 14 kHz. The resistor's own noise on the gate falls as 4kT/(R(ωC)²) above the corner. The enable switch sits between the filtered node and the tail gate, so that the diode keeps the filter capacitor at its bias while en is low. It is 20 µm wide because its channel noise reaches the tail gate unfiltered.
+
+At enable the tail gates (about 1.8 pF at vdd) share charge with the filter capacitor. A transmission gate across the resistor, driven by the logic's settle output, closes from en rising until the first window opens, so that the diode recharges the node within tens of nanoseconds instead of the filter's 11 µs. After the switch opens the node carries no current, so it holds its level through the search.
+
+The bench (``signoff sim signoff/honlo.toml phase_noise --corner CORNER -j 1``, schematic core, every device counted) gives these estimates at 1 MHz offset.
 
 .. list-table:: Phase-noise estimate at the calibrated code
    :header-rows: 1
@@ -158,32 +177,49 @@ The bench (``signoff sim signoff/honlo.toml phase_noise --corner CORNER``, schem
      - Amplitude (V)
      - Phase noise (dBc/Hz)
      - Flicker of the nfet pair (share)
+     - Filter resistor (share)
+     - Tail device (share)
+     - Pushing (MHz/mA)
    * - tt
      - 18
-     - 1.799
-     - 1.36
-     - -115.91
-     - 67%
+     - 1.797
+     - 1.37
+     - -115.31
+     - 58%
+     - 11%
+     - 16%
+     - -35.4
    * - ss_hot
-     - 17
-     - 1.793
-     - 1.01
-     - -116.82
-     - 60%
+     - 16
+     - 1.806
+     - 1.03
+     - -116.32
+     - 57%
+     - 3%
+     - 14%
+     - -26.9
    * - ss_cold
      - 21
-     - 1.804
-     - 1.29
-     - -118.09
-     - 56%
+     - 1.796
+     - 1.32
+     - -118.64
+     - 52%
+     - 0.5%
+     - 27%
+     - -37.5
    * - ff_cold
      - 19
-     - 1.803
+     - 1.800
      - 1.76
-     - -118.79
-     - 74%
+     - -117.12
+     - 54%
+     - 21%
+     - 14%
+     - -24.4
 
-Every corner meets the binding -112 dBc/Hz with 3.9 dB or more to spare on the schematic. The stretch row, -118 dBc/Hz at typical, is missed by 2.1 dB and stands in ``signoff/pending``. The nfet pair's flicker noise, up-converted through the mean of its effective ISF, leads at every corner, followed by the tail's white and flicker noise. The bench modulates flicker noise like white noise, by the square root of the transconductance. Flicker noise that followed the transconductance itself would lower the nfet pair's term by about 2 dB at typical, so the figures above lean to the pessimistic side.
+Every corner meets the binding -112 dBc/Hz with 3.3 dB or more to spare on the schematic, and typical is the worst. The stretch row, -118 dBc/Hz at typical, is missed by 2.7 dB and stands in ``signoff/pending``. The nfet pair's flicker noise, up-converted through the mean of its effective ISF, leads at every corner, so the stretch row needs a longer nfet channel, which the sizer must weigh against the bank span. The filter resistor's share is largest at ff_cold, where the resistor is at its low corner. At ss_cold the tail device runs out of saturation and its gate noise hardly reaches the tail current. The reference diode itself gives less than 0.1% at every corner. The pushing is negative at every corner, because a larger amplitude raises the varactor's mean capacitance. The bench modulates flicker noise like white noise, by the square root of the transconductance. Flicker noise that followed the transconductance itself would lower the nfet pair's term by about 2 dB at typical, so the figures above lean to the pessimistic side.
+
+At typical the first_decisions bench (``signoff sim signoff/honlo.toml first_decisions --corner tt``) made the same decisions as before the filter, 46 and 43 counts, codes 24 and 20, the second decision 1.226 µs after en. The tail carried 3.911 mA in the first window and 3.942 mA in the second, and the tail gate moved by -0.43 mV between them. That movement is an artefact of the whole-circuit benches' 10 ps time step. The core alone with the filter switch open, from its operating point at typical and code 18, shows the gate falling by 0.7 mV/µs at 10 ps but rising by 0.26 mV/µs at 2.5 ps. The rise is the expected recovery from the 3 mV kick that the tail node's step at oscillation start couples through the tail device's gate-drain capacitance, with the filter's 11 µs time constant. In the whole circuit that kick comes while settle is high, so the diode absorbs it. The 10 ps step's error current, about 10 nA, was absorbed by the diode before the filter, and now it charges the filter capacitor. Extrapolated over a whole search at 10 ps, with the filter's time constant, it would raise the tail by a few percent and pull the frequency down by up to about 0.3% (the pushing is -35 MHz/mA). The calibration bench was not rerun, so that estimate is not measured.
 
 Whole-circuit CPU time
 ----------------------
@@ -285,6 +321,15 @@ Design failures
    * - An empty window selected the nearest code.
      - The logic compared a zero count like any other.
      - A window that counts nothing raises fail.
+   * - With the reference diode counted, the estimate at typical was -111.55 dBc/Hz, over the binding -112.
+     - The bench had put into the tail place only the PMOS devices whose gate was the tail gate, so the diode fell into the tank place, where its noise has no path. Its flicker noise reaches the tail multiplied by 21 squared.
+     - Every device is placed by its connections, and the bench stops on one left over. The tail gate is filtered from the diode (1.1 MOhm, 10.2 pF) with a settle switch across the resistor. At typical the estimate is now -115.31 dBc/Hz.
+   * - The ``.noise`` densities were referred through the closed loop, at its unstable operating point.
+     - The test current saw the pairs' negative resistance.
+     - The ``.noise`` runs use a copy of the core with every pair gate held at the operating point's voltage.
+   * - first_decisions stopped 12 ns after en with a time step too small, once the logic had its settle output.
+     - Not isolated. The stop came with the new logic library even with settle tied low, and went away with ref 1 ns later, with a 350 ps logic delay, or with the earlier library, all on the same analog circuit.
+     - The whole-circuit fixture gives every node 1 TOhm to ground (``.option rshunt``), with which the run completes.
    * - Tool traps in ngspice, vlnggen and Icarus.
      - Control-language variables named code or step fail, vectors are lost on reset, ``$&$name`` does not expand in foreach, ``<`` inside let is read as a redirection, ``rusage totaltime`` prints nothing, vlnggen names its output ``.so`` and exits 0 when Verilator fails, ``ref`` is a reserved word in SystemVerilog, Icarus's ``$error`` takes a plain string only, and a d_cosim instance that can't load its library prints an error while ngspice simulates on without the logic.
      - The decks use other names, carry values over in the const plot and avoid those forms. The build moves vlnggen's output by name, so a missing library stops it, and every make target that runs a bench builds the library first. The logic's clock port is ``ref_clk`` and its messages are plain strings.
