@@ -219,6 +219,8 @@ The bench (``signoff sim signoff/honlo.toml phase_noise --corner CORNER -j 1``, 
 
 Every corner meets the binding -112 dBc/Hz with 3.3 dB or more to spare on the schematic, and typical is the worst. The stretch row, -118 dBc/Hz at typical, is missed by 2.7 dB and stands in ``signoff/pending``. The nfet pair's flicker noise, up-converted through the mean of its effective ISF, leads at every corner, so the stretch row needs a longer nfet channel, which the sizer must weigh against the bank span. The filter resistor's share is largest at ff_cold, where the resistor is at its low corner. At ss_cold the tail device runs out of saturation and its gate noise hardly reaches the tail current. The reference diode itself gives less than 0.1% at every corner. The pushing is negative at every corner, because a larger amplitude raises the varactor's mean capacitance. The bench modulates flicker noise like white noise, by the square root of the transconductance. Flicker noise that followed the transconductance itself would lower the nfet pair's term by about 2 dB at typical, so the figures above lean to the pessimistic side.
 
+The startup bench raises settle with en, as the logic does, and holds it through its 150 ns. With the filter in place the smallest amplitude 100 ns after enable over the 10 mismatch samples was 1.209 V at tt, 0.830 V at ss_hot, 1.171 V at ss_cold and 1.695 V at ff_cold (``signoff sim signoff/honlo.toml startup --corner CORNER``), against the row's 0.6 V. The power bench, which also raises settle with en, gave 8.06 mW at typical.
+
 At typical the first_decisions bench (``signoff sim signoff/honlo.toml first_decisions --corner tt``) made the same decisions as before the filter, 46 and 43 counts, codes 24 and 20, the second decision 1.226 µs after en. The tail carried 3.911 mA in the first window and 3.942 mA in the second, and the tail gate moved by -0.43 mV between them. That movement is an artefact of the whole-circuit benches' 10 ps time step. The core alone with the filter switch open, from its operating point at typical and code 18, shows the gate falling by 0.7 mV/µs at 10 ps but rising by 0.26 mV/µs at 2.5 ps. The rise is the expected recovery from the 3 mV kick that the tail node's step at oscillation start couples through the tail device's gate-drain capacitance, with the filter's 11 µs time constant. In the whole circuit that kick comes while settle is high, so the diode absorbs it. The 10 ps step's error current, about 10 nA, was absorbed by the diode before the filter, and now it charges the filter capacitor. Extrapolated over a whole search at 10 ps, with the filter's time constant, it would raise the tail by a few percent and pull the frequency down by up to about 0.3% (the pushing is -35 MHz/mA). The calibration bench was not rerun, so that estimate is not measured.
 
 Whole-circuit CPU time

@@ -30,13 +30,13 @@ Every figure below comes from the schematic, because the core is not drawn yet. 
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| startup, smallest amplitude of 10 mismatch samples (V) | at least 0.6 | 1.198 | 0.820 | 1.158 | 1.687 | startup |
-| phase_noise at 1 MHz, estimate (dBc/Hz) | at most -112, at tt at most -118 (stretch) | -115.91 | -116.82 | -118.09 | -118.79 | phase_noise |
+| startup, smallest amplitude of 10 mismatch samples (V) | at least 0.6 | 1.209 | 0.830 | 1.171 | 1.695 | startup |
+| phase_noise at 1 MHz, estimate (dBc/Hz) | at most -112, at tt at most -118 (stretch) | -115.31 | -116.32 | -118.64 | -117.12 | phase_noise |
 | fine_tuning, smallest span over the codes (%) | at least 2 | 4.04 | 3.54 | 2.56 | 3.94 | tuning |
 | first_decisions_time (us) | at most 2 | 1.23 | 1.23 | 1.23 | 1.23 | first_decisions |
 | first_decisions, match with the model | at least 1 | not built | not built | not built | not built | none yet |
 | calibration, error from 1.8 GHz (%) | at most 0.8 | 0.056 | - | - | - | calibration |
-| power (mW) | at most 14 | 8.12 | - | - | - | power |
+| power (mW) | at most 14 | 8.06 | - | - | - | power |
 | residual_error, initial_error, model_agreement | see the specification | not built | not built | not built | not built | none yet |
 | inductor_q at 1.8 GHz (printed) | none | 9.96 | 6.33 | 9.97 | 18.18 | inductor |
 | varactor_gate_body (V) | at most 1.8 | 1.674 | 1.572 | 1.654 | 1.768 | tuning |
