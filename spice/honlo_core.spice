@@ -35,12 +35,39 @@ xcfp outp vss sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95
 xcfn outn vss sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95
 
 * Bank drivers
-* Two inverters give the switch gate and its inverse for the bias resistors
-xbd0 vdd vss code0 on0 off0 honlo_core_driver
-xbd1 vdd vss code1 on1 off1 honlo_core_driver
-xbd2 vdd vss code2 on2 off2 honlo_core_driver
-xbd3 vdd vss code3 on3 off3 honlo_core_driver
-xbd4 vdd vss code4 on4 off4 honlo_core_driver
+* Divider of 19 equal poly units sets the bank's two rails as fractions of vdd. bias (8/19) holds an off
+* switch's nodes where the swing at code 0 stays inside the supply at ff_cold. high (17/19) is the on
+* switch's gate level, kept below vdd by the switch nodes' 2nd-harmonic ripple, which the gate follows.
+* Units of 1.76 kOhm draw 54 uA at 1.8 V and settle the rails well within the 4-cycle code wait
+xru1 vss nbias1 vss sky130_fd_pr__res_high_po_0p35 l=1.5
+xru2 nbias1 nbias2 vss sky130_fd_pr__res_high_po_0p35 l=1.5
+xru3 nbias2 nbias3 vss sky130_fd_pr__res_high_po_0p35 l=1.5
+xru4 nbias3 nbias4 vss sky130_fd_pr__res_high_po_0p35 l=1.5
+xru5 nbias4 nbias5 vss sky130_fd_pr__res_high_po_0p35 l=1.5
+xru6 nbias5 nbias6 vss sky130_fd_pr__res_high_po_0p35 l=1.5
+xru7 nbias6 nbias7 vss sky130_fd_pr__res_high_po_0p35 l=1.5
+xru8 nbias7 bias vss sky130_fd_pr__res_high_po_0p35 l=1.5
+xru9 bias nhigh1 vss sky130_fd_pr__res_high_po_0p35 l=1.5
+xru10 nhigh1 nhigh2 vss sky130_fd_pr__res_high_po_0p35 l=1.5
+xru11 nhigh2 nhigh3 vss sky130_fd_pr__res_high_po_0p35 l=1.5
+xru12 nhigh3 nhigh4 vss sky130_fd_pr__res_high_po_0p35 l=1.5
+xru13 nhigh4 nhigh5 vss sky130_fd_pr__res_high_po_0p35 l=1.5
+xru14 nhigh5 nhigh6 vss sky130_fd_pr__res_high_po_0p35 l=1.5
+xru15 nhigh6 nhigh7 vss sky130_fd_pr__res_high_po_0p35 l=1.5
+xru16 nhigh7 nhigh8 vss sky130_fd_pr__res_high_po_0p35 l=1.5
+xru17 nhigh8 high vss sky130_fd_pr__res_high_po_0p35 l=1.5
+xru18 high nvdd1 vss sky130_fd_pr__res_high_po_0p35 l=1.5
+xru19 nvdd1 vdd vss sky130_fd_pr__res_high_po_0p35 l=1.5
+* 1.8 pF a rail holds it while a bit's nodes charge and against the gates' ripple
+xcbias bias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchigh high vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* Bit drivers
+xbd0 vdd vss high bias code0 on0 off0 honlo_core_driver
+xbd1 vdd vss high bias code1 on1 off1 honlo_core_driver
+xbd2 vdd vss high bias code2 on2 off2 honlo_core_driver
+xbd3 vdd vss high bias code3 on3 off3 honlo_core_driver
+xbd4 vdd vss high bias code4 on4 off4 honlo_core_driver
 
 * Bank bit 0
 * Unit MIM of 93 fF a side, switch of 9.2 um a unit for a bank Q near 40,
@@ -82,9 +109,15 @@ xr4b b4 off4 vss sky130_fd_pr__res_high_po_0p35 l=8.8
 .ends honlo_core
 
 * Bank bit driver
-.subckt honlo_core_driver vdd vss bit on off
-xmp1 off bit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xmn1 off bit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xmp2 on off vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmn2 on off vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+.subckt honlo_core_driver vdd vss high bias bit on off
+* Inverse of the bit
+xmp1 nbit bit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmn1 nbit bit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* Switch gate between vss and high, n-well on vdd, which keeps the pfet off while nbit is at vdd
+xmp2 on nbit high vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xmn2 on nbit vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* Resistor end at bias while the bit is off and at vss while it is on. An nfet passes bias with
+* about 1 V of gate drive, where a pfet would have less than its threshold at ss_cold
+xmn3 off nbit bias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmn4 off bit vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 .ends honlo_core_driver
