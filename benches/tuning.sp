@@ -47,11 +47,17 @@ let vdd = $supply
 let failed = 0
 let fmid = vector(32)
 let fspan = vector(32)
-save v(outp) v(outn) v(xdut.gatep) v(vtune) i(vsup)
+save v(outp) v(outn) v(xdut.gatep) v(xdut.gaten) v(vtune) v(xdut.tail) i(vsup)
+save v(xdut.a0) v(xdut.b0) v(xdut.on0) v(xdut.a1) v(xdut.b1) v(xdut.on1) v(xdut.a2) v(xdut.b2) v(xdut.on2)
+save v(xdut.a3) v(xdut.b3) v(xdut.on3) v(xdut.a4) v(xdut.b4) v(xdut.on4)
 let vgbmax = 0
 let amp16 = 0
 let amp31 = 0
 let idd = 0
+let switchpeak = 0
+let pairpeak = 0
+let varactorpeak = 0
+let troughmin = 10
 
 * Sweep codes and three tuning voltages
 * Keep vtune within vdd/2 +- 0.43 V, the range of the vtune port, because a wider range takes the
@@ -73,7 +79,8 @@ while ncode < 32
     let vt = vdd/2 + (nstep - 1)*0.43
     alterparam vt = $&vt
     reset
-    tran 10p 50n 0 uic
+    * Start from the operating point with the tank held apart, so that the bank's nodes start settled
+    tran 10p 50n 0 10p
 
     * Measure in the run's own plot and carry the values over as text
     let t1 = 0
@@ -88,6 +95,54 @@ while ncode < 32
     meas tran vpp pp vd from=25n to=50n
     meas tran iavg avg i(vsup) from=25n to=50n
     meas tran vgb max vg from=25n to=50n
+
+    * Take the largest voltage between any two terminals of each device group
+    let sw = 0*v(outp)
+    foreach bit 0 1 2 3 4
+      let x = abs(v(xdut.a$bit) - v(xdut.on$bit))
+      let sw = (sw + x + abs(sw - x))/2
+      let x = abs(v(xdut.b$bit) - v(xdut.on$bit))
+      let sw = (sw + x + abs(sw - x))/2
+      let x = abs(v(xdut.a$bit) - v(xdut.b$bit))
+      let sw = (sw + x + abs(sw - x))/2
+      let x = abs(v(xdut.a$bit))
+      let sw = (sw + x + abs(sw - x))/2
+      let x = abs(v(xdut.b$bit))
+      let sw = (sw + x + abs(sw - x))/2
+      let x = abs(v(xdut.on$bit))
+      let sw = (sw + x + abs(sw - x))/2
+    end
+    let pr = abs(v(outp) - v(outn))
+    foreach node outp outn
+      let x = abs(v($node))
+      let pr = (pr + x + abs(pr - x))/2
+      let x = abs(v($node) - v(xdut.tail))
+      let pr = (pr + x + abs(pr - x))/2
+    end
+    let vr = abs(v(vtune) - v(xdut.gatep))
+    let x = abs(v(vtune) - v(xdut.gaten))
+    let vr = (vr + x + abs(vr - x))/2
+
+    * Take the lowest node of the off switches, lifting the on switches' nodes out of reach
+    let low = 10 + 0*sw
+    foreach bit 0 1 2 3 4
+      let x = v(xdut.a$bit) + 10*b$bit
+      let low = (low + x - abs(low - x))/2
+      let x = v(xdut.b$bit) + 10*b$bit
+      let low = (low + x - abs(low - x))/2
+    end
+    let swpeak = -1
+    let prpeak = -1
+    let vrpeak = -1
+    let trough = -100
+    meas tran swpeak max sw from=25n to=50n
+    meas tran prpeak max pr from=25n to=50n
+    meas tran vrpeak max vr from=25n to=50n
+    meas tran trough min low from=25n to=50n
+    set swv = "$&swpeak"
+    set prv = "$&prpeak"
+    set vrv = "$&vrpeak"
+    set troughv = "$&trough"
     set t1v = "$&t1"
     set t26v = "$&t26"
     set vppv = "$&vpp"
@@ -95,6 +150,23 @@ while ncode < 32
     set vgbv = "$&vgb"
     setplot const
     destroy all
+
+    if $swv < 0 or $prv < 0 or $vrv < 0 or $troughv = -100
+      let failed = failed + 1
+      echo "tuning: rating measure missing at code $&ncode step $&nstep"
+    end
+    if $swv > switchpeak
+      let switchpeak = $swv
+    end
+    if $prv > pairpeak
+      let pairpeak = $prv
+    end
+    if $vrv > varactorpeak
+      let varactorpeak = $vrv
+    end
+    if $troughv < troughmin
+      let troughmin = $troughv
+    end
 
     let t1 = $t1v
     let t26 = $t26v
@@ -156,6 +228,21 @@ if failed = 0
   echo "amp16_v = $&amp16"
   echo "amp31_v = $&amp31"
   echo "idd_ma = $&iddm"
+  let switchexcess = switchpeak - vdd
+  let pairexcess = pairpeak - vdd
+  let varactorexcess = varactorpeak - vdd
+  let ratingexcess = switchexcess
+  if pairexcess > ratingexcess
+    let ratingexcess = pairexcess
+  end
+  if varactorexcess > ratingexcess
+    let ratingexcess = varactorexcess
+  end
+  echo "switch_excess_v = $&switchexcess"
+  echo "pair_excess_v = $&pairexcess"
+  echo "varactor_excess_v = $&varactorexcess"
+  echo "rating_excess_v = $&ratingexcess"
+  echo "bank_trough_v = $&troughmin"
 end
 .endc
 .end

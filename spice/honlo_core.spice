@@ -38,26 +38,27 @@ xcfn outn vss sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95
 * Divider of 19 equal poly units sets the bank's two rails as fractions of vdd. bias (8/19) holds an off
 * switch's nodes where the swing at code 0 stays inside the supply at ff_cold. high (17/19) is the on
 * switch's gate level, kept below vdd by the switch nodes' 2nd-harmonic ripple, which the gate follows.
-* Units of 1.76 kOhm draw 54 uA at 1.8 V and settle the rails well within the 4-cycle code wait
-xru1 vss nbias1 vss sky130_fd_pr__res_high_po_0p35 l=1.5
-xru2 nbias1 nbias2 vss sky130_fd_pr__res_high_po_0p35 l=1.5
-xru3 nbias2 nbias3 vss sky130_fd_pr__res_high_po_0p35 l=1.5
-xru4 nbias3 nbias4 vss sky130_fd_pr__res_high_po_0p35 l=1.5
-xru5 nbias4 nbias5 vss sky130_fd_pr__res_high_po_0p35 l=1.5
-xru6 nbias5 nbias6 vss sky130_fd_pr__res_high_po_0p35 l=1.5
-xru7 nbias6 nbias7 vss sky130_fd_pr__res_high_po_0p35 l=1.5
-xru8 nbias7 bias vss sky130_fd_pr__res_high_po_0p35 l=1.5
-xru9 bias nhigh1 vss sky130_fd_pr__res_high_po_0p35 l=1.5
-xru10 nhigh1 nhigh2 vss sky130_fd_pr__res_high_po_0p35 l=1.5
-xru11 nhigh2 nhigh3 vss sky130_fd_pr__res_high_po_0p35 l=1.5
-xru12 nhigh3 nhigh4 vss sky130_fd_pr__res_high_po_0p35 l=1.5
-xru13 nhigh4 nhigh5 vss sky130_fd_pr__res_high_po_0p35 l=1.5
-xru14 nhigh5 nhigh6 vss sky130_fd_pr__res_high_po_0p35 l=1.5
-xru15 nhigh6 nhigh7 vss sky130_fd_pr__res_high_po_0p35 l=1.5
-xru16 nhigh7 nhigh8 vss sky130_fd_pr__res_high_po_0p35 l=1.5
-xru17 nhigh8 high vss sky130_fd_pr__res_high_po_0p35 l=1.5
-xru18 high nvdd1 vss sky130_fd_pr__res_high_po_0p35 l=1.5
-xru19 nvdd1 vdd vss sky130_fd_pr__res_high_po_0p35 l=1.5
+* Units of 540 Ohm draw 175 uA at 1.8 V, so that the bias rail's 2.5 kOhm source holds it while the swing
+* builds up and pumps the switch nodes' mean
+xru1 vss nbias1 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru2 nbias1 nbias2 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru3 nbias2 nbias3 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru4 nbias3 nbias4 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru5 nbias4 nbias5 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru6 nbias5 nbias6 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru7 nbias6 nbias7 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru8 nbias7 bias vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru9 bias nhigh1 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru10 nhigh1 nhigh2 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru11 nhigh2 nhigh3 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru12 nhigh3 nhigh4 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru13 nhigh4 nhigh5 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru14 nhigh5 nhigh6 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru15 nhigh6 nhigh7 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru16 nhigh7 nhigh8 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru17 nhigh8 high vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru18 high nvdd1 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru19 nvdd1 vdd vss sky130_fd_pr__res_high_po_1p41 l=1.24
 * 1.8 pF a rail holds it while a bit's nodes charge and against the gates' ripple
 xcbias bias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xchigh high vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
