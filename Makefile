@@ -4,10 +4,12 @@ SIGNOFF ?= signoff
 CONFIG := signoff/honlo.toml
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES := inductor buffer div16 core_off startup tuning phase_noise power first_decisions first_decisions_delayed calibration
+BENCHES := inductor buffer div16 core_off startup tuning bank_rating phase_noise power first_decisions first_decisions_delayed calibration
+CROSSINGS := ff_hot,tt_rc_high,tt_rc_low
+CROSSING_BENCHES := inductor buffer div16 tuning startup power
 
 .PHONY: all setup build test unit signoff pending calibrate sizer device-fit $(BENCHES) \
-        sweep-supply-temperature sweep-noise-codes clean
+        crossings sweep-supply-temperature sweep-noise-codes clean
 
 all: build
 
@@ -69,6 +71,10 @@ sizer: setup
 
 device-fit: setup
 	$(PYTHON) sizer/fit_devices.py
+
+# Run each block's shortest bench at the crossings, outside CI and without mismatch
+crossings:
+	$(SIGNOFF) sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings
 
 # Sweeps that are too long for CI
 sweep-supply-temperature:
