@@ -119,8 +119,8 @@ xmn1 nbit bit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 
 xmp2 on nbit high vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xmn2 on nbit vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 * Resistor end at bias while the bit is off and at vss while it is on. An nfet passes bias with
-* about 1 V of gate drive, where a pfet would have less than its threshold at ss_cold. Its 2 um
-* add about half to bit 4's settling time constant, which stays near 20 ns
+* about 1 V of gate drive, where a pfet would have less than its threshold at ss_cold. 2 um is
+* enough, because the bias rail's own recovery sets the settling after a code change
 xmn3 off nbit bias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xmn4 off bit vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 .ends honlo_core_driver
