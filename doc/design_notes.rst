@@ -46,7 +46,7 @@ The first estimate comes from the sizer (``make sizer``), which scales every MIM
      - 1.825
      - 1.747
 
-The tuning bench (``signoff sim signoff/honlo.toml tuning --corner CORNER``, on the schematic core with the buffer and the top level's wire estimate on the tank) gives these figures. The CI run of ``signoff run`` simulates the same decks with the same netlists, writes its figures to ``build/signoff/honlo/spec/values.csv``, and printed the same figures at every corner.
+The tuning bench (``signoff sim signoff/honlo.toml tuning --corner CORNER``, on the schematic core with the buffer and the top level's wire estimate on the tank) gives these figures. Each of its runs starts from the operating point with the tank nodes held apart, so the bank's nodes and rails start settled. The runs are /tmp/bank/tun2_tt, tun2_sshot, tun2_sscold and tun2_ff, made with the core of the bank-bias section below.
 
 .. list-table:: Tuning bench, f(code) in GHz at vtune = vdd/2, and the smallest fine-tuning span
    :header-rows: 1
@@ -59,33 +59,35 @@ The tuning bench (``signoff sim signoff/honlo.toml tuning --corner CORNER``, on 
      - f(31)
      - Span (%)
    * - tt
-     - 2.119
-     - 1.964
-     - 1.840
-     - 1.735
-     - 1.657
-     - 4.04
+     - 2.092
+     - 1.945
+     - 1.825
+     - 1.724
+     - 1.648
+     - 3.91
    * - ss_hot
-     - 2.124
-     - 1.955
-     - 1.815
-     - 1.697
-     - 1.609
-     - 3.54
+     - 2.097
+     - 1.937
+     - 1.802
+     - 1.688
+     - 1.601
+     - 3.41
    * - ss_cold
-     - 2.273
-     - 2.059
-     - 1.895
-     - 1.764
-     - 1.668
-     - 2.56
+     - 2.246
+     - 2.044
+     - 1.887
+     - 1.760
+     - 1.667
+     - 2.86
    * - ff_cold
-     - 2.123
-     - 1.974
-     - 1.854
-     - 1.753
-     - 1.678
-     - 3.94
+     - 2.098
+     - 1.956
+     - 1.839
+     - 1.741
+     - 1.668
+     - 4.47
+
+An earlier form of the bench started every run with uic, so the bank's nodes were still charging through their bias resistors while it measured. With the previous core it read f(0) at typical as 2.119 GHz, against 2.098 GHz for the same core started from the operating point (run /tmp/bank/old_tt, a copy of the previous core under another name).
 
 The sizer's corner estimates miss by up to 9% (ss_cold). The sizer holds the varactor at its typical C-V point and scales it with the MIM, but at ss_cold the varactor's threshold rises and it sits lower on its C-V curve, which raises every code. The bank is therefore placed from the whole circuit, not from the estimate.
 
@@ -131,6 +133,87 @@ The whole circuit decides on the frequency that it runs in each window, which th
      - 2.1
 
 The clearance is the window's frequency against 1.78 GHz. The smallest, 1.1% at ss_cold in decision 2, is above the 1% that the plan asks for.
+
+Bank bias
+---------
+
+Each bank bit is a pair of MIM capacitors from the tank to the switch nodes (the drain and source of the bit's nfet). While the bit is off, the switch nodes carry about 87% of the tank's single-ended swing, so their DC level decides whether the switch stays inside its rating. The first core held them at vdd, and at code 0 they reached 2.97 V at ff_cold (switch_excess_v of 1.07 V in a run of the previous core through the present tuning bench, /tmp/bank/t2).
+
+The core now makes two rails from one divider of 19 equal res_high_po_1p41 units between vss and vdd. The rail bias (8/19 of vdd) feeds the bias resistors of every off bit, and the rail high (17/19 of vdd) is the gate level of every on switch. Each bit's driver connects its resistors to bias while the bit is off and to vss while it is on, so an on switch still has its channel at vss. The divider draws 175 µA at 1.8 V, and each rail has a 1.8 pF MIM to vss.
+
+The off-state level comes from the measured excursions at code 0, where every switch is off and the swing is largest. The bank_rating bench (``signoff sim signoff/honlo.toml bank_rating --corner CORNER --samples 0``, run /tmp/bank/br_all) steps vtune over its range and prints the largest voltage across any switch and the lowest switch node. The swing is lopsided, because the junction capacitance grows as the node falls. Rise is the largest voltage across a switch less the bias, and fall is the bias less the lowest node. A bias inside the window keeps the largest voltage at or below the supply and the lowest node above vss.
+
+.. list-table:: Switch excursions at code 0 about the bias, worst over the vtune range
+   :header-rows: 1
+
+   * - Corner
+     - Bias (V)
+     - Rise (V)
+     - Fall (V)
+     - Window (V)
+     - Window (fraction of vdd)
+   * - tt
+     - 0.758
+     - 0.856
+     - 0.700
+     - 0.700 to 0.944
+     - 0.389 to 0.524
+   * - ss_hot
+     - 0.716
+     - 0.653
+     - 0.646
+     - 0.646 to 1.047
+     - 0.380 to 0.616
+   * - ss_cold
+     - 0.716
+     - 0.867
+     - 0.704
+     - 0.704 to 0.833
+     - 0.414 to 0.490
+   * - ff_cold
+     - 0.800
+     - 1.079
+     - 0.755
+     - 0.755 to 0.821
+     - 0.397 to 0.432
+
+The four windows overlap from 0.414 to 0.432 of vdd, and 8/19 (0.421) sits near the middle. At vtune = vdd/2 alone the ff_cold window is 0.727 to 0.860 V, and the top of the vtune range narrows it because the swing grows there. A stacked or thick-oxide switch remains the fallback if the core's swing grows further.
+
+The on switches set the gate level. Their channel carries the tank's second-harmonic common-mode ripple (about 0.15 V at ff_cold and code 31), and the gate follows part of it through the channel capacitance. With the gates at vdd, the largest voltage across a switch reached 2.04 V at ff_cold and code 31. With the gates at 0.93 and 0.90 of vdd it was 1.90 and 1.85 V. These three figures come from copies of the core with ideal rail sources, which are not kept in the project. 17/19 (0.895) leaves 0.18 V less gate drive on an on switch at 1.7 V.
+
+The bias rail's source resistance is 2.5 kOhm. While the oscillation builds up, the switch nodes' mean rises and pumps the rail, which at ff_cold and code 0 stood 6 mV above its operating point 25 to 50 ns after the start and settled within 100 ns. A divider of four times the resistance (res_high_po_0p35 units) let the rail stand 23 mV high and settle in about 200 ns, which took a third of the ff_cold window.
+
+The tuning bench prints the largest voltage above the supply between any two terminals of any bank switch, any pair device and the varactor, over every code and the vtune range (``rating_excess_v``), and the lowest off switch node (``bank_trough_v``). The rows device_rating and bank_trough hold them at or below zero and at or above zero. Runs as in the tuning table.
+
+.. list-table:: Device rating on the tuning bench
+   :header-rows: 1
+
+   * - Corner
+     - rating_excess_v (V)
+     - Set by
+     - bank_trough_v (V)
+   * - tt
+     - -0.059
+     - a bank switch
+     - 0.057
+   * - ss_hot
+     - -0.058
+     - the varactor
+     - 0.069
+   * - ss_cold
+     - -0.009
+     - the varactor
+     - 0.012
+   * - ff_cold
+     - -0.021
+     - a bank switch
+     - 0.045
+
+At ff_cold and code 0 with mismatch, the device_rating_mismatch row (5 samples, seed 1, run /tmp/bank/br2_ff) gave rating_excess_v from -0.022 to -0.018 V and the lowest switch node from 0.043 to 0.048 V.
+
+The lower off-state bias leaves the switch junctions at 0.76 V of reverse bias in place of 1.8 V, so the off bits add a little capacitance. At tt, against the previous core in the same bench, f(0) fell by 0.24% and f(31) rose by 0.12% from the lower gate drive, while f(16) did not move. The bank's capacitance ratio (f(0)/f(31)) squared minus one went from 62.4% to 61.3%, and the smallest fine-tuning span from 3.90% to 3.91%. The amplitude at code 31 fell by 0.8%, and the supply current rose by the divider's 0.17 mA.
+
+The bank_settle bench (outside CI, run /tmp/bank/bs_tt) changes the code from 16 to 8 at 60 ns, which turns bit 4 off and charges its nodes from the bias rail. The rail dips by 0.17 V at tt and 0.21 V at ff_cold. The frequency is within 0.050% (tt) and 0.009% (ff_cold) of its settled value 50 ns after the change and settled 100 ns after it, when the logic's 4-cycle wait ends.
 
 Reference phase
 ---------------
