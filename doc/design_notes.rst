@@ -46,7 +46,7 @@ The first estimate comes from the sizer (``make sizer``), which scales every MIM
      - 1.825
      - 1.747
 
-The tuning bench (``signoff sim signoff/honlo.toml tuning --corner CORNER``, on the schematic core with the buffer and the top level's wire estimate on the tank) gives these figures. Each of its runs starts from the operating point with the tank nodes held apart, so the bank's nodes and rails start settled. The runs are /tmp/bank/tun2_tt, tun2_sshot, tun2_sscold and tun2_ff, made with the core of the bank-bias section below.
+The tuning bench (``signoff sim signoff/honlo.toml tuning --corner CORNER``, on the schematic core with the buffer and the top level's wire estimate on the tank) gives these figures. Each of its runs starts from the operating point with the tank nodes held apart, so the bank's nodes and rails start settled. The runs are /tmp/bank/tun3_tt, tun3_ss_hot, tun3_ss_cold and tun3_ff_cold, made with the core of the bank-bias section below.
 
 .. list-table:: Tuning bench, f(code) in GHz at vtune = vdd/2, and the smallest fine-tuning span
    :header-rows: 1
@@ -59,33 +59,33 @@ The tuning bench (``signoff sim signoff/honlo.toml tuning --corner CORNER``, on 
      - f(31)
      - Span (%)
    * - tt
-     - 2.092
-     - 1.945
-     - 1.825
-     - 1.724
-     - 1.648
-     - 3.91
-   * - ss_hot
-     - 2.097
+     - 2.082
      - 1.937
-     - 1.802
-     - 1.688
-     - 1.601
-     - 3.41
+     - 1.818
+     - 1.718
+     - 1.643
+     - 3.88
+   * - ss_hot
+     - 2.086
+     - 1.928
+     - 1.795
+     - 1.682
+     - 1.596
+     - 3.39
    * - ss_cold
-     - 2.246
-     - 2.044
-     - 1.887
-     - 1.760
-     - 1.667
-     - 2.86
+     - 2.231
+     - 2.033
+     - 1.878
+     - 1.753
+     - 1.661
+     - 2.85
    * - ff_cold
-     - 2.098
-     - 1.956
-     - 1.839
-     - 1.741
-     - 1.668
-     - 4.47
+     - 2.087
+     - 1.947
+     - 1.832
+     - 1.735
+     - 1.663
+     - 4.45
 
 An earlier form of the bench started every run with uic, so the bank's nodes were still charging through their bias resistors while it measured. With the previous core it read f(0) at typical as 2.119 GHz, against 2.098 GHz for the same core started from the operating point (run /tmp/bank/old_tt, a copy of the previous core under another name).
 
@@ -104,35 +104,37 @@ The whole circuit decides on the frequency that it runs in each window, which th
      - Clearance 1 (%)
      - Clearance 2 (%)
    * - tt
-     - 1.826
-     - 46
-     - 1.724
-     - 43
-     - 2.6
-     - 3.1
-   * - ss_hot
-     - 1.809
+     - 1.820
      - 45
-     - 1.693
-     - 42
-     - 1.6
-     - 4.9
-   * - ss_cold
-     - 1.887
-     - 47
-     - 1.760
-     - 44
-     - 6.0
-     - 1.1
-   * - ff_cold
-     - 1.841
-     - 46
-     - 1.742
-     - 44
+     - 1.720
+     - 43
+     - 2.2
      - 3.4
-     - 2.1
+   * - ss_hot
+     - 1.803
+     - 45
+     - 1.689
+     - 42
+     - 1.3
+     - 5.1
+   * - ss_cold
+     - 1.880
+     - 47
+     - 1.756
+     - 44
+     - 5.6
+     - 1.3
+   * - ff_cold
+     - 1.833
+     - 46
+     - 1.736
+     - 43
+     - 3.0
+     - 2.5
 
-The clearance is the window's frequency against 1.78 GHz. The smallest, 1.1% at ss_cold in decision 2, is above the 1% that the plan asks for.
+The runs are /tmp/bank/fd3_tt, fd3_sshot, fd3_sscold and fd3_ff, with the core of the bank-bias section below. The clearance is the window's frequency against 1.78 GHz. The smallest, 1.3% at ss_hot in decision 1 and at ss_cold in decision 2, is above the 1% that the bank placement needs. The 10 ps step reads every frequency about 0.15% low, so decision 2 at ss_cold really clears by about 1.2%.
+
+The lower gate drive of the bank-bias change raised f(24) at ss_cold by 0.2% and took its clearance to 0.94% (run /tmp/bank/fd2_sscold). The fixed MIM therefore went from 53 to 91 fF a side, which lowers every code by about 0.4% and evens the two smallest clearances.
 
 Bank bias
 ---------
@@ -183,7 +185,7 @@ The on switches set the gate level. Their channel carries the tank's second-harm
 
 The bias rail's source resistance is 2.5 kOhm. While the oscillation builds up, the switch nodes' mean rises and pumps the rail, which at ff_cold and code 0 stood 6 mV above its operating point 25 to 50 ns after the start and settled within 100 ns. A divider of four times the resistance (res_high_po_0p35 units) let the rail stand 23 mV high and settle in about 200 ns, which took a third of the ff_cold window.
 
-The tuning bench prints the largest voltage above the supply between any two terminals of any bank switch, any pair device and the varactor, over every code and the vtune range (``rating_excess_v``), and the lowest off switch node (``bank_trough_v``). The rows device_rating and bank_trough hold them at or below zero and at or above zero. Runs as in the tuning table.
+The tuning bench prints the largest voltage above the supply between any two terminals of any bank switch, any pair device and the varactor, over every code and the vtune range (``rating_excess_v``), and the lowest off switch node (``bank_trough_v``). The rows device_rating and bank_trough hold them at or below zero and at or above zero. The runs are those of the tuning table.
 
 .. list-table:: Device rating on the tuning bench
    :header-rows: 1
@@ -193,7 +195,7 @@ The tuning bench prints the largest voltage above the supply between any two ter
      - Set by
      - bank_trough_v (V)
    * - tt
-     - -0.059
+     - -0.061
      - a bank switch
      - 0.057
    * - ss_hot
@@ -201,17 +203,17 @@ The tuning bench prints the largest voltage above the supply between any two ter
      - the varactor
      - 0.069
    * - ss_cold
-     - -0.009
+     - -0.010
      - the varactor
      - 0.012
    * - ff_cold
-     - -0.021
+     - -0.024
      - a bank switch
-     - 0.045
+     - 0.044
 
-At ff_cold and code 0 with mismatch, the device_rating_mismatch row (5 samples, seed 1, run /tmp/bank/br2_ff) gave rating_excess_v from -0.022 to -0.018 V and the lowest switch node from 0.043 to 0.048 V.
+At ff_cold and code 0 with mismatch, the device_rating_mismatch row (5 samples, seed 1, run /tmp/bank/br3_ff) gave rating_excess_v from -0.025 to -0.021 V and the lowest switch node from 0.042 to 0.047 V. The same samples took the varactor's gate-to-body voltage up to 1.7996 V at the top of the vtune range, 0.4 mV under the varactor_gate_body row's limit, which has no mismatch run.
 
-The lower off-state bias leaves the switch junctions at 0.76 V of reverse bias in place of 1.8 V, so the off bits add a little capacitance. At tt, against the previous core in the same bench, f(0) fell by 0.24% and f(31) rose by 0.12% from the lower gate drive, while f(16) did not move. The bank's capacitance ratio (f(0)/f(31)) squared minus one went from 62.4% to 61.3%, and the smallest fine-tuning span from 3.90% to 3.91%. The amplitude at code 31 fell by 0.8%, and the supply current rose by the divider's 0.17 mA.
+The lower off-state bias leaves the switch junctions at 0.76 V of reverse bias in place of 1.8 V, so the off bits add a little capacitance. At tt, against the previous core in the same bench and both with the 53 fF fixed MIM (runs /tmp/bank/old_tt and /tmp/bank/tun2_tt), f(0) fell by 0.24% and f(31) rose by 0.12% from the lower gate drive, while f(16) did not move. The bank's capacitance ratio (f(0)/f(31)) squared minus one went from 62.4% to 61.3%, and the smallest fine-tuning span from 3.90% to 3.91%. The amplitude at code 31 fell by 0.8%, and the supply current rose by the divider's 0.17 mA. The power bench now reads 8.43 mW at tt (run /tmp/bank/pw3_tt).
 
 The bank_settle bench (outside CI, run /tmp/bank/bs_tt) changes the code from 16 to 8 at 60 ns, which turns bit 4 off and charges its nodes from the bias rail. The rail dips by 0.17 V at tt and 0.21 V at ff_cold. The frequency is within 0.050% (tt) and 0.009% (ff_cold) of its settled value 50 ns after the change and settled 100 ns after it, when the logic's 4-cycle wait ends.
 

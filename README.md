@@ -32,17 +32,17 @@ Every figure below comes from the schematic, because the core is not drawn yet. 
 |---|---|---|---|---|---|---|
 | startup, smallest amplitude of 10 mismatch samples (V) | at least 0.6 | 1.198 | 0.820 | 1.158 | 1.687 | startup |
 | phase_noise at 1 MHz, estimate (dBc/Hz) | at most -112, at tt at most -118 (stretch) | -115.91 | -116.82 | -118.09 | -118.79 | phase_noise |
-| fine_tuning, smallest span over the codes (%) | at least 2 | 3.91 | 3.41 | 2.86 | 4.47 | tuning |
+| fine_tuning, smallest span over the codes (%) | at least 2 | 3.88 | 3.39 | 2.85 | 4.45 | tuning |
 | first_decisions_time (us) | at most 2 | 1.23 | 1.23 | 1.23 | 1.23 | first_decisions |
 | first_decisions, match with the model | at least 1 | not built | not built | not built | not built | none yet |
 | calibration, error from 1.8 GHz (%) | at most 0.8 | 0.056 | - | - | - | calibration |
-| power (mW) | at most 14 | 8.12 | - | - | - | power |
+| power (mW) | at most 14 | 8.43 | - | - | - | power |
 | residual_error, initial_error, model_agreement | see the specification | not built | not built | not built | not built | none yet |
 | inductor_q at 1.8 GHz (printed) | none | 9.96 | 6.33 | 9.97 | 18.18 | inductor |
-| varactor_gate_body (V) | at most 1.8 | 1.722 | 1.642 | 1.691 | 1.799 | tuning |
-| device_rating, largest voltage above the supply on a bank switch, pair device or the varactor (V) | at most 0 | -0.059 | -0.058 | -0.009 | -0.021 | tuning |
-| bank_trough, lowest off switch node (V) | at least 0 | 0.057 | 0.069 | 0.012 | 0.045 | tuning |
-| device_rating_mismatch, code 0, 5 mismatch samples (V) | at most 0 | - | - | - | -0.018 | bank_rating |
+| varactor_gate_body (V) | at most 1.8 | 1.722 | 1.642 | 1.690 | 1.798 | tuning |
+| device_rating, largest voltage above the supply on a bank switch, pair device or the varactor (V) | at most 0 | -0.061 | -0.058 | -0.010 | -0.024 | tuning |
+| bank_trough, lowest off switch node (V) | at least 0 | 0.057 | 0.069 | 0.012 | 0.044 | tuning |
+| device_rating_mismatch, code 0, 5 mismatch samples (V) | at most 0 | - | - | - | -0.021 | bank_rating |
 | divider_toggle (GHz) | at least 2.5 | 3.6 | 3.6 | 3.2 | 3.6 | div16 |
 | divider_first_edge (VCO periods) | 8 | 8 | 8 | 8 | 8 | div16 |
 | divider_held_low (V) | at most 0.1 | 5.0e-7 | 1.4e-6 | 1.2e-7 | 2.4e-7 | div16 |
