@@ -39,7 +39,10 @@ Every figure below comes from the schematic, because the core is not drawn yet. 
 | power (mW) | at most 14 | 8.06 | - | - | - | power |
 | residual_error, initial_error, model_agreement | see the specification | not built | not built | not built | not built | none yet |
 | inductor_q at 1.8 GHz (printed) | none | 9.96 | 6.33 | 9.97 | 18.18 | inductor |
-| varactor_gate_body (V) | at most 1.8 | 1.674 | 1.572 | 1.654 | 1.768 | tuning |
+| varactor_gate_body (V) | at most 1.8 | 1.722 | 1.642 | 1.690 | 1.798 | tuning |
+| device_rating, largest voltage above the supply on a bank switch, pair device or the varactor (V) | at most 0 | -0.061 | -0.058 | -0.010 | -0.024 | tuning |
+| bank_trough, lowest off switch node (V) | at least 0 | 0.057 | 0.069 | 0.012 | 0.044 | tuning |
+| device_rating_mismatch, code 0, 5 mismatch samples (V) | at most 0 | - | - | - | -0.021 | bank_rating |
 | divider_toggle (GHz) | at least 2.5 | 3.6 | 3.6 | 3.2 | 3.6 | div16 |
 | divider_first_edge (VCO periods) | 8 | 8 | 8 | 8 | 8 | div16 |
 | divider_held_low (V) | at most 0.1 | 5.0e-7 | 1.4e-6 | 1.2e-7 | 2.4e-7 | div16 |
