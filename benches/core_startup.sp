@@ -7,9 +7,11 @@ ireference iref 0 dc 200u
 vtune_src vtune_drive 0 {vdd/2}
 rtune vtune_drive vtune 1k
 
-* Enable with a 100 ps edge through the pin's source resistance
+* Enable with a 100 ps edge through the pin's source resistance; settle rises with it and holds,
+* as the logic holds it until its first window
 venable enable_source 0 pulse({en_start*vdd} {vdd} 5n 100p 100p 1 2)
 renable enable_source en 500
+rsettle enable_source settle 500
 
 * Bank code through a source impedance
 vbit4 bit4_source 0 {vdd*floor(code/16)}
@@ -24,7 +26,7 @@ rbit1 bit1_source code1 1k
 rbit0 bit0_source code0 1k
 
 * Core, tank and buffer load
-xcore vdd 0 iref en vtune outp outn code4 code3 code2 code1 code0 honlo_core
+xcore vdd 0 iref en settle vtune outp outn code4 code3 code2 code1 code0 honlo_core
 xinductor outp outn honlo_inductor
 .include tank_load.inc
 

@@ -176,9 +176,9 @@ proc mos_width {type w l nf} {
 
 # Floorplan
 set W 182.0
-set Ytop 236.0
+set Ytop 298.0
 set yvtune 228.5
-set yvdd 232.0
+set yvdd 293.5
 set pfet_rows {168.5 195.5}
 set pfet_track 6.0
 
@@ -271,7 +271,7 @@ proc tail {} {
             }
             tail_ref {
                 sd_track $name even $yv $x0 $x1
-                sd_track $name odd $yi $cx 62
+                sd_track $name odd $yi $cx 36.7
                 gate_tie $name $cx $yi
             }
             default {
@@ -288,8 +288,7 @@ proc tail {} {
     # Sources up to the vdd bar
     foreach x [list [expr {$x0 + 0.3}] [expr {$x1 - 0.3}] [expr {[dv tail_ref cx] - 1.2}]] {
         stack $x $yv 2 3
-        vwire m3 $x $yv $yvdd 0.3
-        stack $x $yvdd 3 4
+        vwire m3 $x $yv 231.0 0.3
     }
 
     # Tail node down to the PMOS pair's source tracks
@@ -307,44 +306,139 @@ proc tail {} {
     tail_switches $cy $yi $ynb
 }
 
-# Enable switches: pass joins the tail gate to the diode, off pulls it to vdd
+# Enable switches and the tail-gate filter: the diode feeds the filter resistor and the
+# settle transmission gate, pass joins the filtered node to the tail gate, off pulls it to vdd
 proc tail_switches {cy yi ynb} {
     global yvdd Ytop
     set yen [expr {$Ytop - 1.5}]
-    mos pass nfet 10 0.15 1 58.0 $cy
-    sd_track pass odd $yi 55 62.8
+    set yv [expr {$cy + 3.0}]
+
+    # Pass device: sources to nbias, drain down to the filter node
+    mos pass nfet 10 0.15 2 40.0 $cy
     foreach x [strips pass even] {
         stack $x [expr {$cy + 1.2}] 1 3
         vwire m3 $x [expr {$cy + 1.2}] $ynb 0.2
         stack $x $ynb 2 3
     }
-    gate_side pass 60.5
-    gate_tie pass 60.5 $yen
-    vwire m3 60.5 [bottom_bar pass] $Ytop 0.2
+    set ynf 200.0
+    set xd [strips pass odd]
+    stack $xd [expr {$cy - 1.5}] 1 3
+    vwire m3 $xd [expr {$cy - 1.5}] $ynf 0.2
+    stack $xd $ynf 2 3
+    gate_side pass 48.5
+    gate_tie pass 48.5 $yen
+    vwire m3 48.5 [bottom_bar pass] $Ytop 0.2
 
+    # Off device
     set yoff [expr {$ynb + 3.0}]
     mos off pfet 2 0.15 1 54.0 $yoff
-    lassign [strips off all] xs xd
+    lassign [strips off all] xs xo
     set ys [expr {$yoff + 0.6}]; set yd [expr {$yoff - 0.6}]
     stack $xs $ys 1 3
     stack $xs [ring_top off] 1 3
     vwire m3 $xs $ys $yvdd 0.2
     stack $xs $yvdd 3 4
-    stack $xd $yd 1 2
-    hwire m2 $xd 55.8 $yd 0.16
+    stack $xo $yd 1 2
+    hwire m2 $xo 55.8 $yd 0.16
     stack 55.8 $yd 2 3
     vwire m3 55.8 $yd $ynb 0.2
     stack 55.8 $ynb 2 3
     gate_side off 52.3
     gate_tie off 52.3 $yen
     vwire m3 52.3 [bottom_bar off] $yen 0.2
-    hwire m2 52.3 60.5 $yen 0.16
+    hwire m2 48.5 52.3 $yen 0.16
+
+    # Settle transmission gate across the filter resistor
+    set cyg 201.0
+    mos settle_n nfet 4 0.15 1 27.0 $cyg
+    mos settle_p pfet 4 0.15 1 34.5 $cyg
+    foreach name {settle_n settle_p} {
+        sd_track $name even [expr {$cyg + 1.0}] 26.5 36.7
+        sd_track $name odd [expr {$cyg - 1.0}] 26.9 47.6
+    }
+    stack 36.5 [expr {$cyg + 1.0}] 2 3
+    vwire m3 36.5 [expr {$cyg + 1.0}] $yi 0.2
+    stack 36.5 $yi 2 3
+    ring_tie settle_p 35.1 $yv
+    hwire m2 32.0 35.4 $yv 0.16
+    foreach {name x y} {settle_n 25.3 196.0 settle_p 32.8 196.7} {
+        gate_side $name $x
+        stack $x [bottom_bar $name] 1 3
+        vwire m3 $x $y [bottom_bar $name] 0.2
+        stack $x $y 2 3
+    }
+    hwire m2 25.3 170.5 196.0 0.16
+    hwire m2 32.8 169.0 196.7 0.16
+    foreach {x y} {170.5 196.0 169.0 196.7} { stack $x $y 2 3 }
+
+    # Filter node up past the filter MIM to the resistor's far end
+    stack 47.4 $ynf 2 3
+    vwire m3 47.4 $ynf 251.26 0.2
 
     # Pins of the mirror
+    hwire m2 36.5 62.7 $yi 0.16
     stack 62.5 $yi 2 3
-    vwire m3 62.5 $yi $Ytop 0.2
+    vwire m3 62.5 208.74 $Ytop 0.2
     pin iref m3 62.3 [expr {$Ytop - 1}] 62.7 $Ytop 3
-    pin en m3 60.3 [expr {$Ytop - 1}] 60.7 $Ytop 4
+    pin en m3 48.3 [expr {$Ytop - 1}] 48.7 $Ytop 4
+}
+
+# Filter resistor as series segments beside the mirror, filter MIM above it
+proc tail_filter {} {
+    global yvdd Ytop
+    set n 27
+    set l 40.52
+    set cy 230.0
+    set x0 67.0
+    set yt [expr {$cy + $l / 2.0 + 1.0}]
+    set yb [expr {$cy - $l / 2.0 - 1.0}]
+    for {set i 0} {$i < $n} {incr i} {
+        set x [expr {$x0 + 2.4 * $i}]
+        place sky130_fd_pr__res_high_po_0p35 filter_r$i [list l $l] $x $cy
+        if {$i > 0} {
+            set yj [expr {$i % 2 == 1 ? $yt : $yb}]
+            hwire m1 [expr {$x - 2.4}] $x $yj 0.13
+        }
+    }
+    stack $x0 $yb 1 2
+    hwire m2 62.5 $x0 $yb 0.16
+    stack 62.5 $yb 2 3
+    set xe [expr {$x0 + 2.4 * ($n - 1)}]
+    stack $xe $yt 1 2
+    hwire m2 47.4 $xe $yt 0.16
+    stack 47.4 $yt 2 3
+
+    # Six MIM units, top plates on the filter node, bottom plates on vdd
+    foreach cx {-34.07 -2.01 30.05} {
+        foreach cy {245.0 275.6} {
+            mim filter_c[expr {int($cx)}]_[expr {int($cy)}] 29.0 $cx $cy
+            foreach dy {-8 0 8} { mim_top $cx 29.0 [expr {$cy + $dy}] }
+        }
+    }
+    R m3 -49.5 230.3 45.48 290.3
+    R m5 -48.0 231.0 44.0 289.6
+    R m5 44.0 239.0 48.4 241.0
+    stack 47.4 240.0 3 5
+    foreach x {-30.0 0.0 30.0} {
+        R m3 [expr {$x - 1.0}] 290.0 [expr {$x + 1.0}] [expr {$yvdd + 0.3}]
+        stack $x $yvdd 3 4
+    }
+}
+
+# Settle inverter among the bit drivers
+proc settle_inverter {} {
+    column settle_inv 72.0 0.5 pfet 1 vdd 12.5 1
+    vwire m3 70.5 0 18.5 0.2
+    pin settle m3 70.3 0 70.7 1.0 5
+    stack 70.5 18.5 2 3
+    hwire m2 70.5 170.5 18.5 0.16
+    stack 170.5 18.5 2 3
+    vwire m3 170.5 18.5 196.0 0.2
+    vwire m3 72.24 12.5 19.2 0.2
+    stack 72.24 19.2 2 3
+    hwire m2 72.24 169.0 19.2 0.16
+    stack 169.0 19.2 2 3
+    vwire m3 169.0 19.2 196.7 0.2
 }
 
 # Extend both gate bars sideways to x
@@ -503,65 +597,91 @@ proc bank_switches {} {
 }
 proc switch_gate_x {k} { gate_x switch$k 0 }
 
-# Bit drivers along the bottom edge: two inverters a bit
-set driver_x {4 -72.0 3 -54.0 2 -36.0 1 36.0 0 54.0}
-proc inverter {name x wn wp} {
+# Bit drivers along the bottom edge
+set driver_x {4 -84.0 3 -64.0 2 -44.0 1 30.0 0 50.0}
+set ydrv {vss 11.0 vdd 14.0 high 14.7 bias 15.4}
+
+# Two devices facing each other across the rails: an nfet below with its source on vss,
+# above it a pfet or nfet with its source on the named rail, drains joined
+proc column {name x wn top wt rail yout joined} {
+    global ydrv
     set cyn [expr {9.0 - $wn / 2.0}]
-    set cyp [expr {16.0 + $wp / 2.0}]
+    set cyt [expr {16.0 + $wt / 2.0}]
 
     # A missing gate contact shifts the device inside its guard ring
     place sky130_fd_pr__nfet_01v8 ${name}_n [list w $wn l 0.15 nf 1 topc 0] $x [expr {$cyn - 0.155}]
-    place sky130_fd_pr__pfet_01v8 ${name}_p [list w $wp l 0.15 nf 1 botc 0 viagt 100] $x [expr {$cyp + 0.18}]
+    if {$top eq "pfet"} {
+        place sky130_fd_pr__pfet_01v8 ${name}_p [list w $wt l 0.15 nf 1 botc 0 viagt 100] $x [expr {$cyt + 0.18}]
+    } else {
+        place sky130_fd_pr__nfet_01v8 ${name}_t [list w $wt l 0.15 nf 1 botc 0] $x [expr {$cyt + 0.155}]
+    }
     set xs [expr {$x - 0.24}]; set xd [expr {$x + 0.24}]
+    set ys [dict get $ydrv $rail]
 
     # Sources to the rails, drains joined
     vwire m1 $xs 9.0 11.13 0.115
     stack $xs 11.0 1 2
-    vwire m1 $xs 13.87 16.0 0.115
-    stack $xs 14.0 1 2
+    vwire m1 $xs [expr {$ys - 0.13}] 16.0 0.115
+    stack $xs $ys 1 2
     vwire m1 $xd 9.0 16.0 0.115
-    stack $xd 12.5 1 3
+    stack $xd $yout 1 3
 
-    # Gates through one riser left of the devices
+    # Gate bars brought out left of the devices
     set yb [expr {$cyn - $wn / 2.0 - 0.3}]
-    set yt [expr {$cyp + $wp / 2.0 + 0.3}]
+    set yt [expr {$cyt + $wt / 2.0 + 0.3}]
     hwire m1 [expr {$x + 0.23}] [expr {$x - 1.7}] $yb 0.14
     hwire m1 [expr {$x + 0.23}] [expr {$x - 1.7}] $yt 0.14
     stack [expr {$x - 1.5}] $yb 1 3
     stack [expr {$x - 1.5}] $yt 1 3
-    vwire m3 [expr {$x - 1.5}] $yb $yt 0.2
+    if {$joined} { vwire m3 [expr {$x - 1.5}] $yb $yt 0.2 }
 
     # N-well to vdd
-    set yr [expr {$cyp + $wp / 2.0 + 0.715 + 0.115}]
-    stack [expr {$x - 0.6}] $yr 1 3
-    vwire m3 [expr {$x - 0.6}] 14.0 $yr 0.2
-    stack [expr {$x - 0.6}] 14.0 2 3
+    if {$top eq "pfet"} {
+        set yr [expr {$cyt + $wt / 2.0 + 0.715 + 0.115}]
+        stack [expr {$x - 0.6}] $yr 1 3
+        vwire m3 [expr {$x - 0.6}] 14.0 $yr 0.2
+        stack [expr {$x - 0.6}] 14.0 2 3
+    }
     return [list $yb $yt]
 }
 
 proc drivers {} {
-    global driver_x W
+    global driver_x ydrv W
     foreach {k x} $driver_x {
-        lassign [inverter drv${k}_in $x 1 2] yb1
-        inverter drv${k}_out [expr {$x + 6.0}] 2 4
+        set x2 [expr {$x + 6.0}]
+        set x3 [expr {$x + 12.0}]
 
-        # Input from the code pin
+        # Inverse of the bit, switch gate between vss and high, resistor end between vss and bias
+        lassign [column drv${k}_inv $x 1 pfet 2 vdd 12.5 1] yb1
+        column drv${k}_on $x2 2 pfet 4 high 13.2 1
+        lassign [column drv${k}_off $x3 2 nfet 2 bias 12.5 0] yb3 yt3
+
+        # Bit from the code pin to both inverting gates
         vwire m3 [expr {$x - 1.5}] 0 $yb1 0.2
-        pin code$k m3 [expr {$x - 1.7}] 0 [expr {$x - 1.3}] 1.0 [expr {11 - $k}]
+        pin code$k m3 [expr {$x - 1.7}] 0 [expr {$x - 1.3}] 1.0 [expr {13 - $k}]
+        stack [expr {$x - 1.5}] 5.0 2 3
+        hwire m2 [expr {$x - 1.5}] [expr {$x3 - 1.5}] 5.0 0.16
+        stack [expr {$x3 - 1.5}] 5.0 2 3
+        vwire m3 [expr {$x3 - 1.5}] 5.0 $yb3 0.2
 
-        # First output to the second inverter and the bias resistors
-        hwire m2 [expr {$x + 0.24}] [expr {$x + 4.5}] 12.5 0.16
-        stack [expr {$x + 4.5}] 12.5 2 3
+        # Inverse bit to the switch driver and the bias pass device
+        hwire m2 [expr {$x + 0.24}] [expr {$x3 - 1.5}] 12.5 0.16
+        stack [expr {$x2 - 1.5}] 12.5 2 3
+        stack [expr {$x3 - 1.5}] 12.5 2 3
+        vwire m3 [expr {$x3 - 1.5}] 12.5 $yt3 0.2
+
+        # Resistor end up to the bias resistors
         set yoff [bank_res_bottom $k]
-        vwire m3 [expr {$x + 0.24}] 12.5 $yoff 0.2
-        stack [expr {$x + 0.24}] $yoff 2 3
-        hwire m2 [expr {$x + 0.24}] 0 $yoff 0.16
+        set xo3 [expr {$x3 + 0.24}]
+        vwire m3 $xo3 12.5 $yoff 0.2
+        stack $xo3 $yoff 2 3
+        hwire m2 $xo3 0 $yoff 0.16
 
-        # Second output up to the switch gate
+        # Switch gate up to the switch
         set yon [expr {22.0 + 0.6 * $k}]
-        set xo [expr {$x + 6.24}]
+        set xo [expr {$x2 + 0.24}]
         set xg [switch_gate_x $k]
-        vwire m3 $xo 12.5 $yon 0.2
+        vwire m3 $xo 13.2 $yon 0.2
         stack $xo $yon 2 3
         hwire m2 $xo $xg $yon 0.16
         stack $xg $yon 2 3
@@ -569,10 +689,60 @@ proc drivers {} {
         stack $xg [bottom_bar switch$k] 1 3
         stack $xg [top_bar switch$k] 1 3
     }
-    hwire m2 [expr {-$W + 2}] [expr {$W - 2}] 11.0 0.16
-    hwire m2 [expr {-$W + 7}] [expr {$W - 7}] 14.0 0.16
-    foreach x [list [expr {-$W + 2}] [expr {$W - 2}]] { stack $x 11.0 2 3 }
-    foreach x [list [expr {-$W + 7}] [expr {$W - 7}]] { stack $x 14.0 2 3 }
+
+    # Rails along the drivers
+    foreach {rail y} $ydrv {
+        set edge [expr {$rail eq "vss" ? $W - 2 : $W - 7}]
+        if {$rail in {vss vdd}} {
+            hwire m2 -$edge $edge $y 0.16
+            foreach x [list -$edge $edge] { stack $x $y 2 3 }
+        } else {
+            hwire m2 -96.0 141.0 $y 0.16
+        }
+    }
+}
+
+# Divider for the bank's off-state bias and switch-gate rails, with a MIM on each rail
+proc bank_bias {} {
+    global ydrv
+    set cy 25.0
+    set l 1.24
+    set x0 80.0
+    set pitch 3.6
+    set n 19
+    set bb [place sky130_fd_pr__res_high_po_1p41 divider_1 [list l $l] $x0 $cy]
+    set yt [expr {$cy + $l / 2.0 + 1.0}]
+    set yb [expr {$cy - $l / 2.0 - 1.0}]
+    for {set i 2} {$i <= $n} {incr i} {
+        set x [expr {$x0 + ($i - 1) * $pitch}]
+        place sky130_fd_pr__res_high_po_1p41 divider_$i [list l $l] $x $cy
+        set yj [expr {$i % 2 == 0 ? $yt : $yb}]
+        hwire m1 [expr {$x - $pitch}] $x $yj 0.2
+    }
+
+    # Ends and taps down to the rails
+    foreach {i y rail} [list 1 $yb vss 19 $yt vdd 8 $yb bias 17 $yt high] {
+        set x [expr {$x0 + ($i - 1) * $pitch}]
+        if {$i == 8 || $i == 17} { set x [expr {$x + $pitch / 2.0}] }
+        stack $x $y 1 3
+        vwire m3 $x $y [dict get $ydrv $rail] 0.2
+        stack $x [dict get $ydrv $rail] 2 3
+    }
+
+    # Rail capacitors, bottom plates on vss
+    foreach {rail cx} {bias 112.0 high 152.0} {
+        set cy 47.0
+        set bb [mim rail_$rail 30.0 $cx $cy]
+        mim_top $cx 30.0 $cy
+        set xv [expr {[lindex $bb 0] - 2.0}]
+        R m5 $xv [expr {$cy - 1.0}] [expr {$cx - 10.0}] [expr {$cy + 1.0}]
+        stack $xv $cy 3 5
+        vwire m3 $xv $cy [dict get $ydrv $rail] 0.2
+        stack $xv [dict get $ydrv $rail] 2 3
+        set xp [expr {$cx + 8.0}]
+        vwire m3 $xp [dict get $ydrv vss] [lindex $bb 1] 0.4
+        stack $xp [dict get $ydrv vss] 2 3
+    }
 }
 
 # Varactors, coupling MIMs and gate resistors, mirrored about the axis
@@ -617,7 +787,7 @@ proc varactors {} {
         stack $xg 148.4 1 3
     }
     hwire m4 -159.5 159.5 $yvtune 0.5
-    pin vtune m4 -159 [expr {$yvtune - 0.5}] -158 [expr {$yvtune + 0.5}] 5
+    pin vtune m4 -159 [expr {$yvtune - 0.5}] -158 [expr {$yvtune + 0.5}] 6
 }
 
 # Fixed tank MIMs beside the bank
@@ -626,8 +796,8 @@ proc fixed_caps {} {
     foreach side {-1 1} {
         set half [expr {$side < 0 ? "p" : "n"}]
         set x [expr {$side * 124.0}]
-        set bb [mim fixed_$half 4.95 $x 104.0]
-        mim_top $x 4.95 104.0
+        set bb [mim fixed_$half 6.55 $x 104.0]
+        mim_top $x 6.55 104.0
         set vx [expr {[lindex $bb 2] - 0.6}]
         stack $vx 104.0 2 3
         hwire m2 $vx [expr {$side * ($W - 2)}] 104.0 0.16
@@ -652,8 +822,8 @@ proc buses {} {
     R m4 -$W [expr {$yvdd - 1.5}] $W [expr {$yvdd + 1.5}]
     pin vdd m4 -$W [expr {$yvdd - 1.5}] [expr {-$W + 4}] [expr {$yvdd + 1.5}] 1
     pin vss m4 -$W 0 [expr {-$W + 4}] 3.0 2
-    pin outp m5 -60.0 [expr {$Ytop - 2}] -50.0 $Ytop 6
-    pin outn m5 50.0 [expr {$Ytop - 2}] 60.0 $Ytop 7
+    pin outp m5 -60.0 [expr {$Ytop - 2}] -50.0 $Ytop 7
+    pin outn m5 50.0 [expr {$Ytop - 2}] 60.0 $Ytop 8
 }
 
 pairs
@@ -662,6 +832,9 @@ bank_switches
 bank_resistors
 bank
 drivers
+bank_bias
+settle_inverter
+tail_filter
 varactors
 fixed_caps
 buses
