@@ -417,9 +417,9 @@ Magic extracts one transistor per finger, so the extracted MOS count follows the
    * - Extraction
      - capacitance only, 3660 fF of wiring in all, 364 by 298 µm
    * - Start-up amplitude at 100 ns, tt, 10 mismatch samples
-     - 1.208 V at the worse code (31) in the worst sample, 1.208 to 1.229 V over the samples, against 0.6 V
+     - 1.196 V at the worse code (31) in the worst sample, 1.196 to 1.215 V over the samples, against 0.6 V
 
-The start-up figure comes from ``signoff sim signoff/honlo_core.toml startup --corner tt`` on the extracted core. Each sample took about 5 minutes of CPU time for its noise analysis and its two 105 ns transients, so the row costs about 200 CPU minutes over its four corners.
+The start-up figure comes from ``signoff sim signoff/honlo_core.toml startup --corner tt`` on the extracted core. The ten samples took 43 minutes of CPU time for their noise analyses and their two 105 ns transients each, so the row costs about 175 CPU minutes over its four corners.
 
 Design failures
 ---------------
