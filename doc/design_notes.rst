@@ -147,7 +147,7 @@ Two things about the measured ISF are not what a textbook LC tank gives.
 * A pulse of zero charge alone moved the phase by about a tenth of the ISF's peak, the same for either sign. The breakpoints of the pulse change ngspice's steps. Half the difference of the two signs cancels it.
 * After a pulse at the peak of the swing, where a lossless tank would gain no phase, the phase went on moving for about 40 ns. The amplitude kick reaches the frequency through the varactor, and the varactor's gate bias settles through its 2 kOhm resistors. The bench reads the phase 40 to 60 ns after the pulse, so that noise at 1 MHz, which is far slower, sees the whole response.
 
-The pushing was tried against the varactor's gate bias with a copy of the core whose gate resistors returned to a fixed level instead of vss, at typical and code 18, with the bench's own pushing runs. At 0.3 V the pushing was -49.2 MHz/mA and at 0.6 V -49.6 MHz/mA, against -35.4 MHz/mA with the gates at vss, and f(18) rose by 4.7% and 7.3%. The present bias is therefore the best of the three, and a lower pushing needs another bias network rather than a higher level.
+The pushing was tried against the varactor's gate bias with a copy of the core whose gate resistors returned to a fixed level instead of vss, at typical and code 18, with the bench's own pushing runs. At 0.3 V the pushing was -49.2 MHz/mA and at 0.6 V -49.6 MHz/mA, against -35.4 MHz/mA with the gates at vss, and f(18) rose by about 5% and 7%. The present bias is therefore the best of the three, and a lower pushing needs another bias network rather than a higher level.
 
 Noise places
 ~~~~~~~~~~~~
