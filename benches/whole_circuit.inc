@@ -14,9 +14,10 @@ rref ref_source ref 200
 venable enable_source 0 pulse(0 {vdd} {enable_time} 200p 200p 1 2)
 renable enable_source en 500
 
-* Tie every node to ground through 1 TOhm, because without it the transient can stop at a reference
-* edge with a time step too small, depending on the logic's event timing. 1 pA at 1 V changes no figure.
-.option rshunt=1e12
+* Tie every node to ground through 1 TOhm and loosen the voltage tolerance to 10 uV, because without
+* them the transient can stop at a reference edge with a time step too small, depending on the logic's
+* event timing. 1 pA at 1 V and 10 uV are far below every level that these benches judge.
+.option rshunt=1e12 vntol=1e-5 chgtol=1e-15
 
 * Whole circuit
 .include ../spice/honlo_top.spice

@@ -333,7 +333,7 @@ Design failures
      - The ``.noise`` runs use a copy of the core with every pair gate held at the operating point's voltage.
    * - first_decisions stopped 12 ns after en with a time step too small, once the logic had its settle output.
      - Not isolated. The stop came with the new logic library even with settle tied low, and went away with ref 1 ns later, with a 350 ps logic delay, or with the earlier library, all on the same analog circuit.
-     - The whole-circuit fixture gives every node 1 TOhm to ground (``.option rshunt``), with which the run completes.
+     - The whole-circuit fixture gives every node 1 TOhm to ground and loosens the voltage tolerance to 10 µV (``.option rshunt=1e12 vntol=1e-5 chgtol=1e-15``). With the shunt alone the run completed at tt, and gave the typical figures in the tail filter section, but stopped the same way at ss_hot and ss_cold.
    * - Tool traps in ngspice, vlnggen and Icarus.
      - Control-language variables named code or step fail, vectors are lost on reset, ``$&$name`` does not expand in foreach, ``<`` inside let is read as a redirection, ``rusage totaltime`` prints nothing, vlnggen names its output ``.so`` and exits 0 when Verilator fails, ``ref`` is a reserved word in SystemVerilog, Icarus's ``$error`` takes a plain string only, and a d_cosim instance that can't load its library prints an error while ngspice simulates on without the logic.
      - The decks use other names, carry values over in the const plot and avoid those forms. The build moves vlnggen's output by name, so a missing library stops it, and every make target that runs a bench builds the library first. The logic's clock port is ``ref_clk`` and its messages are plain strings.
