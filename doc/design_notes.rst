@@ -223,7 +223,7 @@ Every corner meets the binding -112 dBc/Hz with 3.3 dB or more to spare on the s
 
 The startup bench raises settle with en, as the logic does, and holds it through its 150 ns. With the filter in place the smallest amplitude 100 ns after enable over the 10 mismatch samples was 1.209 V at tt, 0.830 V at ss_hot, 1.171 V at ss_cold and 1.695 V at ff_cold (``signoff sim signoff/honlo.toml startup --corner CORNER``), against the row's 0.6 V. The power bench, which also raises settle with en, gave 8.06 mW at typical.
 
-At typical the first_decisions bench (``signoff sim signoff/honlo.toml first_decisions --corner tt``) made the same decisions as before the filter, 46 and 43 counts, codes 24 and 20, the second decision 1.226 µs after en. The tail carried 3.911 mA in the first window and 3.942 mA in the second, and the tail gate moved by -0.43 mV between them. At the other corners the bench gave the same counts and decisions as the table of first decisions above, with window frequencies within 0.15% of it. The tail changed by -0.06% at ss_hot, +0.48% at ss_cold and +2.65% at ff_cold between the two windows, with the gate moving by -0.63, -0.86 and -1.14 mV. That movement is an artefact of the whole-circuit benches' 10 ps time step. The core alone with the filter switch open, from its operating point at typical and code 18, shows the gate falling by 0.7 mV/µs at 10 ps but rising by 0.26 mV/µs at 2.5 ps. The rise is the expected recovery from the 3 mV kick that the tail node's step at oscillation start couples through the tail device's gate-drain capacitance, with the filter's 11 µs time constant. In the whole circuit that kick comes while settle is high, so the diode absorbs it. The 10 ps step's error current, about 10 nA, was absorbed by the diode before the filter, and now it charges the filter capacitor. Extrapolated over a whole search at 10 ps, with the filter's time constant, it would raise the tail by a few percent and pull the frequency down by up to about 0.3% (the pushing is -35 MHz/mA). The calibration bench was not rerun, so that estimate is not measured.
+At typical the first_decisions bench (``signoff sim signoff/honlo.toml first_decisions --corner tt``) made the same decisions as before the filter, 46 and 43 counts, codes 24 and 20, the second decision 1.226 µs after en. The tail carried 3.911 mA in the first window and 3.942 mA in the second, and the tail gate moved by -0.43 mV between them. At the other corners the bench gave the same counts and decisions as the table of first decisions above, with window frequencies within 0.15% of it. The tail changed by -0.06% at ss_hot, +0.48% at ss_cold and +2.65% at ff_cold between the two windows, with the gate moving by -0.63, -0.86 and -1.14 mV. At typical that movement is an artefact of the whole-circuit benches' 10 ps time step. The core alone with the filter switch open, from its operating point at typical and code 18, shows the gate falling by 0.7 mV/µs at 10 ps but rising by 0.26 mV/µs at 2.5 ps. The rise is the expected recovery from the 3 mV kick that the tail node's step at oscillation start couples through the tail device's gate-drain capacitance, with the filter's 11 µs time constant. In the whole circuit that kick comes while settle is high, so the diode absorbs it. The 10 ps step's error current, about 10 nA, was absorbed by the diode before the filter, and now it charges the filter capacitor. Extrapolated over a whole search at 10 ps, with the filter's time constant, it would raise the tail by a few percent and pull the frequency down by up to about 0.3% (the pushing is -35 MHz/mA). The calibration bench was not rerun, so that estimate is not measured.
 
 Whole-circuit CPU time
 ----------------------
