@@ -232,6 +232,8 @@ Two things about the measured ISF are not what a textbook LC tank gives.
 * A pulse of zero charge alone moved the phase by about a tenth of the ISF's peak, the same for either sign. The breakpoints of the pulse change ngspice's steps. Half the difference of the two signs cancels it.
 * After a pulse at the peak of the swing, where a lossless tank would gain no phase, the phase went on moving for about 40 ns. The amplitude kick reaches the frequency through the varactor, and the varactor's gate bias settles through its 2 kOhm resistors. The bench reads the phase 40 to 60 ns after the pulse, so that noise at 1 MHz, which is far slower, sees the whole response.
 
+The pushing was tried against the varactor's gate bias with a copy of the core whose gate resistors returned to a fixed level instead of vss, at typical and code 18, with the bench's own pushing runs. At 0.3 V the pushing was -49.2 MHz/mA and at 0.6 V -49.6 MHz/mA, against -35.4 MHz/mA with the gates at vss, and f(18) rose by about 5% and 7%. The present bias is therefore the best of the three, and a lower pushing needs another bias network rather than a higher level.
+
 Noise places
 ~~~~~~~~~~~~
 
@@ -306,7 +308,7 @@ Every corner meets the binding -112 dBc/Hz with 3.3 dB or more to spare on the s
 
 The startup bench raises settle with en, as the logic does, and holds it through its 150 ns. With the filter in place the smallest amplitude 100 ns after enable over the 10 mismatch samples was 1.209 V at tt, 0.830 V at ss_hot, 1.171 V at ss_cold and 1.695 V at ff_cold (``signoff sim signoff/honlo.toml startup --corner CORNER``), against the row's 0.6 V. The power bench, which also raises settle with en, gave 8.06 mW at typical.
 
-At typical the first_decisions bench (``signoff sim signoff/honlo.toml first_decisions --corner tt``) made the same decisions as before the filter, 46 and 43 counts, codes 24 and 20, the second decision 1.226 µs after en. The tail carried 3.911 mA in the first window and 3.942 mA in the second, and the tail gate moved by -0.43 mV between them. That movement is an artefact of the whole-circuit benches' 10 ps time step. The core alone with the filter switch open, from its operating point at typical and code 18, shows the gate falling by 0.7 mV/µs at 10 ps but rising by 0.26 mV/µs at 2.5 ps. The rise is the expected recovery from the 3 mV kick that the tail node's step at oscillation start couples through the tail device's gate-drain capacitance, with the filter's 11 µs time constant. In the whole circuit that kick comes while settle is high, so the diode absorbs it. The 10 ps step's error current, about 10 nA, was absorbed by the diode before the filter, and now it charges the filter capacitor. Extrapolated over a whole search at 10 ps, with the filter's time constant, it would raise the tail by a few percent and pull the frequency down by up to about 0.3% (the pushing is -35 MHz/mA). The calibration bench was not rerun, so that estimate is not measured.
+At typical the first_decisions bench (``signoff sim signoff/honlo.toml first_decisions --corner tt``) made the same decisions as before the filter, 46 and 43 counts, codes 24 and 20, the second decision 1.226 µs after en. The tail carried 3.911 mA in the first window and 3.942 mA in the second, and the tail gate moved by -0.43 mV between them. At the other corners the bench gave the same counts and decisions as the table of first decisions above, with window frequencies within 0.15% of it. The tail changed by -0.06% at ss_hot, +0.48% at ss_cold and +2.65% at ff_cold between the two windows, with the gate moving by -0.63, -0.86 and -1.14 mV. At typical that movement is an artefact of the whole-circuit benches' 10 ps time step. The core alone with the filter switch open, from its operating point at typical and code 18, shows the gate falling by 0.7 mV/µs at 10 ps but rising by 0.26 mV/µs at 2.5 ps. The rise is the expected recovery from the 3 mV kick that the tail node's step at oscillation start couples through the tail device's gate-drain capacitance, with the filter's 11 µs time constant. In the whole circuit that kick comes while settle is high, so the diode absorbs it. The 10 ps step's error current, about 10 nA, was absorbed by the diode before the filter, and now it charges the filter capacitor. Extrapolated over a whole search at 10 ps, with the filter's time constant, it would raise the tail by a few percent and pull the frequency down by up to about 0.3% (the pushing is -35 MHz/mA). The calibration bench was not rerun, so that estimate is not measured.
 
 Whole-circuit CPU time
 ----------------------
@@ -490,7 +492,7 @@ Design failures
      - The ``.noise`` runs use a copy of the core with every pair gate held at the operating point's voltage.
    * - first_decisions stopped 12 ns after en with a time step too small, once the logic had its settle output.
      - Not isolated. The stop came with the new logic library even with settle tied low, and went away with ref 1 ns later, with a 350 ps logic delay, or with the earlier library, all on the same analog circuit.
-     - The whole-circuit fixture gives every node 1 TOhm to ground (``.option rshunt``), with which the run completes.
+     - The whole-circuit fixture gives every node 1 TOhm to ground and loosens the voltage tolerance to 10 µV (``.option rshunt=1e12 vntol=1e-5 chgtol=1e-15``). With the shunt alone the run completed at tt, and gave the typical figures in the tail filter section, but stopped the same way at ss_hot and ss_cold.
    * - Tool traps in ngspice, vlnggen and Icarus.
      - Control-language variables named code or step fail, vectors are lost on reset, ``$&$name`` does not expand in foreach, ``<`` inside let is read as a redirection, ``rusage totaltime`` prints nothing, vlnggen names its output ``.so`` and exits 0 when Verilator fails, ``ref`` is a reserved word in SystemVerilog, Icarus's ``$error`` takes a plain string only, and a d_cosim instance that can't load its library prints an error while ngspice simulates on without the logic.
      - The decks use other names, carry values over in the const plot and avoid those forms. The build moves vlnggen's output by name, so a missing library stops it, and every make target that runs a bench builds the library first. The logic's clock port is ``ref_clk`` and its messages are plain strings.
