@@ -143,7 +143,7 @@ Each bank bit is a pair of MIM capacitors from the tank to the switch nodes (the
 
 The core now makes two rails from one divider of 19 equal res_high_po_1p41 units between vss and vdd. The rail bias (8/19 of vdd) feeds the bias resistors of every off bit, and the rail high (17/19 of vdd) is the gate level of every on switch. Each bit's driver connects its resistors to bias while the bit is off and to vss while it is on, so an on switch still has its channel at vss. The divider draws 175 µA at 1.8 V, and each rail has a 1.8 pF MIM to vss.
 
-The off-state level comes from the measured excursions at code 0, where every switch is off and the swing is largest. The bank_rating bench (``signoff sim signoff/honlo.toml bank_rating --corner CORNER --samples 0``, run /tmp/bank/br_all) steps vtune over its range and prints the largest voltage across any switch and the lowest switch node. The swing is lopsided, because the junction capacitance grows as the node falls. Rise is the largest voltage across a switch less the bias, and fall is the bias less the lowest node. A bias inside the window keeps the largest voltage at or below the supply and the lowest node above vss.
+The off-state level comes from the measured excursions at code 0, where every switch is off and the swing is largest. The bank_rating bench (``signoff sim signoff/honlo.toml bank_rating --corner CORNER --samples 0``, run /tmp/bank/br3_all) steps vtune over its range and prints the largest voltage across any switch and the lowest switch node. The swing is lopsided, because the junction capacitance grows as the node falls. Rise is the largest voltage across a switch less the bias, and fall is the bias less the lowest node. A bias inside the window keeps the largest voltage at or below the supply and the lowest node above vss.
 
 .. list-table:: Switch excursions at code 0 about the bias, worst over the vtune range
    :header-rows: 1
@@ -156,30 +156,30 @@ The off-state level comes from the measured excursions at code 0, where every sw
      - Window (fraction of vdd)
    * - tt
      - 0.758
-     - 0.856
-     - 0.700
-     - 0.700 to 0.944
-     - 0.389 to 0.524
+     - 0.852
+     - 0.701
+     - 0.701 to 0.948
+     - 0.389 to 0.527
    * - ss_hot
      - 0.716
-     - 0.653
-     - 0.646
-     - 0.646 to 1.047
-     - 0.380 to 0.616
+     - 0.649
+     - 0.647
+     - 0.647 to 1.051
+     - 0.380 to 0.618
    * - ss_cold
      - 0.716
-     - 0.867
+     - 0.864
      - 0.704
-     - 0.704 to 0.833
-     - 0.414 to 0.490
+     - 0.704 to 0.836
+     - 0.414 to 0.492
    * - ff_cold
      - 0.800
-     - 1.079
-     - 0.755
-     - 0.755 to 0.821
-     - 0.397 to 0.432
+     - 1.076
+     - 0.756
+     - 0.756 to 0.824
+     - 0.398 to 0.434
 
-The four windows overlap from 0.414 to 0.432 of vdd, and 8/19 (0.421) sits near the middle. At vtune = vdd/2 alone the ff_cold window is 0.727 to 0.860 V, and the top of the vtune range narrows it because the swing grows there. A stacked or thick-oxide switch remains the fallback if the core's swing grows further.
+The four windows overlap from 0.414 to 0.434 of vdd, and 8/19 (0.421) sits near the middle. At vtune = vdd/2 alone the ff_cold window is 0.728 to 0.863 V, and the top of the vtune range narrows it because the swing grows there. A stacked or thick-oxide switch remains the fallback if the core's swing grows further.
 
 The on switches set the gate level. Their channel carries the tank's second-harmonic common-mode ripple (about 0.15 V at ff_cold and code 31), and the gate follows part of it through the channel capacitance. With the gates at vdd, the largest voltage across a switch reached 2.04 V at ff_cold and code 31. With the gates at 0.93 and 0.90 of vdd it was 1.90 and 1.85 V. These three figures come from copies of the core with ideal rail sources, which are not kept in the project. 17/19 (0.895) leaves 0.18 V less gate drive on an on switch at 1.7 V.
 
@@ -216,6 +216,94 @@ At ff_cold and code 0 with mismatch, the device_rating_mismatch row (5 samples, 
 The lower off-state bias leaves the switch junctions at 0.76 V of reverse bias in place of 1.8 V, so the off bits add a little capacitance. At tt, against the previous core in the same bench and both with the 53 fF fixed MIM (runs /tmp/bank/old_tt and /tmp/bank/tun2_tt), f(0) fell by 0.24% and f(31) rose by 0.12% from the lower gate drive, while f(16) did not move. The bank's capacitance ratio (f(0)/f(31)) squared minus one went from 62.4% to 61.3%, and the smallest fine-tuning span from 3.90% to 3.91%. The amplitude at code 31 fell by 0.8%, and the supply current rose by the divider's 0.17 mA. The power bench now reads 8.43 mW at tt (run /tmp/bank/pw3_tt).
 
 The bank_settle bench (outside CI, run /tmp/bank/bs_tt) changes the code from 16 to 8 at 60 ns, which turns bit 4 off and charges its nodes from the bias rail. The rail dips by 0.17 V at tt and 0.21 V at ff_cold. The frequency is within 0.050% (tt) and 0.009% (ff_cold) of its settled value 50 ns after the change and settled 100 ns after it, when the logic's 4-cycle wait ends.
+
+Crossings
+---------
+
+The crossings configuration (``signoff/crossings/crossings.toml``) includes the project's configuration and adds three corners: ff_hot (ff transistors with low res and cap at 85 C and 1.7 V), tt_rc_high (tt transistors at 27 C and 1.8 V with high res and cap) and tt_rc_low (the same with low res and cap). ss transistors at -40 C and 1.7 V are the ss_cold corner itself. ``make crossings`` runs the shortest bench of each block once at the three corners, without mismatch, and is not part of CI. The startup bench runs once at each corner with ``--samples 0``, so its row's 10 mismatch samples are not repeated there.
+
+Every figure below is from the schematic. Inductor, buffer and div16 come from run build/crossings (``make crossings``). Tuning, startup and power come from runs build/crossings2a and build/crossings2b, the same command repeated for those three benches after the fixed MIM change. The whole-circuit first_decisions bench at ff_hot is run /tmp/bank/fd3_ffhot.
+
+.. list-table:: Figures at the crossings, schematic
+   :header-rows: 1
+
+   * - Figure
+     - Row limit
+     - ff_hot
+     - tt_rc_high
+     - tt_rc_low
+   * - inductor q_1g8
+     - printed
+     - 11.54
+     - 7.60
+     - 13.86
+   * - buffer cin_ff (fF)
+     - at most 100
+     - 4.72
+     - 4.71
+     - 4.16
+   * - buffer duty_pct (%)
+     - none
+     - 52.6
+     - 50.5
+     - 51.4
+   * - div16 fmax_ghz (GHz)
+     - at least 2.5
+     - 3.6
+     - 3.6
+     - 3.6
+   * - div16 first_edge_periods
+     - 8
+     - 8
+     - 8
+     - 8
+   * - div16 held_out_v (V)
+     - at most 0.1
+     - 4.9e-5
+     - 5.0e-7
+     - 5.0e-7
+   * - tuning span_min_pct (%)
+     - at least 2
+     - 2.91
+     - 3.87
+     - 3.89
+   * - tuning f16_ghz (GHz)
+     - none
+     - 1.797
+     - 1.802
+     - 1.832
+   * - tuning f24_ghz (GHz)
+     - none
+     - 1.710
+     - 1.690
+     - 1.739
+   * - tuning vgb_peak_v (V)
+     - at most 1.8
+     - 1.644
+     - 1.717
+     - 1.721
+   * - tuning rating_excess_v (V)
+     - at most 0
+     - -0.056
+     - -0.065
+     - -0.055
+   * - tuning bank_trough_v (V)
+     - at least 0
+     - 0.030
+     - 0.077
+     - 0.038
+   * - startup amplitude_v (V)
+     - at least 0.6
+     - 1.249
+     - 0.989
+     - 1.460
+   * - power total_mw (mW)
+     - at most 14
+     - 7.80
+     - 8.48
+     - 8.14
+
+Every block works and meets its rows at the three crossings. The closest figure is f(16) at ff_hot, 1.0% above the 1.78 GHz threshold of the first decision on the tuning bench.
 
 Reference phase
 ---------------
