@@ -37,8 +37,9 @@ xcfn outn vss sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55
 
 * Bank drivers
 * Divider of 19 equal poly units sets the bank's two rails as fractions of vdd. bias (8/19) holds an off
-* switch's nodes where the swing at code 0 stays inside the supply at ff_cold. high (17/19) is the on
-* switch's gate level, kept below vdd by the switch nodes' 2nd-harmonic ripple, which the gate follows.
+* switch's nodes mid-way in the window where the swing at code 0 stays below the supply and above vss at
+* both ss_cold and ff_cold. high (17/19) is the on switch's gate level, kept below vdd by the switch
+* nodes' 2nd-harmonic ripple, which the gate follows.
 * Units of 540 Ohm draw 175 uA at 1.8 V, so that the bias rail's 2.5 kOhm source holds it while the swing
 * builds up and pumps the switch nodes' mean
 xru1 vss nbias1 vss sky130_fd_pr__res_high_po_1p41 l=1.24
