@@ -215,7 +215,7 @@ At ff_cold and code 0 with mismatch, the device_rating_mismatch row (5 samples, 
 
 The lower off-state bias leaves the switch junctions at 0.76 V of reverse bias in place of 1.8 V, so the off bits add a little capacitance. At tt, against the previous core in the same bench and both with the 53 fF fixed MIM (runs /tmp/bank/old_tt and /tmp/bank/tun2_tt), f(0) fell by 0.24% and f(31) rose by 0.12% from the lower gate drive, while f(16) did not move. The bank's capacitance ratio (f(0)/f(31)) squared minus one went from 62.4% to 61.3%, and the smallest fine-tuning span from 3.90% to 3.91%. The amplitude at code 31 fell by 0.8%, and the supply current rose by the divider's 0.17 mA. The power bench now reads 8.43 mW at tt (run /tmp/bank/pw3_tt).
 
-The bank_settle bench (outside CI, run /tmp/bank/bs_tt) changes the code from 16 to 8 at 60 ns, which turns bit 4 off and charges its nodes from the bias rail. The rail dips by 0.17 V at tt and 0.21 V at ff_cold. The frequency is within 0.050% (tt) and 0.009% (ff_cold) of its settled value 50 ns after the change and settled 100 ns after it, when the logic's 4-cycle wait ends.
+The bank_settle bench (outside CI, run /tmp/bank/bs3) changes the code from 16 to 8 at 60 ns, which turns bit 4 off and charges its nodes from the bias rail. The rail dips by 0.17 V at tt and 0.21 V at ff_cold. The frequency is within 0.051% (tt) and 0.010% (ff_cold) of its settled value 50 ns after the change and within 0.002% 100 ns after it, when the logic's 4-cycle wait ends.
 
 Crossings
 ---------
