@@ -303,7 +303,7 @@ Every figure below is from the schematic. Inductor, buffer and div16 come from r
      - 8.48
      - 8.14
 
-Every block works and meets its rows at the three crossings. The closest figure is f(16) at ff_hot, 1.0% above the 1.78 GHz threshold of the first decision on the tuning bench.
+Every block works and meets its rows at the three crossings. The closest figure is f(16) at ff_hot, near the 1.78 GHz threshold of the first decision. The whole circuit at ff_hot ran 1.7988 GHz in window 1 and counted 45, a clearance of 1.06%, and 1.7116 GHz in window 2 with a count of 43, a clearance of 3.8%, so both decisions were right (run /tmp/bank/fd3_ffhot).
 
 Reference phase
 ---------------
