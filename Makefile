@@ -4,10 +4,12 @@ SIGNOFF ?= signoff
 CONFIG := signoff/honlo.toml
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES := inductor buffer div16 core_off startup tuning phase_noise power first_decisions first_decisions_delayed calibration
+BENCHES := inductor buffer div16 core_off startup tuning bank_rating phase_noise power first_decisions first_decisions_delayed calibration
+CROSSINGS := ff_hot,tt_rc_high,tt_rc_low
+CROSSING_BENCHES := inductor buffer div16 tuning startup power
 
-.PHONY: all setup build test unit signoff pending calibrate sizer device-fit $(BENCHES) \
-        sweep-supply-temperature sweep-noise-codes clean
+.PHONY: all setup build layout test unit signoff pending calibrate sizer device-fit $(BENCHES) \
+        crossings sweep-supply-temperature sweep-noise-codes clean
 
 all: build
 
@@ -28,6 +30,19 @@ build/cosim/honlo_cal_cosim.so: rtl/honlo_cal_pkg.sv rtl/honlo_cal.sv rtl/honlo_
 	cd build/cosim && ngspice vlnggen -- -j 2 -Wall --top-module honlo_cal_cosim $(abspath rtl/honlo_cal_pkg.sv) $(abspath rtl/honlo_cal.sv) $(abspath rtl/honlo_cal_cosim.sv) > vlnggen.log 2>&1
 	@# vlnggen names its output after a .v source only and exits 0 when Verilator fails, so take the library by hand
 	mv build/cosim/.so $@
+
+# Draw the core in Magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/honlo_core.gds
+
+build/layout/honlo_core.gds: layout/honlo_core.tcl
+	@echo "drawing honlo_core in Magic"
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/honlo_core.tcl > build/layout/magic.log 2>&1 || \
+	    { grep "honlo_core:" build/layout/magic.log; rm -f $@; exit 1; }
+	@grep "honlo_core:" build/layout/magic.log
+	@test -s $@
 
 # Run the project's own tests, then the sign-off
 test: build unit signoff pending
@@ -69,6 +84,10 @@ sizer: setup
 
 device-fit: setup
 	$(PYTHON) sizer/fit_devices.py
+
+# Run each block's shortest bench at the crossings, outside CI and without mismatch
+crossings:
+	$(SIGNOFF) sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings
 
 # Sweeps that are too long for CI
 sweep-supply-temperature:

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep the corner table behind the bank and the first two search targets, the measured CPU time of the whole-circuit benches, and each design failure met on the way with its cause and fix. Every figure names the run that made it. All come from the schematic, because the core is not drawn yet.
+These notes keep the corner table behind the bank and the first two search targets, the measured CPU time of the whole-circuit benches, and each design failure met on the way with its cause and fix. Every figure names the run that made it. All come from the schematic unless they are said to come from the extracted core.
 
 Corner table
 ------------
@@ -46,7 +46,7 @@ The first estimate comes from the sizer (``make sizer``), which scales every MIM
      - 1.825
      - 1.747
 
-The tuning bench (``signoff sim signoff/honlo.toml tuning --corner CORNER``, on the schematic core with the buffer and the top level's wire estimate on the tank) gives these figures. The CI run of ``signoff run`` simulates the same decks with the same netlists, writes its figures to ``build/signoff/honlo/spec/values.csv``, and printed the same figures at every corner.
+The tuning bench (``signoff sim signoff/honlo.toml tuning --corner CORNER``, on the schematic core with the buffer and the top level's wire estimate on the tank) gives these figures. Each of its runs starts from the operating point with the tank nodes held apart, so the bank's nodes and rails start settled. The runs are /tmp/bank/tun3_tt, tun3_ss_hot, tun3_ss_cold and tun3_ff_cold, made with the core of the bank-bias section below.
 
 .. list-table:: Tuning bench, f(code) in GHz at vtune = vdd/2, and the smallest fine-tuning span
    :header-rows: 1
@@ -59,33 +59,35 @@ The tuning bench (``signoff sim signoff/honlo.toml tuning --corner CORNER``, on 
      - f(31)
      - Span (%)
    * - tt
-     - 2.119
-     - 1.964
-     - 1.840
-     - 1.735
-     - 1.657
-     - 4.04
+     - 2.082
+     - 1.937
+     - 1.818
+     - 1.718
+     - 1.643
+     - 3.88
    * - ss_hot
-     - 2.124
-     - 1.955
-     - 1.815
-     - 1.697
-     - 1.609
-     - 3.54
+     - 2.086
+     - 1.928
+     - 1.795
+     - 1.682
+     - 1.596
+     - 3.39
    * - ss_cold
-     - 2.273
-     - 2.059
-     - 1.895
-     - 1.764
-     - 1.668
-     - 2.56
-   * - ff_cold
-     - 2.123
-     - 1.974
-     - 1.854
+     - 2.231
+     - 2.033
+     - 1.878
      - 1.753
-     - 1.678
-     - 3.94
+     - 1.661
+     - 2.85
+   * - ff_cold
+     - 2.087
+     - 1.947
+     - 1.832
+     - 1.735
+     - 1.663
+     - 4.45
+
+An earlier form of the bench started every run with uic, so the bank's nodes were still charging through their bias resistors while it measured. With the previous core it read f(0) at typical as 2.119 GHz, against 2.098 GHz for the same core started from the operating point (run /tmp/bank/old_tt, a copy of the previous core under another name).
 
 The sizer's corner estimates miss by up to 9% (ss_cold). The sizer holds the varactor at its typical C-V point and scales it with the MIM, but at ss_cold the varactor's threshold rises and it sits lower on its C-V curve, which raises every code. The bank is therefore placed from the whole circuit, not from the estimate.
 
@@ -102,35 +104,206 @@ The whole circuit decides on the frequency that it runs in each window, which th
      - Clearance 1 (%)
      - Clearance 2 (%)
    * - tt
-     - 1.826
-     - 46
-     - 1.724
-     - 43
-     - 2.6
-     - 3.1
-   * - ss_hot
-     - 1.809
+     - 1.820
      - 45
-     - 1.693
-     - 42
-     - 1.6
-     - 4.9
-   * - ss_cold
-     - 1.887
-     - 47
-     - 1.760
-     - 44
-     - 6.0
-     - 1.1
-   * - ff_cold
-     - 1.841
-     - 46
-     - 1.742
-     - 44
+     - 1.720
+     - 43
+     - 2.2
      - 3.4
-     - 2.1
+   * - ss_hot
+     - 1.803
+     - 45
+     - 1.689
+     - 42
+     - 1.3
+     - 5.1
+   * - ss_cold
+     - 1.880
+     - 47
+     - 1.756
+     - 44
+     - 5.6
+     - 1.3
+   * - ff_cold
+     - 1.833
+     - 46
+     - 1.736
+     - 43
+     - 3.0
+     - 2.5
 
-The clearance is the window's frequency against 1.78 GHz. The smallest, 1.1% at ss_cold in decision 2, is above the 1% that the plan asks for.
+The runs are /tmp/bank/fd3_tt, fd3_sshot, fd3_sscold and fd3_ff, with the core of the bank-bias section below. The clearance is the window's frequency against 1.78 GHz. The smallest, 1.3% at ss_hot in decision 1 and at ss_cold in decision 2, is above the 1% that the bank placement needs. The 10 ps step reads every frequency about 0.15% low, so decision 2 at ss_cold really clears by about 1.2%.
+
+The lower gate drive of the bank-bias change raised f(24) at ss_cold by 0.2% and took its clearance to 0.94% (run /tmp/bank/fd2_sscold). The fixed MIM therefore went from 53 to 91 fF a side, which lowers every code by about 0.4% and evens the two smallest clearances.
+
+Bank bias
+---------
+
+Each bank bit is a pair of MIM capacitors from the tank to the switch nodes (the drain and source of the bit's nfet). While the bit is off, the switch nodes carry about 87% of the tank's single-ended swing, so their DC level decides whether the switch stays inside its rating. The first core held them at vdd, and at code 0 they reached 2.97 V at ff_cold (switch_excess_v of 1.07 V in a run of the previous core through the present tuning bench, /tmp/bank/t2).
+
+The core now makes two rails from one divider of 19 equal res_high_po_1p41 units between vss and vdd. The rail bias (8/19 of vdd) feeds the bias resistors of every off bit, and the rail high (17/19 of vdd) is the gate level of every on switch. Each bit's driver connects its resistors to bias while the bit is off and to vss while it is on, so an on switch still has its channel at vss. The divider draws 175 µA at 1.8 V, and each rail has a 1.8 pF MIM to vss.
+
+The off-state level comes from the measured excursions at code 0, where every switch is off and the swing is largest. The bank_rating bench (``signoff sim signoff/honlo.toml bank_rating --corner CORNER --samples 0``, run /tmp/bank/br3_all) steps vtune over its range and prints the largest voltage across any switch and the lowest switch node. The swing is lopsided, because the junction capacitance grows as the node falls. Rise is the largest voltage across a switch less the bias, and fall is the bias less the lowest node. A bias inside the window keeps the largest voltage at or below the supply and the lowest node above vss.
+
+.. list-table:: Switch excursions at code 0 about the bias, worst over the vtune range
+   :header-rows: 1
+
+   * - Corner
+     - Bias (V)
+     - Rise (V)
+     - Fall (V)
+     - Window (V)
+     - Window (fraction of vdd)
+   * - tt
+     - 0.758
+     - 0.852
+     - 0.701
+     - 0.701 to 0.948
+     - 0.389 to 0.527
+   * - ss_hot
+     - 0.716
+     - 0.649
+     - 0.647
+     - 0.647 to 1.051
+     - 0.380 to 0.618
+   * - ss_cold
+     - 0.716
+     - 0.864
+     - 0.704
+     - 0.704 to 0.836
+     - 0.414 to 0.492
+   * - ff_cold
+     - 0.800
+     - 1.076
+     - 0.756
+     - 0.756 to 0.824
+     - 0.398 to 0.434
+
+The four windows overlap from 0.414 to 0.434 of vdd, and 8/19 (0.421) sits near the middle. At vtune = vdd/2 alone the ff_cold window is 0.728 to 0.863 V, and the top of the vtune range narrows it because the swing grows there. A stacked or thick-oxide switch remains the fallback if the core's swing grows further.
+
+The on switches set the gate level. Their channel carries the tank's second-harmonic common-mode ripple (about 0.15 V at ff_cold and code 31), and the gate follows part of it through the channel capacitance. With the gates at vdd, the largest voltage across a switch reached 2.04 V at ff_cold and code 31. With the gates at 0.93 and 0.90 of vdd it was 1.90 and 1.85 V. These three figures come from copies of the core with ideal rail sources, which are not kept in the project. 17/19 (0.895) leaves 0.18 V less gate drive on an on switch at 1.7 V.
+
+The bias rail's source resistance is 2.5 kOhm. While the oscillation builds up, the switch nodes' mean rises and pumps the rail, which at ff_cold and code 0 stood 6 mV above its operating point 25 to 50 ns after the start and settled within 100 ns. A divider of four times the resistance (res_high_po_0p35 units) let the rail stand 23 mV high and settle in about 200 ns, which took a third of the ff_cold window.
+
+The tuning bench prints the largest voltage above the supply between any two terminals of any bank switch, any pair device and the varactor, over every code and the vtune range (``rating_excess_v``), and the lowest off switch node (``bank_trough_v``). The rows device_rating and bank_trough hold them at or below zero and at or above zero. The runs are those of the tuning table.
+
+.. list-table:: Device rating on the tuning bench
+   :header-rows: 1
+
+   * - Corner
+     - rating_excess_v (V)
+     - Set by
+     - bank_trough_v (V)
+   * - tt
+     - -0.061
+     - a bank switch
+     - 0.057
+   * - ss_hot
+     - -0.058
+     - the varactor
+     - 0.069
+   * - ss_cold
+     - -0.010
+     - the varactor
+     - 0.012
+   * - ff_cold
+     - -0.024
+     - a bank switch
+     - 0.044
+
+At ff_cold and code 0 with mismatch, the device_rating_mismatch row (5 samples, seed 1, run /tmp/bank/br3_ff) gave rating_excess_v from -0.025 to -0.021 V and the lowest switch node from 0.042 to 0.047 V. The same samples took the varactor's gate-to-body voltage up to 1.7996 V at the top of the vtune range, 0.4 mV under the varactor_gate_body row's limit, which has no mismatch run.
+
+The lower off-state bias leaves the switch junctions at 0.76 V of reverse bias in place of 1.8 V, so the off bits add a little capacitance. At tt, against the previous core in the same bench and both with the 53 fF fixed MIM (runs /tmp/bank/old_tt and /tmp/bank/tun2_tt), f(0) fell by 0.24% and f(31) rose by 0.12% from the lower gate drive, while f(16) did not move. The bank's capacitance ratio (f(0)/f(31)) squared minus one went from 62.4% to 61.3%, and the smallest fine-tuning span from 3.90% to 3.91%. The amplitude at code 31 fell by 0.8%, and the supply current rose by the divider's 0.17 mA. The power bench now reads 8.43 mW at tt (run /tmp/bank/pw3_tt).
+
+The bank_settle bench (outside CI, run /tmp/bank/bs3) changes the code from 16 to 8 at 60 ns, which turns bit 4 off and charges its nodes from the bias rail. The rail dips by 0.17 V at tt and 0.21 V at ff_cold. The frequency is within 0.051% (tt) and 0.010% (ff_cold) of its settled value 50 ns after the change and within 0.002% 100 ns after it, when the logic's 4-cycle wait ends.
+
+Crossings
+---------
+
+The crossings configuration (``signoff/crossings/crossings.toml``) includes the project's configuration and adds three corners: ff_hot (ff transistors with low res and cap at 85 C and 1.7 V), tt_rc_high (tt transistors at 27 C and 1.8 V with high res and cap) and tt_rc_low (the same with low res and cap). ss transistors at -40 C and 1.7 V are the ss_cold corner itself. ``make crossings`` runs the shortest bench of each block once at the three corners, without mismatch, and is not part of CI. The startup bench runs once at each corner with ``--samples 0``, so its row's 10 mismatch samples are not repeated there.
+
+Every figure below is from the schematic. Inductor, buffer and div16 come from run build/crossings (``make crossings``). Tuning, startup and power come from runs build/crossings2a and build/crossings2b, the same command repeated for those three benches after the fixed MIM change. The whole-circuit first_decisions bench at ff_hot is run /tmp/bank/fd3_ffhot.
+
+.. list-table:: Figures at the crossings, schematic
+   :header-rows: 1
+
+   * - Figure
+     - Row limit
+     - ff_hot
+     - tt_rc_high
+     - tt_rc_low
+   * - inductor q_1g8
+     - printed
+     - 11.54
+     - 7.60
+     - 13.86
+   * - buffer cin_ff (fF)
+     - at most 100
+     - 4.72
+     - 4.71
+     - 4.16
+   * - buffer duty_pct (%)
+     - none
+     - 52.6
+     - 50.5
+     - 51.4
+   * - div16 fmax_ghz (GHz)
+     - at least 2.5
+     - 3.6
+     - 3.6
+     - 3.6
+   * - div16 first_edge_periods
+     - 8
+     - 8
+     - 8
+     - 8
+   * - div16 held_out_v (V)
+     - at most 0.1
+     - 4.9e-5
+     - 5.0e-7
+     - 5.0e-7
+   * - tuning span_min_pct (%)
+     - at least 2
+     - 2.91
+     - 3.87
+     - 3.89
+   * - tuning f16_ghz (GHz)
+     - none
+     - 1.797
+     - 1.802
+     - 1.832
+   * - tuning f24_ghz (GHz)
+     - none
+     - 1.710
+     - 1.690
+     - 1.739
+   * - tuning vgb_peak_v (V)
+     - at most 1.8
+     - 1.644
+     - 1.717
+     - 1.721
+   * - tuning rating_excess_v (V)
+     - at most 0
+     - -0.056
+     - -0.065
+     - -0.055
+   * - tuning bank_trough_v (V)
+     - at least 0
+     - 0.030
+     - 0.077
+     - 0.038
+   * - startup amplitude_v (V)
+     - at least 0.6
+     - 1.249
+     - 0.989
+     - 1.460
+   * - power total_mw (mW)
+     - at most 14
+     - 7.80
+     - 8.48
+     - 8.14
+
+Every block works and meets its rows at the three crossings. The closest figure is f(16) at ff_hot, near the 1.78 GHz threshold of the first decision. The whole circuit at ff_hot ran 1.7988 GHz in window 1 and counted 45, a clearance of 1.06%, and 1.7116 GHz in window 2 with a count of 43, a clearance of 3.8%, so both decisions were right (run /tmp/bank/fd3_ffhot).
 
 Reference phase
 ---------------
@@ -147,7 +320,28 @@ Two things about the measured ISF are not what a textbook LC tank gives.
 * A pulse of zero charge alone moved the phase by about a tenth of the ISF's peak, the same for either sign. The breakpoints of the pulse change ngspice's steps. Half the difference of the two signs cancels it.
 * After a pulse at the peak of the swing, where a lossless tank would gain no phase, the phase went on moving for about 40 ns. The amplitude kick reaches the frequency through the varactor, and the varactor's gate bias settles through its 2 kOhm resistors. The bench reads the phase 40 to 60 ns after the pulse, so that noise at 1 MHz, which is far slower, sees the whole response.
 
-The bench (``signoff sim signoff/honlo.toml phase_noise --corner CORNER``, schematic core) gives these estimates at 1 MHz offset.
+The pushing was tried against the varactor's gate bias with a copy of the core whose gate resistors returned to a fixed level instead of vss, at typical and code 18, with the bench's own pushing runs. At 0.3 V the pushing was -49.2 MHz/mA and at 0.6 V -49.6 MHz/mA, against -35.4 MHz/mA with the gates at vss, and f(18) rose by about 5% and 7%. The present bias is therefore the best of the three, and a lower pushing needs another bias network rather than a higher level.
+
+Noise places
+~~~~~~~~~~~~
+
+Every device of the simulated blocks (core, inductor, buffer and the tank load) is assigned to one of two places, the tank (outp and outn) or the tail (the PMOS pair's common source), and the bench stops if one is left over. The assignment uses connections only, so it serves the schematic and a flat extracted core alike, whatever the devices are called:
+
+* A MOS device with a drain or source on outp or outn belongs to the tank. These are the pairs.
+* Every other device takes the place whose node it reaches through fewer nets. Neither search crosses a supply or the other place's node. The tank's search crosses only the blocks' own nets, because the blocks meet elsewhere only through the bench's sources. The tail's search stays inside the core. Plain capacitors stand for wiring and join nothing, so an extracted coupling capacitance cannot move a device.
+
+The pairs' common source node is found the same way, as the one source node of the PMOS devices whose drain and gate are the two tank nodes. Each ``.noise`` vector must belong to a placed device, and each placed MOS device and resistor must make noise, so a poly resistor that ngspice turns silent stops the bench. At typical the schematic gives 66 noisy devices in the tank place and 9 in the tail place. The tail place holds the reference diode, the tail device, the enable switches, the filter resistor and capacitor, and the settle switch with its inverter.
+
+The ``.noise`` runs open the cross-coupling. A copy of the core holds every pair gate at the voltage of the closed core's operating point (0.780 V at typical and code 18), and the densities are referred to a test current at the place through this open-loop transfer. The tank runs at f0 (white) and 1 MHz (flicker band), the tail runs at 2 f0 and 1 MHz. The pushing, the frequency change per change of tail current, is taken from two transients with 200 µA added to and taken from the tail node.
+
+Tail filter
+~~~~~~~~~~~
+
+The reference diode's flicker noise reached the tail multiplied by 21 squared, and with the diode counted the estimate at typical was -111.55 dBc/Hz, over the binding -112. The tail gate is therefore fed from the diode through a 1.1 MOhm res_high_po_0p35 resistor, with a 10.2 pF MIM array (six units of 29 µm) from the filtered node to vdd, which puts the corner near 14 kHz. The resistor's own noise on the gate falls as 4kT/(R(ωC)²) above the corner. The enable switch sits between the filtered node and the tail gate, so that the diode keeps the filter capacitor at its bias while en is low. It is 20 µm wide because its channel noise reaches the tail gate unfiltered.
+
+At enable the tail gates (about 1.8 pF at vdd) share charge with the filter capacitor. A transmission gate across the resistor, driven by the logic's settle output, closes from en rising until the first window opens, so that the diode recharges the node within tens of nanoseconds instead of the filter's 11 µs. After the switch opens the node carries no current, so it holds its level through the search.
+
+The bench (``signoff sim signoff/honlo.toml phase_noise --corner CORNER -j 1``, schematic core, every device counted) gives these estimates at 1 MHz offset.
 
 .. list-table:: Phase-noise estimate at the calibrated code
    :header-rows: 1
@@ -158,32 +352,51 @@ The bench (``signoff sim signoff/honlo.toml phase_noise --corner CORNER``, schem
      - Amplitude (V)
      - Phase noise (dBc/Hz)
      - Flicker of the nfet pair (share)
+     - Filter resistor (share)
+     - Tail device (share)
+     - Pushing (MHz/mA)
    * - tt
      - 18
-     - 1.799
-     - 1.36
-     - -115.91
-     - 67%
+     - 1.797
+     - 1.37
+     - -115.31
+     - 58%
+     - 11%
+     - 16%
+     - -35.4
    * - ss_hot
-     - 17
-     - 1.793
-     - 1.01
-     - -116.82
-     - 60%
+     - 16
+     - 1.806
+     - 1.03
+     - -116.32
+     - 57%
+     - 3%
+     - 14%
+     - -26.9
    * - ss_cold
      - 21
-     - 1.804
-     - 1.29
-     - -118.09
-     - 56%
+     - 1.796
+     - 1.32
+     - -118.64
+     - 52%
+     - 0.5%
+     - 27%
+     - -37.5
    * - ff_cold
      - 19
-     - 1.803
+     - 1.800
      - 1.76
-     - -118.79
-     - 74%
+     - -117.12
+     - 54%
+     - 21%
+     - 14%
+     - -24.4
 
-Every corner meets the binding -112 dBc/Hz with 3.9 dB or more to spare on the schematic. The stretch row, -118 dBc/Hz at typical, is missed by 2.1 dB and stands in ``signoff/pending``. The nfet pair's flicker noise, up-converted through the mean of its effective ISF, leads at every corner, followed by the tail's white and flicker noise. The bench modulates flicker noise like white noise, by the square root of the transconductance. Flicker noise that followed the transconductance itself would lower the nfet pair's term by about 2 dB at typical, so the figures above lean to the pessimistic side.
+Every corner meets the binding -112 dBc/Hz with 3.3 dB or more to spare on the schematic, and typical is the worst. The stretch row, -118 dBc/Hz at typical, is missed by 2.7 dB and stands in ``signoff/pending``. The nfet pair's flicker noise, up-converted through the mean of its effective ISF, leads at every corner, so the stretch row needs a longer nfet channel, which the sizer must weigh against the bank span. The filter resistor's share is largest at ff_cold, where the resistor is at its low corner. At ss_cold the tail device runs out of saturation and its gate noise hardly reaches the tail current. The reference diode itself gives less than 0.1% at every corner. The pushing is negative at every corner, because a larger amplitude raises the varactor's mean capacitance. The bench modulates flicker noise like white noise, by the square root of the transconductance. Flicker noise that followed the transconductance itself would lower the nfet pair's term by about 2 dB at typical, so the figures above lean to the pessimistic side.
+
+The startup bench raises settle with en, as the logic does, and holds it through its 150 ns. With the filter in place the smallest amplitude 100 ns after enable over the 10 mismatch samples was 1.209 V at tt, 0.830 V at ss_hot, 1.171 V at ss_cold and 1.695 V at ff_cold (``signoff sim signoff/honlo.toml startup --corner CORNER``), against the row's 0.6 V. The power bench, which also raises settle with en, gave 8.06 mW at typical.
+
+At typical the first_decisions bench (``signoff sim signoff/honlo.toml first_decisions --corner tt``) made the same decisions as before the filter, 46 and 43 counts, codes 24 and 20, the second decision 1.226 µs after en. The tail carried 3.911 mA in the first window and 3.942 mA in the second, and the tail gate moved by -0.43 mV between them. At the other corners the bench gave the same counts and decisions as the table of first decisions above, with window frequencies within 0.15% of it. The tail changed by -0.06% at ss_hot, +0.48% at ss_cold and +2.65% at ff_cold between the two windows, with the gate moving by -0.63, -0.86 and -1.14 mV. At typical that movement is an artefact of the whole-circuit benches' 10 ps time step. The core alone with the filter switch open, from its operating point at typical and code 18, shows the gate falling by 0.7 mV/µs at 10 ps but rising by 0.26 mV/µs at 2.5 ps. The rise is the expected recovery from the 3 mV kick that the tail node's step at oscillation start couples through the tail device's gate-drain capacitance, with the filter's 11 µs time constant. In the whole circuit that kick comes while settle is high, so the diode absorbs it. The 10 ps step's error current, about 10 nA, was absorbed by the diode before the filter, and now it charges the filter capacitor. Extrapolated over a whole search at 10 ps, with the filter's time constant, it would raise the tail by a few percent and pull the frequency down by up to about 0.3% (the pushing is -35 MHz/mA). The calibration bench was not rerun, so that estimate is not measured.
 
 Whole-circuit CPU time
 ----------------------
@@ -223,6 +436,80 @@ The whole-circuit benches run ngspice on one thread with d_cosim and the Verilat
      - 14.5
 
 In the CI run of ``signoff run``, with all 8 cores busy, first_decisions ran at 127, 100, 126 and 189 CPU s per µs (tt, ss_hot, ss_cold, ff_cold) and the calibration at 123, and the whole of CI took 42 minutes. The first_decisions bench therefore takes 3 to 9 minutes at each corner, and the calibration bench about 27 minutes of CPU time at typical (33 minutes on the clock, with five other runs on the machine). At typical the logic found code 18 at 1.799 GHz, 0.056% from 1.8 GHz, and raised done at 13.98 µs; before the search, code 16 was 1.45% away. The bench's time limit in ``signoff/honlo.toml`` (``minutes``) leaves room for a machine with every core busy.
+
+Layout
+------
+
+The core is drawn by ``layout/honlo_core.tcl``, a Magic batch script that places the kit's device generators and draws straight metal between them. You build it with ``make layout``, which writes ``build/layout/honlo_core.gds``. The configuration ``signoff/honlo_core.toml`` runs the kit's KLayout deck and Magic's full rules on it, matches it in netgen against ``spice/honlo_core.spice``, extracts its capacitance and holds the start-up row on the extracted core.
+
+.. image:: honlo_core_layout.png
+
+The plot is generated by ``layout/render_core.py`` from the built GDS.
+
+The floorplan is symmetric about a vertical axis, with outp on the left and outn on the right. From the bottom edge up it holds the bit drivers next to the code pins, the bias resistors as series segments, the five bank switches side by side, the bank array, the NMOS pair, the PMOS pair, the tail mirror and the tail-gate filter's MIM. The varactors and their coupling MIMs sit on both sides of the pairs. The rail divider of the bank's off-state bias, its two rail MIMs and the settle inverter sit in the bottom right corner beside the drivers, and the filter resistor beside the mirror on the right. The tank nodes run on met5 from the bank to two labelled pins at the top edge, where the inductor connects.
+
+.. list-table:: Drawn devices
+   :header-rows: 1
+
+   * - Device
+     - Schematic
+     - Drawn as
+   * - NMOS pair
+     - W = 130 µm a side
+     - four devices a side of 5 fingers of 6.5 µm, ABBA and BAAB in two rows, a dummy at each row end
+   * - PMOS pair
+     - W = 925 µm a side
+     - four devices a side of 10 fingers of 23.125 µm, ABBA and BAAB in two rows, each in its own n-well on the tail node
+   * - Tail mirror
+     - 21 units and the diode, W = 20 µm each
+     - six devices of 7 fingers of 10 µm, the diode (2 fingers) in the middle, a dummy at each end
+   * - Varactors
+     - W = 1025 µm a side
+     - one device a side of 41 fingers of 25 µm
+   * - Coupling MIMs
+     - four 22.65 µm units a side
+     - a 2 by 2 array a side, mirrored
+   * - Bank
+     - 1, 2, 4, 8 and 16 units of 6.69 µm a side
+     - two mirrored halves of 5 by 7 units in one orientation, each bit's centroid on the centre row, four inner dummies and a ring of dummies on vss
+   * - Bank switches
+     - W = 9.2 µm times 1 to 16
+     - fingers of 9.2 µm, 1 to 16 a switch
+   * - Bias resistors
+     - 153 to 8.8 µm
+     - 7, 3, 3, 1 and 1 equal segments in series for bits 0 to 4
+   * - Bit drivers
+     - six devices a bit
+     - single-finger devices in three columns a bit, with the vss, vdd, high and bias rails between the rows
+   * - Rail divider
+     - 19 units of res_high_po_1p41, two 30 µm MIMs
+     - one row of units joined end to end, the MIMs beside it
+   * - Filter resistor
+     - 1094 µm
+     - 27 equal segments in series
+   * - Filter MIM
+     - six 29 µm units
+     - a 3 by 2 array above the mirror, bottom plates joined on vdd
+
+The switches sit under the array rather than between its halves, so that the bit lines leave the array without crossing the switches' own tracks. Every device lies within its generator's limits, and the script stops with an error when a request would be clamped.
+
+Magic extracts one transistor per finger, so the extracted MOS count follows the number of fingers, not the number of drawn devices. Wide fingers keep it at 334. With the schematic's 5 µm fingers the core without the filter and the divider extracted 916 transistors.
+
+.. list-table:: Sign-off of the drawn core
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC (KLayout deck and Magic's full rules)
+     - 0 errors
+   * - LVS (netgen against the schematic)
+     - match
+   * - Extraction
+     - capacitance only, 3660 fF of wiring in all, 364 by 298 µm
+   * - Start-up amplitude at 100 ns, tt, 10 mismatch samples
+     - 1.196 V at the worse code (31) in the worst sample, 1.196 to 1.215 V over the samples, against 0.6 V
+
+The start-up figure comes from ``signoff sim signoff/honlo_core.toml startup --corner tt`` on the extracted core. The ten samples took 43 minutes of CPU time for their noise analyses and their two 105 ns transients each, so the row costs about 175 CPU minutes over its four corners.
 
 Design failures
 ---------------
@@ -285,6 +572,15 @@ Design failures
    * - An empty window selected the nearest code.
      - The logic compared a zero count like any other.
      - A window that counts nothing raises fail.
+   * - With the reference diode counted, the estimate at typical was -111.55 dBc/Hz, over the binding -112.
+     - The bench had put into the tail place only the PMOS devices whose gate was the tail gate, so the diode fell into the tank place, where its noise has no path. Its flicker noise reaches the tail multiplied by 21 squared.
+     - Every device is placed by its connections, and the bench stops on one left over. The tail gate is filtered from the diode (1.1 MOhm, 10.2 pF) with a settle switch across the resistor. At typical the estimate is now -115.31 dBc/Hz.
+   * - The ``.noise`` densities were referred through the closed loop, at its unstable operating point.
+     - The test current saw the pairs' negative resistance.
+     - The ``.noise`` runs use a copy of the core with every pair gate held at the operating point's voltage.
+   * - first_decisions stopped 12 ns after en with a time step too small, once the logic had its settle output.
+     - Not isolated. The stop came with the new logic library even with settle tied low, and went away with ref 1 ns later, with a 350 ps logic delay, or with the earlier library, all on the same analog circuit.
+     - The whole-circuit fixture gives every node 1 TOhm to ground and loosens the voltage tolerance to 10 µV (``.option rshunt=1e12 vntol=1e-5 chgtol=1e-15``). With the shunt alone the run completed at tt, and gave the typical figures in the tail filter section, but stopped the same way at ss_hot and ss_cold.
    * - Tool traps in ngspice, vlnggen and Icarus.
      - Control-language variables named code or step fail, vectors are lost on reset, ``$&$name`` does not expand in foreach, ``<`` inside let is read as a redirection, ``rusage totaltime`` prints nothing, vlnggen names its output ``.so`` and exits 0 when Verilator fails, ``ref`` is a reserved word in SystemVerilog, Icarus's ``$error`` takes a plain string only, and a d_cosim instance that can't load its library prints an error while ngspice simulates on without the logic.
      - The decks use other names, carry values over in the const plot and avoid those forms. The build moves vlnggen's output by name, so a missing library stops it, and every make target that runs a bench builds the library first. The logic's clock port is ``ref_clk`` and its messages are plain strings.

@@ -1,5 +1,5 @@
 * Honlo VCO core
-.subckt honlo_core vdd vss iref en vtune outp outn code4 code3 code2 code1 code0
+.subckt honlo_core vdd vss iref en settle vtune outp outn code4 code3 code2 code1 code0
 
 * Cross-coupled pairs
 * nfet at 16 uA/um, the density at which its gm equals the pfet's at the same current
@@ -14,15 +14,30 @@ xmp2 outn outp tail tail sky130_fd_pr__pfet_01v8 w=925 l=0.15 nf=185 ad=134 as=1
 * long channel for output resistance
 xmref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2
 xmtail tail nbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 m=21 ad=2.9 as=2.9 pd=21.2 ps=21.2
-* Switch only the tail gate and leave the reference diode on while en is low, so that the
-* reference current keeps its path and the iref pin stays inside the supply
-xmpass iref en nbias vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
+
+* Tail gate filter
+* 1.1 MOhm and 10 pF put the corner near 15 kHz, so the diode's flicker noise, multiplied by
+* 21 squared in the tail, is filtered at 1 MHz, and the resistor's own noise, 4kT/(R(wC)^2), stays small
+xrfilter iref nfilter vss sky130_fd_pr__res_high_po_0p35 l=1094
+xcfilter nfilter vdd sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=6
+* Transmission gate across the resistor while settle is high, so that the diode recharges the
+* filter within tens of ns after enable instead of the filter's 11 us
+xmsettlen iref settle nfilter vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmsettlep iref settleb nfilter vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmsettleip settleb settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xmsettlein settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.6 ps=1.6
+
+* Switch only the tail gate and leave the diode and filter biased while en is low, so that the
+* reference current keeps its path and the filter does not discharge. The switch is wide because
+* its channel noise reaches the tail gate unfiltered.
+xmpass nfilter en nbias vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2
 xmoff nbias en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * Varactor pair
-* Coupling MIM equals the varactor's largest capacitance, so the gate sees half the tank swing
-xccp outp gatep sky130_fd_pr__cap_mim_m3_1 w=45.3 l=45.3
-xccn outn gaten sky130_fd_pr__cap_mim_m3_1 w=45.3 l=45.3
+* Coupling MIM equals the varactor's largest capacitance, so the gate sees half the tank swing;
+* four 22.65 um units in place of one 45.3 um plate, which the kit's generator cannot draw
+xccp outp gatep sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65 m=4
+xccn outn gaten sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65 m=4
 * Gates held at vss through 2 kOhm, which puts the C-V step near vdd/2 and settles in about 15 ns
 xrgp gatep vss vss sky130_fd_pr__res_high_po_0p35 l=1.2
 xrgn gaten vss vss sky130_fd_pr__res_high_po_0p35 l=1.2
@@ -30,17 +45,47 @@ xrgn gaten vss vss sky130_fd_pr__res_high_po_0p35 l=1.2
 xmvp vtune gatep vtune vtune sky130_fd_pr__pfet_01v8 w=1025 l=0.5 nf=205 ad=149 as=149 pd=1087 ps=1087
 xmvn vtune gaten vtune vtune sky130_fd_pr__pfet_01v8 w=1025 l=0.5 nf=205 ad=149 as=149 pd=1087 ps=1087
 
-* Fixed MIM of 53 fF a side fills the tank to the sizer's 1.821 GHz at code 16 and typical
-xcfp outp vss sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95
-xcfn outn vss sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95
+* Fixed MIM of 91 fF a side lowers every code by about 0.4%, which evens the first two decisions'
+* clearances at ss_hot (code 16) and ss_cold (code 24)
+xcfp outp vss sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55
+xcfn outn vss sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55
 
 * Bank drivers
-* Two inverters give the switch gate and its inverse for the bias resistors
-xbd0 vdd vss code0 on0 off0 honlo_core_driver
-xbd1 vdd vss code1 on1 off1 honlo_core_driver
-xbd2 vdd vss code2 on2 off2 honlo_core_driver
-xbd3 vdd vss code3 on3 off3 honlo_core_driver
-xbd4 vdd vss code4 on4 off4 honlo_core_driver
+* Divider of 19 equal poly units sets the bank's two rails as fractions of vdd. bias (8/19) holds an off
+* switch's nodes mid-way in the window where the swing at code 0 stays below the supply and above vss at
+* both ss_cold and ff_cold. high (17/19) is the on switch's gate level, kept below vdd by the switch
+* nodes' 2nd-harmonic ripple, which the gate follows.
+* Units of 540 Ohm draw 175 uA at 1.8 V, so that the bias rail's 2.5 kOhm source holds it while the swing
+* builds up and pumps the switch nodes' mean
+xru1 vss nbias1 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru2 nbias1 nbias2 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru3 nbias2 nbias3 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru4 nbias3 nbias4 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru5 nbias4 nbias5 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru6 nbias5 nbias6 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru7 nbias6 nbias7 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru8 nbias7 bias vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru9 bias nhigh1 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru10 nhigh1 nhigh2 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru11 nhigh2 nhigh3 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru12 nhigh3 nhigh4 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru13 nhigh4 nhigh5 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru14 nhigh5 nhigh6 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru15 nhigh6 nhigh7 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru16 nhigh7 nhigh8 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru17 nhigh8 high vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru18 high nvdd1 vss sky130_fd_pr__res_high_po_1p41 l=1.24
+xru19 nvdd1 vdd vss sky130_fd_pr__res_high_po_1p41 l=1.24
+* 1.8 pF a rail holds it while a bit's nodes charge and against the gates' ripple
+xcbias bias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchigh high vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* Bit drivers
+xbd0 vdd vss high bias code0 on0 off0 honlo_core_driver
+xbd1 vdd vss high bias code1 on1 off1 honlo_core_driver
+xbd2 vdd vss high bias code2 on2 off2 honlo_core_driver
+xbd3 vdd vss high bias code3 on3 off3 honlo_core_driver
+xbd4 vdd vss high bias code4 on4 off4 honlo_core_driver
 
 * Bank bit 0
 * Unit MIM of 93 fF a side, switch of 9.2 um a unit for a bank Q near 40,
@@ -82,9 +127,17 @@ xr4b b4 off4 vss sky130_fd_pr__res_high_po_0p35 l=8.8
 .ends honlo_core
 
 * Bank bit driver
-.subckt honlo_core_driver vdd vss bit on off
-xmp1 off bit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xmn1 off bit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xmp2 on off vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xmn2 on off vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+.subckt honlo_core_driver vdd vss high bias bit on off
+* Inverse of the bit
+xmp1 nbit bit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmn1 nbit bit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* Switch gate between vss and high, sized to charge bit 4's gate in about a nanosecond. The n-well
+* sits on vdd, which keeps the pfet off while nbit is at vdd
+xmp2 on nbit high vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xmn2 on nbit vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* Resistor end at bias while the bit is off and at vss while it is on. An nfet passes bias with
+* about 1 V of gate drive, where a pfet would have less than its threshold at ss_cold. 2 um is
+* enough, because the bias rail's own recovery sets the settling after a code change
+xmn3 off nbit bias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmn4 off bit vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 .ends honlo_core_driver

@@ -30,16 +30,19 @@ Every figure below comes from the schematic, because the core is not drawn yet. 
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| startup, smallest amplitude of 10 mismatch samples (V) | at least 0.6 | 1.198 | 0.820 | 1.158 | 1.687 | startup |
-| phase_noise at 1 MHz, estimate (dBc/Hz) | at most -112, at tt at most -118 (stretch) | -115.91 | -116.82 | -118.09 | -118.79 | phase_noise |
+| startup, smallest amplitude of 10 mismatch samples (V) | at least 0.6 | 1.209 | 0.830 | 1.171 | 1.695 | startup |
+| phase_noise at 1 MHz, estimate (dBc/Hz) | at most -112, at tt at most -118 (stretch) | -115.31 | -116.32 | -118.64 | -117.12 | phase_noise |
 | fine_tuning, smallest span over the codes (%) | at least 2 | 4.04 | 3.54 | 2.56 | 3.94 | tuning |
 | first_decisions_time (us) | at most 2 | 1.23 | 1.23 | 1.23 | 1.23 | first_decisions |
 | first_decisions, match with the model | at least 1 | not built | not built | not built | not built | none yet |
 | calibration, error from 1.8 GHz (%) | at most 0.8 | 0.056 | - | - | - | calibration |
-| power (mW) | at most 14 | 8.12 | - | - | - | power |
+| power (mW) | at most 14 | 8.06 | - | - | - | power |
 | residual_error, initial_error, model_agreement | see the specification | not built | not built | not built | not built | none yet |
 | inductor_q at 1.8 GHz (printed) | none | 9.96 | 6.33 | 9.97 | 18.18 | inductor |
-| varactor_gate_body (V) | at most 1.8 | 1.674 | 1.572 | 1.654 | 1.768 | tuning |
+| varactor_gate_body (V) | at most 1.8 | 1.722 | 1.642 | 1.690 | 1.798 | tuning |
+| device_rating, largest voltage above the supply on a bank switch, pair device or the varactor (V) | at most 0 | -0.061 | -0.058 | -0.010 | -0.024 | tuning |
+| bank_trough, lowest off switch node (V) | at least 0 | 0.057 | 0.069 | 0.012 | 0.044 | tuning |
+| device_rating_mismatch, code 0, 5 mismatch samples (V) | at most 0 | - | - | - | -0.021 | bank_rating |
 | divider_toggle (GHz) | at least 2.5 | 3.6 | 3.6 | 3.2 | 3.6 | div16 |
 | divider_first_edge (VCO periods) | 8 | 8 | 8 | 8 | 8 | div16 |
 | divider_held_low (V) | at most 0.1 | 5.0e-7 | 1.4e-6 | 1.2e-7 | 2.4e-7 | div16 |
@@ -97,6 +100,8 @@ While designing, run one bench at one corner with `make BENCH CORNER=tt` (for ex
 | final | choose the nearer of the last two codes | 160 | 450 |
 
 The divider's first edge comes half a division after run rises, so a count of N over 16 reference cycles stands for (N - 0.5) times 40 MHz, and the target of 45 counts sits at 1.78 GHz. The bank is placed so that code 16 and then code 24 clear that frequency by at least 1% at every corner (see the corner table in `doc/design_notes.rst`).
+
+The logic's settle output is high from the moment en rises until the first window opens, and low otherwise. It closes the switch across the core's tail-filter resistor, so that the reference diode charges the 10 pF filter directly while the oscillator starts. The filter's own time constant is about 11 µs, and with the switch open its 1.1 MOhm resistor keeps the diode's noise off the tail gate.
 
 A window that counts nothing, or a final count more than 10% from 450, raises fail and keeps the nearest code seen. Every wait is bounded in reference cycles. After done, run stays high and the divider runs freely. The targets of decisions 1 and 2 must never exceed 46 counts, and elaboration stops with an error if they do.
 
