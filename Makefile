@@ -8,7 +8,7 @@ BENCHES := inductor buffer div16 core_off startup tuning bank_rating phase_noise
 CROSSINGS := ff_hot,tt_rc_high,tt_rc_low
 CROSSING_BENCHES := inductor buffer div16 tuning startup power
 
-.PHONY: all setup build layout test unit signoff pending calibrate sizer device-fit $(BENCHES) \
+.PHONY: all setup build layout extract test unit signoff pending calibrate sizer device-fit $(BENCHES) \
         crossings sweep-supply-temperature sweep-noise-codes clean
 
 all: build
@@ -44,6 +44,14 @@ build/layout/honlo_core.gds: layout/honlo_core.tcl
 	@grep "honlo_core:" build/layout/magic.log
 	@test -s $@
 
+# Extract the drawn core and merge its parallel fingers
+extract: build/merged/honlo_core.spice
+
+build/merged/honlo_core.spice: build/layout/honlo_core.gds layout/merge_fingers.py spice/honlo_core.spice
+	@echo "extracting honlo_core in Magic and merging its fingers"
+	$(SIGNOFF) extract signoff/honlo_core.toml honlo_core -D merged= --to build/magic
+	$(PYTHON) layout/merge_fingers.py
+
 # Run the project's own tests, then the sign-off
 test: build unit signoff pending
 
@@ -57,25 +65,36 @@ unit: build
 	@echo "running the logic in ngspice through d_cosim"
 	tclsh tests/cosim_logic.tcl
 
-signoff: build
+signoff: build extract
 	@echo "checking the lock"
 	$(SIGNOFF) lock
-	@for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue ;; esac; \
-	    echo "running signoff on $$config"; \
-	    $(SIGNOFF) run $$config || exit 1; \
-	done
+	@# Run the other configurations at low priority beside the main one, so that they take the
+	@# cores that the main run leaves idle while its calibration finishes on one thread
+	@mkdir -p build/logs
+	@pids=""; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml|$(CONFIG)) continue ;; esac; \
+	    name=$$(basename $$config .toml); \
+	    echo "running signoff on $$config in the background, log in build/logs/signoff_$$name.log"; \
+	    nice -n 10 $(SIGNOFF) run $$config > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	echo "running signoff on $(CONFIG)"; \
+	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	for entry in $$pids; do \
+	    wait $${entry%%:*} || status=1; \
+	    echo "signoff on signoff/$${entry#*:}.toml:"; cat build/logs/signoff_$${entry#*:}.log; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "open items in signoff/pending"
 	@cat signoff/pending
 
 # Run the main job, the whole-circuit calibration at typical
-calibrate: build
+calibrate: build extract
 	$(SIGNOFF) sim $(CONFIG) calibration --corner $(CORNER)
 
 # Run one bench at one corner
-$(BENCHES): build
+$(BENCHES): build extract
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # Size the core
@@ -86,7 +105,7 @@ device-fit: setup
 	$(PYTHON) sizer/fit_devices.py
 
 # Run each block's shortest bench at the crossings, outside CI and without mismatch
-crossings:
+crossings: build extract
 	$(SIGNOFF) sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings
 
 # Sweeps that are too long for CI

@@ -36,8 +36,6 @@ xdivider vdd_divider 0 lo run div honlo_div16
 xdiv_receiver div 0 0 vdd_logic vdd_logic div_logic sky130_fd_sc_hd__buf_2
 
 * Estimated wire loads
-cwire_p outp 0 15f
-cwire_n outn 0 15f
 cwire_lo lo 0 5f
 xload_lob lob 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 cwire_div div_logic 0 10f

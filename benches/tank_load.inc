@@ -4,7 +4,3 @@
 xbuffer vdd 0 en outp outn lo lob honlo_buffer
 xload_lo lo 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xload_lob lob 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-
-* Estimated wire from the tank to the inductor and buffer
-cwire_p outp 0 15f
-cwire_n outn 0 15f

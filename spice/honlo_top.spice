@@ -28,9 +28,8 @@ xfail_drive cal_fail vss vss vdd vdd fail sky130_fd_sc_hd__buf_1 $ status pin, l
 xsettle_drive cal_settle vss vss vdd vdd settle sky130_fd_sc_hd__buf_2 $ tail filter switch and its inverter
 
 * Estimated wire loads
-* These are plain capacitors, since they stand for routing and not for kit devices.
-cwire_p outp vss 15f $ tank node to inductor and buffer on top metal
-cwire_n outn vss 15f $ as outp
+* These are plain capacitors, since they stand for routing and not for kit devices. The tank
+* buses to the inductor pins are drawn in the core, and its extraction carries them.
 cwire_lo lo vss 5f $ buffer to divider, short
 cwire_lob lob vss 5f $ as lo, keeps the buffer balanced
 cwire_div div vss 10f $ divider to logic
