@@ -13,7 +13,7 @@ from oscillator_measure import MeasureError, crossings  # noqa: E402
 TARGET_HZ = 1.8e9
 REFERENCE_HZ = 40e6
 DIVIDE = 16
-EARLY_TARGETS = (45, 45)
+EARLY_TARGETS = (45, 46)
 GATE_AVERAGE_S = 10e-9
 COLUMNS = ("en", "div", "run", "code4", "code3", "code2", "code1", "code0", "done", "fail", "gate", "bias", "tail")
 

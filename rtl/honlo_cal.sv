@@ -3,8 +3,8 @@
 module honlo_cal
   import honlo_cal_pkg::*;
 #(
-  parameter int TARGET_1 = EARLY_TARGET,
-  parameter int TARGET_2 = EARLY_TARGET
+  parameter int TARGET_1 = FIRST_TARGET,
+  parameter int TARGET_2 = SECOND_TARGET
 ) (
   input  logic       ref_clk,
   input  logic       div,

@@ -1,8 +1,8 @@
 // Honlo calibration for d_cosim
 
 module honlo_cal_cosim #(
-  parameter int TARGET_1 = honlo_cal_pkg::EARLY_TARGET,
-  parameter int TARGET_2 = honlo_cal_pkg::EARLY_TARGET
+  parameter int TARGET_1 = honlo_cal_pkg::FIRST_TARGET,
+  parameter int TARGET_2 = honlo_cal_pkg::SECOND_TARGET
 ) (
   input  logic [2:0] inputs,
   output logic [8:0] outputs

@@ -11,7 +11,10 @@ package honlo_cal_pkg;
   parameter int INITIAL_CODE     = 16;
   parameter int CODE_MAX         = 31;
   parameter int DECISIONS        = 6;
-  parameter int EARLY_TARGET     = 45;
+  // Place decision 2's threshold at 1.82 GHz, because the drawn core puts code 8 within 0.1% of
+  // 1.78 GHz at ff_cold and 1.1% above it at tt, and 1.82 GHz clears both by more than 1%
+  parameter int FIRST_TARGET     = 45;
+  parameter int SECOND_TARGET    = 46;
   parameter int EARLY_TARGET_MAX = 46;
   parameter int FAIL_PERCENT     = 10;
 
