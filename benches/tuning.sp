@@ -209,6 +209,35 @@ while ncode < 32
   let ncode = ncode + 1
 end
 
+* Repeat code 16 at half the time step
+* The 10 ps step reads a transient's frequency low, so print the figure at 5 ps beside it.
+alterparam b4 = 1
+alterparam b3 = 0
+alterparam b2 = 0
+alterparam b1 = 0
+alterparam b0 = 0
+let vt = vdd/2
+alterparam vt = $&vt
+reset
+tran 5p 50n 0 5p
+let t1 = 0
+let t26 = 0
+meas tran t1 when v(outp)=v(outn) rise=1 from=25n
+meas tran t26 when v(outp)=v(outn) rise=26 from=25n
+set t1v = "$&t1"
+set t26v = "$&t26"
+setplot const
+destroy all
+let t1 = $t1v
+let t26 = $t26v
+let fhalf = 0
+if t26 <= t1
+  let failed = failed + 1
+  echo "tuning: no oscillation at code 16 with the half step"
+else
+  let fhalf = 25/(t26 - t1)
+end
+
 * Print figures only when every measure succeeded
 if failed = 0
   let spanmin = vecmin(fspan)
@@ -222,6 +251,10 @@ if failed = 0
   echo "f0_ghz = $&f0"
   echo "f8_ghz = $&f8"
   echo "f16_ghz = $&f16"
+  let f16half = fhalf/1e9
+  let stepbias = (fmid[16] - fhalf)/fhalf*100
+  echo "f16_half_step_ghz = $&f16half"
+  echo "step_bias_pct = $&stepbias"
   echo "f24_ghz = $&f24"
   echo "f31_ghz = $&f31"
   echo "vgb_peak_v = $&vgbmax"
