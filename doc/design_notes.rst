@@ -507,9 +507,96 @@ Magic extracts one transistor per finger, so the extracted MOS count follows the
    * - Extraction
      - capacitance only, 3660 fF of wiring in all, 364 by 298 µm
    * - Start-up amplitude at 100 ns, tt, 10 mismatch samples
-     - 1.196 V at the worse code (31) in the worst sample, 1.196 to 1.215 V over the samples, against 0.6 V
+     - 1.165 V at the worse code (31) in the worst sample, 1.165 to 1.179 V over the samples, against 0.6 V
 
-The start-up figure comes from ``signoff sim signoff/honlo_core.toml startup --corner tt`` on the extracted core. The ten samples took 43 minutes of CPU time for their noise analyses and their two 105 ns transients each, so the row costs about 175 CPU minutes over its four corners.
+The start-up figure comes from ``signoff sim signoff/honlo_core.toml startup --corner tt`` on the extracted core with its fingers merged (below). The ten samples took 9 minutes of CPU time. On Magic's netlist as extracted, one device per finger, the same ten samples took 43 minutes and gave 1.196 to 1.215 V.
+
+Extracted netlist for simulation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic writes one transistor per finger, and ngspice's time per step follows the device count. ``make extract`` therefore runs ``signoff extract`` on the drawn core into ``build/magic/`` and ``layout/merge_fingers.py`` writes ``build/merged/honlo_core.spice``, which both configurations name as the core's extracted netlist. The script joins fingers that share model, length, gate, body and channel nets into one multi-finger device, with the widths, areas and perimeters summed on the nets that they touch, and drops shorted dummies. Every wiring capacitance is kept. A merged device that matches exactly one schematic device takes its name and its drain and source order, so that benches probe the tail as ``xmtail`` on either netlist. sign-off matches the merged netlist against the schematic before any bench uses it.
+
+The merge turns 334 fingers into 49 devices and drops 84 shorted dummies (64 MIM units and 20 MOS dummies). A 30 ns transient of the core with its tank and load at typical and code 16 took 1.55 s of analysis on the schematic, 2.18 s on the merged netlist and 9.98 s on Magic's netlist as extracted. The merged devices are modelled as the kit's multi-finger devices, with BSIM4's shared diffusions. At the same bias, twenty separate 6.5 µm nfet fingers carry 2.2% more current than one 130 µm device of 20 fingers, so the merged core starts 2 to 4% lower than Magic's netlist, on the conservative side.
+
+Wiring capacitance
+~~~~~~~~~~~~~~~~~~
+
+The extraction holds 3660 fF of wiring. Each tank node carries about 630 fF of it: 186 fF to the PMOS pair's tail node, 141 fF to vss, 112 fF to its varactor gate in parallel with the coupling MIMs, 68 fF to bit 4's plates and 47 fF to the other tank node. The tank buses run over the pairs and the bank, and the tail node's wide met1 lies under them. That moved every code down by about 6% at typical:
+
+.. list-table:: Tuning bench at tt, vtune = vdd/2, 10 ps step
+   :header-rows: 1
+
+   * - Netlist
+     - f(0) (GHz)
+     - f(8) (GHz)
+     - f(16) (GHz)
+     - f(24) (GHz)
+     - f(31) (GHz)
+   * - extracted, merged
+     - 1.913
+     - 1.799
+     - 1.707
+     - 1.626
+     - 1.567
+
+The run is ``signoff sim signoff/honlo.toml tuning --corner tt`` on the extracted core. 1.8 GHz is still inside the bank at every corner, and the fine-tuning span there is 3.48% at its smallest code. At 5 ps the same run gives f(16) = 1.7082 GHz against 1.7070 GHz at 10 ps, so the 10 ps step reads 0.066% low on the extracted core (``step_bias_pct``).
+
+With the bank 6% lower, every corner takes decision 1 down to code 8, and decision 2 compares f(8) with its threshold. With both thresholds at 45 counts (1.78 GHz), ``signoff sim signoff/honlo.toml first_decisions`` on the extracted core gave these windows:
+
+.. list-table:: First decisions on the extracted core, both targets 45 counts
+   :header-rows: 1
+
+   * - Corner
+     - f(16) (GHz)
+     - Count 1
+     - f(8) (GHz)
+     - Count 2
+     - Clearance 1 (%)
+     - Clearance 2 (%)
+   * - tt
+     - 1.709
+     - 43
+     - 1.799
+     - 45
+     - 4.0
+     - 1.1
+   * - ss_hot
+     - 1.691
+     - 42
+     - 1.800
+     - 45
+     - 5.0
+     - 1.1
+   * - ss_cold
+     - 1.754
+     - 44
+     - 1.870
+     - 47
+     - 1.5
+     - 5.1
+   * - ff_cold
+     - 1.695
+     - 42
+     - 1.779
+     - 44
+     - 4.8
+     - 0.1
+
+Decision 2 at ff_cold sat 0.08% below 1.78 GHz, where its count depends on div's phase at the window's opening. A shift of the whole bank cannot help, because f(8) at tt lies 1.2% above f(8) at ff_cold and both are near the threshold, and decision 1 at ss_cold leaves only 0.5% of room upwards. The fixed MIM therefore stays at 91 fF a side, and decision 2's target is 46 counts (1.82 GHz), the highest that the search allows. Against 1.82 GHz the same frequencies clear by 1.1% (tt and ss_hot), 2.7% (ss_cold) and 2.3% (ff_cold).
+
+FIRST_DECISIONS_46
+
+Sizer flicker term
+------------------
+
+The sizer's phase-noise objective now counts the nfet pair's flicker noise beside the white terms. The flicker coefficient comes from the kit, not from a guess. ``sizer/device_sweep.sp`` runs ``.noise`` on a 10 um by 0.15 um copy of each device near the pair's density and takes the drain density at 1 MHz less its floor at 1 GHz. ``sizer/fit_devices.py`` turns it into a gate-referred coefficient K = S_id f W L / gm^2, which was 1.73e-9 V^2 um^2 for the nfet and 5.3e-11 V^2 um^2 for the pfet at typical. A separate ngspice run of one nfet at 0.2 um and the same density gave 1.36e-9 V^2 um^2, so the form K / (W L f) holds to about 20% over the lengths the sizer may choose.
+
+The effective ISF mean (Γdc) is taken from the phase_noise bench at typical on the schematic: the nfet pair's flicker gave 67% of -115.91 dBc/Hz at code 18 and 1.36 V amplitude, in a 2.52 pF tank. Referred to that charge, Γdc is 0.231. The sizer's unit tests check that the term returns the bench's figure at the bench's point.
+
+With the term counted and the nfet pair's length free, the sizer chooses 0.179 um and 156 um at the same 16 uA/um per square, because the tank budget at code 16 then leaves nothing for the fixed MIM. The sizer's white terms alone already choose that length, so the tank budget, not the flicker term, sets it. At constant density the flicker density falls with the square of the length, so the nfet pair's flicker term would drop by 1.5 dB, and the whole estimate at typical by about 0.9 dB with the nfet pair at 58% of it.
+
+The core keeps the nfet pair at 130 um by 0.15 um, which ``sizer/sizes.json`` no longer holds. The longer channel would add about 63 fF of differential pair capacitance (sizer figure) to a tank that the drawn core's wiring has already filled (see Wiring capacitance), and 0.9 dB cannot close the stretch row's 2.7 dB. The sizer's choice is therefore recorded here as the stretch row's third attempt, by analysis only. It was not simulated.
+
 
 Design failures
 ---------------
@@ -581,6 +668,18 @@ Design failures
    * - first_decisions stopped 12 ns after en with a time step too small, once the logic had its settle output.
      - Not isolated. The stop came with the new logic library even with settle tied low, and went away with ref 1 ns later, with a 350 ps logic delay, or with the earlier library, all on the same analog circuit.
      - The whole-circuit fixture gives every node 1 TOhm to ground and loosens the voltage tolerance to 10 µV (``.option rshunt=1e12 vntol=1e-5 chgtol=1e-15``). With the shunt alone the run completed at tt, and gave the typical figures in the tail filter section, but stopped the same way at ss_hot and ss_cold.
+   * - On the extracted core every code ran about 6% lower than on the schematic, and decision 2 at ff_cold sat 0.08% below its 1.78 GHz threshold.
+     - About 630 fF of wiring on each tank node, most of it to the tail node and vss under the tank buses.
+     - Decision 2's target is 46 counts (1.82 GHz), which every corner clears by 1.1% or more. See Wiring capacitance.
+   * - phase_noise stopped on the extracted core with no cross-coupled pairs found.
+     - The merged PMOS device took its drain and source from Magic's first finger, the other way round from the schematic.
+     - ``layout/merge_fingers.py`` gives a device that matches the schematic the schematic's name and drain and source order.
+   * - ``signoff extract`` returned the merged netlist instead of Magic's.
+     - With ``extracted`` set in the configuration, extract copies the project's own netlist.
+     - ``make extract`` clears that entry (``-D merged=``) and writes Magic's netlist to ``build/magic/``.
+   * - The start-up row cost 43 CPU minutes a corner on the extracted core.
+     - Magic writes one transistor per finger, 334 in all.
+     - The merged netlist has 49 devices and the same wiring, and the row takes 9 CPU minutes a corner.
    * - Tool traps in ngspice, vlnggen and Icarus.
      - Control-language variables named code or step fail, vectors are lost on reset, ``$&$name`` does not expand in foreach, ``<`` inside let is read as a redirection, ``rusage totaltime`` prints nothing, vlnggen names its output ``.so`` and exits 0 when Verilator fails, ``ref`` is a reserved word in SystemVerilog, Icarus's ``$error`` takes a plain string only, and a d_cosim instance that can't load its library prints an error while ngspice simulates on without the logic.
      - The decks use other names, carry values over in the const plot and avoid those forms. The build moves vlnggen's output by name, so a missing library stops it, and every make target that runs a bench builds the library first. The logic's clock port is ``ref_clk`` and its messages are plain strings.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Honlo was reviewed before design work by reading and hand arithmetic on the kit's model parameters. A second review of the plan added three cases (S1 to S3). This table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. Where the test is not built yet, the row says so, and the matching item stands in ``signoff/pending``.
+The plan of Honlo was reviewed before design work by reading and hand arithmetic on the kit's model parameters. A second review of the plan added three cases (S1 to S3). The first circuit on transistors was then read netlist by netlist and bench by bench, with the doubtful points simulated at one corner (C1 to C6), and the changed plan was read once more by hand (C7 to C10). A later look at the benches' time step added C11. This table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. Where the test is not built yet, the row says so, and the matching item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -60,10 +60,65 @@ The plan of Honlo was reviewed before design work by reading and hand arithmetic
    * - S2
      - A first-decision threshold raised above 1.84 GHz for clearance leaves fast silicon out of the later steps' reach, about 1.6% off.
      - Misses the residual-error row on parts inside the spread
-     - The thresholds of decisions 1 and 2 never exceed 46 counts, and elaboration stops if they do. Both are 45 counts (1.78 GHz, because a count rounds to the nearest division), and the fixed MIM places the bank so that the whole circuit clears 1.78 GHz by at least 1.1% in both decisions at every corner.
+     - The thresholds of decisions 1 and 2 never exceed 46 counts, and elaboration stops if they do. Decision 1's is 45 counts (1.78 GHz, because a count rounds to the nearest division). On the extracted core decision 2's is 46 counts (1.82 GHz), and the whole circuit clears both by at least 1.1% at every corner.
      - The first_decisions bench prints each window's frequency and count at every corner, and the design notes keep the table. The spread walk with the final targets belongs to the model-based logic bench, which is not built yet and is listed.
    * - S3
      - Rows that must be extracted would be judged on the schematic core.
      - A schematic pass hides a miss of about 1 dB at ss_hot
      - The startup, phase-noise, tuning and model benches take the core's netlist extracted from the layout of the same build once the core is drawn, and fail if it is missing.
      - Not built yet. The core is not drawn, so these rows are simulated on the schematic core, and the rule stands in ``signoff/pending`` under extracted-core-benches until the drawn core's netlist replaces it.
+   * - C1
+     - The phase-noise bench put the tail mirror's reference diode into the tank's place, where its noise has no differential path and counts as nothing. Counted in the tail, the estimate at typical is -111.55 dBc/Hz against the binding -112, with the diode's flicker noise 63% of it.
+     - Blocks phase_noise at typical
+     - The bench assigns every noisy device of the netlists it simulates to the tank or the tail by its connections and fails if one is left over. The tail gate is filtered from the diode by a poly resistor and a MIM array to vdd.
+     - phase_noise prints the devices counted in each place and every share at every corner, and tests/test_noise_places.py keeps a netlist with a stray resistor that must fail. The phase_noise row at every corner in CI, on the extracted core.
+   * - C2
+     - At code 0 an off switch's drain and source sat at vdd through the bias resistors and carried most of the single-ended swing on top, up to 2.65 V at typical and 2.93 V at ff_cold against a gate at 0 V.
+     - Costs reliability, no row caught it
+     - The bank's off state is biased from a fraction of vdd, so that the switch node's peak stays at or below the supply and its trough above vss.
+     - The tuning bench prints ``rating_excess_v`` over all 32 codes at every corner, held at or below zero by the project row device_rating, with bank_trough at or above zero.
+   * - C3
+     - Flicker noise moves the amplitude, and the varactor and the pairs' capacitance turn that into frequency. The sizer's phase noise had no flicker term, so it could not trade the NMOS pair's length against tank capacitance.
+     - Costs the stretch row and most of the margin
+     - The bench prints the pushing and each source's share. The sizer carries a flicker term with the kit's flicker coefficient and the bench's Γdc, and chooses the NMOS pair's length against the bank's tank budget.
+     - phase_noise prints ``pushing_mhz_per_ma`` and each source's share at every corner. The sizer's tests check that its flicker term returns the bench's figure at the bench's point. The stretch row's attempts stand in the design notes and the pending list.
+   * - C4
+     - The noise densities came from .noise on the closed loop at its unstable operating point, where the transfer to the tank passes through a negative resistance.
+     - Departs from the specification's method
+     - The .noise runs open the cross-coupling, hold each pair gate at its operating-point voltage, and refer the densities to the tank through the open-loop transfer.
+     - phase_noise prints the densities of the open-loop runs, and tests/test_noise_places.py keeps a referral with a known answer, both synthetic and from an ngspice ``.noise`` run.
+   * - C5
+     - CI took 58 minutes on 8 cores, and the 33-minute calibration started 12 minutes into the sign-off.
+     - Costs CI's 30-minute aim and headroom under its limit
+     - The lock lists the longest rows first. Each bench's time is recorded from the CI run, and a faster bench must give the same figure within its row's resolution.
+     - The design notes' table of bench times and CPU time from the CI run.
+   * - C6
+     - The README needed three commands to set up, and four benches each wrote out the top level's tank load.
+     - Costs the two-command promise, keeps copies in step by hand
+     - ``make calibrate`` and ``make test`` each install what they need, and every bench includes the tank load from ``benches/tank_load.inc``.
+     - The two README commands in CI's fresh clone with an empty HOME, which run ``make test``.
+   * - C7
+     - While en is low the tail gates sit at vdd and a 10 pF filter capacitor about 1.15 V lower. At enable they share charge, and the tail recovers only with the filter's microsecond time constant, which fails start-up at ss_hot.
+     - Blocks startup at ss_hot
+     - A transmission gate driven by the logic's ``settle`` output shorts the filter resistor from en rising until the first window opens.
+     - startup at every corner with 10 samples, on the core alone in ``signoff/honlo_core.toml`` and with the buffer load in ``signoff/honlo.toml``. first_decisions prints ``tail_first_ma`` and ``tail_last_ma``.
+   * - C8
+     - At ff_cold and code 0 the switch node rises 1.03 V above its mean and falls 0.74 V below it, so the off-state bias must lie between about 0.74 and 0.87 V. vdd/2 misses that window.
+     - Blocks the device-rating row
+     - The bias is set from the measured excursions and checked at code 0 at ff_cold with mismatch.
+     - device_rating at every corner, and device_rating_mismatch on the bank_rating bench at code 0 at ff_cold with 5 samples.
+   * - C9
+     - The kit's MIM generator draws at most 30 um a side and clamps a larger request with only a warning, so the 45.3 um coupling capacitors would come out 1.8 pF instead of 4.1 pF.
+     - Blocks LVS
+     - The coupling capacitors are arrays of equal units in both the schematic and the layout, and every device lies within its generator's limits.
+     - LVS of honlo_core in ``signoff/honlo_core.toml``. ``layout/honlo_core.tcl`` stops with an error on any request past a generator's limits.
+   * - C10
+     - Pairs drawn as two-finger units would turn the whole circuit's 170 MOS instances into about 400 and take the calibration past its time limit.
+     - Costs the CI budget, risks time-outs
+     - Each pair device is four multi-finger devices in an ABBA pattern, and the CPU rate is measured on the extracted first_decisions before the benches' time limits are set.
+     - The design notes give the extracted MOS count (334 fingers, merged into 49 devices for simulation) and the CPU rate of first_decisions on the extracted core at every corner.
+   * - C11
+     - The core at typical and code 16 ran at 1.8212, 1.8228 and 1.8236 GHz with maximum steps of 10, 5 and 2.5 ps, so a transient at 10 ps reads about 0.15% low.
+     - Costs model-agreement and clearance margin
+     - A bench that reports a frequency for agreement or clearance uses a converged step or states the bias of its step.
+     - The tuning bench prints ``f16_ghz`` at its 10 ps step beside ``f16_half_step_ghz`` and ``step_bias_pct`` at 5 ps, and the design notes record the bias.

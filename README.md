@@ -92,18 +92,18 @@ While designing, run one bench at one corner with `make BENCH CORNER=tt` (for ex
 | Decision | Step | Window (reference cycles) | Target count |
 |---|---|---|---|
 | 1 | 8 from 16 | 16 | 45 |
-| 2 | 4 | 16 | 45 |
+| 2 | 4 | 16 | 46 |
 | 3 | 3 | 32 | 90 |
 | 4 | 2 | 64 | 180 |
 | 5 | 1 | 64 | 180 |
 | 6 | 1 | 160 | 450 |
 | final | choose the nearer of the last two codes | 160 | 450 |
 
-The divider's first edge comes half a division after run rises, so a count of N over 16 reference cycles stands for (N - 0.5) times 40 MHz, and the target of 45 counts sits at 1.78 GHz. The bank is placed so that code 16 and then code 24 clear that frequency by at least 1% at every corner (see the corner table in `doc/design_notes.rst`).
+The divider's first edge comes half a division after run rises, so a count of N over 16 reference cycles stands for (N - 0.5) times 40 MHz. Decision 1's target of 45 counts sits at 1.78 GHz and decision 2's target of 46 counts at 1.82 GHz. On the extracted core code 16 clears 1.78 GHz and the code after decision 1 (8 at every corner) clears 1.82 GHz by at least 1.1% (see Wiring capacitance in `doc/design_notes.rst`).
 
 The logic's settle output is high from the moment en rises until the first window opens, and low otherwise. It closes the switch across the core's tail-filter resistor, so that the reference diode charges the 10 pF filter directly while the oscillator starts. The filter's own time constant is about 11 µs, and with the switch open its 1.1 MOhm resistor keeps the diode's noise off the tail gate.
 
-A window that counts nothing, or a final count more than 10% from 450, raises fail and keeps the nearest code seen. Every wait is bounded in reference cycles. After done, run stays high and the divider runs freely. The targets of decisions 1 and 2 must never exceed 46 counts, and elaboration stops with an error if they do.
+A window that counts nothing, or a final count more than 10% from 450, raises fail and keeps the nearest code seen. Every wait is bounded in reference cycles. After done, run stays high and the divider runs freely. The targets of decisions 1 and 2 must never exceed 46 counts (1.82 GHz), and elaboration stops with an error if they do.
 
 ## Files
 
@@ -111,6 +111,7 @@ A window that counts nothing, or a final count more than 10% from 450, raises fa
 |---|---|
 | `spice/` | one hand-written subcircuit per block, and `honlo_top` |
 | `rtl/` | the calibration logic and its d_cosim wrapper |
+| `layout/` | the Magic script that draws the core, the finger merge of its extraction and the script that plots it |
 | `benches/` | ngspice decks and the measurement scripts of the benches |
 | `sizer/` | the geometric-program sizer, its device sweep and the generated device fit |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
