@@ -582,9 +582,55 @@ With the bank 6% lower, every corner takes decision 1 down to code 8, and decisi
      - 4.8
      - 0.1
 
-Decision 2 at ff_cold sat 0.08% below 1.78 GHz, where its count depends on div's phase at the window's opening. A shift of the whole bank cannot help, because f(8) at tt lies 1.2% above f(8) at ff_cold and both are near the threshold, and decision 1 at ss_cold leaves only 0.5% of room upwards. The fixed MIM therefore stays at 91 fF a side, and decision 2's target is 46 counts (1.82 GHz), the highest that the search allows. Against 1.82 GHz the same frequencies clear by 1.1% (tt and ss_hot), 2.7% (ss_cold) and 2.3% (ff_cold).
+Decision 2 at ff_cold sat 0.08% below 1.78 GHz, where its count depends on div's phase at the window's opening. A shift of the whole bank cannot help, because f(8) at tt lies 1.2% above f(8) at ff_cold and both are near the threshold, and decision 1 at ss_cold leaves only 0.5% of room upwards. The fixed MIM therefore stays at 91 fF a side, and decision 2's target is 46 counts (1.82 GHz), the highest that the search allows. Against 1.82 GHz the same frequencies clear by 1.1% (tt and ss_hot), 2.8% (ss_cold) and 2.3% (ff_cold).
 
-FIRST_DECISIONS_46
+With decision 2's target at 46 counts, ``signoff sim signoff/honlo.toml first_decisions`` on the extracted core made these decisions, all four corners run side by side with other benches on the machine:
+
+.. list-table:: First decisions on the extracted core, targets 45 and 46 counts
+   :header-rows: 1
+
+   * - Corner
+     - Count 1
+     - Code after 1
+     - Count 2
+     - Code after 2
+     - Clearance 2 from 1.82 GHz (%)
+     - Tail, first and last window (mA)
+     - Rate (CPU s per simulated µs)
+   * - tt
+     - 43
+     - 8
+     - 45
+     - 4
+     - 1.1
+     - 3.944, 3.922
+     - 380
+   * - ss_hot
+     - 42
+     - 8
+     - 45
+     - 4
+     - 1.1
+     - 3.942, 3.940
+     - 291
+   * - ss_cold
+     - 44
+     - 8
+     - 47
+     - 12
+     - 2.8
+     - 3.804, 3.783
+     - 367
+   * - ff_cold
+     - 42
+     - 8
+     - 44
+     - 4
+     - 2.3
+     - 3.773, 3.722
+     - 478
+
+The second decision came 1.226 µs after en at every corner. The tail current moved by at most 1.35% between the two windows (ff_cold), with the tail gate 1.0 mV lower. At the pushing that phase_noise prints (about -25 to -40 MHz/mA), 1% of the tail moves the frequency by about 0.1%. The extracted core runs 1.5 to 2 times slower than the schematic did (194, 161, 187 and 311 CPU s per µs in the table below), so the bench's time limit is 40 minutes.
 
 Sizer flicker term
 ------------------
