@@ -641,7 +641,29 @@ The effective ISF mean (Γdc) is taken from the phase_noise bench at typical on 
 
 With the term counted and the nfet pair's length free, the sizer chooses 0.179 um and 156 um at the same 16 uA/um per square, because the tank budget at code 16 then leaves nothing for the fixed MIM. The sizer's white terms alone already choose that length, so the tank budget, not the flicker term, sets it. At constant density the flicker density falls with the square of the length, so the nfet pair's flicker term would drop by 1.5 dB, and the whole estimate at typical by about 0.9 dB with the nfet pair at 58% of it.
 
-The core keeps the nfet pair at 130 um by 0.15 um, which ``sizer/sizes.json`` no longer holds. The longer channel would add about 63 fF of differential pair capacitance (sizer figure) to a tank that the drawn core's wiring has already filled (see Wiring capacitance), and 0.9 dB cannot close the stretch row's 2.7 dB. The sizer's choice is therefore recorded here as the stretch row's third attempt, by analysis only. It was not simulated.
+The sizer's choice was simulated as the stretch row's third attempt: ``signoff sim signoff/honlo.toml phase_noise --corner tt --schematic`` on a copy of the project whose nfet pair is 156 um by 0.18 um (26 fingers), everything else as drawn. It gave -116.09 dBc/Hz at code 16 and 1.802 GHz, 1.37 V amplitude and -36.6 MHz/mA of pushing, 0.78 dB better than the second attempt (-115.31 dBc/Hz) and 1.9 dB short of -118.
+
+.. list-table:: Largest shares of the third attempt, tt, schematic
+   :header-rows: 1
+
+   * - Source
+     - Share
+   * - nfet pair, flicker (both devices)
+     - 48.0%
+   * - filter resistor, flicker
+     - 12.7%
+   * - tail device, white
+     - 10.6%
+   * - tail device, flicker
+     - 9.3%
+   * - nfet pair, white
+     - 5.6%
+   * - enable switch (xmpass), flicker and white
+     - 5.0%
+   * - inductor loss, white
+     - 2.5%
+
+The core keeps the nfet pair at 130 um by 0.15 um, which ``sizer/sizes.json`` no longer holds. The longer channel adds about 63 fF of differential pair capacitance (sizer figure) to a tank that the drawn core's wiring has already filled (see Wiring capacitance), and its 0.8 dB does not close the stretch row. The sources other than the nfet pair's flicker add up to -118.9 dBc/Hz on their own, so even a pair with no flicker noise would leave less than 1 dB of margin. The stretch row stays unmet and listed with its three attempts.
 
 
 Design failures
