@@ -19,7 +19,7 @@ rvt vts vtune 1k
 cvt vtune 0 2p
 
 * Core, inductor and tank loads
-xdut vdd 0 iref en vtune outp outn code4 code3 code2 code1 code0 honlo_core
+xdut vdd 0 iref en 0 vtune outp outn code4 code3 code2 code1 code0 honlo_core
 xl outp outn honlo_inductor
 * Load the tank as honlo_top does
 .include tank_load.inc
