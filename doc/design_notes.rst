@@ -632,6 +632,57 @@ With decision 2's target at 46 counts, ``signoff sim signoff/honlo.toml first_de
 
 The second decision came 1.226 µs after en at every corner. The tail current moved by at most 1.35% between the two windows (ff_cold), with the tail gate 1.0 mV lower. At the pushing that phase_noise prints (about -25 to -40 MHz/mA), 1% of the tail moves the frequency by about 0.1%. The extracted core runs 1.5 to 2 times slower than the schematic did (194, 161, 187 and 311 CPU s per µs in the table below), so the bench's time limit is 40 minutes.
 
+Phase noise on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run of ``make test`` on commit ff11874 ran phase_noise on the extracted core at every corner. The bench placed 115 noisy devices in the tank place and 35 in the tail place (the extraction splits the filter resistor into 27 segments and brings the filter MIM units in), and left none over.
+
+.. list-table:: Phase-noise estimate at 1 MHz, extracted core, CI run
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - f (GHz)
+     - Amplitude (V)
+     - Pushing (MHz/mA)
+     - Estimate (dBc/Hz)
+     - nfet pair flicker
+     - Tail place, white and flicker
+   * - tt
+     - 8
+     - 1.796
+     - 1.38
+     - -40.1
+     - -114.23
+     - 58.5%
+     - 31.4%
+   * - ss_hot
+     - 8
+     - 1.795
+     - 1.08
+     - -26.8
+     - -116.77
+     - 57.7%
+     - 21.0%
+   * - ss_cold
+     - 12
+     - 1.800
+     - 1.36
+     - -38.5
+     - -118.16
+     - 55.9%
+     - 27.2%
+   * - ff_cold
+     - 6
+     - 1.804
+     - 1.75
+     - -31.5
+     - -113.87
+     - 66.1%
+     - 28.5%
+
+Every corner meets the binding -112 dBc/Hz, with 1.9 dB to spare at ff_cold, the worst. The extracted core reads 0.9 dB (tt) to 3.3 dB (ff_cold) worse than the schematic did. The wiring moved the calibrated code from 16 to 19 down to 6 to 12, and the merged multi-finger nfet devices carry their own flicker densities. Which of the two costs more was not separated.
+
 Sizer flicker term
 ------------------
 

@@ -26,29 +26,32 @@ Honlo is a self-calibrating 1.8 GHz complementary LC VCO on SKY130 for the local
 
 ## Results
 
-Every figure below comes from the schematic, because the core is not drawn yet. Each was printed by `signoff sim signoff/honlo.toml BENCH --corner CORNER`, with the bench named in the last column, and is taken at vtune = vdd/2 where the row doesn't sweep it. The CI run of `signoff run signoff/honlo.toml` simulates the same decks, writes its own figures to `build/signoff/honlo/`, and printed the same figures. The phase noise is an estimate from `.noise` and impulse injection, because ngspice has no periodic noise analysis. A dash marks a corner that the row doesn't judge.
+The figures below come from the CI run of `make test` on commit ff11874, in which `signoff run signoff/honlo.toml` and `signoff run signoff/honlo_core.toml` simulated the drawn core as Magic extracted it, with its parallel fingers merged (see Extracted netlist for simulation in `doc/design_notes.rst`). The inductor, buffer, divider and standard cells around the core are schematics, marked so in the Netlist column. Each row is taken at vtune = vdd/2 where it doesn't sweep it. The phase noise is an estimate from `.noise` and impulse injection, because ngspice has no periodic noise analysis. A dash marks a corner that the row doesn't judge.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
-|---|---|---|---|---|---|---|
-| startup, smallest amplitude of 10 mismatch samples (V) | at least 0.6 | 1.209 | 0.830 | 1.171 | 1.695 | startup |
-| phase_noise at 1 MHz, estimate (dBc/Hz) | at most -112, at tt at most -118 (stretch) | -115.31 | -116.32 | -118.64 | -117.12 | phase_noise |
-| fine_tuning, smallest span over the codes (%) | at least 2 | 4.04 | 3.54 | 2.56 | 3.94 | tuning |
-| first_decisions_time (us) | at most 2 | 1.23 | 1.23 | 1.23 | 1.23 | first_decisions |
-| first_decisions, match with the model | at least 1 | not built | not built | not built | not built | none yet |
-| calibration, error from 1.8 GHz (%) | at most 0.8 | 0.056 | - | - | - | calibration |
-| power (mW) | at most 14 | 8.06 | - | - | - | power |
-| residual_error, initial_error, model_agreement | see the specification | not built | not built | not built | not built | none yet |
-| inductor_q at 1.8 GHz (printed) | none | 9.96 | 6.33 | 9.97 | 18.18 | inductor |
-| varactor_gate_body (V) | at most 1.8 | 1.722 | 1.642 | 1.690 | 1.798 | tuning |
-| device_rating, largest voltage above the supply on a bank switch, pair device or the varactor (V) | at most 0 | -0.061 | -0.058 | -0.010 | -0.024 | tuning |
-| bank_trough, lowest off switch node (V) | at least 0 | 0.057 | 0.069 | 0.012 | 0.044 | tuning |
-| device_rating_mismatch, code 0, 5 mismatch samples (V) | at most 0 | - | - | - | -0.021 | bank_rating |
-| divider_toggle (GHz) | at least 2.5 | 3.6 | 3.6 | 3.2 | 3.6 | div16 |
-| divider_first_edge (VCO periods) | 8 | 8 | 8 | 8 | 8 | div16 |
-| divider_held_low (V) | at most 0.1 | 5.0e-7 | 1.4e-6 | 1.2e-7 | 2.4e-7 | div16 |
-| buffer_input_capacitance (fF) | at most 100 | 4.43 | 4.35 | 3.55 | 4.68 | buffer |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Bench |
+|---|---|---|---|---|---|---|---|
+| startup, smallest amplitude of 10 mismatch samples (V) | at least 0.6 | 1.165 | 0.809 | 1.156 | 1.618 | extracted core, schematic buffer | startup |
+| startup, core alone, 10 mismatch samples (V) | at least 0.6 | 1.165 | 0.808 | 1.155 | 1.618 | extracted core | startup in `signoff/honlo_core.toml` |
+| phase_noise at 1 MHz, estimate (dBc/Hz) | at most -112, at tt at most -118 (stretch) | -114.23 | -116.77 | -118.16 | -113.87 | extracted core | phase_noise |
+| fine_tuning, smallest span over the codes (%) | at least 2 | 3.48 | 3.18 | 2.31 | 3.93 | extracted core | tuning |
+| first_decisions_time (us) | at most 2 | 1.226 | 1.226 | 1.226 | 1.226 | extracted core | first_decisions |
+| first_decisions, match with the model | at least 1 | not built | not built | not built | not built | none yet | none yet |
+| calibration, error from 1.8 GHz (%) | at most 0.8 | CALIBRATION_FIGURE | - | - | - | extracted core | calibration |
+| power (mW) | at most 14 | 8.37 | - | - | - | extracted core | power |
+| residual_error, initial_error, model_agreement | see the specification | not built | not built | not built | not built | none yet | none yet |
+| device_rating, worst excess over the supply (V) | at most 0 | -0.084 | -0.072 | -0.017 | -0.070 | extracted core | tuning |
+| device_rating_mismatch, code 0, 5 samples (V) | at most 0 | - | - | - | -0.112 | extracted core | bank_rating |
+| bank_trough, lowest off-switch node (V) | at least 0 | 0.111 | 0.120 | 0.051 | 0.108 | extracted core | tuning |
+| varactor_gate_body (V) | at most 1.8 | 1.706 | 1.626 | 1.683 | 1.782 | extracted core | tuning |
+| inductor_q at 1.8 GHz (printed) | none | 9.96 | 6.33 | 9.97 | 18.18 | schematic | inductor |
+| divider_toggle (GHz) | at least 2.5 | 3.6 | 3.6 | 3.2 | 3.6 | schematic | div16 |
+| divider_first_edge (VCO periods) | 8 | 8 | 8 | 8 | 8 | schematic | div16 |
+| divider_held_low (V) | at most 0.1 | 5.0e-7 | 1.4e-6 | 1.2e-7 | 2.4e-7 | schematic | div16 |
+| buffer_input_capacitance (fF) | at most 100 | 4.43 | 4.35 | 3.55 | 4.68 | schematic | buffer |
 
-The logic bench, the reset test and the OpenROAD flow rows are not built yet. The whole-circuit figures of the first two decisions, the corner table of the bank and the CPU time of each whole-circuit bench are in `doc/design_notes.rst`.
+The CI run on ff11874 could not judge device_rating_mismatch, because its bench still had the core's old port list. The figure above comes from `signoff sim signoff/honlo.toml bank_rating --corner ff_cold` after the fix in the next commit. The drawn core passes DRC and LVS in `signoff/honlo_core.toml`, and a plot of it is in `doc/honlo_core_layout.png`.
+
+The logic bench, the reset test and the OpenROAD flow rows are not built yet. The first two decisions on the extracted core, the bank bias, the crossings, the phase-noise attempts and the CPU time of each bench are in `doc/design_notes.rst`.
 
 Rows that are not met, and parts that are not built yet, are listed in `signoff/pending` with their reasons.
 
