@@ -437,6 +437,140 @@ The whole-circuit benches run ngspice on one thread with d_cosim and the Verilat
 
 In the CI run of ``signoff run``, with all 8 cores busy, first_decisions ran at 127, 100, 126 and 189 CPU s per µs (tt, ss_hot, ss_cold, ff_cold) and the calibration at 123, and the whole of CI took 42 minutes. The first_decisions bench therefore takes 3 to 9 minutes at each corner, and the calibration bench about 27 minutes of CPU time at typical (33 minutes on the clock, with five other runs on the machine). At typical the logic found code 18 at 1.799 GHz, 0.056% from 1.8 GHz, and raised done at 13.98 µs; before the search, code 16 was 1.45% away. The bench's time limit in ``signoff/honlo.toml`` (``minutes``) leaves room for a machine with every core busy.
 
+The table and the paragraph above come from the schematic core, before the tail filter and its settle switch.
+
+Charge tolerance and solver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Since the tail filter, the whole-circuit fixture sets ``chgtol=1e-15`` (see Design failures). With it the calibration bench on the extracted core took 113 CPU minutes at typical, 439 CPU s per µs (``signoff sim signoff/honlo.toml calibration --corner tt`` on commit 6ef24fc). To find where the time goes, the first 1 µs of the same deck at typical was run with one setting changed at a time, two to five runs side by side on the machine.
+
+.. list-table:: Analysis time of the first 1 µs of the calibration deck at tt
+   :header-rows: 1
+
+   * - Netlist and settings
+     - Analysis time (s)
+     - Time points, of which rejected
+   * - extracted core, as in the benches
+     - 390
+     - 227552, 62928
+   * - schematic core, same settings
+     - 347
+     - 244802, 72900
+   * - extracted core, wiring capacitances under 1 fF moved to vss
+     - 384
+     - 226607, 62093
+   * - extracted core, maximum step 20 ps
+     - 388
+     - 228045, 65270
+   * - extracted core, default chgtol (1e-14)
+     - 211
+     - 119950, 10990
+   * - extracted core, default chgtol and KLU
+     - 187
+     - 119920, 10966
+
+The extraction costs about 12% and the charge tolerance a factor of 1.85, so the slower rates of the extracted core in the first-decision table above come mostly from the tolerance, which arrived with it. The default tolerance cannot stand in, for two reasons.
+
+* With it first_decisions stops at ss_hot and ss_cold 12.5 ns after en, at the reference's third falling edge (64.5 ns), with a time step of 1.25e-23 s, one rounding unit of the time. A tolerance of 5e-15, trtol 7 (through ngspice's ``xtrtol``) and ``minbreak=1e-13`` stop there at both corners, and method gear at ss_cold. A tolerance of 2e-15 completes both but saves only about 10%.
+* At typical, where the calibration runs, the default tolerance completes the search on the same code (8), with done at the same 13.976 µs, but reads the calibrated VCO at 1.7965 GHz against 1.7976 GHz, 0.062% lower. That is three times a frequency row's resolution of 0.02%. Its steps are longer, 9.2 ps on average against 6.1 ps, and the trapezoidal rule reads an oscillator low by about (ωh)²/12, 0.090% at 9.2 ps against 0.040% at 6.1 ps.
+
+The calibration bench therefore keeps the tolerance and solves with KLU, which changes only the rounding of each solution. Two copies of the CI run's calibration deck, cut to 1 µs and run side by side, one with the sparse solver and one with KLU, took 227552 and 227497 time points, 62928 and 62888 of them rejected, in 259 and 229 s of analysis, so KLU is 12% faster on the same steps. In the CI run the calibration found the same code with done at the same time, and its calibrated frequency moved by 0.0005%, well within 0.02%. KLU accounts for 12% of the fall in rate from 439 to 283 CPU s per µs. The rest is likely the load on the machine, which changes ngspice's analysis time. The same 1 µs deck took 390 s among more runs in the table above and 259 s here, so rates from different runs compare only under the same load.
+
+.. list-table:: Calibration at tt on the extracted core, before and after each change
+   :header-rows: 1
+
+   * - Settings
+     - Code
+     - Done (µs)
+     - Calibrated frequency (GHz)
+     - Error from 1.8 GHz (%)
+     - Rate (CPU s per µs)
+   * - chgtol 1e-15, SPARSE (before)
+     - 8
+     - 13.976
+     - 1.79765
+     - 0.131
+     - 439
+   * - default chgtol, SPARSE (not adopted)
+     - 8
+     - 13.976
+     - 1.79653
+     - 0.193
+     - 253
+   * - chgtol 1e-15, KLU (adopted, CI run of commit 35056e8)
+     - 8
+     - 13.976
+     - 1.79765
+     - 0.130
+     - 283
+
+CI time
+~~~~~~~
+
+The figures below come from one run of ``.ci/run`` in a fresh clone of commit 35056e8 with an empty HOME, on this machine's 8 cores. ``make test`` built the logic's library, drew and extracted the core and ran the unit tests in the first 1.6 minutes. It then ran ``signoff run signoff/honlo.toml`` and, beside it at nice 10, ``signoff run signoff/honlo_core.toml``. Starts and ends are minutes after CI began, read from the files of each run folder. CPU minutes are ngspice's own analysis time where the bench prints it. The other benches print none, so their wall time stands in, taken while the main configuration's runs shared the cores.
+
+.. list-table:: Bench times in the CI run of commit 35056e8
+   :header-rows: 1
+
+   * - Configuration and bench
+     - Runs
+     - Start to end (min)
+     - Wall of one run (min)
+     - CPU (min)
+   * - honlo, calibration
+     - 1 (tt)
+     - 1.6 to 70.3
+     - 68.7
+     - 68.5
+   * - honlo, phase_noise
+     - 4 corners
+     - 1.6 to 36.4
+     - 34.1 to 34.8
+     - not printed
+   * - honlo, first_decisions
+     - 4 corners
+     - 1.6 to 21.1
+     - 7.5 to 12.0
+     - 7.4 to 11.9, 38.3 in all
+   * - honlo, startup
+     - 40 samples
+     - 11.2 to 33.1
+     - 1.2 to 1.6
+     - not printed
+   * - honlo, tuning
+     - 4 corners
+     - 32.0 to 40.3
+     - 4.6 to 4.9
+     - not printed
+   * - honlo, div16
+     - 4 corners
+     - 36.4 to 38.7
+     - 1.8 to 1.9
+     - not printed
+   * - honlo, power, inductor, bank_rating (5 samples) and buffer
+     - 14
+     - 35.9 to 38.2
+     - under 0.3
+     - not printed
+   * - honlo_core, DRC, LVS and extraction
+     - 1 each
+     - within 1.6 to 39.5
+     - 1.6, 0.1 and 0.1
+     - not printed
+   * - honlo_core, startup
+     - 40 samples
+     - 1.6 to 39.3
+     - 0.9 to 9.6 at nice 10
+     - not printed
+
+The whole of CI took 71.0 minutes and 330 CPU minutes (327.4 user and 2.6 system, from ``time``). The first_decisions runs went at 357, 276, 357 and 445 CPU s per µs (tt, ss_hot, ss_cold, ff_cold), and the calibration at 283, its logic finding code 8 with done at 13.976 µs.
+
+CI passes its 75-minute ceiling by 4 minutes, misses its 30-minute aim and uses far more than the about 200 CPU minutes that a 2-core machine could finish within 120 minutes. Both stand in ``signoff/pending`` as ``ci-time``. The calibration sets the run's length. It is one sequential 14.5 µs transient of the whole circuit on transistors on one ngspice thread, and it starts first, so CI cannot end before it. Three attempts to shorten it are recorded above (Charge tolerance and solver). The default charge tolerance moves its frequency by three times a frequency row's resolution, a tolerance of 2e-15 saves about 10%, and KLU is adopted. What would shorten CI further, none of it tried here:
+
+* Calibration. Only a time-step control that halves the cost per µs while holding the calibrated frequency within 0.02% would shorten the critical path. The specification lets a calibration record too long for CI use the model, but the locked row asks for the whole circuit on transistors.
+* phase_noise, the largest share of the CPU. Each corner ran 34 minutes on a core, most of it in 64 injected transients of 100 ns at a 2 ps step, 16 phases of both signs into the tank and into the tail. By the core's symmetry the tank's ISF changes sign over half a cycle and the tail's repeats at half the period, so 8 phases of each would give the 16 points and halve the injections, if the estimate then agrees with today's to its printed 0.01 dB.
+* Start-up. honlo and honlo_core each run the same 40 mismatch samples of the extracted core, with and without the buffer's load, for their two locked rows.
+
 Layout
 ------
 
@@ -630,7 +764,7 @@ With decision 2's target at 46 counts, ``signoff sim signoff/honlo.toml first_de
      - 3.773, 3.722
      - 478
 
-The second decision came 1.226 µs after en at every corner. The tail current moved by at most 1.35% between the two windows (ff_cold), with the tail gate 1.0 mV lower. At the pushing that phase_noise prints (about -25 to -40 MHz/mA), 1% of the tail moves the frequency by about 0.1%. The extracted core runs 1.5 to 2 times slower than the schematic did (194, 161, 187 and 311 CPU s per µs in the table below), so the bench's time limit is 40 minutes.
+The second decision came 1.226 µs after en at every corner. The tail current moved by at most 1.35% between the two windows (ff_cold), with the tail gate 1.0 mV lower. At the pushing that phase_noise prints (about -25 to -40 MHz/mA), 1% of the tail moves the frequency by about 0.1%. These runs are 1.5 to 2 times slower than the schematic before the tail filter (194, 161, 187 and 311 CPU s per µs in the table below), mostly because of the charge tolerance that came with the filter (see Charge tolerance and solver), so the bench's time limit is 40 minutes.
 
 Phase noise on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -802,3 +936,6 @@ Design failures
    * - Tool traps in ngspice, vlnggen and Icarus.
      - Control-language variables named code or step fail, vectors are lost on reset, ``$&$name`` does not expand in foreach, ``<`` inside let is read as a redirection, ``rusage totaltime`` prints nothing, vlnggen names its output ``.so`` and exits 0 when Verilator fails, ``ref`` is a reserved word in SystemVerilog, Icarus's ``$error`` takes a plain string only, and a d_cosim instance that can't load its library prints an error while ngspice simulates on without the logic.
      - The decks use other names, carry values over in the const plot and avoid those forms. The build moves vlnggen's output by name, so a missing library stops it, and every make target that runs a bench builds the library first. The logic's clock port is ``ref_clk`` and its messages are plain strings.
+   * - With the tail filter, the calibration bench on the extracted core took 113 CPU minutes at typical, more than CI's 75-minute ceiling on its own.
+     - The charge tolerance of 1e-15 that the whole-circuit fixture needs nearly doubles the time points, and the default tolerance reads the calibrated frequency 0.062% low.
+     - The bench solves with KLU, 12% faster on the same steps. In the CI run of commit 35056e8, where it ran alone for its last 30 minutes, it took 68.5 CPU minutes, and CI took 71 minutes. The 30-minute aim and the CPU total stay open in ``signoff/pending`` as ``ci-time`` (see CI time).

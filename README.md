@@ -26,7 +26,7 @@ Honlo is a self-calibrating 1.8 GHz complementary LC VCO on SKY130 for the local
 
 ## Results
 
-The figures below come from the CI run of `make test` on commit ff11874, in which `signoff run signoff/honlo.toml` and `signoff run signoff/honlo_core.toml` simulated the drawn core as Magic extracted it, with its parallel fingers merged (see Extracted netlist for simulation in `doc/design_notes.rst`). The inductor, buffer, divider and standard cells around the core are schematics, marked so in the Netlist column. Each row is taken at vtune = vdd/2 where it doesn't sweep it. The phase noise is an estimate from `.noise` and impulse injection, because ngspice has no periodic noise analysis. A dash marks a corner that the row doesn't judge.
+The figures below come from the CI run of `make test` on commit 35056e8 (`.ci/run` in a fresh clone with an empty HOME), in which `signoff run signoff/honlo.toml` and `signoff run signoff/honlo_core.toml` simulated the drawn core as Magic extracted it, with its parallel fingers merged (see Extracted netlist for simulation in `doc/design_notes.rst`). The inductor, buffer, divider and standard cells around the core are schematics, marked so in the Netlist column. Each row is taken at vtune = vdd/2 where it doesn't sweep it. The phase noise is an estimate from `.noise` and impulse injection, because ngspice has no periodic noise analysis. A dash marks a corner that the row doesn't judge.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
@@ -36,7 +36,7 @@ The figures below come from the CI run of `make test` on commit ff11874, in whic
 | fine_tuning, smallest span over the codes (%) | at least 2 | 3.48 | 3.18 | 2.31 | 3.93 | extracted core | tuning |
 | first_decisions_time (us) | at most 2 | 1.226 | 1.226 | 1.226 | 1.226 | extracted core | first_decisions |
 | first_decisions, match with the model | at least 1 | not built | not built | not built | not built | none yet | none yet |
-| calibration, error from 1.8 GHz (%) | at most 0.8 | CALIBRATION_FIGURE | - | - | - | extracted core | calibration |
+| calibration, error from 1.8 GHz (%) | at most 0.8 | 0.130 (code 8, 1.7977 GHz) | - | - | - | extracted core | calibration |
 | power (mW) | at most 14 | 8.37 | - | - | - | extracted core | power |
 | residual_error, initial_error, model_agreement | see the specification | not built | not built | not built | not built | none yet | none yet |
 | device_rating, worst excess over the supply (V) | at most 0 | -0.084 | -0.072 | -0.017 | -0.070 | extracted core | tuning |
@@ -49,9 +49,9 @@ The figures below come from the CI run of `make test` on commit ff11874, in whic
 | divider_held_low (V) | at most 0.1 | 5.0e-7 | 1.4e-6 | 1.2e-7 | 2.4e-7 | schematic | div16 |
 | buffer_input_capacitance (fF) | at most 100 | 4.43 | 4.35 | 3.55 | 4.68 | schematic | buffer |
 
-The CI run on ff11874 could not judge device_rating_mismatch, because its bench still had the core's old port list. The figure above comes from `signoff sim signoff/honlo.toml bank_rating --corner ff_cold` after the fix in the next commit. The drawn core passes DRC and LVS in `signoff/honlo_core.toml`, and a plot of it is in `doc/honlo_core_layout.png`.
+The drawn core passes DRC and LVS in `signoff/honlo_core.toml`, and a plot of it is in `doc/honlo_core_layout.png`. The table that `signoff` writes for `signoff/honlo.toml` (`build/signoff/honlo/spec/table.md`) marks every row "on the schematic". The netlists that its runs simulated (`cells.spice` in each run folder) hold the extracted core, as the Netlist column above says.
 
-The logic bench, the reset test and the OpenROAD flow rows are not built yet. The first two decisions on the extracted core, the bank bias, the crossings, the phase-noise attempts and the CPU time of each bench are in `doc/design_notes.rst`.
+The logic bench, the reset test and the OpenROAD flow rows are not built yet. The first two decisions on the extracted core, the bank bias, the crossings, the phase-noise attempts and the CPU time of each bench are in `doc/design_notes.rst`. That CI run took 71 minutes on 8 cores and 330 CPU minutes, over the 30-minute aim (listed as `ci-time` in `signoff/pending`).
 
 Rows that are not met, and parts that are not built yet, are listed in `signoff/pending` with their reasons.
 
@@ -59,7 +59,7 @@ Rows that are not met, and parts that are not built yet, are listed in `signoff/
 
 The project needs the `signoff` command installed on the machine, with ngspice 45, Verilator, Icarus Verilog and the sky130A kit in `$PDK_ROOT`. `signoff` is the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Run the main job, the whole-circuit calibration at typical on transistors with the logic in the loop. It installs the Python packages and builds the logic's co-simulation library on first use, then prints the code that the logic found and the error from 1.8 GHz (about 35 minutes on one thread):
+Run the main job, the whole-circuit calibration at typical on transistors with the logic in the loop. It installs the Python packages and builds the logic's co-simulation library on first use, then prints the code that the logic found and the error from 1.8 GHz (about 70 minutes on one thread, 68.7 in the CI run):
 
 ```
 make calibrate
