@@ -565,7 +565,7 @@ The figures below come from one run of ``.ci/run`` in a fresh clone of commit 35
 
 The whole of CI took 71.0 minutes and 330 CPU minutes (327.4 user and 2.6 system, from ``time``). The first_decisions runs went at 357, 276, 357 and 445 CPU s per µs (tt, ss_hot, ss_cold, ff_cold), and the calibration at 283, its logic finding code 8 with done at 13.976 µs.
 
-CI passes its 75-minute ceiling by 4 minutes, misses its 30-minute aim and uses far more than the about 200 CPU minutes that a 2-core machine could finish within 120 minutes. Both stand in ``signoff/pending`` as ``ci-time``. The calibration sets the run's length. It is one sequential 14.5 µs transient of the whole circuit on transistors on one ngspice thread, and it starts first, so CI cannot end before it. Three attempts to shorten it are recorded above (Charge tolerance and solver). The default charge tolerance moves its frequency by three times a frequency row's resolution, a tolerance of 2e-15 saves about 10%, and KLU is adopted. What would shorten CI further, none of it tried here:
+CI stays 4 minutes under its 75-minute ceiling, misses its 30-minute aim and uses far more than the about 200 CPU minutes that a 2-core machine could finish within 120 minutes. Both stand in ``signoff/pending`` as ``ci-time``. The calibration sets the run's length. It is one sequential 14.5 µs transient of the whole circuit on transistors on one ngspice thread, and it starts first, so CI cannot end before it. Three attempts to shorten it are recorded above (Charge tolerance and solver). The default charge tolerance moves its frequency by three times a frequency row's resolution, a tolerance of 2e-15 saves about 10%, and KLU is adopted. What would shorten CI further, none of it tried here:
 
 * Calibration. Only a time-step control that halves the cost per µs while holding the calibrated frequency within 0.02% would shorten the critical path. The specification lets a calibration record too long for CI use the model, but the locked row asks for the whole circuit on transistors.
 * phase_noise, the largest share of the CPU. Each corner ran 34 minutes on a core, most of it in 64 injected transients of 100 ns at a 2 ps step, 16 phases of both signs into the tank and into the tail. By the core's symmetry the tank's ISF changes sign over half a cycle and the tail's repeats at half the period, so 8 phases of each would give the 16 points and halve the injections, if the estimate then agrees with today's to its printed 0.01 dB.
