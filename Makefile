@@ -89,9 +89,11 @@ pending:
 	@echo "open items in signoff/pending"
 	@cat signoff/pending
 
-# Run the main job, the whole-circuit calibration at typical
+# Run the main job, the whole-circuit calibration at typical, and print each decision as it is made
 calibrate: build extract
-	$(SIGNOFF) sim $(CONFIG) calibration --corner $(CORNER)
+	rm -rf build/calibrate
+	$(PYTHON) benches/follow_decisions.py build/calibrate/spec/calibration/$(CORNER)/run.log \
+	    $(SIGNOFF) sim $(CONFIG) calibration --corner $(CORNER) --out build/calibrate
 
 # Run one bench at one corner
 $(BENCHES): build extract
