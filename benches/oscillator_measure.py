@@ -82,6 +82,33 @@ def injection_isf(shift_positive, shift_negative, charge):
     return float((shift_positive - shift_negative) / (2 * charge))
 
 
+def mirrored_period(half, sign):
+    """Samples of a whole period from those of its first half, for a waveform with w(t + T/2) = sign w(t).
+
+    A balanced differential oscillator is its own mirror image half a cycle later, so a
+    differential injection sees sign -1 and a common-mode one sign +1."""
+    half = np.asarray(half, dtype=float)
+    if half.ndim != 1 or half.size < 4:
+        raise MeasureError("half a period needs at least 4 samples")
+    if not np.all(np.isfinite(half)):
+        raise MeasureError("a sample is not a number")
+    if sign not in (1, -1):
+        raise MeasureError("the half-period sign must be 1 or -1")
+    return np.concatenate((half, sign * half))
+
+
+def mirror_error(measured, mirrored, whole):
+    """Difference of a measured sample from its mirrored value, in percent of the period's RMS."""
+    whole = np.asarray(whole, dtype=float)
+    values = np.asarray([measured, mirrored], dtype=float)
+    if not (np.all(np.isfinite(values)) and np.all(np.isfinite(whole))) or whole.size < 8:
+        raise MeasureError("the mirror check needs finite samples of a whole period")
+    rms = float(np.sqrt(np.mean(whole ** 2)))
+    if not rms > 0:
+        raise MeasureError("the period is zero everywhere")
+    return 100 * abs(values[0] - values[1]) / rms
+
+
 def periodic_resample(samples, count):
     """Samples of one period at equal phases, taken again at count equal phases.
 

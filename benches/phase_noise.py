@@ -9,12 +9,13 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from oscillator_measure import (MeasureError, NOISY, assign_places, crossings, flatten, frequency, injection_isf, isf_figures,  # noqa: E402
+from oscillator_measure import (MeasureError, NOISY, assign_places, crossings, flatten, frequency, injection_isf, isf_figures, mirror_error, mirrored_period,  # noqa: E402
                                 noise_owners, periodic_resample, phase_noise_dbc, phase_shift, referred_densities, spice_lines, subcircuits)
 
 TARGET_HZ = 1.8e9
 OFFSET_HZ = 1e6
 PHASES = 16
+MIRROR_SIGN = {"tank": -1, "tail": 1}
 FINE_PHASES = 256
 CHARGE = 5e-15
 SETTLE = 40e-9
@@ -256,9 +257,18 @@ def main():
         say(f"devices_{place} = {sum(number for kind, number in counted.items() if kind in NOISY)}")
     say(f"phase_noise: tail place: {', '.join(sorted(device for device, where in core.places.items() if where == 'tail'))}")
 
-    # Calibrated code
-    code, f0 = find_code(runner)
-    say(f"phase_noise: calibrated code {code} at {f0 / 1e9:.4f} GHz")
+    # Calibrated code, or the code that the noise sweep sets
+    chosen = os.environ.get("SIGNOFF_CODE")
+    if chosen is None:
+        code, f0 = find_code(runner)
+        say(f"phase_noise: calibrated code {code} at {f0 / 1e9:.4f} GHz")
+    else:
+        code = int(float(chosen))
+        if not 0 <= code <= 31 or code != float(chosen):
+            raise MeasureError(f"the code {chosen} is not a bank code")
+        time, (differential, _) = oscillate(runner, code, f"code{code}")
+        f0 = frequency(time, differential, SETTLE - 15e-9)
+        say(f"phase_noise: code {code}, set by the sweep, at {f0 / 1e9:.4f} GHz")
 
     # Densities from .noise at the biased core with its cross-coupling open
     probes = [f"@m.{leaf[0]}.m{leaf[2]}[gm]" for leaf in core.pairs]
@@ -291,11 +301,13 @@ def main():
     push = pushing(runner, code)
     say(f"pushing_mhz_per_ma = {push / 1e9:.4f}")
 
-    # Inject charge of both signs at equal phases, across the tank and into the tail
-    isf = {"tank": [], "tail": []}
+    # Inject charge of both signs at equal phases of the first half cycle, across the tank and into the tail
+    # Inject at half of the phases and mirror the rest, because the balanced core is its own mirror image half
+    # a cycle later. One more phase, the first of the second half, checks that symmetry on the drawn core.
+    measured = {"tank": [], "tail": []}
     nodes = {"tank": ("outn", "outp"), "tail": ("0", "tail_node")}
     width = 4e-12
-    for index in range(PHASES):
+    for index in range(PHASES // 2 + 1):
         moment = start + period * index / PHASES
         for place, (low, high) in nodes.items():
             shifts = []
@@ -304,8 +316,15 @@ def main():
                          f"{2 * sign * CHARGE / width:.6e} {moment + width:.6e} 0)\n")
                 time_hit, (hit, _) = oscillate(runner, code, f"inject_{place}_{index}_{tag}", injection=pulse)
                 shifts.append(phase_shift(reference_edges, crossings(time_hit, hit), period, moment + READ_FROM))
-            isf[place].append(injection_isf(shifts[0], shifts[1], CHARGE))
-        say(f"phase_noise: phase {index + 1} of {PHASES}, tank {isf['tank'][-1]:.4g} rad/C, tail {isf['tail'][-1]:.4g} rad/C")
+            measured[place].append(injection_isf(shifts[0], shifts[1], CHARGE))
+        say(f"phase_noise: phase {index + 1} of {PHASES // 2 + 1}, tank {measured['tank'][-1]:.4g} rad/C, "
+            f"tail {measured['tail'][-1]:.4g} rad/C")
+
+    # Mirror the second half cycle
+    isf = {place: mirrored_period(measured[place][:PHASES // 2], MIRROR_SIGN[place]) for place in measured}
+    for place in ("tank", "tail"):
+        error = mirror_error(measured[place][PHASES // 2], isf[place][PHASES // 2], isf[place])
+        say(f"isf_mirror_{place}_pct = {error:.2f}")
 
     # Noise modulation of each pair device, from its transconductance over the cycle
     phases = start + period * np.arange(FINE_PHASES) / FINE_PHASES
@@ -348,6 +367,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, KeyError, OSError, subprocess.TimeoutExpired) as error:
+    except (MeasureError, KeyError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"phase_noise: failed: {error}", file=sys.stderr)
         sys.exit(1)

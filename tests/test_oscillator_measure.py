@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from oscillator_measure import MeasureError, crossings, device_noise, frequency, injection_isf, isf_figures, periodic_resample, phase_noise_dbc, phase_shift  # noqa: E402
+from oscillator_measure import MeasureError, crossings, device_noise, frequency, injection_isf, isf_figures, mirror_error, mirrored_period, periodic_resample, phase_noise_dbc, phase_shift  # noqa: E402
 
 F0 = 1.8e9
 TIME = np.arange(0, 20e-9, 2e-12)
@@ -69,6 +69,28 @@ def test_periodic_resample_of_a_sine():
     assert fine == pytest.approx(2.0 * np.sin(2 * np.pi * np.arange(64) / 64 + 0.3), abs=1e-9)
     shifted = periodic_resample(np.roll(coarse, 4), 64)
     assert shifted == pytest.approx(np.roll(fine, 16), abs=1e-9)
+
+
+def test_mirrored_period_of_a_sine_and_its_double():
+    phases = 2 * np.pi * np.arange(16) / 16 + 0.3
+    assert mirrored_period(np.sin(phases[:8]), -1) == pytest.approx(np.sin(phases), abs=1e-12)
+    assert mirrored_period(np.sin(2 * phases[:8]), 1) == pytest.approx(np.sin(2 * phases), abs=1e-12)
+    assert not np.allclose(mirrored_period(np.sin(phases[:8]), 1), np.sin(phases))
+
+
+def test_mirrored_period_of_garbled_input_fails():
+    for half, sign in [([1.0] * 3, 1), ([1.0, 2.0, float("nan"), 1.0], -1), ([1.0] * 8, 0), ([[1.0] * 4] * 2, 1)]:
+        with pytest.raises(MeasureError):
+            mirrored_period(half, sign)
+
+
+def test_mirror_error_against_the_rms():
+    whole = 2.0 * np.sin(2 * np.pi * np.arange(16) / 16)
+    assert mirror_error(1.0, 1.2, whole) == pytest.approx(100 * 0.2 / math.sqrt(2), rel=1e-9)
+    assert mirror_error(1.2, 1.0, whole) == pytest.approx(mirror_error(1.0, 1.2, whole), rel=1e-12)
+    for measured, whole_bad in [(float("nan"), whole), (1.0, np.zeros(16)), (1.0, whole[:4])]:
+        with pytest.raises(MeasureError):
+            mirror_error(measured, 1.0, whole_bad)
 
 
 def test_periodic_resample_of_garbled_input_fails():
