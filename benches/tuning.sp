@@ -205,7 +205,9 @@ while ncode < 32
   end
   let fshow = fmid[ncode]/1e9
   let sshow = fspan[ncode]
-  echo "tuning: code $&ncode f $&fshow GHz span $&sshow %"
+  let lowshow = fhigh/1e9
+  let highshow = f/1e9
+  echo "tuning: code $&ncode f $&fshow GHz span $&sshow % at the lowest vtune $&lowshow GHz at the highest $&highshow GHz"
   let ncode = ncode + 1
 end
 
