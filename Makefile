@@ -6,6 +6,8 @@ CORNER ?= tt
 PYTHON ?= python3
 BENCHES := inductor buffer div16 core_off startup tuning bank_rating phase_noise power first_decisions first_decisions_delayed calibration
 CROSSINGS := ff_hot,tt_rc_high,tt_rc_low
+JOBS ?= 3
+NOISE_CODES := $(shell seq -s, 0 31)
 CROSSING_BENCHES := inductor buffer div16 tuning startup power
 
 .PHONY: all setup build layout extract test unit signoff pending calibrate sizer device-fit $(BENCHES) \
@@ -115,9 +117,15 @@ sweep-supply-temperature:
 	@echo "the full search across supply and temperature needs the real-number model, which is not built yet"
 	@exit 1
 
-sweep-noise-codes:
-	@echo "the phase-noise sweep over all codes is not built yet"
-	@exit 1
+# Estimate phase noise at every code at typical, about 16 CPU minutes a code
+sweep-noise-codes: build extract
+	@echo "running the phase-noise estimate at every code at tt, $(JOBS) at a time, into build/sweep-noise-codes"
+	@$(SIGNOFF) sim $(CONFIG) phase_noise --corner tt --at code=$(NOISE_CODES) -j $(JOBS) --out build/sweep-noise-codes; \
+	status=$$?; \
+	$(PYTHON) benches/sweep_table.py build/sweep-noise-codes/spec/phase_noise build/sweep_noise_codes.md \
+	    code f_ghz amplitude_v pushing_mhz_per_ma pn_1mhz_dbc share_tank_white_pct share_tank_flicker_pct \
+	    share_tail_white_pct share_tail_flicker_pct || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
