@@ -2,6 +2,9 @@ Honlo first two search decisions on transistors
 .param ref_delay=0 enable_time=52n
 .include whole_circuit.inc
 
+* Solve with KLU, as the calibration bench does, about 12% faster on the same steps
+.option klu
+
 .control
 set num_threads=1
 * Save the tail gate and the tail device's current, whose means in each window show any drift of the tail filter
