@@ -1,0 +1,29 @@
+# Honlo calibration constraints
+
+current_design honlo_cal
+
+# Clocks
+create_clock -name ref -period 25.0 [get_ports ref_clk]
+
+# Take div at 2.27 GHz over 16, the fastest VCO of the tuning bench (ss_cold, code 0)
+create_clock -name div -period 7.048 [get_ports div]
+
+# Derate
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Outputs to the bank, divider and core
+set_output_delay -max 12.5 -clock ref [get_ports {code[*] run done fail settle}]
+set_output_delay -min 0.0 -clock ref [get_ports {code[*] run done fail settle}]
+
+# Crossings
+# The count is read two reference cycles after its window closes while the divider holds div low, so it gets one reference period and no hold check.
+set_max_delay -ignore_clock_latency 25.0 -from [get_clocks div] -to [get_clocks ref]
+set_false_path -hold -from [get_clocks div] -to [get_clocks ref]
+
+# counter_clear_n is released one reference cycle before run rises and div stays low for 8 VCO periods after that, so its recovery gets one reference period and no removal check.
+set_max_delay -ignore_clock_latency 25.0 -from [get_clocks ref] -to [get_clocks div]
+set_false_path -hold -from [get_clocks ref] -to [get_clocks div]
+
+# en is asynchronous and reaches the registers only through the reset synchroniser.
+set_false_path -from [get_ports en]
