@@ -9,14 +9,19 @@ export SDC_FILE      = $(HONLO_ROOT)/flow/constraints.sdc
 # Read the package through slang, because Yosys's own reader has no SystemVerilog packages
 export SYNTH_HDL_FRONTEND = slang
 
+# Leave the increment to ABC, because the kit's half-adder chain is too slow for the div counter
+export ADDER_MAP_FILE :=
+
 # Floorplan
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60
 
 # Corners
+# Take the slow corner cold, because the ss cells at 1.60 V are slower at -40 C than at 100 C.
+# The libraries at 1.60 and 1.95 V bracket the supply of 1.7 to 1.9 V.
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Repair

@@ -17,7 +17,8 @@ set_output_delay -max 12.5 -clock ref [get_ports {code[*] run done fail settle}]
 set_output_delay -min 0.0 -clock ref [get_ports {code[*] run done fail settle}]
 
 # Crossings
-# The count is read two reference cycles after its window closes while the divider holds div low, so it gets one reference period and no hold check.
+# The count is read two reference cycles after run falls while the divider holds div low, so its paths get one reference period and no hold check.
+# One period is below the 30 ns that run's output budget and a last div period leave of the 50 ns.
 set_max_delay -ignore_clock_latency 25.0 -from [get_clocks div] -to [get_clocks ref]
 set_false_path -hold -from [get_clocks div] -to [get_clocks ref]
 
