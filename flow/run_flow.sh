@@ -4,6 +4,7 @@
 set -eu
 
 root=$(pwd)
+: "${FLOW_HOME:?FLOW_HOME is not set}"
 work=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}/orfs
 design=sky130hd/honlo_cal/base
 rm -rf "$work"
