@@ -92,10 +92,9 @@ module honlo_cal_reset;
   initial begin
     $display("reset: en low from time zero");
 
-    // Start sampling at the first reference edge
-    // The registers clear only on an edge of en or ref, because reset_n comes out of the
-    // synchroniser, so with en held low from time zero code, run, done and fail are unknown
-    // in simulation until the first rising edge of ref.
+    // Start sampling at the first rising edge of ref
+    // With en low from time zero and no edge on it, enable_sync clears only at that edge, so
+    // code, run, done and fail are unknown until then. settle is gated by en and is low from time zero.
     @(posedge ref_clk);
     checking = 1'b1;
     repeat (LOW_CYCLES) @(posedge ref_clk);
