@@ -9,7 +9,7 @@ export SDC_FILE      = $(HONLO_ROOT)/flow/constraints.sdc
 # Read the package through slang, because Yosys's own reader has no SystemVerilog packages
 export SYNTH_HDL_FRONTEND = slang
 
-# Leave the increment to ABC, because the kit's half-adder chain is too slow for the div counter
+# Leave the increment to ABC, because the platform's half-adder map builds a ripple chain too slow for the div counter
 export ADDER_MAP_FILE :=
 
 # Floorplan
