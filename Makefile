@@ -21,8 +21,8 @@ build/setup.done: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	mkdir -p build && touch $@
 
-# Build the logic's co-simulation library
-build: setup build/cosim/honlo_cal_cosim.so
+# Build the logic's co-simulation library and the search on the model
+build: setup build/cosim/honlo_cal_cosim.so build/model/honlo_search
 
 build/cosim/honlo_cal_cosim.so: rtl/honlo_cal_pkg.sv rtl/honlo_cal.sv rtl/honlo_cal_cosim.sv
 	@echo "building the logic's Verilator library"
@@ -30,6 +30,15 @@ build/cosim/honlo_cal_cosim.so: rtl/honlo_cal_pkg.sv rtl/honlo_cal.sv rtl/honlo_
 	cd build/cosim && ngspice vlnggen -- -j 2 -Wall --top-module honlo_cal_cosim $(abspath rtl/honlo_cal_pkg.sv) $(abspath rtl/honlo_cal.sv) $(abspath rtl/honlo_cal_cosim.sv) > vlnggen.log 2>&1
 	@# vlnggen names its output after a .v source only and exits 0 when Verilator fails, so take the library by hand
 	mv build/cosim/.so $@
+
+SEARCH_SOURCES := rtl/honlo_cal_pkg.sv rtl/honlo_cal.sv model/honlo_vco.sv model/honlo_div16_model.sv model/honlo_search.sv
+
+build/model/honlo_search: $(SEARCH_SOURCES)
+	@echo "building the search on the model in Verilator"
+	rm -rf build/model/search.obj && mkdir -p build/model
+	verilator --binary --timing -j 2 --timescale 1ns/1fs --top-module honlo_search --Mdir build/model/search.obj \
+	    -o honlo_search $(SEARCH_SOURCES) > build/model/verilator.log 2>&1 || { tail -20 build/model/verilator.log; exit 1; }
+	mv build/model/search.obj/honlo_search $@
 
 # Draw the core in Magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
