@@ -290,6 +290,9 @@ module honlo_logic_bench;
             $sformatf("code %0d while %0d was expected", code, expected_code));
       check($sformatf("decision_%0d_status", index), done == expected_done && fail == expected_fail,
             $sformatf("done %b fail %b while %b %b was expected", done, fail, expected_done, expected_fail));
+
+      // Follow the logic after a wrong decision, so that each later decision is judged on its own
+      if (code != 5'(expected_code)) expected_code = int'(code);
     end
 
     wait (en === 1'b0);
