@@ -71,6 +71,12 @@ unit: build
 	mkdir -p build/tests
 	iverilog -g2012 -Wall -Wno-timescale -o build/tests/honlo_cal_unit rtl/honlo_cal_pkg.sv rtl/honlo_cal.sv tests/honlo_cal_unit.sv
 	vvp -n build/tests/honlo_cal_unit
+	@echo "running the divide-by-16 model's unit test in Verilator"
+	rm -rf build/tests/div16.obj
+	verilator --binary --timing -j 2 --timescale 1ns/1fs --top-module honlo_div16_model_unit --Mdir build/tests/div16.obj \
+	    -o honlo_div16_model_unit model/honlo_div16_model.sv tests/honlo_div16_model_unit.sv > build/tests/div16_verilator.log 2>&1 || \
+	    { tail -20 build/tests/div16_verilator.log; exit 1; }
+	build/tests/div16.obj/honlo_div16_model_unit
 	@echo "running the logic in ngspice through d_cosim"
 	tclsh tests/cosim_logic.tcl
 

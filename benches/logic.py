@@ -70,6 +70,9 @@ def parse(lines):
     missing = sorted(set(record["cases"]) - set(record["results"]))
     if missing:
         raise BenchError(f"cases without a result: {' '.join(missing)}")
+    unjudged = sorted(key for key, kind in record["cases"].items() if kind in ("spread_walk", "beyond_reach") and key not in record["reach"])
+    if unjudged:
+        raise BenchError(f"cases without their reach: {' '.join(unjudged)}")
     return record
 
 
