@@ -9,7 +9,7 @@ SOURCES = ["rtl/honlo_cal_pkg.sv", "rtl/honlo_cal.sv", "model/honlo_vco.sv", "mo
 PARAMETERS = "tests/cases/honlo_vco_tt.parameters"
 VDD = 1.8
 TEMPERATURE = 27.0
-KINDS = ["reset", "spread_walk", "beyond_reach", "stopped_vco", "stopped_in_window_3", "enable_toggle", "reference_absent"]
+KINDS = ["reset", "spread_walk", "outside_walk", "stopped_vco", "stopped_in_window_3", "enable_toggle", "reference_absent"]
 WINDOWS = 7
 BUILD_SECONDS = 600
 RUN_SECONDS = 600
@@ -70,7 +70,7 @@ def parse(lines):
     missing = sorted(set(record["cases"]) - set(record["results"]))
     if missing:
         raise BenchError(f"cases without a result: {' '.join(missing)}")
-    unjudged = sorted(key for key, kind in record["cases"].items() if kind in ("spread_walk", "beyond_reach") and key not in record["reach"])
+    unjudged = sorted(key for key, kind in record["cases"].items() if kind in ("spread_walk", "outside_walk") and key not in record["reach"])
     if unjudged:
         raise BenchError(f"cases without their reach: {' '.join(unjudged)}")
     return record

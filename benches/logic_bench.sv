@@ -12,7 +12,7 @@ module honlo_logic_bench;
   localparam real SPREAD_LAST     = 0.08;
   localparam int  SPREAD_STEPS    = 1600;
   localparam int  ABSENT_CYCLES   = 700;
-  localparam real BEYOND [6]      = '{-0.25, -0.16, -0.12, 0.12, 0.16, 0.25};
+  localparam real OUTSIDE [6]     = '{-0.25, -0.16, -0.12, 0.12, 0.16, 0.25};
   localparam int  WINDOWS         = DECISIONS + 1;
 
   // Enable-to-done bound in reference edges
@@ -355,7 +355,7 @@ module honlo_logic_bench;
     real   fastest;
     real   slowest;
     spread = value;
-    begin_case(kind, {kind == "spread_walk" ? "walk_" : "beyond_", signed_text(value)});
+    begin_case(kind, {kind == "spread_walk" ? "walk_" : "outside_", signed_text(value)});
     enable();
     finish();
     fastest   = reach[0] * (1.0 + value);
@@ -487,9 +487,9 @@ module honlo_logic_bench;
       if (step % 400 == 0) $display("note spread walk at step %0d", step);
     end
 
-    // Search beyond the bank's reach
-    $display("note spread beyond the bank's reach");
-    foreach (BEYOND[i]) spread_walk("beyond_reach", BEYOND[i], found);
+    // Search outside the walk
+    $display("note spread outside the walk");
+    foreach (OUTSIDE[i]) spread_walk("outside_walk", OUTSIDE[i], found);
 
     // Stop the VCO
     $display("note stopped VCO");
