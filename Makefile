@@ -7,10 +7,15 @@ PYTHON ?= python3
 BENCHES := inductor buffer div16 core_off startup tuning bank_rating phase_noise power first_decisions first_decisions_delayed calibration reset flow
 CROSSINGS := ff_hot,tt_rc_high,tt_rc_low
 JOBS ?= 3
+VDD ?= 1.8
+TEMPERATURE ?= 27
+SWEEP_CORNERS := tt,ss_hot,ss_cold,ff_cold
+SWEEP_VDD := 1.7,1.8,1.9
+SWEEP_TEMP := -40,27,85
 NOISE_CODES := $(shell seq -s, 0 31)
 CROSSING_BENCHES := inductor buffer div16 tuning startup power
 
-.PHONY: all setup build layout extract test unit signoff pending calibrate sizer device-fit $(BENCHES) \
+.PHONY: all setup build layout extract test unit signoff pending calibrate calibrate-model sizer device-fit $(BENCHES) \
         crossings sweep-supply-temperature sweep-noise-codes clean
 
 all: build
@@ -112,6 +117,15 @@ calibrate: build extract
 	$(PYTHON) benches/follow_decisions.py build/calibrate/spec/calibration/$(CORNER)/run.log \
 	    $(SIGNOFF) sim $(CONFIG) calibration --corner $(CORNER) --out build/calibrate
 
+# Run the same search on the model, from the corner's block simulations or, with PARAMETERS, in seconds
+calibrate-model: build
+ifdef PARAMETERS
+	build/model/honlo_search +vco_parameters=$(PARAMETERS) +vdd=$(VDD) +temperature=$(TEMPERATURE)
+else
+	$(MAKE) extract
+	$(SIGNOFF) sim $(CONFIG) model_search --corner $(CORNER) --out build/calibrate-model
+endif
+
 # Run one bench at one corner
 $(BENCHES): build extract
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
@@ -128,9 +142,15 @@ crossings: build extract
 	$(SIGNOFF) sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings
 
 # Sweeps that are too long for CI
-sweep-supply-temperature:
-	@echo "the full search across supply and temperature needs the real-number model, which is not built yet"
-	@exit 1
+# Search on the model across supply and temperature at the four corners, each point from its own block simulations
+sweep-supply-temperature: build extract
+	@echo "running full searches on the model over $(SWEEP_VDD) V and $(SWEEP_TEMP) C at $(SWEEP_CORNERS), $(JOBS) at a time, into build/sweep-supply-temperature"
+	@$(SIGNOFF) sim $(CONFIG) model_search --corner $(SWEEP_CORNERS) --at vdd=$(SWEEP_VDD) --at temp=$(SWEEP_TEMP) -j $(JOBS) \
+	    --out build/sweep-supply-temperature; \
+	status=$$?; \
+	$(PYTHON) benches/sweep_table.py build/sweep-supply-temperature/spec/model_search build/sweep_supply_temperature.md \
+	    code frequency_ghz error_pct initial_error_pct done_us fail || status=1; \
+	exit $$status
 
 # Estimate phase noise at every code at typical, about 16 CPU minutes a code
 sweep-noise-codes: build extract

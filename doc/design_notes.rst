@@ -568,8 +568,9 @@ The whole of CI took 71.0 minutes and 330 CPU minutes (327.4 user and 2.6 system
 CI stays 4 minutes under its 75-minute ceiling, misses its 30-minute aim and uses far more than the about 200 CPU minutes that a 2-core machine could finish within 120 minutes. Both stand in ``signoff/pending`` as ``ci-time``. The calibration sets the run's length. It is one sequential 14.5 µs transient of the whole circuit on transistors on one ngspice thread, and it starts first, so CI cannot end before it. Three attempts to shorten it are recorded above (Charge tolerance and solver). The default charge tolerance moves its frequency by three times a frequency row's resolution, a tolerance of 2e-15 saves about 10%, and KLU is adopted. What would shorten CI further, none of it tried here:
 
 * Calibration. Only a time-step control that halves the cost per µs while holding the calibrated frequency within 0.02% would shorten the critical path. The specification lets a calibration record too long for CI use the model, but the locked row asks for the whole circuit on transistors.
-* phase_noise, the largest share of the CPU. Each corner ran 34 minutes on a core, most of it in 64 injected transients of 100 ns at a 2 ps step, 16 phases of both signs into the tank and into the tail. By the core's symmetry the tank's ISF changes sign over half a cycle and the tail's repeats at half the period, so 8 phases of each would give the 16 points and halve the injections, if the estimate then agrees with today's to its printed 0.01 dB.
 * Start-up. honlo and honlo_core each run the same 40 mismatch samples of the extracted core, with and without the buffer's load, for their two locked rows.
+
+The phase_noise bench, the largest share of the CPU, has since been halved. Each corner ran 34 minutes on a core, most of it in 64 injected transients of 100 ns at a 2 ps step, 16 phases of both signs into the tank and into the tail. By the core's symmetry the tank's ISF changes sign half a cycle later and the tail's repeats, so the bench now injects at the 8 phases of the first half cycle, mirrors them into the second, and injects once more at the first phase of the second half to print how far the drawn core is from that symmetry (``isf_mirror_tank_pct`` and ``isf_mirror_tail_pct``, in percent of each ISF's RMS). That is 36 injected transients in place of 64. At typical on the extracted core (``signoff sim signoff/honlo.toml phase_noise --corner tt``, on the sources committed as 96d2db2) the estimate was -114.22 dBc/Hz at code 8, against -114.23 with all 16 phases in the CI run of commit 35056e8, and the mirror checks gave 1.66% (tank) and 3.22% (tail). The run took 16 minutes on a machine at a load of about 4.
 
 Layout
 ------
