@@ -51,7 +51,7 @@ The plan of Honlo was reviewed before design work by reading and hand arithmetic
      - A divider that never toggles could hang the logic's handshake.
      - Costs the fail flag's promise
      - The run-gated divider removes the return crossing, every wait is bounded in reference cycles, and a window that counts nothing ends in fail.
-     - The logic's directed unit test holds div low from enable, stops it in window 3 and toggles en inside a window. The model-based logic bench and the Icarus reset test are not built yet and are listed.
+     - The logic's directed unit test holds div low from enable, stops it in window 3 and toggles en inside a window. The self-checking logic bench on the model (``logic``) holds div low from enable and stops the VCO in window 3, and expects fail within 560 reference cycles in both, toggles en in the start-up wait, in every window, in a read, in a settling wait and after done, and holds ref absent. The Icarus reset test (``reset``) counts unknown outputs after reset and after an en toggle mid-search. Rows logic_bench and logic_reset.
    * - S1
      - When run falls as div rises, the divider's held state can cut div's last pulse short, so a binary counter may catch it in some flops and read 384 or 511 instead of 447 or 448.
      - Picks a wrong code or fails on occasional power-ups
@@ -61,12 +61,12 @@ The plan of Honlo was reviewed before design work by reading and hand arithmetic
      - A first-decision threshold raised above 1.84 GHz for clearance leaves fast silicon out of the later steps' reach, about 1.6% off.
      - Misses the residual-error row on parts inside the spread
      - The thresholds of decisions 1 and 2 never exceed 46 counts, and elaboration stops if they do. Decision 1's is 45 counts (1.78 GHz, because a count rounds to the nearest division). On the extracted core decision 2's is 46 counts (1.82 GHz), and the whole circuit clears both by at least 1.1% at every corner.
-     - The first_decisions bench prints each window's frequency and count at every corner, and the design notes keep the table. The spread walk with the final targets belongs to the model-based logic bench, which is not built yet and is listed.
+     - The first_decisions bench prints each window's frequency and count at every corner, and the design notes keep the table. The logic bench walks the tank spread from -8% to +8% in 0.01% steps with the final targets and counts, for every window, the cases on each side of its rounding point, and fails if one side is empty or a reachable search ends more than 0.8% from 1.8 GHz.
    * - S3
      - Rows that must be extracted would be judged on the schematic core.
      - A schematic pass hides a miss of about 1 dB at ss_hot
      - The startup, phase-noise, tuning and model benches take the core's netlist extracted from the layout of the same build once the core is drawn, and fail if it is missing.
-     - Not built yet. The core is not drawn, so these rows are simulated on the schematic core, and the rule stands in ``signoff/pending`` under extracted-core-benches until the drawn core's netlist replaces it.
+     - The core is drawn, and ``signoff/honlo.toml`` gives honlo_core its layout key, so every bench that instantiates it (startup, phase_noise, tuning, first_decisions, calibration, model and the rest) simulates the extracted netlist of the same build, and fails if it is missing.
    * - C1
      - The phase-noise bench put the tail mirror's reference diode into the tank's place, where its noise has no differential path and counts as nothing. Counted in the tail, the estimate at typical is -111.55 dBc/Hz against the binding -112, with the diode's flicker noise 63% of it.
      - Blocks phase_noise at typical

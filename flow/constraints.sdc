@@ -5,7 +5,8 @@ current_design honlo_cal
 # Clocks
 create_clock -name ref -period 25.0 [get_ports ref_clk]
 
-# Take div at 2.27 GHz over 16, the fastest VCO of the tuning bench (ss_cold, code 0)
+# Take div at 2.27 GHz over 16, above the fastest VCO that the tuning bench prints on the extracted core
+# (2.133 GHz at ss_cold, code 0 and the lowest vtune), which leaves the div counter margin
 create_clock -name div -period 7.048 [get_ports div]
 
 # Derate
