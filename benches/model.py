@@ -1,0 +1,184 @@
+"""Honlo VCO model bench"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from model_blocks import MeasureError, make_parameters, run_deck  # noqa: E402
+from oscillator_measure import frequency  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+TANK_LOAD = Path(__file__).resolve().parent / "tank_load.inc"
+MODEL_SOURCES = [ROOT / "model" / "honlo_vco.sv", ROOT / "model" / "honlo_vco_sweep.sv"]
+SEARCH = ROOT / "build" / "model" / "honlo_search"
+CODES = 32
+# Run each code 60 ns at a 4 ps maximum step and count whole cycles from 30 ns, after the varactor gates have settled
+STEP = 4e-12
+STOP = 60e-9
+READ = 30e-9
+PUSHING_STEP = 200e-6
+CORE_PORTS = ("vdd", "vss", "iref", "en", "settle", "vtune", "outp", "outn", "code4", "code3", "code2", "code1", "code0")
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def core_ports(netlist):
+    """Ports of honlo_core in the netlist, which must be those the bench drives."""
+    match = re.search(r"(?im)^\.subckt\s+honlo_core\s+([^\n]*)$", netlist)
+    if not match or tuple(match[1].lower().split()) != CORE_PORTS:
+        raise MeasureError("honlo_core's ports are not those that the bench drives")
+    return CORE_PORTS
+
+
+def free_running_deck(header, netlist_path, vdd, code, step):
+    """The extracted core with the inductor and the top level's tank load, as the tuning bench drives it."""
+    bits = "\n".join(f"vc{bit} c{bit}s 0 {vdd if code >> bit & 1 else 0}\nrc{bit} c{bit}s code{bit} 500" for bit in range(5))
+    return (f"Honlo model bench free-running core, code {code}\n.include \"{header}\"\n.include \"{netlist_path}\"\n"
+            f"vsup vdd 0 {vdd}\niref iref 0 dc 200u\nven ens 0 {vdd}\nren ens en 500\n{bits}\n"
+            f"vvt vts 0 {vdd / 2}\nrvt vts vtune 1k\ncvt vtune 0 2p\n"
+            "xdut vdd 0 iref en 0 vtune outp outn code4 code3 code2 code1 code0 honlo_core\nxl outp outn honlo_inductor\n"
+            f".include \"{TANK_LOAD}\"\n.ic v(outp)=0.8 v(outn)=0.6\n"
+            f".control\nset num_threads=1\nsave outp outn\ntran {step} {STOP} 0 {step}\n"
+            f"wrdata free_{code}_{step * 1e12:.0f}ps.dat v(outp)-v(outn)\n.endc\n.end\n")
+
+
+def free_running(folder, header, netlist_path, vdd, code, step):
+    """Frequency of the free-running core at one code, in whole cycles after READ."""
+    tag = f"free_{code}_{step * 1e12:.0f}ps"
+    run_deck(folder, tag, free_running_deck(header, netlist_path, vdd, code, step))
+    data = np.loadtxt(folder / f"{tag}.dat")
+    if data.ndim != 2 or data.shape[1] != 2:
+        raise MeasureError(f"{tag}.dat does not hold one vector")
+    return frequency(data[:, 0], data[:, 1], READ)
+
+
+def worst_error(model, transistor):
+    """Largest relative error of the model in percent and the code where it occurs."""
+    model = np.asarray(model, dtype=float)
+    transistor = np.asarray(transistor, dtype=float)
+    if model.shape != transistor.shape or model.ndim != 1 or model.size == 0:
+        raise MeasureError("the model and transistor lists must be one length")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor)) and np.all(transistor > 0)):
+        raise MeasureError("a frequency is missing or not positive")
+    error = np.abs(model - transistor) / transistor * 100
+    code = int(np.argmax(error))
+    return float(error[code]), code
+
+
+def read_sweep(text):
+    """Frequency, amplitude and supply current of every code, and the pushing, from the model sweep's output."""
+    rows = {}
+    for match in re.finditer(r"(?m)^code (\d+) frequency_hz (\S+) amplitude_v (\S+) supply_current_a (\S+)$", text):
+        code = int(match[1])
+        if code in rows:
+            raise MeasureError(f"the sweep printed code {code} twice")
+        rows[code] = tuple(float(value) for value in match.groups()[1:])
+    if sorted(rows) != list(range(CODES)):
+        raise MeasureError(f"the sweep printed codes {sorted(rows)}, not 0 to {CODES - 1}")
+    pushing = re.search(r"(?m)^pushing_hz_per_a (\S+) amplitude_v_per_a (\S+)", text)
+    if not pushing or "sweep done" not in text:
+        raise MeasureError("the sweep did not finish")
+    table = np.array([rows[code] for code in range(CODES)])
+    if not np.all(np.isfinite(table)) or np.any(table[:, 0] <= 0):
+        raise MeasureError("the sweep printed a frequency that is not a positive number")
+    return table, float(pushing[1]), float(pushing[2])
+
+
+def read_search(text):
+    """Figures that the search harness prints at its end."""
+    found = {}
+    for name in ("code", "frequency_hz", "error_pct", "initial_frequency_hz", "initial_error_pct", "done_cycle", "fail"):
+        match = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
+        if len(match) != 1:
+            raise MeasureError(f"the search printed {name} {len(match)} times")
+        try:
+            found[name] = float(match[0])
+        except ValueError as error:
+            raise MeasureError(f"the search printed {name} = {match[0]}") from error
+    decisions = re.findall(r"(?m)^decision (\S+) cycle (\d+) count (\d+) code (\d+)", text)
+    if len(decisions) != 7 or decisions[-1][0] != "final":
+        raise MeasureError(f"the search printed {len(decisions)} decisions, not six and the final one")
+    return found, decisions
+
+
+def run_tool(command, folder, name, timeout=1200):
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"{name} failed with status {result.returncode}; see {name}.log")
+    return result.stdout
+
+
+def model_sweep(folder, parameters, vdd, temperature):
+    """The model at every code at vtune = vdd/2, built in Verilator."""
+    run_tool(["verilator", "--binary", "--timing", "-j", "1", "--timescale", "1ns/1fs", "--top-module", "honlo_vco_sweep",
+              "--Mdir", "sweep.obj", "-o", "honlo_vco_sweep", *map(str, MODEL_SOURCES)], folder, "model_compile")
+    return read_sweep(run_tool([str(folder / "sweep.obj" / "honlo_vco_sweep"), f"+vco_parameters={parameters}", f"+vdd={vdd}",
+                                f"+temperature={temperature}"], folder, "model_sweep"))
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    header, netlist_path = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    vdd, temperature = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    core_ports(Path(netlist_path).read_text())
+    say(f"model: corner {corner} at {vdd} V and {temperature} C, the model against the extracted core")
+
+    # Block simulations and the parameter file
+    parameters = make_parameters(folder, header, netlist_path, vdd, temperature, corner)
+
+    # Model at every code
+    say("model: running the model over every code in Verilator")
+    table, pushing, amplitude_push = model_sweep(folder, parameters, vdd, temperature)
+    for code in range(CODES):
+        say(f"model: code {code} model {table[code, 0] / 1e9:.5f} GHz, {table[code, 1]:.4f} V, {table[code, 2] * 1e3:.4f} mA")
+    say(f"model_pushing_mhz_per_ma = {pushing / 1e9:.4f}")
+    say(f"model: amplitude pushing {amplitude_push / 1e3:.4f} V/mA at code 16")
+
+    # Free-running core at every code
+    transistor = []
+    for code in range(CODES):
+        transistor.append(free_running(folder, header, netlist_path, vdd, code, STEP))
+        say(f"model: code {code} transistors {transistor[-1] / 1e9:.5f} GHz, model {table[code, 0] / 1e9:.5f} GHz, "
+            f"{(table[code, 0] - transistor[-1]) / transistor[-1] * 100:+.3f}%")
+    half = free_running(folder, header, netlist_path, vdd, 16, STEP / 2)
+    shift = (half - transistor[16]) / half * 100
+    say(f"f16_ghz = {transistor[16] / 1e9:.5f}")
+    say(f"f16_half_step_ghz = {half / 1e9:.5f}")
+    say(f"step_bias_pct = {-shift:.4f}")
+    if abs(shift) >= 0.02:
+        raise MeasureError(f"halving the {STEP * 1e12:.0f} ps step moves f(16) by {shift:.4f}%, not under 0.02%")
+
+    # Agreement
+    agreement, code = worst_error(table[:, 0], transistor)
+    say(f"agreement_code = {code}")
+    say(f"agreement_pct = {agreement:.4f}")
+
+    # Search on the model
+    if not SEARCH.is_file():
+        raise MeasureError(f"the search harness {SEARCH} is not built; run make build")
+    output = run_tool([str(SEARCH), f"+vco_parameters={parameters}", f"+vdd={vdd}", f"+temperature={temperature}"], folder, "search")
+    found, decisions = read_search(output)
+    for number, cycle, count, chosen in decisions:
+        say(f"model: search decision {number} at cycle {cycle}, count {count}, code {chosen}")
+    if found["fail"] != 0:
+        raise MeasureError("the search on the model raised fail")
+    say(f"search_code = {found['code']:.0f}")
+    say(f"residual_pct = {found['error_pct']:.4f}")
+    say(f"initial_error_pct = {found['initial_error_pct']:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError, OSError, ValueError, subprocess.TimeoutExpired) as error:
+        print(f"model: failed: {error}", file=sys.stderr)
+        sys.exit(1)

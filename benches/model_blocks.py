@@ -1,0 +1,497 @@
+"""Honlo VCO model parameters"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from oscillator_measure import MeasureError, spice_lines, subcircuits  # noqa: E402
+
+BLOCK_HZ = 1.8e9
+CODES = 32
+BANK_WEIGHTS = (1, 2, 4, 8, 16)
+PAIR_AMPLITUDES = tuple(round(0.6 + 0.2 * index, 3) for index in range(8))
+VARACTOR_BIASES = tuple(round(-2.4 + 0.025 * index, 4) for index in range(121))
+TAIL_STEP = 200e-6
+VDD_STEP = 0.1
+TEMPERATURE_STEP = 20.0
+# Drive the pairs for 8 ns and read whole cycles after 4 ns, once the tail and the common mode have settled
+DRIVE_STOP = 8e-9
+DRIVE_READ = 4e-9
+DRIVE_RAMP = 1.5e-9
+DRIVE_STEP = 3e-12
+TANK_LOAD = Path(__file__).resolve().parent / "tank_load.inc"
+COMMAND = "benches/model_blocks.py, called by the model bench (signoff sim signoff/honlo.toml model --corner CORNER)"
+
+# Names of the parameter file, with the length of each list
+SCALARS = ("vdd_v", "temperature_c", "vdd_min_v", "vdd_max_v", "temperature_min_c", "temperature_max_c", "block_frequency_hz",
+           "inductance_h", "inductor_resistance_ohm", "inductor_resistance_vdd_ohm_per_v", "inductor_resistance_temperature_ohm_per_c")
+PASSIVE = ("fixed", "bank_unit_on", "bank_unit_off", "gate_coupling", "gate_shunt", "gate_tank")
+for _part in PASSIVE:
+    SCALARS += tuple(f"{_part}_{quantity}{suffix}" for quantity in ("capacitance_f", "conductance_s")
+                     for suffix in ("", "_vdd_per_v", "_temperature_per_c"))
+LISTS = {"varactor_bias_v": len(VARACTOR_BIASES), "varactor_capacitance_f": len(VARACTOR_BIASES),
+         "varactor_capacitance_temperature_f_per_c": len(VARACTOR_BIASES), "pair_amplitude_v": len(PAIR_AMPLITUDES)}
+for _quantity in ("pair_capacitance_f", "pair_conductance_s", "supply_current_a"):
+    for _suffix in ("", "_vdd_per_v", "_temperature_per_c", "_tail_per_a"):
+        LISTS[_quantity + _suffix] = len(PAIR_AMPLITUDES)
+for _quantity in ("bank_off_capacitance_f", "bank_off_conductance_s"):
+    for _suffix in ("", "_vdd_per_v", "_temperature_per_c"):
+        LISTS[_quantity + _suffix] = len(PAIR_AMPLITUDES)
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def element_nets(line):
+    """Name, nets and model of one element line of a subcircuit body."""
+    words = [word for word in line.split() if "=" not in word]
+    if words[0][0] == "x":
+        return words[0], words[1:-1], words[-1]
+    if words[0][0] in "crl":
+        return words[0], words[1:3], words[0][0]
+    raise MeasureError(f"the core holds an element that the model blocks do not know: {line}")
+
+
+class CoreParts:
+    """The extracted core's elements sorted into the model's blocks."""
+
+    def __init__(self, netlist):
+        definitions = subcircuits(netlist)
+        if "honlo_core" not in definitions:
+            raise MeasureError("the netlist has no subcircuit honlo_core")
+        self.ports, self.body = definitions["honlo_core"]
+        for port in ("outp", "outn", "vtune", "vss", "vdd"):
+            if port not in self.ports:
+                raise MeasureError(f"honlo_core has no port {port}")
+        self.inductor = definitions.get("honlo_inductor")
+        if self.inductor is None:
+            raise MeasureError("the netlist has no subcircuit honlo_inductor")
+        tank = {"outp", "outn"}
+        elements = [(line, *element_nets(line)) for line in self.body]
+
+        # Find the pairs, the varactors and the tail node
+        mos = [item for item in elements if "fet" in item[3]]
+        self.pairs = [item for item in mos if {item[2][0], item[2][1]} == tank]
+        self.varactors = [item for item in mos if item[2][0] == item[2][2] == item[2][3] and item[2][1] not in tank]
+        self.gates = {item[2][1] for item in self.varactors}
+        tails = {item[2][2] for item in self.pairs if "pfet" in item[3]}
+        if len(self.pairs) != 4 or len(self.varactors) != 2 or len(tails) != 1:
+            raise MeasureError(f"expected 4 pair devices, 2 varactors and one tail node, found {len(self.pairs)}, "
+                               f"{len(self.varactors)} and {sorted(tails)}")
+        self.tail = tails.pop()
+
+        # Take every other element on a varactor gate as the gate network
+        self.gate_network = [item for item in elements if "fet" not in item[3] and set(item[2]) & self.gates]
+
+        # Find the bank's unit capacitors between the tank and the switches' nodes
+        mim = [item for item in elements if "cap_mim" in item[3]]
+        plates = {}
+        for item in mim:
+            if item in self.gate_network:
+                continue
+            if item[2][0] in tank:
+                plates.setdefault(item[2][1], []).append(item)
+        switches = [item for item in mos if item[2][0] in plates and item[2][2] in plates]
+        self.bank = [unit for item in switches for net in (item[2][0], item[2][2]) for unit in plates[net]]
+        if not switches or len(self.bank) % 2:
+            raise MeasureError(f"found {len(switches)} bank switches with {len(self.bank)} unit capacitors")
+
+        taken = {id(item) for item in self.pairs + self.varactors + self.gate_network}
+        self.passive = [item[0] for item in elements if id(item) not in taken]
+        skip_bank = {id(item) for item in self.bank}
+        self.nobank = [item[0] for item in elements if id(item) not in taken and id(item) not in skip_bank]
+        self.active = self.passive + [item[0] for item in self.pairs]
+
+    def subcircuit(self, name, lines, extra_ports=""):
+        return f".subckt {name} {' '.join(self.ports)}{extra_ports}\n" + "\n".join(lines) + f"\n.ends {name}\n"
+
+    def variants(self):
+        """Core copies without the pairs and the varactor network, with and without the bank, and with the pairs."""
+        return (self.subcircuit("model_passive", self.passive) + self.subcircuit("model_nobank", self.nobank)
+                + self.subcircuit("model_active", self.active, f" {self.tail}")
+                + f".subckt model_load vdd en outp outn\n.include \"{TANK_LOAD}\"\n.ends model_load\n")
+
+    def gate_lines(self, tag, tank_nodes, gate_nodes):
+        """The gate network at the top level, its far ends other than tank and gates on ground."""
+        rename = {"outp": tank_nodes[0], "outn": tank_nodes[1]}
+        ordered = sorted(self.gates)
+        rename.update(dict(zip(ordered, gate_nodes)))
+        lines = []
+        for line, name, nets, _ in self.gate_network:
+            words = line.split()
+            for index, word in enumerate(words[1:1 + len(nets)], start=1):
+                words[index] = rename.get(word, "0")
+            words[0] = f"{name}_{tag}"
+            lines.append(" ".join(words))
+        return "\n".join(lines)
+
+    def gate_order(self):
+        """Gate nets ordered as the tank nodes that their coupling capacitors reach."""
+        order = {}
+        for _, _, nets, model in self.gate_network:
+            if "cap_mim" in model:
+                tank = [net for net in nets if net in ("outp", "outn")]
+                gate = [net for net in nets if net in self.gates]
+                if tank and gate:
+                    order[tank[0]] = gate[0]
+        if set(order) != {"outp", "outn"} or len(set(order.values())) != 2:
+            raise MeasureError(f"the coupling capacitors do not pair each tank node with one gate: {order}")
+        return order["outp"], order["outn"]
+
+
+def fixture(ports, nets):
+    """Instance nets of honlo_core's ports from a map, every port named."""
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise MeasureError(f"no net for port {' '.join(missing)}")
+    return " ".join(nets[port] for port in ports)
+
+
+def core_nets(tag, code, supply, tank_nodes):
+    nets = {"vdd": supply, "vss": "0", "iref": f"iref_{tag}", "en": supply, "settle": "0", "vtune": f"vtune_{tag}",
+            "outp": tank_nodes[0], "outn": tank_nodes[1]}
+    for bit in range(5):
+        nets[f"code{bit}"] = supply if code >> bit & 1 else "0"
+    return nets
+
+
+def run_deck(folder, name, text, timeout=1200):
+    """Run one deck in batch and return its log, failing on any error."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"(?im)^\s*error|timestep too small|singular matrix|no convergence", log):
+        raise MeasureError(f"ngspice failed on {name}; see {folder / name}.log")
+    return log
+
+
+def read_results(log, names):
+    """Values echoed as `result NAME VALUE`, every name present and a number."""
+    found = dict(re.findall(r"(?m)^result (\S+) (\S+)\s*$", log))
+    values = {}
+    for name in names:
+        if name not in found:
+            raise MeasureError(f"the result {name} is missing")
+        try:
+            values[name] = float(found[name])
+        except ValueError as error:
+            raise MeasureError(f"the result {name} reads {found[name]!r}") from error
+        if not np.isfinite(values[name]):
+            raise MeasureError(f"the result {name} is not a number")
+    return values
+
+
+def first_harmonic(time, value, frequency_hz, start):
+    """Complex amplitude of the fundamental over the whole cycles after start."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 3:
+        raise MeasureError("time and value must be two vectors of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))) or np.any(np.diff(time) <= 0):
+        raise MeasureError("the waveform is not a rising time series of numbers")
+    if not frequency_hz > 0:
+        raise MeasureError("the frequency must be positive")
+    cycles = int(np.floor((time[-1] - start) * frequency_hz + 1e-9))
+    if start < time[0] or cycles < 2:
+        raise MeasureError(f"fewer than two whole cycles after {start:g} s")
+
+    # Integrate on a fine uniform grid over whole cycles
+    grid = time[-1] - np.linspace(cycles / frequency_hz, 0, cycles * 512 + 1)
+    sample = np.interp(grid, time, value)
+    phasor = sample * np.exp(-2j * np.pi * frequency_hz * grid)
+    return 2 * np.trapezoid(phasor, grid) * frequency_hz / cycles
+
+
+def admittance(time, voltage, current, frequency_hz, start):
+    """Fundamental current over fundamental voltage."""
+    volts = first_harmonic(time, voltage, frequency_hz, start)
+    if abs(volts) < 1e-6:
+        raise MeasureError("the voltage has no fundamental")
+    return first_harmonic(time, current, frequency_hz, start) / volts
+
+
+def first_harmonic_capacitance(bias, capacitance, centre, swing, points=64):
+    """Capacitance that a sine of a swing about a centre sees, from a C-V table."""
+    bias = np.asarray(bias, dtype=float)
+    capacitance = np.asarray(capacitance, dtype=float)
+    if bias.ndim != 1 or bias.shape != capacitance.shape or bias.size < 2 or np.any(np.diff(bias) <= 0):
+        raise MeasureError("the C-V table must hold rising biases and one capacitance each")
+    if swing < 0 or centre - swing < bias[0] or centre + swing > bias[-1]:
+        raise MeasureError(f"the swing {centre:g} +- {swing:g} V leaves the C-V table")
+    theta = (np.arange(points) + 0.5) * 2 * np.pi / points
+    return float(np.mean(np.interp(centre + swing * np.cos(theta), bias, capacitance) * 2 * np.sin(theta) ** 2))
+
+
+def step_toward_typical(value, typical, step):
+    return -step if value > typical + 1e-9 else step
+
+
+class Blocks:
+    """Block simulations of one corner."""
+
+    def __init__(self, folder, header, netlist_path, vdd, temperature):
+        self.folder, self.header, self.netlist_path = Path(folder), header, netlist_path
+        self.vdd, self.temperature = vdd, temperature
+        self.parts = CoreParts(Path(netlist_path).read_text())
+        self.order = self.parts.gate_order()
+        self.runs = 0
+
+    def deck(self, title, body, control, temperature):
+        return (f"Honlo model block {title}\n.include \"{self.header}\"\n.include \"{self.netlist_path}\"\n"
+                f".temp {temperature}\n{self.parts.variants()}\n{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
+
+    def run(self, name, text):
+        self.runs += 1
+        say(f"model_blocks: running {name}")
+        return run_deck(self.folder, name, text)
+
+    def common_mode(self):
+        """Tank level and supply current of the biased core at rest, at code 31."""
+        nets = core_nets("rest", 31, "vdd", ("tp_rest", "tn_rest"))
+        body = (f"vsupply vdd 0 {self.vdd}\niref_rest iref_rest 0 dc 200u\nvtune_rest vtune_rest 0 {self.vdd / 2}\n"
+                f"xrest {fixture(self.parts.ports, nets)} tail_rest model_active\nxload_rest vdd vdd tp_rest tn_rest model_load\n")
+        control = "op\nlet level = (v(tp_rest) + v(tn_rest))/2\necho \"result level $&level\"\n"
+        log = self.run("model_rest", self.deck("rest", body, control, self.temperature))
+        return read_results(log, ["level"])["level"]
+
+    def passive(self, tag, vdd, temperature, level):
+        """Differential admittances of the passive core, the bank and the gate network from AC."""
+        body = [f"vsupply vdd 0 {vdd}"]
+        control = [f"ac lin 1 {BLOCK_HZ} {BLOCK_HZ}"]
+
+        # Passive core at codes 0 and 31 and without the bank
+        for name, code, model in (("code0", 0, "model_passive"), ("code31", 31, "model_passive"), ("nobank", 0, "model_nobank")):
+            tank = (f"tp_{name}", f"tn_{name}")
+            body += [f"iref_{name} iref_{name} 0 dc 200u", f"vtune_{name} vtune_{name} 0 {vdd / 2}",
+                     f"x{name} {fixture(self.parts.ports, core_nets(name, code, 'vdd', tank))} {model}",
+                     f"xload_{name} vdd vdd {tank[0]} {tank[1]} model_load",
+                     f"vp_{name} {tank[0]} 0 dc {level} ac 0.5", f"vn_{name} {tank[1]} 0 dc {level} ac 0.5 180"]
+            control.append(f"let y_{name} = (i(vn_{name}) - i(vp_{name}))/2")
+
+        # Gate network with each port driven while the other is held
+        for name, drive_tank in (("gate_tank", True), ("gate_gate", False)):
+            tank, gate = (f"tp_{name}", f"tn_{name}"), (f"gp_{name}", f"gn_{name}")
+            gates = dict(zip(self.order, gate))
+            body.append(self.parts.gate_lines(name, tank, [gates[net] for net in sorted(self.parts.gates)]))
+            tank_ac, gate_ac = ("ac 0.5", "ac 0") if drive_tank else ("ac 0", "ac 0.5")
+            body += [f"vp_{name} {tank[0]} 0 dc {level} {tank_ac}", f"vn_{name} {tank[1]} 0 dc {level} {tank_ac} 180",
+                     f"vgp_{name} {gate[0]} 0 dc 0 {gate_ac}", f"vgn_{name} {gate[1]} 0 dc 0 {gate_ac} 180"]
+        control += ["let y_11 = (i(vn_gate_tank) - i(vp_gate_tank))/2", "let y_21 = (i(vgn_gate_tank) - i(vgp_gate_tank))/2",
+                    "let y_22 = (i(vgn_gate_gate) - i(vgp_gate_gate))/2"]
+
+        names = ["code0", "code31", "nobank", "11", "21", "22"]
+        for name in names:
+            control += [f"let real_{name} = real(y_{name})", f"let imag_{name} = imag(y_{name})",
+                        f"echo \"result g_{name} $&real_{name}\"", f"echo \"result b_{name} $&imag_{name}\""]
+        log = self.run(f"model_passive_{tag}", self.deck(f"passive {tag}", "\n".join(body), "\n".join(control), temperature))
+        found = read_results(log, [f"{kind}_{name}" for name in names for kind in "gb"])
+        y = {name: found[f"g_{name}"] + 1j * found[f"b_{name}"] for name in names}
+
+        # Turn the admittances into the model's lumped parts
+        omega = 2 * np.pi * BLOCK_HZ
+        units = sum(BANK_WEIGHTS)
+        parts = {"fixed": y["nobank"], "bank_unit_off": (y["code0"] - y["nobank"]) / units}
+        parts["bank_unit_on"] = parts["bank_unit_off"] + (y["code31"] - y["code0"]) / units
+        parts["gate_coupling"] = -y["21"]
+        parts["gate_shunt"] = y["22"] + y["21"]
+        parts["gate_tank"] = y["11"] + y["21"]
+        return {name: (value.imag / omega, value.real) for name, value in parts.items()}
+
+    def varactor(self, tag, temperature):
+        """C-V of each varactor from AC, its source, drain and body on ground."""
+        body, control = [], []
+        for index, (line, name, nets, _) in enumerate(self.parts.varactors):
+            words = line.split()
+            words[0] = f"{name}_cv"
+            for position, net in enumerate(nets, start=1):
+                words[position] = f"g{index}" if net in self.parts.gates else "0"
+            body += [f".subckt model_varactor{index} g{index}", " ".join(words), f".ends model_varactor{index}",
+                     f"xcv{index} g{index} model_varactor{index}", f"vg{index} g{index} 0 dc 0 ac 1"]
+        control = ["let cv = vector(" + str(len(VARACTOR_BIASES)) + ")", "let count = 0"]
+        control += [f"let biases = vector({len(VARACTOR_BIASES)})*0.025 + {VARACTOR_BIASES[0]}", "while count < length(biases)",
+                    "  let bias = biases[count]", "  alter vg0 dc = $&bias", "  alter vg1 dc = $&bias",
+                    f"  ac lin 1 {BLOCK_HZ} {BLOCK_HZ}", "  let c = -imag(i(vg0) + i(vg1))/(2*2*pi*" + f"{BLOCK_HZ})",
+                    "  set value = \"$&c\"", "  setplot const", "  let cv[count] = $value", "  let count = count + 1", "end",
+                    "let count = 0", "while count < length(cv)", "  let value = cv[count]", "  echo \"result cv$&count $&value\"",
+                    "  let count = count + 1", "end"]
+        log = self.run(f"model_varactor_{tag}", self.deck(f"varactor {tag}", "\n".join(body), "\n".join(control), temperature))
+        found = read_results(log, [f"cv{index}" for index in range(len(VARACTOR_BIASES))])
+        values = np.array([found[f"cv{index}"] for index in range(len(VARACTOR_BIASES))])
+        if np.any(values <= 0):
+            raise MeasureError(f"the varactor's C-V holds a capacitance at or below zero in {tag}")
+        return values
+
+    def inductor(self, tag, temperature):
+        """Inductance and series loss of honlo_inductor, its resistor as the kit gives it at the corner."""
+        body = (f".subckt model_inductor p n\n" + "\n".join(self.parts.inductor[1]) + "\n.ends model_inductor\n"
+                "idc 0 pdc dc 1m\nxdc pdc 0 model_inductor\nvac pac 0 dc 0 ac 1\nxac pac 0 model_inductor\n")
+        control = ("op\nlet resistance = v(pdc)/1m\necho \"result resistance $&resistance\"\n"
+                   f"ac lin 1 {BLOCK_HZ} {BLOCK_HZ}\nlet z = -v(pac)/i(vac)\n"
+                   f"let inductance = imag(z)/(2*pi*{BLOCK_HZ})\necho \"result inductance $&inductance\"\n")
+        found = read_results(self.run(f"model_inductor_{tag}", self.deck(f"inductor {tag}", body, control, temperature)),
+                             ["resistance", "inductance"])
+        if not (found["resistance"] > 0 and found["inductance"] > 0):
+            raise MeasureError(f"the inductor reads {found}")
+        return found["inductance"], found["resistance"]
+
+    def driven(self, tag, vdd, temperature, tail_step, codes):
+        """Admittance and supply current of the core without its varactor network, driven by a sine at each amplitude."""
+        body, saves, copies = [f"vload load 0 {vdd}"], [], []
+        for code in codes:
+            for index, amplitude in enumerate(PAIR_AMPLITUDES):
+                name = f"c{code}a{index}"
+                supply, tank = f"vdd_{name}", (f"tp_{name}", f"tn_{name}")
+                drive = f"{amplitude / 2}*sin(2*pi*{BLOCK_HZ}*time)*min(time/{DRIVE_RAMP}, 1)"
+                body += [f"vsupply_{name} {supply} 0 {vdd}", f"iref_{name} iref_{name} 0 dc 200u",
+                         f"vtune_{name} vtune_{name} 0 {vdd / 2}",
+                         f"x{name} {fixture(self.parts.ports, core_nets(name, code, supply, tank))} tail_{name} model_active",
+                         f"xload_{name} load load {tank[0]} {tank[1]} model_load",
+                         # Let the common mode find its own level through a floating node
+                         f"ccm_{name} cm_{name} 0 20p", f"rcm_{name} cm_{name} 0 1g",
+                         f"bp_{name} {tank[0]} cm_{name} v = {drive}", f"bn_{name} {tank[1]} cm_{name} v = -{drive}"]
+                if tail_step:
+                    body.append(f"ipush_{name} {supply} tail_{name} dc {tail_step}")
+                saves += [f"v({tank[0]})", f"v({tank[1]})", f"i(bp_{name})", f"i(bn_{name})", f"i(vsupply_{name})"]
+                copies.append((code, amplitude))
+        control = (f"save {' '.join(saves)}\ntran {DRIVE_STEP} {DRIVE_STOP} 0 {DRIVE_STEP}\n"
+                   f"wrdata model_driven_{tag}.dat {' '.join(saves)}\n")
+        self.run(f"model_driven_{tag}", self.deck(f"driven {tag}", "\n".join(body), control, temperature))
+        data = np.loadtxt(self.folder / f"model_driven_{tag}.dat")
+        if data.ndim != 2 or data.shape[1] != 2 * len(saves):
+            raise MeasureError(f"model_driven_{tag}.dat does not hold {len(saves)} vectors")
+        time = data[:, 0]
+        found = {code: ([], []) for code in codes}
+        for index, (code, amplitude) in enumerate(copies):
+            plus, minus, into_plus, into_minus, supply = (data[:, 2 * (5 * index + column) + 1] for column in range(5))
+            late = time >= DRIVE_READ
+            swing = np.ptp((plus - minus)[late]) / 2
+            if abs(swing - amplitude) > 0.02 * amplitude:
+                raise MeasureError(f"the drive at {amplitude} V reads {swing:.4f} V in {tag}")
+            found[code][0].append(admittance(time, plus - minus, (into_minus - into_plus) / 2, BLOCK_HZ, DRIVE_READ))
+            found[code][1].append(-np.trapezoid(supply[late], time[late]) / (time[-1] - DRIVE_READ))
+        return {code: (np.array(values), np.array(currents)) for code, (values, currents) in found.items()}
+
+
+def format_values(values):
+    return " ".join(f"{value:.9g}" for value in np.atleast_1d(values))
+
+
+def write_parameters(path, values, corner):
+    """Write the parameter file, every name once and every list at its length."""
+    missing = [name for name in list(SCALARS) + list(LISTS) if name not in values]
+    unknown = [name for name in values if name not in SCALARS and name not in LISTS]
+    if missing or unknown:
+        raise MeasureError(f"parameters missing {missing} or unknown {unknown}")
+    lines = [f"# Generated at corner {corner} by {COMMAND}, from block simulations of the extracted core; do not edit",
+             f"# Made at {values['vdd_v']} V and {values['temperature_c']} C, with first-order coefficients from "
+             f"block runs {VDD_STEP} V and {TEMPERATURE_STEP} C away toward typical",
+             "# Capacitances and conductances are differential, as seen between outp and outn"]
+    for name in SCALARS:
+        lines.append(f"{name} {format_values(values[name])}")
+    for name, length in LISTS.items():
+        if np.size(values[name]) != length:
+            raise MeasureError(f"{name} holds {np.size(values[name])} values, not {length}")
+        lines.append(f"{name} {format_values(values[name])}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def make_parameters(folder, header, netlist_path, vdd, temperature, corner, path=None):
+    """Run every block simulation of a corner and write the parameter file; returns its path."""
+    folder = Path(folder)
+    blocks = Blocks(folder, header, netlist_path, vdd, temperature)
+    say(f"model_blocks: corner {corner} at {vdd} V and {temperature} C, tail node {blocks.parts.tail}, "
+        f"{len(blocks.parts.bank) // 2} bank units a side, {len(blocks.parts.gate_network)} gate network elements")
+    vdd_step = step_toward_typical(vdd, 1.8, VDD_STEP)
+    temperature_step = step_toward_typical(temperature, 27.0, TEMPERATURE_STEP)
+    values = {"vdd_v": vdd, "temperature_c": temperature, "block_frequency_hz": BLOCK_HZ,
+              "vdd_min_v": vdd - VDD_STEP, "vdd_max_v": vdd + VDD_STEP,
+              "temperature_min_c": temperature - TEMPERATURE_STEP, "temperature_max_c": temperature + TEMPERATURE_STEP}
+
+    # Inductor
+    inductance, resistance = blocks.inductor("corner", temperature)
+    _, resistance_warm = blocks.inductor("temperature", temperature + temperature_step)
+    values.update({"inductance_h": inductance, "inductor_resistance_ohm": resistance, "inductor_resistance_vdd_ohm_per_v": 0.0,
+                   "inductor_resistance_temperature_ohm_per_c": (resistance_warm - resistance) / temperature_step})
+    say(f"model_blocks: inductor {inductance * 1e9:.4f} nH and {resistance:.4f} Ohm, Q {2 * np.pi * BLOCK_HZ * inductance / resistance:.3f} "
+        f"at {BLOCK_HZ / 1e9} GHz")
+
+    # Passive core, bank and gate network
+    level = blocks.common_mode()
+    say(f"model_blocks: tank level at rest {level:.4f} V")
+    passive = blocks.passive("corner", vdd, temperature, level)
+    passive_vdd = blocks.passive("vdd", vdd + vdd_step, temperature, level)
+    passive_temperature = blocks.passive("temperature", vdd, temperature + temperature_step, level)
+    for part in PASSIVE:
+        for position, quantity in enumerate(("capacitance_f", "conductance_s")):
+            values[f"{part}_{quantity}"] = passive[part][position]
+            values[f"{part}_{quantity}_vdd_per_v"] = (passive_vdd[part][position] - passive[part][position]) / vdd_step
+            values[f"{part}_{quantity}_temperature_per_c"] = (passive_temperature[part][position] - passive[part][position]) / temperature_step
+        say(f"model_blocks: {part} {passive[part][0] * 1e15:.3f} fF, {passive[part][1] * 1e6:.3f} uS")
+
+    # Varactor
+    capacitance = blocks.varactor("corner", temperature)
+    capacitance_temperature = blocks.varactor("temperature", temperature + temperature_step)
+    values.update({"varactor_bias_v": np.array(VARACTOR_BIASES), "varactor_capacitance_f": capacitance,
+                   "varactor_capacitance_temperature_f_per_c": (capacitance_temperature - capacitance) / temperature_step})
+    say(f"model_blocks: varactor {capacitance.min() * 1e12:.3f} to {capacitance.max() * 1e12:.3f} pF over its C-V")
+
+    # Pairs and the bank's off units at the swing, from the driven core at codes 31 and 0
+    # The pairs are the driven core at code 31 less its AC admittance. The off units are the on units' AC value plus
+    # the driven difference between codes 0 and 31, because an off switch's nodes swing with the tank and their
+    # junctions are far from linear.
+    omega = 2 * np.pi * BLOCK_HZ
+    units = sum(BANK_WEIGHTS)
+    runs = {"corner": (vdd, temperature, 0.0, passive, (31, 0)), "vdd": (vdd + vdd_step, temperature, 0.0, passive_vdd, (31, 0)),
+            "temperature": (vdd, temperature + temperature_step, 0.0, passive_temperature, (31, 0)),
+            "tail": (vdd, temperature, TAIL_STEP, passive, (31,))}
+    results = {}
+    for tag, (run_vdd, run_temperature, tail_step, source, codes) in runs.items():
+        driven = blocks.driven(tag, run_vdd, run_temperature, tail_step, codes)
+        on = complex(source["bank_unit_on"][1], omega * source["bank_unit_on"][0])
+        reference = complex(source["fixed"][1], omega * source["fixed"][0]) + units * on
+        pair = driven[31][0] - reference
+        result = {"pair_capacitance_f": pair.imag / omega, "pair_conductance_s": pair.real, "supply_current_a": driven[31][1]}
+        if 0 in driven:
+            off = on + (driven[0][0] - driven[31][0]) / units
+            result.update({"bank_off_capacitance_f": off.imag / omega, "bank_off_conductance_s": off.real})
+        results[tag] = result
+    values["pair_amplitude_v"] = np.array(PAIR_AMPLITUDES)
+    for quantity, nominal in results["corner"].items():
+        values[quantity] = nominal
+        values[quantity + "_vdd_per_v"] = (results["vdd"][quantity] - nominal) / vdd_step
+        values[quantity + "_temperature_per_c"] = (results["temperature"][quantity] - nominal) / temperature_step
+        if quantity in results["tail"]:
+            values[quantity + "_tail_per_a"] = (results["tail"][quantity] - nominal) / TAIL_STEP
+    found = results["corner"]
+    for index, amplitude in enumerate(PAIR_AMPLITUDES):
+        say(f"model_blocks: at {amplitude:.2f} V pairs {found['pair_capacitance_f'][index] * 1e15:.2f} fF "
+            f"{found['pair_conductance_s'][index] * 1e3:.4f} mS, off unit {found['bank_off_capacitance_f'][index] * 1e15:.3f} fF "
+            f"{found['bank_off_conductance_s'][index] * 1e6:.3f} uS, supply {found['supply_current_a'][index] * 1e3:.4f} mA")
+
+    path = Path(path) if path else folder / f"honlo_vco_{corner}.parameters"
+    write_parameters(path, values, corner)
+    say(f"model_blocks: wrote {path} from {blocks.runs} ngspice runs")
+    return path
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    make_parameters(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]),
+                    float(os.environ["SIGNOFF_TEMP"]), corner, sys.argv[1] if len(sys.argv) > 1 else None)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError, OSError, ValueError, subprocess.TimeoutExpired) as error:
+        print(f"model_blocks: failed: {error}", file=sys.stderr)
+        sys.exit(1)
