@@ -14,14 +14,14 @@ from oscillator_measure import MeasureError, spice_lines, subcircuits  # noqa: E
 BLOCK_HZ = 1.8e9
 CODES = 32
 BANK_WEIGHTS = (1, 2, 4, 8, 16)
-PAIR_AMPLITUDES = tuple(round(0.6 + 0.2 * index, 3) for index in range(8))
+PAIR_AMPLITUDES = tuple(round(0.7 + 0.2 * index, 3) for index in range(7))
 VARACTOR_BIASES = tuple(round(-2.4 + 0.025 * index, 4) for index in range(121))
 TAIL_STEP = 200e-6
 VDD_STEP = 0.1
 TEMPERATURE_STEP = 20.0
-# Drive the pairs for 8 ns and read whole cycles after 4 ns, once the tail and the common mode have settled
-DRIVE_STOP = 8e-9
-DRIVE_READ = 4e-9
+# Drive the core for 7 ns and read whole cycles after 3.5 ns, once the tail and the common mode have settled
+DRIVE_STOP = 7e-9
+DRIVE_READ = 3.5e-9
 DRIVE_RAMP = 1.5e-9
 DRIVE_STEP = 3e-12
 TANK_LOAD = Path(__file__).resolve().parent / "tank_load.inc"
@@ -29,6 +29,7 @@ COMMAND = "benches/model_blocks.py in the model bench, signoff sim signoff/honlo
 
 # Names of the parameter file, with the length of each list
 SCALARS = ("vdd_v", "temperature_c", "vdd_min_v", "vdd_max_v", "temperature_min_c", "temperature_max_c", "block_frequency_hz",
+           "pair_frequency_code0_hz", "pair_frequency_code31_hz",
            "inductance_h", "inductor_resistance_ohm", "inductor_resistance_vdd_ohm_per_v", "inductor_resistance_temperature_ohm_per_c")
 PASSIVE = ("fixed", "bank_unit_on", "bank_unit_off", "gate_coupling", "gate_shunt", "gate_tank")
 for _part in PASSIVE:
@@ -39,7 +40,7 @@ LISTS = {"varactor_bias_v": len(VARACTOR_BIASES), "varactor_capacitance_f": len(
 for _quantity in ("pair_capacitance_f", "pair_conductance_s", "supply_current_a"):
     for _suffix in ("", "_vdd_per_v", "_temperature_per_c", "_tail_per_a"):
         LISTS[_quantity + _suffix] = len(PAIR_AMPLITUDES)
-for _quantity in ("bank_off_capacitance_f", "bank_off_conductance_s"):
+for _quantity in ("pair_capacitance_code0_f", "pair_conductance_code0_s"):
     for _suffix in ("", "_vdd_per_v", "_temperature_per_c"):
         LISTS[_quantity + _suffix] = len(PAIR_AMPLITUDES)
 
@@ -342,25 +343,26 @@ class Blocks:
             raise MeasureError(f"the inductor reads {found}")
         return found["inductance"], found["resistance"]
 
-    def driven(self, tag, vdd, temperature, tail_step, codes):
-        """Admittance and supply current of the core without its varactor network, driven by a sine at each amplitude."""
+    def driven(self, tag, vdd, temperature, tail_step, frequencies):
+        """Core without its varactor network, driven by a sine of each amplitude at each end code's frequency;
+        gives the admittance and the supply current."""
         body, saves, copies = [f"vload load 0 {vdd}"], [], []
-        for code in codes:
+        for code, drive_hz in frequencies.items():
             for index, amplitude in enumerate(PAIR_AMPLITUDES):
                 name = f"c{code}a{index}"
                 supply, tank = f"vdd_{name}", (f"tp_{name}", f"tn_{name}")
-                drive = f"{amplitude / 2}*sin(2*pi*{BLOCK_HZ}*time)*min(time/{DRIVE_RAMP}, 1)"
+                drive = f"({amplitude}*cos(2*pi*{drive_hz}*time))*min(time/{DRIVE_RAMP}, 1)/2"
                 body += [f"vsupply_{name} {supply} 0 {vdd}", f"iref_{name} iref_{name} 0 dc 200u",
                          f"vtune_{name} vtune_{name} 0 {vdd / 2}",
                          f"x{name} {fixture(self.parts.ports, core_nets(name, code, supply, tank))} tail_{name} model_active",
                          f"xload_{name} load load {tank[0]} {tank[1]} model_load",
-                         # Let the common mode find its own level through a floating node
-                         f"ccm_{name} cm_{name} 0 20p", f"rcm_{name} cm_{name} 0 1g",
+                         # Leave the common mode free through a floating node, as the inductor leaves it in the core
+                         f"ccm_{name} cm_{name} 0 1f", f"rcm_{name} cm_{name} 0 1g",
                          f"bp_{name} {tank[0]} cm_{name} v = {drive}", f"bn_{name} {tank[1]} cm_{name} v = -{drive}"]
                 if tail_step:
                     body.append(f"ipush_{name} {supply} tail_{name} dc {tail_step}")
                 saves += [f"v({tank[0]})", f"v({tank[1]})", f"i(bp_{name})", f"i(bn_{name})", f"i(vsupply_{name})"]
-                copies.append((code, amplitude))
+                copies.append((code, index, amplitude, drive_hz))
         control = (f"save {' '.join(saves)}\ntran {DRIVE_STEP} {DRIVE_STOP} 0 {DRIVE_STEP}\n"
                    f"wrdata model_driven_{tag}.dat {' '.join(saves)}\n")
         self.run(f"model_driven_{tag}", self.deck(f"driven {tag}", "\n".join(body), control, temperature))
@@ -368,16 +370,45 @@ class Blocks:
         if data.ndim != 2 or data.shape[1] != 2 * len(saves):
             raise MeasureError(f"model_driven_{tag}.dat does not hold {len(saves)} vectors")
         time = data[:, 0]
-        found = {code: ([], []) for code in codes}
-        for index, (code, amplitude) in enumerate(copies):
-            plus, minus, into_plus, into_minus, supply = (data[:, 2 * (5 * index + column) + 1] for column in range(5))
+        found = {}
+        for position, (code, index, amplitude, drive_hz) in enumerate(copies):
+            plus, minus, into_plus, into_minus, supply = (data[:, 2 * (5 * position + column) + 1] for column in range(5))
+            voltage, current = plus - minus, (into_minus - into_plus) / 2
+            fundamental = first_harmonic(time, voltage, drive_hz, DRIVE_READ)
+            if abs(abs(fundamental) - amplitude) > 0.01 * amplitude:
+                raise MeasureError(f"the drive at {amplitude} V reads {abs(fundamental):.4f} V in {tag}")
             late = time >= DRIVE_READ
-            swing = np.ptp((plus - minus)[late]) / 2
-            if abs(swing - amplitude) > 0.02 * amplitude:
-                raise MeasureError(f"the drive at {amplitude} V reads {swing:.4f} V in {tag}")
-            found[code][0].append(admittance(time, plus - minus, (into_minus - into_plus) / 2, BLOCK_HZ, DRIVE_READ))
-            found[code][1].append(-np.trapezoid(supply[late], time[late]) / (time[-1] - DRIVE_READ))
-        return {code: (np.array(values), np.array(currents)) for code, (values, currents) in found.items()}
+            found[(code, index)] = {
+                "admittance": first_harmonic(time, current, drive_hz, DRIVE_READ) / fundamental,
+                "supply": -np.trapezoid(supply[late], time[late]) / (time[-1] - DRIVE_READ)}
+        return found
+
+
+def gate_admittance(passive, bias, capacitance, vtune, amplitude, frequency_hz):
+    """Tank admittance of the gate network and varactors at a differential amplitude, as the model takes it."""
+    omega = 2 * np.pi * frequency_hz
+    coupling = complex(passive["gate_coupling"][1], omega * passive["gate_coupling"][0])
+    swing = amplitude / 2
+    for _ in range(20):
+        load = complex(passive["gate_shunt"][1], omega * (passive["gate_shunt"][0]
+                       + first_harmonic_capacitance(bias, capacitance, -vtune, swing) / 2))
+        swing = abs(coupling / (coupling + load)) * amplitude / 2
+    return complex(passive["gate_tank"][1], omega * passive["gate_tank"][0]) + coupling * load / (coupling + load)
+
+
+def end_code_frequency(found, code, drive_hz, gate, inductance, resistance):
+    """Frequency and amplitude at which an end code's tank meets its loss, from the driven core's admittance."""
+    omega = 2 * np.pi * drive_hz
+    for _ in range(20):
+        loss = [found[(code, index)]["admittance"].real + gate(amplitude, omega).real
+                + resistance / (resistance ** 2 + (omega * inductance) ** 2) for index, amplitude in enumerate(PAIR_AMPLITUDES)]
+        if not loss[0] < 0 < loss[-1]:
+            raise MeasureError(f"code {code} meets its loss outside {PAIR_AMPLITUDES[0]} to {PAIR_AMPLITUDES[-1]} V: {loss}")
+        amplitude = float(np.interp(0.0, loss, PAIR_AMPLITUDES))
+        susceptance = [found[(code, index)]["admittance"].imag for index in range(len(PAIR_AMPLITUDES))]
+        capacitance = np.interp(amplitude, PAIR_AMPLITUDES, susceptance) / (2 * np.pi * drive_hz) + gate(amplitude, omega).imag / omega
+        omega = np.sqrt(1 / (inductance * capacitance) - (resistance / inductance) ** 2)
+    return omega / (2 * np.pi), amplitude
 
 
 def format_values(values):
@@ -443,25 +474,44 @@ def make_parameters(folder, header, netlist_path, vdd, temperature, corner, path
                    "varactor_capacitance_temperature_f_per_c": (capacitance_temperature - capacitance) / temperature_step})
     say(f"model_blocks: varactor {capacitance.min() * 1e12:.3f} to {capacitance.max() * 1e12:.3f} pF over its C-V")
 
-    # Pairs and the bank's off units at the swing, from the driven core at codes 31 and 0
-    # The pairs are the driven core at code 31 less its AC admittance. The off units are the on units' AC value plus
-    # the driven difference between codes 0 and 31, because an off switch's nodes swing with the tank and their
-    # junctions are far from linear.
-    omega = 2 * np.pi * BLOCK_HZ
+    # Pairs from the driven core at codes 0 and 31, less the passive core's AC admittance
+    # Each end code is driven at the frequency where its tank meets its loss in a first pass at the block
+    # frequency, because the pairs' admittance reads about 7 fF higher at 1.8 GHz than at code 31's 1.57 GHz.
     units = sum(BANK_WEIGHTS)
-    runs = {"corner": (vdd, temperature, 0.0, passive, (31, 0)), "vdd": (vdd + vdd_step, temperature, 0.0, passive_vdd, (31, 0)),
-            "temperature": (vdd, temperature + temperature_step, 0.0, passive_temperature, (31, 0)),
-            "tail": (vdd, temperature, TAIL_STEP, passive, (31,))}
+    ends = (0, 31)
+    bias = np.array(VARACTOR_BIASES)
+
+    def gate(amplitude, omega):
+        return gate_admittance(passive, bias, capacitance, vdd / 2, amplitude, omega / (2 * np.pi))
+
+    def passive_admittance(source, code, omega):
+        return (complex(source["fixed"][1], omega * source["fixed"][0]) + code * complex(source["bank_unit_on"][1], omega * source["bank_unit_on"][0])
+                + (units - code) * complex(source["bank_unit_off"][1], omega * source["bank_unit_off"][0]))
+
+    found = blocks.driven("block_frequency", vdd, temperature, 0.0, {code: BLOCK_HZ for code in ends})
+    frequencies = {}
+    for code in ends:
+        frequencies[code], level = end_code_frequency(found, code, BLOCK_HZ, gate, inductance, resistance)
+        say(f"model_blocks: code {code} meets its loss at {level:.4f} V and {frequencies[code] / 1e9:.5f} GHz")
+    found = blocks.driven("corner", vdd, temperature, 0.0, frequencies)
+    values["pair_frequency_code0_hz"] = frequencies[0]
+    values["pair_frequency_code31_hz"] = frequencies[31]
+
+    # Supply, temperature and tail runs at the same frequencies
+    runs = {"corner": (found, passive), "vdd": (blocks.driven("vdd", vdd + vdd_step, temperature, 0.0, frequencies), passive_vdd),
+            "temperature": (blocks.driven("temperature", vdd, temperature + temperature_step, 0.0, frequencies), passive_temperature),
+            "tail": (blocks.driven("tail", vdd, temperature, TAIL_STEP, {31: frequencies[31]}), passive)}
     results = {}
-    for tag, (run_vdd, run_temperature, tail_step, source, codes) in runs.items():
-        driven = blocks.driven(tag, run_vdd, run_temperature, tail_step, codes)
-        on = complex(source["bank_unit_on"][1], omega * source["bank_unit_on"][0])
-        reference = complex(source["fixed"][1], omega * source["fixed"][0]) + units * on
-        pair = driven[31][0] - reference
-        result = {"pair_capacitance_f": pair.imag / omega, "pair_conductance_s": pair.real, "supply_current_a": driven[31][1]}
-        if 0 in driven:
-            off = on + (driven[0][0] - driven[31][0]) / units
-            result.update({"bank_off_capacitance_f": off.imag / omega, "bank_off_conductance_s": off.real})
+    for tag, (driven, source) in runs.items():
+        result = {}
+        for code, suffix in ((31, ""), (0, "_code0")):
+            if (code, 0) not in driven:
+                continue
+            omega = 2 * np.pi * frequencies[code]
+            pair = np.array([driven[(code, index)]["admittance"] for index in range(len(PAIR_AMPLITUDES))]) - passive_admittance(source, code, omega)
+            result[f"pair_capacitance{suffix}_f"] = pair.imag / omega
+            result[f"pair_conductance{suffix}_s"] = pair.real
+        result["supply_current_a"] = np.array([driven[(31, index)]["supply"] for index in range(len(PAIR_AMPLITUDES))])
         results[tag] = result
     values["pair_amplitude_v"] = np.array(PAIR_AMPLITUDES)
     for quantity, nominal in results["corner"].items():
@@ -470,11 +520,11 @@ def make_parameters(folder, header, netlist_path, vdd, temperature, corner, path
         values[quantity + "_temperature_per_c"] = (results["temperature"][quantity] - nominal) / temperature_step
         if quantity in results["tail"]:
             values[quantity + "_tail_per_a"] = (results["tail"][quantity] - nominal) / TAIL_STEP
-    found = results["corner"]
+    nominal = results["corner"]
     for index, amplitude in enumerate(PAIR_AMPLITUDES):
-        say(f"model_blocks: at {amplitude:.2f} V pairs {found['pair_capacitance_f'][index] * 1e15:.2f} fF "
-            f"{found['pair_conductance_s'][index] * 1e3:.4f} mS, off unit {found['bank_off_capacitance_f'][index] * 1e15:.3f} fF "
-            f"{found['bank_off_conductance_s'][index] * 1e6:.3f} uS, supply {found['supply_current_a'][index] * 1e3:.4f} mA")
+        say(f"model_blocks: at {amplitude:.2f} V pairs {nominal['pair_capacitance_f'][index] * 1e15:.2f} fF "
+            f"{nominal['pair_conductance_s'][index] * 1e3:.4f} mS at code 31, {nominal['pair_capacitance_code0_f'][index] * 1e15:.2f} fF "
+            f"{nominal['pair_conductance_code0_s'][index] * 1e3:.4f} mS at code 0, supply {nominal['supply_current_a'][index] * 1e3:.4f} mA")
 
     path = Path(path) if path else folder / f"honlo_vco_{corner}.parameters"
     write_parameters(path, values, corner)

@@ -15,7 +15,7 @@ module honlo_vco #(
   output real        amplitude,      // V, differential peak
   output real        supply_current  // A, core
 );
-  localparam int SCALARS = 47;
+  localparam int SCALARS = 49;
   localparam int LISTS = 22;
   localparam int LENGTH = 256;
   localparam int WORDS = LENGTH + 2;
@@ -23,7 +23,7 @@ module honlo_vco #(
   // Half the vtune port's range, with room for the benches' own steps
   localparam real VTUNE_REACH = 0.5;
 
-  // Parts of the tank, the bank's off unit kept for its small-signal value
+  // Parts of the tank
   localparam int FIXED = 0;
   localparam int BANK_ON = 1;
   localparam int BANK_OFF = 2;
@@ -37,9 +37,8 @@ module honlo_vco #(
   localparam int VARACTOR_TEMPERATURE = 2;
   localparam int PAIR_AMPLITUDE = 3;
   localparam int PAIR_CAPACITANCE = 4;
-  localparam int PAIR_CONDUCTANCE = 8;
   localparam int SUPPLY = 12;
-  localparam int BANK_OFF_LIST = 16;
+  localparam int PAIR_CODE0 = 16;
 
   localparam int POINTS = 32;
   localparam int UNITS = 31;
@@ -114,6 +113,8 @@ module honlo_vco #(
     scalar_names[44] = "gate_tank_conductance_s";
     scalar_names[45] = "gate_tank_conductance_s_vdd_per_v";
     scalar_names[46] = "gate_tank_conductance_s_temperature_per_c";
+    scalar_names[47] = "pair_frequency_code0_hz";
+    scalar_names[48] = "pair_frequency_code31_hz";
     list_names[0] = "varactor_bias_v";
     list_names[1] = "varactor_capacitance_f";
     list_names[2] = "varactor_capacitance_temperature_f_per_c";
@@ -130,12 +131,12 @@ module honlo_vco #(
     list_names[13] = "supply_current_a_vdd_per_v";
     list_names[14] = "supply_current_a_temperature_per_c";
     list_names[15] = "supply_current_a_tail_per_a";
-    list_names[16] = "bank_off_capacitance_f";
-    list_names[17] = "bank_off_capacitance_f_vdd_per_v";
-    list_names[18] = "bank_off_capacitance_f_temperature_per_c";
-    list_names[19] = "bank_off_conductance_s";
-    list_names[20] = "bank_off_conductance_s_vdd_per_v";
-    list_names[21] = "bank_off_conductance_s_temperature_per_c";
+    list_names[16] = "pair_capacitance_code0_f";
+    list_names[17] = "pair_capacitance_code0_f_vdd_per_v";
+    list_names[18] = "pair_capacitance_code0_f_temperature_per_c";
+    list_names[19] = "pair_conductance_code0_s";
+    list_names[20] = "pair_conductance_code0_s_vdd_per_v";
+    list_names[21] = "pair_conductance_code0_s_temperature_per_c";
   endtask
 
   function automatic int scalar_id(input string name);
@@ -287,6 +288,7 @@ module honlo_vco #(
     check(scalar[0] > 1.0 && scalar[0] < 2.5, "vdd_v is out of range");
     check(scalar[1] > -60.0 && scalar[1] < 150.0, "temperature_c is out of range");
     check(scalar[6] > 1e8 && scalar[6] < 1e10, "block_frequency_hz is out of range");
+    check(scalar[47] > 1e8 && scalar[47] < 1e10 && scalar[48] > 1e8 && scalar[48] < 1e10, "a pair drive frequency is out of range");
     check(scalar[7] > 1e-10 && scalar[7] < 1e-7, "inductance_h is out of range");
     check(scalar[8] > 0.0 && scalar[8] < 100.0, "inductor_resistance_ohm is out of range");
     check(part_value(FIXED, 0) >= 0.0 && part_value(BANK_OFF, 0) >= 0.0, "a fixed or bank-off capacitance is negative");
@@ -340,12 +342,18 @@ module honlo_vco #(
            + interpolate(PAIR_AMPLITUDE, list + 3, level) * tail_current_shift;
   endfunction
 
-  // Off bank unit at an amplitude; quantity 0 is capacitance, 1 conductance
-  function automatic real bank_off(input int quantity, input real level);
+  // Pairs between their driven values at codes 0 and 31, by the units that are on; quantity 0 is capacitance, 1 conductance
+  // The ends differ by the harmonics that the tank returns, which grow as the bank's capacitance falls.
+  function automatic real pairs(input int quantity, input int units, input real level);
     int list;
-    list = BANK_OFF_LIST + 3 * quantity;
-    return interpolate(PAIR_AMPLITUDE, list, level) + interpolate(PAIR_AMPLITUDE, list + 1, level) * delta_vdd
-           + interpolate(PAIR_AMPLITUDE, list + 2, level) * delta_temperature;
+    real share;
+    real low;
+    list = PAIR_CODE0 + 3 * quantity;
+    share = real'(units) / UNITS;
+    low = interpolate(PAIR_AMPLITUDE, list, level) + interpolate(PAIR_AMPLITUDE, list + 1, level) * delta_vdd
+          + interpolate(PAIR_AMPLITUDE, list + 2, level) * delta_temperature
+          + interpolate(PAIR_AMPLITUDE, PAIR_CAPACITANCE + 4 * quantity + 3, level) * tail_current_shift;
+    return share * pair_value(PAIR_CAPACITANCE + 4 * quantity, level) + (1.0 - share) * low;
   endfunction
 
   function automatic real varactor_capacitance(input real bias);
@@ -407,11 +415,11 @@ module honlo_vco #(
     inductance = scalar[7];
     resistance = scalar[8] + scalar[9] * delta_vdd + scalar[10] * delta_temperature;
     gate_network(level, gate_conductance, gate_capacitance);
-    conductance = part_value(FIXED, 1) + units * part_value(BANK_ON, 1) + (UNITS - units) * bank_off(1, level)
-                  + gate_conductance + pair_value(PAIR_CONDUCTANCE, level)
+    conductance = part_value(FIXED, 1) + units * part_value(BANK_ON, 1) + (UNITS - units) * part_value(BANK_OFF, 1)
+                  + gate_conductance + pairs(1, units, level)
                   + resistance / (resistance ** 2 + (omega * inductance) ** 2);
-    capacitance = part_value(FIXED, 0) + units * part_value(BANK_ON, 0) + (UNITS - units) * bank_off(0, level)
-                  + gate_capacitance + pair_value(PAIR_CAPACITANCE, level);
+    capacitance = part_value(FIXED, 0) + units * part_value(BANK_ON, 0) + (UNITS - units) * part_value(BANK_OFF, 0)
+                  + gate_capacitance + pairs(0, units, level);
   endtask
 
   // Solve for the amplitude at which the tank's loss is met and for the lossy tank's resonance

@@ -36,7 +36,8 @@ def resistance_for(quality, code):
 def parameters(resistance):
     """A parameter file whose tank has no amplitude or frequency dependence."""
     scalars = {"vdd_v": 1.8, "temperature_c": 27, "vdd_min_v": 1.7, "vdd_max_v": 1.9, "temperature_min_c": 7,
-               "temperature_max_c": 47, "block_frequency_hz": 1.8e9, "inductance_h": INDUCTANCE,
+               "temperature_max_c": 47, "block_frequency_hz": 1.8e9, "pair_frequency_code0_hz": 1.9e9,
+               "pair_frequency_code31_hz": 1.6e9, "inductance_h": INDUCTANCE,
                "inductor_resistance_ohm": resistance, "inductor_resistance_vdd_ohm_per_v": 0,
                "inductor_resistance_temperature_ohm_per_c": 0}
     parts = {"fixed": FIXED, "bank_unit_on": BANK_ON, "bank_unit_off": BANK_OFF, "gate_coupling": COUPLING,
@@ -49,10 +50,10 @@ def parameters(resistance):
     lists = {"varactor_bias_v": BIASES, "varactor_capacitance_f": [VARACTOR] * len(BIASES),
              "varactor_capacitance_temperature_f_per_c": [0] * len(BIASES), "pair_amplitude_v": AMPLITUDES}
     flat = {"pair_capacitance_f": PAIRS, "pair_conductance_s": None, "supply_current_a": 4e-3,
-            "bank_off_capacitance_f": BANK_OFF, "bank_off_conductance_s": 0}
+            "pair_capacitance_code0_f": PAIRS, "pair_conductance_code0_s": None}
     for name, value in flat.items():
         lists[name] = [-10e-3 + 12e-3 * index / 7 for index in range(8)] if value is None else [value] * 8
-        for suffix in ("_vdd_per_v", "_temperature_per_c") + (("_tail_per_a",) if name.startswith(("pair", "supply")) else ()):
+        for suffix in ("_vdd_per_v", "_temperature_per_c") + (("_tail_per_a",) if "code0" not in name else ()):
             lists[name + suffix] = [0] * 8
     lines = ["# Hand-written test tank"]
     lines += [f"{name} {value!r}" for name, value in scalars.items()]
