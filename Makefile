@@ -10,7 +10,8 @@ CROSSINGS := ff_hot,tt_rc_high,tt_rc_low
 JOBS ?= 3
 VDD ?= 1.8
 TEMPERATURE ?= 27
-SWEEP_CORNERS := tt,ss_hot,ss_cold,ff_cold
+# ss_cold has ss_hot's process and res and cap, so with vdd and temp set the two would repeat each other
+SWEEP_CORNERS := tt,ss_hot,ff_cold
 SWEEP_VDD := 1.7,1.8,1.9
 SWEEP_TEMP := -40,27,85
 NOISE_CODES := $(shell seq -s, 0 31)

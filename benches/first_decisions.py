@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import whole_circuit  # noqa: E402
-from model import SEARCH, read_search, run_tool  # noqa: E402
+from model import search  # noqa: E402
 from model_blocks import make_parameters  # noqa: E402
 from oscillator_measure import MeasureError  # noqa: E402
 
@@ -55,10 +55,7 @@ def model_decisions(folder, header, netlist, vdd, temperature, corner):
     """Counts and codes of the model's first two decisions, from its own block simulations."""
     folder.mkdir(exist_ok=True)
     parameters = make_parameters(folder, header, netlist, vdd, temperature, corner)
-    if not SEARCH.is_file():
-        raise MeasureError(f"the search harness {SEARCH} is not built; run make build")
-    output = run_tool([str(SEARCH), f"+vco_parameters={parameters}", f"+vdd={vdd}", f"+temperature={temperature}"], folder, "search")
-    _, decisions = read_search(output)
+    _, decisions = search(folder, parameters, vdd, temperature)
     return [(int(count), int(code)) for _, _, count, code in decisions[:2]]
 
 

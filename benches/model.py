@@ -116,6 +116,14 @@ def run_tool(command, folder, name, timeout=1200):
     return result.stdout
 
 
+def search(folder, parameters, vdd, temperature):
+    """One search of the logic on the model; returns its figures and its decisions."""
+    if not SEARCH.is_file():
+        raise MeasureError(f"the search harness {SEARCH} is not built; run make build")
+    output = run_tool([str(SEARCH), f"+vco_parameters={parameters}", f"+vdd={vdd}", f"+temperature={temperature}"], folder, "search")
+    return read_search(output)
+
+
 def model_sweep(folder, parameters, vdd, temperature):
     """The model at every code at vtune = vdd/2, built in Verilator."""
     run_tool(["verilator", "--binary", "--timing", "-j", "1", "--timescale", "1ns/1fs", "--top-module", "honlo_vco_sweep",
@@ -163,10 +171,7 @@ def main():
     say(f"agreement_pct = {agreement:.4f}")
 
     # Search on the model
-    if not SEARCH.is_file():
-        raise MeasureError(f"the search harness {SEARCH} is not built; run make build")
-    output = run_tool([str(SEARCH), f"+vco_parameters={parameters}", f"+vdd={vdd}", f"+temperature={temperature}"], folder, "search")
-    found, decisions = read_search(output)
+    found, decisions = search(folder, parameters, vdd, temperature)
     for number, cycle, count, chosen in decisions:
         say(f"model: search decision {number} at cycle {cycle}, count {count}, code {chosen}")
     if found["fail"] != 0:
