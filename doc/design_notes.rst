@@ -852,6 +852,219 @@ The sizer's choice was simulated as the stretch row's third attempt: ``signoff s
 The core keeps the nfet pair at 130 um by 0.15 um, which ``sizer/sizes.json`` no longer holds. The longer channel adds about 63 fF of differential pair capacitance (sizer figure) to a tank that the drawn core's wiring has already filled (see Wiring capacitance), and its 0.8 dB does not close the stretch row. The sources other than the nfet pair's flicker add up to -118.9 dBc/Hz on their own, so even a pair with no flicker noise would leave less than 1 dB of margin. The stretch row stays unmet and listed with its three attempts.
 
 
+First decisions against the model
+---------------------------------
+
+The first_decisions bench is a command bench (``benches/first_decisions.py``). It writes the whole-circuit deck of ``benches/first_decisions.sp`` with the corner's models and the extracted core, runs it on one ngspice thread with KLU, and takes the first two decisions from the pins as before. It then makes the model's parameters from its own block simulations at the same corner and runs the search on the model, and prints ``match`` = 1 only where both decisions leave the code where the model's do. KLU, which the calibration bench already used, ran through the whole circuit at every corner here, including ss_hot and ss_cold.
+
+.. list-table:: First decisions, extracted core and model, ``signoff sim signoff/honlo.toml first_decisions --corner tt,ss_hot,ss_cold,ff_cold -j 4`` (build/runs/first_decisions, commit e7b2978)
+   :header-rows: 1
+
+   * - Corner
+     - Counts on transistors
+     - Counts on the model
+     - Codes after decisions 1 and 2
+     - match
+     - Time to decision 2 (µs)
+   * - tt
+     - 43, 45
+     - 43, 45
+     - 8, 4
+     - 1
+     - 1.226
+   * - ss_hot
+     - 42, 45
+     - 42, 45
+     - 8, 4
+     - 1
+     - 1.226
+   * - ss_cold
+     - 44, 47
+     - 43, 46
+     - 8, 12
+     - 1
+     - 1.226
+   * - ff_cold
+     - 42, 44
+     - 43, 45
+     - 8, 4
+     - 1
+     - 1.226
+
+The closest call is the model's second count at ss_cold, 46 against a target of 46, where the model reads low (see VCO model). The four runs shared the machine with about ten other runs, so their rates (433, 263, 370 and 584 CPU s per µs) do not compare with the CI run's.
+
+With ``tests/faults/bank_bit3_units.patch`` applied to a clone and the core drawn and extracted again, the bench at tt (``signoff sim signoff/honlo.toml first_decisions --corner tt`` in the clone) counted 43 and then 46 on transistors, so code 8, which has lost 4 units a side, cleared the second decision's threshold and the code rose to 12. The model, which keeps the designed weights, counted 43 and 45 and went to code 4, so the bench printed match = 0 and the row failed. The fault entry reruns the row at every corner in CI.
+
+VCO model
+---------
+
+The real-number model (``model/honlo_vco.sv``) gives the frequency, the fundamental's amplitude and the core's supply current against code, vtune, vdd and temperature. It reads a parameter file that ``benches/model_blocks.py`` writes from block simulations of the extracted core at the corner. Those parameters are never taken from the free-running transients that the agreement row compares with.
+
+* The bank uses its designed weights of 1, 2, 4, 8 and 16 units, with a unit's on and off admittance from AC of the core at codes 31 and 0 and without its bank.
+* The fixed part is the passive core without its bank, from AC. It holds the fixed MIM, the extracted wiring, the buffer's load and the bank's bias network.
+* The varactors' C-V comes from AC and is turned into the first-harmonic capacitance at the gate's swing, (1/π)∫C(a cos θ - vtune) sin²θ dθ. The gate network is a lumped π from a two-port AC, and the gate's mean sits at vss, because its resistor to vss carries no mean current.
+* The pairs come from the core without its varactor network, driven by a sine at each amplitude at codes 0 and 31, less the same core's AC admittance. Each end code is driven at the frequency where its tank meets its loss, found in a first pass at 1.8 GHz. Between those codes the pairs are taken by the share of units that are on.
+* The amplitude is found where the tank's conductance, the inductor's r/(r² + ω²L²) included, is met by the pairs' negative conductance.
+* The inductor's series loss is the kit's resistor at the corner, and the model solves the lossy tank, ω² = 1/(LC) - (r/L)², which is ω0 sqrt(1 - 1/Q²).
+* vdd and temperature enter through first-order coefficients from the same block runs 0.1 V and 20 C toward typical. The model stops with an error more than 0.1 V or 20 C from its corner, or with vtune outside vdd/2 ± 0.5 V.
+
+The amplitude output is the fundamental's, not the waveform's peak. At tt and code 0 the two differ by about 5% (1.544 V against 1.472 V).
+
+You run the model bench with ``signoff sim signoff/honlo.toml model --corner CORNER``. It runs the free-running extracted core with its inductor and tank load at all 32 codes at vtune = vdd/2, with a 4 ps maximum step, and counts whole cycles from 30 to 60 ns. Halving the step moved f(16) by 0.010 to 0.017%, under the 0.02% that a frequency figure may carry. The model's pushing is printed from two copies with 200 µA added to and taken from the tail.
+
+.. list-table:: Model bench on the extracted core, runs of commit 04cd79e (the model in its present form)
+   :header-rows: 1
+
+   * - Corner
+     - Agreement (%), code
+     - Residual (%)
+     - Initial error (%)
+     - Pushing (MHz/mA)
+   * - tt
+     - 0.4945, 7
+     - 0.2484
+     - 5.3689
+     - -29.27
+   * - ss_hot
+     - 0.4056, 1
+     - 0.2688
+     - 6.2717
+     - -16.13
+   * - ss_cold
+     - 1.4635, 7
+     - 0.0860
+     - 3.8987
+     - -25.32
+   * - ff_cold
+     - 0.4906, 10
+     - 0.0375
+     - 5.4968
+     - -18.15
+
+Each corner took about 9.3 minutes on one thread with three corners side by side, about 5 minutes of it in the block simulations. The model's pushing at tt (-29.3 MHz/mA at code 16) is below the -40.1 MHz/mA that the phase_noise bench prints on the extracted core at code 8. The free-running frequency still rose about 0.02% per 15 ns at 60 ns at tt, so the transistor figures may read up to about 0.015% low, an estimate from one code.
+
+The agreement row is met at tt, ss_hot and ff_cold, with less than 0.01% to spare at tt and ff_cold, and missed at ss_cold. Three attempts are recorded:
+
+1. The pairs were driven by a sine at 1.8 GHz at code 31, with the common mode held by 20 pF, and the off units took their large-signal value from a drive at code 0 (commit c565c63). Agreement was 0.887% at tt (code 0, model high) and 0.976% at ss_hot (code 31, model low). At code 0 at tt the free-running waveform carries a 6.6% third harmonic, because the swing nears the supply.
+2. The third and fifth harmonics that the inductor and the varactor network return were found by Newton passes with a free common mode. The harmonic currents did not converge in three passes, and against the first attempt's transistor frequencies the model read 0.959% low at tt and code 1. This form was not committed.
+3. Each end code was driven at its own frequency with a free common mode, and the pairs were taken between codes 0 and 31 (commit 04cd79e, the present model). The row was met at tt, ss_hot and ff_cold and missed at ss_cold, where the model reads 0.8 to 1.3% low across the codes.
+
+A driven transient of the varactor network at ss_cold showed 480 µS of loss against the model's 110 µS (204 to 279 against 93 µS at tt), because the model leaves out the varactor's own conductance. By estimate that accounts for about 0.5% of the ss_cold error, and the rest is not explained yet. Adding it would raise the model's frequency at every corner, where ff_cold already reads 0.49% high. The row stands in ``signoff/pending`` with its best figure.
+
+Planted fault of the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/faults/bank_bit3_units.patch`` gives bank bit 3 the four unit capacitors a side of bit 2 in place of its eight, in the schematic and in the drawn core alike, so LVS still matches (``signoff run signoff/honlo_core.toml --only lvs`` on a patched copy passed). Its fault entry rebuilds the layout and the extraction. The model keeps the designed binary weights, so at every code with bit 3 set the transistors run faster than the model says. The first_decisions row catches it: on the transistors code 8 then clears the second decision's 1.82 GHz threshold, and the code rises where the model's falls.
+
+Logic bench on the model
+------------------------
+
+The search is checked on the model by a self-checking Verilator testbench (``benches/logic_bench.sv``, run by ``benches/logic.py`` as the command bench ``logic``). It puts ``honlo_cal``, ``honlo_vco`` with the typical parameter file (``tests/cases/honlo_vco_tt.parameters``, generated by the model's block simulations), a behavioural divide-by-16 and a 40 MHz reference together, and compiles from the project's sources at every run, so a planted logic fault reaches it.
+
+The divider model (``model/honlo_div16_model.sv``) holds div low while run is low, gives its first rising edge 8 VCO periods after run rises and then one every 16, and drops div at once when run falls. It integrates the VCO phase from the model's frequency, so a code change or a stopped VCO (a frequency of 0) is followed exactly. A window of W reference cycles therefore counts round(f W 25 ns / 16) div edges.
+
+At every window the testbench integrates the same phase on its own, compares the count with it, and repeats the decision that the logic must take. After a wrong decision it takes up the logic's code, so that each later decision is judged on its own.
+
+.. list-table:: Cases of the logic bench
+   :header-rows: 1
+
+   * - Kind
+     - Cases
+     - Expected
+   * - spread_walk
+     - 1601, tank spread from -8% to +8% in steps of 0.01%
+     - done, and within 0.8% of 1.8 GHz where the bank reaches it, otherwise the nearer end code, with fail when the final count is more than 10% from 450
+   * - outside_walk
+     - 6, spread of -25, -16, -12, +12, +16 and +25%
+     - as for the walk
+   * - stopped_vco
+     - 2, div held low from enable
+     - fail at the first read
+   * - stopped_in_window_3
+     - 3, VCO stopped in the middle of window 3
+     - fail at the window's read
+   * - enable_toggle
+     - 12, en low in the start-up wait, in each window, in a read, in a settling wait, for 4 ns, and after done
+     - reset state (code 16, run, done and fail low) while en is low, then the same code as without the toggle
+   * - reference_absent
+     - 2, ref held low and held high
+     - nothing moves for 700 reference periods
+
+Every search with ref running must raise done within 560 reference cycles of en. This is the sum of every wait in the logic: 2 edges of the enable synchroniser, the 8-cycle start-up wait, the seven windows (512 cycles), seven 2-cycle reads and six 4-cycle settling waits. No wait depends on div, so a dead VCO or divider can only shorten the search.
+
+The walk's step of 0.01% is a fifth of the half count of the longest window (0.11%), so each decision is seen on both sides of its rounding point. The bench counts, for each window, the cases within half a count below and above the rounding point under the target (``window_N_rounded_down``, ``window_N_rounded_up``), and a window that misses either side counts as a failure. In the run ``signoff sim signoff/honlo.toml logic --corner tt`` (build/runs/logic, commit e7b2978) all 1627 cases and 65079 checks passed, 238 walk cases lay out of the bank's reach, every window was seen at least 83 times on each side, and the worst error from 1.8 GHz within reach was 0.4686%. The bench took about a minute of CPU, 10 s of it to compile.
+
+The planted fault ``tests/faults/logic_fast_comparison.patch`` writes the fast test as count > target. Applied to a copy by hand, the logic bench then failed 1482 checks. Inverting the final choice of the nearer code, tried the same way and not kept, failed 1750.
+
+Search on the model
+-------------------
+
+``build/model/honlo_search`` (built by ``make build``) runs one search on the model and prints each decision as it is taken::
+
+    build/model/honlo_search +vco_parameters=tests/cases/honlo_vco_tt.parameters +vdd=1.8 +temperature=27
+
+.. list-table:: Plusargs of honlo_search
+   :header-rows: 1
+
+   * - Plusarg
+     - Meaning
+     - Default
+   * - ``+vco_parameters=FILE``
+     - model parameter file
+     - required
+   * - ``+vdd=V``
+     - supply
+     - required
+   * - ``+temperature=C``
+     - temperature
+     - required
+   * - ``+vtune=V``
+     - tuning voltage
+     - vdd/2
+   * - ``+spread=FRACTION``
+     - relative shift of the model's frequency
+     - 0
+
+Each decision prints ``decision N cycle C count K code M`` (N from 1 to 6, then ``final``), where C counts reference edges from en and M is the code after the decision. The search ends with ``code``, ``frequency_hz``, ``error_pct`` (the magnitude of the error from 1.8 GHz), ``initial_frequency_hz`` and ``initial_error_pct`` at code 16 before the search, ``done_cycle`` and ``fail``. The program exits with an error if done has not risen 560 reference cycles after en. That exit has not been seen, because the logic always finishes in time.
+
+Reset test
+----------
+
+The reset test (``benches/honlo_cal_reset.sv``, run by the ``reset`` bench in Icarus) samples code, run, done, fail and settle 1 ns after every edge of ref and counts each output that is unknown (X or Z). en is held low for 8 reference cycles, raised for 70 cycles (the search is then in its third window at code 20 with run high), lowered for 5 cycles and raised again until done, with 20 cycles after that. The test stops with an error if the search is not under way at the toggle or if done does not rise within 700 reference cycles. The divider in this test runs at a fixed 112.5 MHz, so the codes that it reaches mean nothing, and only defined outputs are judged.
+
+Sampling starts at the first rising edge of ref. With en low from time zero and no edge on it, ``enable_sync`` clears only at that edge, so code, run, done and fail are unknown in simulation until then. settle is gated by en and is low from time zero. The planted fault ``tests/faults/reset_fail_unassigned.patch`` drops the reset of fail, and applied to a copy by hand it gave 1286 unknown samples. ``signoff sim signoff/honlo.toml reset --corner tt`` gave no unknown output in 1329 samples.
+
+OpenROAD flow
+-------------
+
+``flow/run_flow.sh`` runs honlo_cal through the stock ORFS flow in ``$FLOW_HOME`` on sky130hd in the bench's own folder, on 2 threads, and ``flow/flow_figures.py`` reads its reports.
+
+.. list-table:: Flow settings
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Slow corner
+     - ``sky130_fd_sc_hd__ss_n40C_1v60``
+   * - Fast corner
+     - ``sky130_fd_sc_hd__ff_n40C_1v95``
+   * - Derate
+     - 0.95 early, 1.05 late, at every stage
+   * - ref, div
+     - 25.0 ns, 7.048 ns (2.27 GHz over 16)
+   * - Outputs
+     - 12.5 ns max, 0 min, against ref
+   * - Hold repair margin
+     - 0.2 ns
+   * - Adder map
+     - none, the increment is left to ABC
+
+The slow corner is cold because sky130hd's ss cells at 1.60 V are slower at -40 C than at 100 C. A netlist that closed at ss_100C_1v60 with +0.36 ns missed by 2.06 ns at ss_n40C_1v60. With the platform's half-adder map, the div counter's Gray-to-binary increment became a ripple chain that missed setup by 0.81 ns at the cold corner. Without it, the counter closes with +0.99 ns. The div clock is 2.27 GHz over 16, above the 2.133 GHz that the tuning bench prints at ss_cold, code 0 and the lowest vtune on the extracted core.
+
+The count crosses from div to ref with one reference period and no hold check, because it is read two reference cycles after run falls while the divider holds div low. counter_clear_n crosses to div's asynchronous clears with one reference period and no removal check, because it is released one reference cycle before run rises. en is false-pathed, because it reaches the registers only through the reset synchroniser. Clock uncertainty and jitter on ref are not modelled.
+
+In the ``flow`` bench (``signoff sim signoff/honlo.toml flow --corner tt`` on the sources of commit 7729cc7, placed and routed, extracted with OpenRCX) the worst setup slack is +0.988 ns (div, slow corner) and the worst hold slack +0.201 ns (reset removal, fast corner). There are no routing DRC, antenna, slew, capacitance or fanout violations. The design has 4657 instances with fill and taps, and 11367 µm² of cells at 40% utilisation. The run took 3.3 to 5 minutes on 2 threads.
+
 Design failures
 ---------------
 

@@ -1,0 +1,357 @@
+Honlo datasheet
+===============
+
+Honlo is a self-calibrating 1.8 GHz complementary LC VCO on SKY130 for the local oscillator of a sub-GHz transceiver, which divides it by two to its band. A cross-coupled NMOS and PMOS core with a PMOS tail mirror drives a lumped tank inductor, a 5-bit binary bank of MIM capacitors with nfet switches and an inversion-mode pfet varactor. A differential-to-CMOS buffer gives the LO, and a TSPC divide-by-16 gives div. At every power-up the calibration logic, written in SystemVerilog, searches the bank by counting div against a 40 MHz reference, so process spread and wiring are taken up by the bank and the varactor only has to cover a few percent.
+
+Every figure below names the run that made it and says whether it comes from the model, the schematic or the extracted core (the core drawn in Magic and extracted with its capacitance, its parallel fingers merged). The inductor, buffer, divider and the standard cells at the logic's pins are always schematics. Phase noise is an estimate from ``.noise`` and impulse injection, because ngspice has no periodic noise analysis.
+
+Ports
+-----
+
+.. list-table:: Ports of honlo_top
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.7 to 1.9 V
+   * - iref
+     - input
+     - reference current of 200 µA drawn out of the pin (ideal and noiseless in every bench)
+   * - en
+     - input
+     - enable; low resets the logic and switches the core and buffer off
+   * - vtune
+     - input
+     - fine tuning voltage, from vdd/2 - 0.43 V to vdd/2 + 0.43 V
+   * - ref
+     - input
+     - 40 MHz reference clock
+   * - lo, lob
+     - output
+     - CMOS LO to the transceiver
+   * - div
+     - output
+     - VCO divided by 16, held low while run is low
+   * - code4 to code0
+     - output
+     - bank code after the standard-cell drivers
+   * - done, fail
+     - output
+     - calibration status
+   * - cal_*
+     - logic side
+     - the pins of ``honlo_cal``, which the benches connect to the logic through d_cosim
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+     - Note
+   * - Supply
+     - 1.7 to 1.9 V
+     - corners at 1.7 V (ss), 1.8 V (tt) and 1.9 V (ff)
+   * - Temperature
+     - -40 to 85 C
+     - corners at -40, 27 and 85 C
+   * - Reference current
+     - 200 µA
+     - mirrored 1 to 21 into the tail
+   * - Reference clock
+     - 40 MHz
+     - fed through 200 Ohm with 200 ps edges in the benches
+   * - Tuning voltage
+     - vdd/2 ± 0.43 V
+     - a wider range takes the varactor's gate-to-body voltage past 1.8 V at ff_cold
+   * - LO load
+     - the transceiver's divider, a 4 µm MIM a side in the benches
+     -
+
+Calibration sequence
+--------------------
+
+While en is low the code is 16, run is low and div is held low. When en rises the logic waits 8 reference cycles for the oscillator to start, with its settle output closing the switch across the tail filter's resistor. It then makes six decisions and a final comparison. Each window is the time that run is high, and the divider counts from its held state only inside it. A count at or above the target means that the VCO is too fast, so the code rises by the step. Each code change is followed by 4 reference cycles of settling, and each count is read 2 reference cycles after its window closes.
+
+.. list-table:: Search
+   :header-rows: 1
+
+   * - Decision
+     - Step
+     - Window (reference cycles)
+     - Target count
+     - Threshold (N - 0.5 counts)
+   * - 1
+     - ±8 from 16
+     - 16
+     - 45
+     - 1.78 GHz
+   * - 2
+     - ±4
+     - 16
+     - 46
+     - 1.82 GHz
+   * - 3
+     - ±3
+     - 32
+     - 90
+     - 1.790 GHz
+   * - 4
+     - ±2
+     - 64
+     - 180
+     - 1.795 GHz
+   * - 5
+     - ±1
+     - 64
+     - 180
+     - 1.795 GHz
+   * - 6
+     - ±1
+     - 160
+     - 450
+     - 1.798 GHz
+   * - final
+     - the nearer of the last two codes
+     - 160
+     - 450
+     - 1.798 GHz
+
+done rises 560 reference cycles (14 µs) after en, whatever the VCO does, because no wait depends on div. A window that counts nothing, or a final count more than 10% from 450, raises fail with done and keeps the nearest code seen. After done, run stays high and the divider runs freely. Lowering en at any time returns the logic to its reset state.
+
+Results
+-------
+
+Every row of the specification is listed at every corner that it judges, with the netlist and the run that gave it. A dash marks a corner that the row does not judge. The runs named by a command or a build folder were made with this release's circuits and layout on the commits from 96d2db2 to e7b2978, in which those rows' benches did not change. The CI run is ``.ci/run`` in a fresh clone of commit 35056e8, whose circuits, layout and benches for the rows that cite it are those of this release. Every transistor figure comes from the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 10 10 10 10 24
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Source and run
+   * - startup, smallest amplitude at 100 ns of 10 mismatch samples (V)
+     - at least 0.6
+     - 1.165
+     - 0.809
+     - 1.156
+     - 1.618
+     - extracted core with the buffer load, bench startup, CI run of 35056e8
+   * - phase_noise, estimate at 1 MHz (dBc/Hz)
+     - at most -112
+     - -114.22
+     - -116.77
+     - -118.06
+     - -113.95
+     - extracted core at the calibrated code (8, 8, 12, 6), bench phase_noise, ``signoff sim ... phase_noise``
+   * - phase_noise_typical, stretch (dBc/Hz)
+     - at most -118
+     - -114.22, not met
+     - -
+     - -
+     - -
+     - as above
+   * - fine_tuning, smallest span up or down over the codes (%)
+     - at least 2
+     - 3.48
+     - 3.18
+     - 2.31
+     - 3.93
+     - extracted core, bench tuning, ``signoff sim ... tuning`` (build/runs/tuning)
+   * - first_decisions, match with the model
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - extracted core with the logic, and the model from its own block simulations, bench first_decisions (build/runs/first_decisions)
+   * - first_decisions_time (µs)
+     - at most 2
+     - 1.226
+     - 1.226
+     - 1.226
+     - 1.226
+     - as above
+   * - calibration, error from 1.8 GHz (%)
+     - at most 0.8
+     - 0.130 (code 8, 1.7976 GHz)
+     - -
+     - -
+     - -
+     - whole circuit on transistors, bench calibration, ``make calibrate`` (build/calibrate)
+   * - power (mW)
+     - at most 14
+     - 8.37
+     - -
+     - -
+     - -
+     - extracted core, buffer and divider, bench power, CI run of 35056e8
+   * - residual_error, after calibration on the model (%)
+     - at most 0.8
+     - 0.248
+     - 0.269
+     - 0.086
+     - 0.038
+     - model, bench model, runs of commit 04cd79e
+   * - initial_error, code 16 on the model, printed (%)
+     - none
+     - 5.37
+     - 6.27
+     - 3.90
+     - 5.50
+     - as above
+   * - model_agreement, largest error over the codes (%)
+     - at most 0.5
+     - 0.495
+     - 0.406
+     - 1.464, not met
+     - 0.491
+     - model against the free-running extracted core at a 4 ps step, as above
+   * - logic_bench, failed checks
+     - 0
+     - 0
+     - -
+     - -
+     - -
+     - model and logic in Verilator, 1627 cases, bench logic (build/runs/logic)
+   * - logic_reset, unknown outputs
+     - 0
+     - 0
+     - -
+     - -
+     - -
+     - logic in Icarus, 1329 samples, bench reset
+   * - flow_violations
+     - 0
+     - 0
+     - -
+     - -
+     - -
+     - sky130hd stock flow, bench flow, run of commit 7729cc7
+   * - flow_setup_slack, slow and fast corners with a 5% derate (ns)
+     - at least 0
+     - 0.988
+     - -
+     - -
+     - -
+     - as above
+   * - flow_hold_slack, slow and fast corners with a 5% derate (ns)
+     - at least 0
+     - 0.201
+     - -
+     - -
+     - -
+     - as above
+   * - device_rating, worst excess over the supply (V)
+     - at most 0
+     - -0.084
+     - -0.072
+     - -0.017
+     - -0.070
+     - extracted core, bench tuning (build/runs/tuning)
+   * - bank_trough, lowest off-switch node (V)
+     - at least 0
+     - 0.111
+     - 0.120
+     - 0.051
+     - 0.108
+     - as above
+   * - varactor_gate_body (V)
+     - at most 1.8
+     - 1.706
+     - 1.626
+     - 1.683
+     - 1.782
+     - as above
+   * - device_rating_mismatch, code 0, 5 samples (V)
+     - at most 0
+     - -
+     - -
+     - -
+     - -0.112
+     - extracted core, bench bank_rating, CI run of 35056e8
+   * - inductor_q at 1.8 GHz, printed
+     - none
+     - 9.96
+     - 6.33
+     - 9.97
+     - 18.18
+     - schematic, bench inductor, CI run of 35056e8
+   * - divider_toggle (GHz)
+     - at least 2.5
+     - 3.6
+     - 3.6
+     - 3.2
+     - 3.6
+     - schematic, bench div16, CI run of 35056e8
+   * - divider_first_edge (VCO periods)
+     - 8
+     - 8
+     - 8
+     - 8
+     - 8
+     - as above
+   * - buffer_input_capacitance (fF)
+     - at most 100
+     - 4.43
+     - 4.35
+     - 3.55
+     - 4.68
+     - schematic, bench buffer, CI run of 35056e8
+
+The phase-noise estimate is highest at ff_cold (-113.95 dBc/Hz), 1.95 dB inside the binding -112, and at typical it misses the -118 dBc/Hz stretch row by 3.8 dB. The tank place's flicker noise, mostly the nfet pair's, gives 58 to 66% of it at every corner. The model's agreement is missed at ss_cold, where the model reads 0.8 to 1.3% low, because it leaves out the varactor's own loss (see VCO model in the design notes). Both stand in ``signoff/pending``.
+
+Curves
+------
+
+The plots are made by ``doc/plot_datasheet.py`` from the runs named in the table above (``python3 doc/plot_datasheet.py RUN_FOLDER...``).
+
+.. figure:: datasheet_frequency_code.png
+
+   Frequency against bank code at vtune = vdd/2 at the four corners, extracted core, tuning bench (10 ps step, which reads about 0.07% low).
+
+.. figure:: datasheet_fine_tuning.png
+
+   Frequency at code 16 at the ends and middle of the vtune range, extracted core, tuning bench.
+
+.. figure:: datasheet_phase_noise.png
+
+   Share of each place and band in the phase-noise estimate at 1 MHz at the calibrated code, extracted core, phase_noise bench.
+
+.. figure:: datasheet_calibration.png
+
+   Code and count of each decision against time after enable, whole circuit at typical, ``make calibrate``.
+
+.. figure:: honlo_core_layout.png
+
+   The drawn core, made by ``layout/render_core.py`` from the GDS that ``make layout`` builds.
+
+Sweeps
+------
+
+The two sweeps are too long for CI. Each is a make target that prints its progress, writes a table under ``build/`` and fails if a run fails.
+
+Supply and temperature
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make sweep-supply-temperature`` runs a full search on the model at vdd of 1.7, 1.8 and 1.9 V and at -40, 27 and 85 C, at the process and res and cap of tt, ss_hot and ff_cold (ss_cold has the process and res and cap of ss_hot, so with vdd and temp set it would repeat them). Each point makes its own parameters from block simulations of the extracted core there, so no point leans on the model's first-order terms. The table is ``build/sweep_supply_temperature.md``.
+
+@@SWEEP_ST@@
+
+Phase noise over the codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make sweep-noise-codes`` runs the phase_noise bench at every code at tt on the extracted core. The table is ``build/sweep_noise_codes.md``.
+
+@@SWEEP_PN@@

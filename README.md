@@ -26,43 +26,51 @@ Honlo is a self-calibrating 1.8 GHz complementary LC VCO on SKY130 for the local
 
 ## Results
 
-The figures below come from the CI run of `make test` on commit 35056e8 (`.ci/run` in a fresh clone with an empty HOME), in which `signoff run signoff/honlo.toml` and `signoff run signoff/honlo_core.toml` simulated the drawn core as Magic extracted it, with its parallel fingers merged (see Extracted netlist for simulation in `doc/design_notes.rst`). The inductor, buffer, divider and standard cells around the core are schematics, marked so in the Netlist column. Each row is taken at vtune = vdd/2 where it doesn't sweep it. The phase noise is an estimate from `.noise` and impulse injection, because ngspice has no periodic noise analysis. A dash marks a corner that the row doesn't judge.
+The datasheet, `doc/datasheet.rst`, gives every row of the specification at every corner with the netlist and the run that made it, the calibration sequence, the main curves and the two long sweeps. The table below gives each row's worst corner from it. Transistor figures come from the drawn core as Magic extracted it, with its parallel fingers merged; the inductor, buffer, divider and standard cells are schematics. Phase noise is an estimate from `.noise` and impulse injection, because ngspice has no periodic noise analysis.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Bench |
-|---|---|---|---|---|---|---|---|
-| startup, smallest amplitude of 10 mismatch samples (V) | at least 0.6 | 1.165 | 0.809 | 1.156 | 1.618 | extracted core, schematic buffer | startup |
-| startup, core alone, 10 mismatch samples (V) | at least 0.6 | 1.165 | 0.808 | 1.155 | 1.618 | extracted core | startup in `signoff/honlo_core.toml` |
-| phase_noise at 1 MHz, estimate (dBc/Hz) | at most -112, at tt at most -118 (stretch) | -114.23 | -116.77 | -118.16 | -113.87 | extracted core | phase_noise |
-| fine_tuning, smallest span over the codes (%) | at least 2 | 3.48 | 3.18 | 2.31 | 3.93 | extracted core | tuning |
-| first_decisions_time (us) | at most 2 | 1.226 | 1.226 | 1.226 | 1.226 | extracted core | first_decisions |
-| first_decisions, match with the model | at least 1 | not built | not built | not built | not built | none yet | none yet |
-| calibration, error from 1.8 GHz (%) | at most 0.8 | 0.130 (code 8, 1.7977 GHz) | - | - | - | extracted core | calibration |
-| power (mW) | at most 14 | 8.37 | - | - | - | extracted core | power |
-| residual_error, initial_error, model_agreement | see the specification | not built | not built | not built | not built | none yet | none yet |
-| device_rating, worst excess over the supply (V) | at most 0 | -0.084 | -0.072 | -0.017 | -0.070 | extracted core | tuning |
-| device_rating_mismatch, code 0, 5 samples (V) | at most 0 | - | - | - | -0.112 | extracted core | bank_rating |
-| bank_trough, lowest off-switch node (V) | at least 0 | 0.111 | 0.120 | 0.051 | 0.108 | extracted core | tuning |
-| varactor_gate_body (V) | at most 1.8 | 1.706 | 1.626 | 1.683 | 1.782 | extracted core | tuning |
-| inductor_q at 1.8 GHz (printed) | none | 9.96 | 6.33 | 9.97 | 18.18 | schematic | inductor |
-| divider_toggle (GHz) | at least 2.5 | 3.6 | 3.6 | 3.2 | 3.6 | schematic | div16 |
-| divider_first_edge (VCO periods) | 8 | 8 | 8 | 8 | 8 | schematic | div16 |
-| divider_held_low (V) | at most 0.1 | 5.0e-7 | 1.4e-6 | 1.2e-7 | 2.4e-7 | schematic | div16 |
-| buffer_input_capacitance (fF) | at most 100 | 4.43 | 4.35 | 3.55 | 4.68 | schematic | buffer |
+| Row | Limit | Worst figure | At | Source |
+|---|---|---|---|---|
+| startup, 10 mismatch samples (V) | at least 0.6 | 0.809 | ss_hot | extracted core |
+| phase_noise at 1 MHz (dBc/Hz) | at most -112 | -113.95 | ff_cold | extracted core, estimate |
+| phase_noise_typical, stretch (dBc/Hz) | at most -118 | -114.22, not met | tt | extracted core, estimate |
+| fine_tuning (%) | at least 2 | 2.31 | ss_cold | extracted core |
+| first_decisions, match with the model | 1 | 1 at every corner | | extracted core and model |
+| first_decisions_time (µs) | at most 2 | 1.226 | every corner | extracted core |
+| calibration, error from 1.8 GHz (%) | at most 0.8 | 0.130 (code 8) | tt | whole circuit on transistors |
+| power (mW) | at most 14 | 8.37 | tt | extracted core |
+| residual_error (%) | at most 0.8 | 0.269 | ss_hot | model |
+| model_agreement (%) | at most 0.5 | 1.464, not met | ss_cold | model against extracted core |
+| logic_bench, failures | 0 | 0 | | model and logic |
+| logic_reset, unknown outputs | 0 | 0 | | logic |
+| flow violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 0.988, 0.201 | slow and fast Liberty | sky130hd stock flow |
 
-The drawn core passes DRC and LVS in `signoff/honlo_core.toml`, and a plot of it is in `doc/honlo_core_layout.png`. The table that `signoff` writes for `signoff/honlo.toml` (`build/signoff/honlo/spec/table.md`) marks every row "on the schematic". The netlists that its runs simulated (`cells.spice` in each run folder) hold the extracted core, as the Netlist column above says.
-
-The logic bench, the reset test and the OpenROAD flow rows are not built yet. The first two decisions on the extracted core, the bank bias, the crossings, the phase-noise attempts and the CPU time of each bench are in `doc/design_notes.rst`. That CI run took 71 minutes on 8 cores and 330 CPU minutes, over the 30-minute aim (listed as `ci-time` in `signoff/pending`).
-
-Rows that are not met, and parts that are not built yet, are listed in `signoff/pending` with their reasons.
+The drawn core passes DRC and LVS in `signoff/honlo_core.toml`. The table that `signoff` writes for `signoff/honlo.toml` (`build/signoff/honlo/spec/table.md`) marks every row "on the schematic", but the netlists that its runs simulated (`cells.spice` in each run folder) hold the extracted core. The design notes, `doc/design_notes.rst`, keep the corner table, the model's attempts, the logic bench's cases, the flow's settings, the CPU time of each bench and each design failure. Rows that are not met are listed in `signoff/pending` with their reasons.
 
 ## Set-up and use
 
-The project needs the `signoff` command installed on the machine, with ngspice 45, Verilator, Icarus Verilog and the sky130A kit in `$PDK_ROOT`. `signoff` is the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs the `signoff` command installed on the machine, with ngspice 45, Verilator, Icarus Verilog, Magic, netgen, KLayout, OpenROAD-flow-scripts in `$FLOW_HOME` and the sky130A kit in `$PDK_ROOT`. `signoff` is the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Run the main job, the whole-circuit calibration at typical on transistors with the logic in the loop. It installs the Python packages and builds the logic's co-simulation library on first use, then prints the code that the logic found and the error from 1.8 GHz (about 70 minutes on one thread, 68.7 in the CI run):
+Run the main job, the whole-circuit calibration at typical on transistors with the logic in the loop. It installs the Python packages and builds the logic on first use, prints each decision as the logic makes it (the reference cycle after en, the count of the window and the new code), and ends with the code found and its error from 1.8 GHz. It takes about 70 minutes on one thread:
 
 ```
 make calibrate
+```
+
+```
+decision 1 cycle 28 count 43 code 8
+decision 2 cycle 50 count 45 code 4
+decision 3 cycle 88 count 93 code 7
+decision 4 cycle 158 count 182 code 9
+decision 5 cycle 228 count 179 code 8
+decision 6 cycle 394 count 450 code 9
+decision final cycle 560 count 447 code 8 done 1 fail 0
+```
+
+Run the same search on the model at a corner. It makes the model's parameters from block simulations of the extracted core at that corner (about 5 minutes), then searches in seconds. With a parameter file that you already have, it runs the search alone in seconds:
+
+```
+make calibrate-model CORNER=ss_hot
+make calibrate-model PARAMETERS=tests/cases/honlo_vco_tt.parameters VDD=1.8 TEMPERATURE=27
 ```
 
 Run the tests, which do the same set-up, draw the core, run the project's own tests and then `signoff run` on each configuration in `signoff/`, and print the pending list:
@@ -71,7 +79,7 @@ Run the tests, which do the same set-up, draw the core, run the project's own te
 make test
 ```
 
-While designing, run one bench at one corner with `make BENCH CORNER=tt` (for example `make startup`), which calls `signoff sim signoff/honlo.toml BENCH --corner tt`.
+While designing, run one bench at one corner with `make BENCH CORNER=tt` (for example `make startup`), which calls `signoff sim signoff/honlo.toml BENCH --corner tt`. The sweeps that are too long for CI are `make sweep-supply-temperature` and `make sweep-noise-codes` (`JOBS=3` runs at a time), which write their tables under `build/`. Their results are in the datasheet.
 
 ## Ports of honlo_top
 
@@ -114,9 +122,11 @@ A window that counts nothing, or a final count more than 10% from 450, raises fa
 |---|---|
 | `spice/` | one hand-written subcircuit per block, and `honlo_top` |
 | `rtl/` | the calibration logic and its d_cosim wrapper |
+| `model/` | the real-number model of the VCO, the behavioural divider and the search harness on them |
+| `flow/` | the script, configuration and constraints that take the logic through the stock OpenROAD flow |
 | `layout/` | the Magic script that draws the core, the finger merge of its extraction and the script that plots it |
-| `benches/` | ngspice decks and the measurement scripts of the benches |
+| `benches/` | ngspice decks, the command benches and their measurement scripts, the logic bench and the reset test |
 | `sizer/` | the geometric-program sizer, its device sweep and the generated device fit |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, test cases and planted faults |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the datasheet with its plots and their script, the design review table and the design notes |
