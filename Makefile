@@ -8,6 +8,7 @@ BENCHES := inductor buffer div16 core_off startup tuning bank_rating phase_noise
            model logic reset flow
 CROSSINGS := ff_hot,tt_rc_high,tt_rc_low
 JOBS ?= 3
+RUNS ?= build/signoff/honlo
 VDD ?= 1.8
 TEMPERATURE ?= 27
 # ss_cold has ss_hot's process and res and cap, so with vdd and temp set the two would repeat each other
@@ -18,7 +19,7 @@ NOISE_CODES := $(shell seq -s, 0 31)
 CROSSING_BENCHES := inductor buffer div16 tuning startup power
 
 .PHONY: all setup build layout extract test unit signoff pending calibrate calibrate-model sizer device-fit $(BENCHES) \
-        crossings sweep-supply-temperature sweep-noise-codes clean
+        crossings sweep-supply-temperature sweep-noise-codes plots clean
 
 all: build
 
@@ -163,6 +164,10 @@ sweep-noise-codes: build extract
 	    code f_ghz amplitude_v pushing_mhz_per_ma pn_1mhz_dbc share_tank_white_pct share_tank_flicker_pct \
 	    share_tail_white_pct share_tail_flicker_pct || status=1; \
 	exit $$status
+
+# Plot the datasheet's curves from the run folders of the benches
+plots: setup
+	$(PYTHON) doc/plot_datasheet.py $(RUNS)
 
 clean:
 	rm -rf build

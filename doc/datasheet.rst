@@ -315,7 +315,7 @@ The phase-noise estimate is highest at ff_cold (-113.95 dBc/Hz), 1.95 dB inside 
 Curves
 ------
 
-The plots are made by ``doc/plot_datasheet.py`` from the runs named in the table above (``python3 doc/plot_datasheet.py RUN_FOLDER...``).
+The plots are made by ``doc/plot_datasheet.py`` from the runs named in the table above, with ``make plots RUNS="FOLDER..."``, where each folder is the output folder of a ``signoff run`` or ``signoff sim``.
 
 .. figure:: datasheet_frequency_code.png
 
