@@ -35,19 +35,17 @@ def main():
         return 1
 
     # Tabulate every run, failures too
-    lines = ["| run | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
+    lines = ["| run | " + " | ".join(names) + " | result |", "|---" * (len(names) + 2) + "|"]
     failures = 0
     for folder in folders:
         figures = run_figures(folder)
-        missing = [] if figures is None else [name for name in names if name not in figures]
-        if figures is None or missing:
-            failures += 1
-            reason = "no log" if figures is None else "failed, no " + ", ".join(missing)
-            cells = [figures.get(name, reason) if figures else reason for name in names]
-        else:
-            cells = [figures[name] for name in names]
-        lines.append(f"| {folder.name} | " + " | ".join(cells) + " |")
-        print(f"sweep_table: {folder.name}: " + ", ".join(f"{name} {cell}" for name, cell in zip(names, cells)), flush=True)
+        missing = names if figures is None else [name for name in names if name not in figures]
+        cells = [(figures or {}).get(name, "-") for name in names]
+        result = "no log" if figures is None else ("failed, no " + ", ".join(missing) if missing else "ok")
+        failures += result != "ok"
+        lines.append(f"| {folder.name} | " + " | ".join(cells) + f" | {result} |")
+        print(f"sweep_table: {folder.name}: " + ", ".join(f"{name} {cell}" for name, cell in zip(names, cells)) + f", {result}",
+              flush=True)
     lines.append("")
     lines.append(f"{len(folders)} runs, {failures} failed, from {bench}")
     table.parent.mkdir(parents=True, exist_ok=True)

@@ -22,9 +22,9 @@ def test_table_keeps_order_and_failures(tmp_path):
     result = run(bench, table, "code", "pn_1mhz_dbc")
     assert result.returncode == 1
     rows = table.read_text().splitlines()
-    assert rows[2] == "| tt_code_2.0 | 2 | -113.0 |"
-    assert rows[3].startswith("| tt_code_3.0 | failed, no code, pn_1mhz_dbc")
-    assert rows[4] == "| tt_code_10.0 | 10 | -114.5 |"
+    assert rows[2] == "| tt_code_2.0 | 2 | -113.0 | ok |"
+    assert rows[3] == "| tt_code_3.0 | - | - | failed, no code, pn_1mhz_dbc |"
+    assert rows[4] == "| tt_code_10.0 | 10 | -114.5 | ok |"
     assert "3 runs, 1 failed" in rows[-1]
 
 

@@ -114,6 +114,8 @@ The divider's first edge comes half a division after run rises, so a count of N 
 
 The logic's settle output is high from the moment en rises until the first window opens, and low otherwise. It closes the switch across the core's tail-filter resistor, so that the reference diode charges the 10 pF filter directly while the oscillator starts. The filter's own time constant is about 11 µs, and with the switch open its 1.1 MOhm resistor keeps the diode's noise off the tail gate.
 
+The d_cosim wrapper, `rtl/honlo_cal_cosim.sv`, counts div itself while run is high and prints each decision once the logic has read the count and set the new code, so `make calibrate` shows the search as it runs. These lines come from the wrapper, which is simulation-only, and not from the logic that the flow synthesises.
+
 A window that counts nothing, or a final count more than 10% from 450, raises fail and keeps the nearest code seen. Every wait is bounded in reference cycles. After done, run stays high and the divider runs freely. The targets of decisions 1 and 2 must never exceed 46 counts (1.82 GHz), and elaboration stops with an error if they do.
 
 ## Files
