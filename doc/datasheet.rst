@@ -347,11 +347,415 @@ Supply and temperature
 
 ``make sweep-supply-temperature`` runs a full search on the model at vdd of 1.7, 1.8 and 1.9 V and at -40, 27 and 85 C, at the process and res and cap of tt, ss_hot and ff_cold (ss_cold has the process and res and cap of ss_hot, so with vdd and temp set it would repeat them). Each point makes its own parameters from block simulations of the extracted core there, so no point leans on the model's first-order terms. The table is ``build/sweep_supply_temperature.md``.
 
-@@SWEEP_ST@@
+Every one of the 27 searches raised done after 14 µs without fail. The largest error from 1.8 GHz was 0.416% (ss_hot at 1.8 V and 27 C), under the residual-error row's 0.8%, and the codes found ran from 4 to 11. Before the search, code 16 was 3.2 to 7.5% from 1.8 GHz. The run was ``make sweep-supply-temperature JOBS=3`` on commit e7b2978, 27 runs of about 5 minutes each on a shared machine, nearly all of it in the block simulations. Note that these are figures of the model, whose agreement with the transistors is only checked at the four corners, and is missed at ss_cold.
+
+.. list-table:: Full searches on the model, ``make sweep-supply-temperature`` (build/sweep_supply_temperature.md)
+   :header-rows: 1
+
+   * - Corner
+     - vdd (V)
+     - Temperature (C)
+     - Code
+     - Error (%)
+     - Error at code 16 (%)
+     - fail
+   * - tt
+     - 1.7
+     - -40
+     - 11
+     - 0.0365
+     - 3.5199
+     - 0
+   * - tt
+     - 1.8
+     - -40
+     - 9
+     - 0.2229
+     - 4.5779
+     - 0
+   * - tt
+     - 1.9
+     - -40
+     - 8
+     - 0.2306
+     - 5.4809
+     - 0
+   * - tt
+     - 1.7
+     - 27
+     - 9
+     - 0.0103
+     - 4.6137
+     - 0
+   * - tt
+     - 1.8
+     - 27
+     - 8
+     - 0.2484
+     - 5.3689
+     - 0
+   * - tt
+     - 1.9
+     - 27
+     - 6
+     - 0.3655
+     - 6.0238
+     - 0
+   * - tt
+     - 1.7
+     - 85
+     - 7
+     - 0.0704
+     - 5.7205
+     - 0
+   * - tt
+     - 1.8
+     - 85
+     - 6
+     - 0.0666
+     - 6.3309
+     - 0
+   * - tt
+     - 1.9
+     - 85
+     - 5
+     - 0.1391
+     - 6.8776
+     - 0
+   * - ss_hot
+     - 1.7
+     - -40
+     - 11
+     - 0.0860
+     - 3.8987
+     - 0
+   * - ss_hot
+     - 1.8
+     - -40
+     - 10
+     - 0.3221
+     - 4.7943
+     - 0
+   * - ss_hot
+     - 1.9
+     - -40
+     - 8
+     - 0.4000
+     - 5.4735
+     - 0
+   * - ss_hot
+     - 1.7
+     - 27
+     - 10
+     - 0.4042
+     - 4.8637
+     - 0
+   * - ss_hot
+     - 1.8
+     - 27
+     - 8
+     - 0.4161
+     - 5.5499
+     - 0
+   * - ss_hot
+     - 1.9
+     - 27
+     - 8
+     - 0.3248
+     - 6.2002
+     - 0
+   * - ss_hot
+     - 1.7
+     - 85
+     - 8
+     - 0.2688
+     - 6.2717
+     - 0
+   * - ss_hot
+     - 1.8
+     - 85
+     - 7
+     - 0.2068
+     - 6.8984
+     - 0
+   * - ss_hot
+     - 1.9
+     - 85
+     - 6
+     - 0.0920
+     - 7.4780
+     - 0
+   * - ff_cold
+     - 1.7
+     - -40
+     - 11
+     - 0.0106
+     - 3.1932
+     - 0
+   * - ff_cold
+     - 1.8
+     - -40
+     - 9
+     - 0.0546
+     - 4.4776
+     - 0
+   * - ff_cold
+     - 1.9
+     - -40
+     - 7
+     - 0.0375
+     - 5.4968
+     - 0
+   * - ff_cold
+     - 1.7
+     - 27
+     - 8
+     - 0.1281
+     - 4.7624
+     - 0
+   * - ff_cold
+     - 1.8
+     - 27
+     - 6
+     - 0.3040
+     - 5.6312
+     - 0
+   * - ff_cold
+     - 1.9
+     - 27
+     - 5
+     - 0.1090
+     - 6.3762
+     - 0
+   * - ff_cold
+     - 1.7
+     - 85
+     - 7
+     - 0.2297
+     - 5.3440
+     - 0
+   * - ff_cold
+     - 1.8
+     - 85
+     - 5
+     - 0.2217
+     - 5.9307
+     - 0
+   * - ff_cold
+     - 1.9
+     - 85
+     - 4
+     - 0.1807
+     - 6.4420
+     - 0
+
 
 Phase noise over the codes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make sweep-noise-codes`` runs the phase_noise bench at every code at tt on the extracted core. The table is ``build/sweep_noise_codes.md``.
 
-@@SWEEP_PN@@
+The estimate ran from -113.46 dBc/Hz (code 3, 1.865 GHz) to -117.15 dBc/Hz (code 31, 1.568 GHz), inside the binding -112 at every code, and it improves as the bank adds capacitance. The tank place's flicker noise gave 58 to 66% of it at every code, and the pushing ran from -24 to -44 MHz/mA. All 32 runs finished. The runs were the command of ``make sweep-noise-codes`` on the sources of commit 96d2db2 (the phase_noise bench has not changed since). To use idle cores, codes 28 to 31 were run in two more ``signoff sim`` calls of the same bench, their runs in the first call were stopped, and the table was made from the 32 finished runs with the target's own table script. Each code took 16 to 25 minutes on a shared machine.
+
+.. list-table:: Phase-noise estimate at every code at tt, extracted core, ``make sweep-noise-codes`` (build/sweep_noise_codes.md)
+   :header-rows: 1
+
+   * - Code
+     - f (GHz)
+     - Amplitude (V)
+     - Pushing (MHz/mA)
+     - Estimate (dBc/Hz)
+     - Tank flicker (%)
+   * - 0
+     - 1.90765
+     - 1.4781
+     - -43.6318
+     - -113.56
+     - 59.63
+   * - 1
+     - 1.89358
+     - 1.4656
+     - -43.6044
+     - -113.97
+     - 57.73
+   * - 2
+     - 1.87736
+     - 1.4510
+     - -43.4166
+     - -113.64
+     - 59.54
+   * - 3
+     - 1.86520
+     - 1.4408
+     - -43.1429
+     - -113.46
+     - 59.35
+   * - 4
+     - 1.84821
+     - 1.4254
+     - -42.6319
+     - -113.65
+     - 59.40
+   * - 5
+     - 1.83603
+     - 1.4148
+     - -42.1579
+     - -113.81
+     - 59.76
+   * - 6
+     - 1.82280
+     - 1.4038
+     - -41.5892
+     - -113.98
+     - 59.18
+   * - 7
+     - 1.81216
+     - 1.3951
+     - -41.0628
+     - -114.10
+     - 59.79
+   * - 8
+     - 1.79580
+     - 1.3805
+     - -40.1269
+     - -114.22
+     - 59.65
+   * - 9
+     - 1.78417
+     - 1.3702
+     - -39.4623
+     - -114.40
+     - 60.13
+   * - 10
+     - 1.77073
+     - 1.3582
+     - -38.6182
+     - -114.63
+     - 59.97
+   * - 11
+     - 1.76062
+     - 1.3500
+     - -37.9983
+     - -114.57
+     - 59.60
+   * - 12
+     - 1.74876
+     - 1.3406
+     - -37.1694
+     - -114.71
+     - 59.95
+   * - 13
+     - 1.73846
+     - 1.3319
+     - -36.4646
+     - -114.74
+     - 60.30
+   * - 14
+     - 1.72733
+     - 1.3228
+     - -35.7159
+     - -114.98
+     - 60.66
+   * - 15
+     - 1.71834
+     - 1.3156
+     - -35.0728
+     - -115.02
+     - 61.05
+   * - 16
+     - 1.70551
+     - 1.3053
+     - -34.1507
+     - -115.11
+     - 61.95
+   * - 17
+     - 1.69536
+     - 1.2964
+     - -33.4427
+     - -115.32
+     - 62.32
+   * - 18
+     - 1.68404
+     - 1.2867
+     - -32.6079
+     - -115.41
+     - 62.28
+   * - 19
+     - 1.67517
+     - 1.2794
+     - -31.9681
+     - -115.60
+     - 62.34
+   * - 20
+     - 1.66249
+     - 1.2682
+     - -31.0098
+     - -115.71
+     - 62.58
+   * - 21
+     - 1.65351
+     - 1.2608
+     - -30.3190
+     - -115.82
+     - 63.22
+   * - 22
+     - 1.64419
+     - 1.2534
+     - -29.6564
+     - -116.27
+     - 63.83
+   * - 23
+     - 1.63629
+     - 1.2472
+     - -29.0616
+     - -116.15
+     - 62.99
+   * - 24
+     - 1.62594
+     - 1.2390
+     - -28.3158
+     - -116.21
+     - 64.15
+   * - 25
+     - 1.61723
+     - 1.2316
+     - -27.6497
+     - -116.60
+     - 63.69
+   * - 26
+     - 1.60750
+     - 1.2233
+     - -26.9183
+     - -116.56
+     - 64.35
+   * - 27
+     - 1.59987
+     - 1.2172
+     - -26.3877
+     - -116.65
+     - 64.81
+   * - 28
+     - 1.59074
+     - 1.2099
+     - -25.6826
+     - -116.77
+     - 65.26
+   * - 29
+     - 1.58291
+     - 1.2036
+     - -25.1391
+     - -116.77
+     - 65.62
+   * - 30
+     - 1.57482
+     - 1.1971
+     - -24.5525
+     - -117.06
+     - 65.57
+   * - 31
+     - 1.56798
+     - 1.1917
+     - -24.0417
+     - -117.15
+     - 66.14
+
