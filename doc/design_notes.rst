@@ -572,7 +572,7 @@ CI stays 4 minutes under its 75-minute ceiling, misses its 30-minute aim and use
 
 The phase_noise bench, the largest share of the CPU, has since been halved. Each corner ran 34 minutes on a core, most of it in 64 injected transients of 100 ns at a 2 ps step, 16 phases of both signs into the tank and into the tail. By the core's symmetry the tank's ISF changes sign half a cycle later and the tail's repeats, so the bench now injects at the 8 phases of the first half cycle, mirrors them into the second, and injects once more at the first phase of the second half to print how far the drawn core is from that symmetry (``isf_mirror_tank_pct`` and ``isf_mirror_tail_pct``, in percent of each ISF's RMS). That is 36 injected transients in place of 64. At typical on the extracted core (``signoff sim signoff/honlo.toml phase_noise --corner tt``, on the sources committed as 96d2db2) the estimate was -114.22 dBc/Hz at code 8, against -114.23 with all 16 phases in the CI run of commit 35056e8, and the mirror checks gave 1.66% (tank) and 3.22% (tail). The run took 16 minutes on a machine at a load of about 4.
 
-A fresh-clone ``.ci/run`` of commit 82a0768, with the model, the logic bench, the reset test, the flow and the new faults, is over the 75-minute ceiling. Its calibration alone ran from 1.7 to 75.3 minutes after CI began (73.7 minutes against 68.7 in the run of commit 35056e8), and signoff/honlo.toml ended its rows with SIGNOFF OPEN's only failure, model_agreement at ss_cold. Read from the run folders as above, every other bench had ended 48 minutes after CI began: phase_noise ran 20 minutes a corner, first_decisions 12.0 to 22.5 (its whole circuit and the model's block simulations), model 12.2 to 13.9, startup 40 samples of 1.3 to 2.1, tuning 5.8 to 6.5, the flow 6.8 and the logic bench 1.6, while honlo_core's 40 start-up samples at nice 10 ran from 1.7 to 43.9. For those 48 minutes the calibration shared the machine with up to 16 runnable processes and got about 85% of a core. signoff runs the faults after the rows, so the first_decisions fault, which reruns the whole circuit and the model, came after the calibration, and it was still running 86 minutes after CI began, when these notes were written. What would bring CI under its ceiling, none of it tried here: a fault aimed at a shorter bench that the model's weights still reveal, and the second configuration's start-up samples moved out of the calibration's way.
+A fresh-clone ``.ci/run`` of commit 82a0768, with the model, the logic bench, the reset test, the flow and the new faults, is over the 75-minute ceiling. Its calibration alone ran from 1.7 to 75.3 minutes after CI began (73.7 minutes against 68.7 in the run of commit 35056e8), and the spec check of signoff/honlo.toml ended OPEN with 21 of 22 rows passed, the failure being model_agreement at ss_cold, which is listed. Read from the run folders as above, every other bench had ended 48 minutes after CI began: phase_noise ran 20 minutes a corner, first_decisions 12.0 to 22.5 (its whole circuit and the model's block simulations), model 12.2 to 13.9, startup 40 samples of 1.3 to 2.1, tuning 5.8 to 6.5, the flow 6.8 and the logic bench 1.6, while honlo_core's 40 start-up samples at nice 10 ran from 1.7 to 43.9. For those 48 minutes the calibration shared the machine with up to 16 runnable processes and got about 85% of a core. signoff runs the faults after the rows, so the first_decisions fault, which reruns the whole circuit and the model, came after the calibration, and it was still running 86 minutes after CI began, when these notes were written. What would bring CI under its ceiling, none of it tried here: a fault aimed at a shorter bench that the model's weights still reveal, and the second configuration's start-up samples moved out of the calibration's way.
 
 Layout
 ------
