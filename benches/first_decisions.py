@@ -1,7 +1,6 @@
 """Honlo first two decisions on transistors and on the model"""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import whole_circuit  # noqa: E402
 from model import search  # noqa: E402
 from model_blocks import make_parameters  # noqa: E402
-from oscillator_measure import MeasureError  # noqa: E402
+from oscillator_measure import MeasureError, run_ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -36,15 +35,8 @@ def transistor_decisions(folder, header, netlist, vdd):
     cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     if not cells.exists():
         raise MeasureError(f"{cells} is missing")
-    deck = folder / "whole_circuit.sp"
-    deck.write_text(whole_circuit_deck(header, netlist, cells))
-    say(f"first_decisions: running the whole circuit on transistors, {deck}")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                            timeout=SIMULATION_LIMIT_S)
-    log = result.stdout + result.stderr
-    (folder / "whole_circuit.log").write_text(log)
-    if result.returncode != 0 or re.search(r"(?im)^\s*error|timestep too small|singular matrix", log):
-        raise MeasureError("ngspice failed on the whole circuit; see whole_circuit.log")
+    say(f"first_decisions: running the whole circuit on transistors, {folder / 'whole_circuit.sp'}")
+    log = run_ngspice(folder, "whole_circuit", whole_circuit_deck(header, netlist, cells), SIMULATION_LIMIT_S)
     time, waves = whole_circuit.load(folder / "whole_circuit.dat")
     figures = whole_circuit.decisions(time, waves, vdd)
     figures["cpu_s_per_us"] = whole_circuit.cpu_rate(log, time[-1])

@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from model_blocks import MeasureError, make_parameters, run_deck  # noqa: E402
-from oscillator_measure import frequency  # noqa: E402
+from model_blocks import MeasureError, make_parameters  # noqa: E402
+from oscillator_measure import frequency, run_ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TANK_LOAD = Path(__file__).resolve().parent / "tank_load.inc"
@@ -52,7 +52,7 @@ def free_running_deck(header, netlist_path, vdd, code, step):
 def free_running(folder, header, netlist_path, vdd, code, step):
     """Frequency of the free-running core at one code, in whole cycles after READ."""
     tag = f"free_{code}_{step * 1e12:.0f}ps"
-    run_deck(folder, tag, free_running_deck(header, netlist_path, vdd, code, step))
+    run_ngspice(folder, tag, free_running_deck(header, netlist_path, vdd, code, step))
     data = np.loadtxt(folder / f"{tag}.dat")
     if data.ndim != 2 or data.shape[1] != 2:
         raise MeasureError(f"{tag}.dat does not hold one vector")

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from oscillator_measure import MeasureError, spice_lines, subcircuits  # noqa: E402
+from oscillator_measure import MeasureError, run_ngspice, spice_lines, subcircuits  # noqa: E402
 
 BLOCK_HZ = 1.8e9
 CODES = 32
@@ -162,18 +162,6 @@ def core_nets(tag, code, supply, tank_nodes):
     return nets
 
 
-def run_deck(folder, name, text, timeout=1200):
-    """Run one deck in batch and return its log, failing on any error."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"(?im)^\s*error|timestep too small|singular matrix|no convergence", log):
-        raise MeasureError(f"ngspice failed on {name}; see {folder / name}.log")
-    return log
-
-
 def read_results(log, names):
     """Values echoed as `result NAME VALUE`, every name present and a number."""
     found = dict(re.findall(r"(?m)^result (\S+) (\S+)\s*$", log))
@@ -252,7 +240,7 @@ class Blocks:
     def run(self, name, text):
         self.runs += 1
         say(f"model_blocks: running {name}")
-        return run_deck(self.folder, name, text)
+        return run_ngspice(self.folder, name, text)
 
     def common_mode(self):
         """Tank level and supply current of the biased core at rest, at code 31."""

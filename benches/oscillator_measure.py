@@ -1,6 +1,8 @@
 """Oscillator measurements"""
 
 import re
+import subprocess
+from pathlib import Path
 
 import numpy as np
 from scipy.signal import resample
@@ -10,6 +12,23 @@ DEVICE_TOTAL = re.compile(r"^onoise[._]([a-z])\.(\S+)$")
 
 class MeasureError(ValueError):
     pass
+
+
+# Lines of an ngspice log that mean the run did not complete
+NGSPICE_FAILURE = re.compile(r"(?im)^\s*error|timestep too small|singular matrix|no convergence")
+
+
+def run_ngspice(folder, name, text, timeout=1200):
+    """Write a deck, run it in batch and return its log, failing on any error."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or NGSPICE_FAILURE.search(log):
+        raise MeasureError(f"ngspice failed on {name}; see {folder / name}.log")
+    return log
 
 
 def crossings(time, value, level=0.0, rising=True):

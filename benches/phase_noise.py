@@ -10,7 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from oscillator_measure import (MeasureError, NOISY, assign_places, crossings, flatten, frequency, injection_isf, isf_figures, mirror_error, mirrored_period,  # noqa: E402
-                                noise_owners, periodic_resample, phase_noise_dbc, phase_shift, referred_densities, spice_lines, subcircuits)
+                                noise_owners, periodic_resample, phase_noise_dbc, phase_shift, referred_densities, run_ngspice, spice_lines,
+                                subcircuits)
 
 TARGET_HZ = 1.8e9
 OFFSET_HZ = 1e6
@@ -128,15 +129,8 @@ class Runner:
     def run(self, name, body, control):
         """Run one deck and return its log, failing on any error."""
         self.count += 1
-        deck = self.folder / f"{name}.sp"
-        deck.write_text(f"Honlo phase noise {name}\n.include \"{self.header}\"\n.include \"{self.netlist}\"\n"
-                        f"{self.probe}\n{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True, timeout=1200)
-        log = result.stdout + result.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        if result.returncode != 0 or re.search(r"(?im)^\s*error|timestep too small|singular matrix", log):
-            raise MeasureError(f"ngspice failed on {name}; see {name}.log")
-        return log
+        return run_ngspice(self.folder, name, f"Honlo phase noise {name}\n.include \"{self.header}\"\n.include \"{self.netlist}\"\n"
+                           f"{self.probe}\n{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
 
 
 def waveform(path, columns):

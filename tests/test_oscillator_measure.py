@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from oscillator_measure import MeasureError, crossings, device_noise, frequency, injection_isf, isf_figures, mirror_error, mirrored_period, periodic_resample, phase_noise_dbc, phase_shift  # noqa: E402
+from oscillator_measure import MeasureError, crossings, device_noise, frequency, injection_isf, isf_figures, mirror_error, mirrored_period, periodic_resample, phase_noise_dbc, phase_shift, run_ngspice  # noqa: E402
 
 F0 = 1.8e9
 TIME = np.arange(0, 20e-9, 2e-12)
@@ -151,3 +151,16 @@ def test_device_noise_without_devices_fails():
         device_noise({"onoise_spectrum": 1.0, "onoise_rtune": 1.0, "onoise_rtune_thermal": 1.0}, ("xcore",))
     with pytest.raises(MeasureError):
         device_noise({}, ("xcore",))
+
+
+def test_run_ngspice_returns_the_log(tmp_path):
+    log = run_ngspice(tmp_path, "divider", "Divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\n"
+                      "echo \"result b $&v(b)\"\n.endc\n.end\n")
+    assert "result b 0.75" in log
+    assert (tmp_path / "divider.log").read_text() == log
+
+
+def test_run_ngspice_fails_on_an_error(tmp_path):
+    with pytest.raises(MeasureError):
+        run_ngspice(tmp_path, "broken", "Broken\nv1 a 0 1\nm1 a a 0 0 nokit_nfet w=1 l=1\n.control\nop\n.endc\n.end\n")
+    assert (tmp_path / "broken.log").exists()
