@@ -41,7 +41,7 @@ build/cosim/honlo_cal_cosim.so: rtl/honlo_cal_pkg.sv rtl/honlo_cal.sv rtl/honlo_
 	@# vlnggen names its output after a .v source only and exits 0 when Verilator fails, so take the library by hand
 	mv build/cosim/.so $@
 
-SEARCH_SOURCES := rtl/honlo_cal_pkg.sv rtl/honlo_cal.sv model/honlo_vco.sv model/honlo_div16_model.sv model/honlo_search.sv
+SEARCH_SOURCES := rtl/honlo_cal_pkg.sv rtl/honlo_cal.sv model/honlo_vco.sv model/honlo_div16_model.sv model/honlo_search_loop.sv model/honlo_search.sv
 
 build/model/honlo_search: $(SEARCH_SOURCES)
 	@echo "building the search on the model in Verilator"

@@ -5,7 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-SOURCES = ["rtl/honlo_cal_pkg.sv", "rtl/honlo_cal.sv", "model/honlo_vco.sv", "model/honlo_div16_model.sv", "benches/logic_bench.sv"]
+SOURCES = ["rtl/honlo_cal_pkg.sv", "rtl/honlo_cal.sv", "model/honlo_vco.sv", "model/honlo_div16_model.sv", "model/honlo_search_loop.sv",
+           "benches/logic_bench.sv"]
 PARAMETERS = "tests/cases/honlo_vco_tt.parameters"
 VDD = 1.8
 TEMPERATURE = 27.0

@@ -37,40 +37,23 @@ module honlo_logic_bench;
   real vtune;
   real spread        = 0.0;
   real vco_running   = 1.0;
-  real frequency;
-  real amplitude;
-  real supply_current;
   real divider_frequency;
 
-  honlo_cal dut (
-    .ref_clk (ref_clk),
-    .div     (div),
-    .en      (en),
-    .code    (code),
-    .run     (run),
-    .done    (done),
-    .fail    (fail),
-    .settle  (settle)
-  );
-
-  honlo_vco vco (
-    .en             (en),
-    .code           (code),
-    .vtune          (vtune),
-    .vdd            (vdd),
-    .temperature    (temperature),
-    .frequency      (frequency),
-    .amplitude      (amplitude),
-    .supply_current (supply_current)
-  );
-
   // A scale of 0 stands for a VCO that has stopped
-  assign divider_frequency = frequency * (1.0 + spread) * vco_running;
-
-  honlo_div16_model divider (
-    .run       (run),
-    .frequency (divider_frequency),
-    .div       (div)
+  honlo_search_loop dut (
+    .ref_clk           (ref_clk),
+    .en                (en),
+    .vtune             (vtune),
+    .vdd               (vdd),
+    .temperature       (temperature),
+    .scale             ((1.0 + spread) * vco_running),
+    .div               (div),
+    .code              (code),
+    .run               (run),
+    .done              (done),
+    .fail              (fail),
+    .settle            (settle),
+    .divider_frequency (divider_frequency)
   );
 
   // Second model for the bank's reach

@@ -26,39 +26,22 @@ module honlo_search;
   real temperature;
   real vtune;
   real spread = 0.0;
-  real frequency;
-  real amplitude;
-  real supply_current;
   real divider_frequency;
 
-  honlo_cal calibration (
-    .ref_clk (ref_clk),
-    .div     (div),
-    .en      (en),
-    .code    (code),
-    .run     (run),
-    .done    (done),
-    .fail    (fail),
-    .settle  (settle)
-  );
-
-  honlo_vco vco (
-    .en             (en),
-    .code           (code),
-    .vtune          (vtune),
-    .vdd            (vdd),
-    .temperature    (temperature),
-    .frequency      (frequency),
-    .amplitude      (amplitude),
-    .supply_current (supply_current)
-  );
-
-  assign divider_frequency = frequency * (1.0 + spread);
-
-  honlo_div16_model divider (
-    .run       (run),
-    .frequency (divider_frequency),
-    .div       (div)
+  honlo_search_loop loop (
+    .ref_clk           (ref_clk),
+    .en                (en),
+    .vtune             (vtune),
+    .vdd               (vdd),
+    .temperature       (temperature),
+    .scale             (1.0 + spread),
+    .div               (div),
+    .code              (code),
+    .run               (run),
+    .done              (done),
+    .fail              (fail),
+    .settle            (settle),
+    .divider_frequency (divider_frequency)
   );
 
   // Reference clock
