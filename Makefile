@@ -100,7 +100,7 @@ signoff: build extract
 	    case $$config in *.limits.toml|$(CONFIG)) continue ;; esac; \
 	    name=$$(basename $$config .toml); \
 	    echo "running signoff on $$config in the background, log in build/logs/signoff_$$name.log"; \
-	    nice -n 19 $(SIGNOFF) run $$config > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	    nice -n 10 $(SIGNOFF) run $$config > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
 	done; \
 	echo "running signoff on $(CONFIG)"; \
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
