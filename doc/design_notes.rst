@@ -504,6 +504,83 @@ The calibration bench therefore keeps the tolerance and solves with KLU, which c
      - 0.130
      - 283
 
+A later attempt looked for a time-step control that gives back most of the tolerance's cost. The calibration deck of the CI run of commit 82a0768 was cut to 2.3 µs and run with six settings side by side, one ngspice thread each, with KLU throughout. The frequency was read from div's rising edges from 1.45 to 2.25 µs, where every run held code 4.
+
+.. list-table:: First 2.3 µs of the calibration deck at tt, six runs side by side
+   :header-rows: 1
+
+   * - Charge tolerance, maximum step
+     - Analysis time (s)
+     - Accepted time points
+     - Mean step from 1.45 to 2.25 µs (ps)
+     - Frequency (GHz)
+   * - 1e-15, 10 ps (the bench before)
+     - 578
+     - 409706
+     - 5.2
+     - 1.851716
+   * - 2e-15, 10 ps
+     - 492
+     - 356467
+     - 6.0
+     - 1.851671
+   * - 1e-14 (default), 6 ps
+     - 404
+     - 387496
+     - 5.9
+     - 1.851444
+   * - 1e-14 (default), 10 ps
+     - 330
+     - 262572
+     - 8.4
+     - 1.851049
+   * - 1e-14 (default), 5 ps
+     - stopped at 277.5 ns
+     -
+     -
+     -
+   * - 1e-15, 2 ps
+     - stopped at 677.5 ns
+     -
+     -
+     -
+
+Both stops were a time step too small at an edge of run, which rises at 277.7 ns and falls at 677.7 ns to open and close the first window. The default tolerance with a 6 ps cap was then run over the whole search (``signoff sim signoff/honlo.toml calibration --corner tt``, build/runs/calibration), and the 2e-15 tolerance at 10 ps as a copy of the same deck, side by side.
+
+.. list-table:: Whole calibration at tt on the extracted core
+   :header-rows: 1
+
+   * - Charge tolerance, maximum step
+     - Code, done (µs)
+     - Calibrated frequency (GHz)
+     - Error from 1.8 GHz (%)
+     - Tail drift over the search (%)
+     - Tail gate drift (mV)
+     - Rate (CPU s per µs)
+   * - 1e-15, 10 ps (CI run of commit 82a0768)
+     - 8, 13.976
+     - 1.79765
+     - 0.130
+     - 0.48
+     - -2.04
+     - 303
+   * - 2e-15, 10 ps
+     - 8, 13.976
+     - 1.79778
+     - 0.124
+     - 0.28
+     - -1.58
+     - 223
+   * - 1e-14, 6 ps (adopted)
+     - 8, 13.976
+     - 1.79805
+     - 0.108
+     - 0.08
+     - -1.17
+     - 179
+
+Every setting made the same decisions with done at the same moment. The calibrated frequency moves with the tolerance because the tail filter's slow node does. Its gate drifts less as the tolerance loosens. At the pushing of about -30 MHz/mA, the 0.016 mA between the tail currents of the first and last rows in the last window moves the frequency by about 0.027%, close to the 0.022% between their frequencies. The filter's drift is therefore not converged in the tolerance even at 1e-15, and the calibration figure carries about 0.02% from it, against the row's 0.8%. The bench now sets the default tolerance and a 6 ps cap, which gave the whole search in 43 CPU minutes where the fixture's settings took 68 to 73. The first row's rate was taken in CI at a load of up to 16 and the other two at a load of about 4, so only the two later rows compare directly.
+
 CI time
 ~~~~~~~
 
@@ -956,7 +1033,16 @@ A driven transient of the varactor network at ss_cold showed 480 µS of loss aga
 Planted fault of the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``tests/faults/bank_bit3_units.patch`` gives bank bit 3 the four unit capacitors a side of bit 2 in place of its eight, in the schematic and in the drawn core alike, so LVS still matches (``signoff run signoff/honlo_core.toml --only lvs`` on a patched copy passed). Its fault entry rebuilds the layout and the extraction. The model keeps the designed binary weights, so at every code with bit 3 set the transistors run faster than the model says. The first_decisions row catches it: on the transistors code 8 then clears the second decision's 1.82 GHz threshold, and the code rises where the model's falls.
+``tests/faults/bank_bit3_units.patch`` gives bank bit 3 the four unit capacitors a side of bit 2 in place of its eight, in the schematic and in the drawn core alike, so LVS still matches (``signoff run signoff/honlo_core.toml --only lvs`` on a patched copy passed). Its fault entry rebuilds the layout and the extraction. The model keeps the designed binary weights, so at every code with bit 3 set the transistors run faster than the model says.
+
+Two rows see it. On the transistors code 8 clears the second decision's 1.82 GHz threshold, so the first_decisions row's code rises where the model's falls (match 0 at tt, in a run of the fault by hand, and at 3 of 4 corners in the fault run of the CI run of commit 82a0768). The bank_steps row (see Bank steps) sees the bank's capacitance fall from code 7 to code 8 and jump from code 15 to code 16. The fault entry is aimed at bank_steps, because signoff reruns a fault's whole row at every corner after the other rows, and first_decisions costs about 23 minutes there against under a minute for bank_steps. On a patched copy (``make layout extract``, then ``signoff sim signoff/honlo.toml bank_steps --corner tt``) bank_steps printed 5.36 of a mean step at code 16, against 0.36 on the drawn bank.
+
+Bank steps
+~~~~~~~~~~
+
+Both the binary search and the model take the bank as binary. The bank_steps bench (``benches/bank_steps.py``) checks the drawn bank against that. It puts the extracted core without its pairs and varactor network at every code in one deck, holds its tank at the rest level that the model's blocks find, and reads the differential capacitance at 1.8 GHz from AC. It prints each code's step over the code below in units of the mean step from code 0 to code 31, and the largest departure from the mean step as ``dnl_lsb`` with its code and sign. The project row bank_steps holds it at 0.5 or less, which keeps every step between half and one and a half mean steps.
+
+At tt (``signoff sim signoff/honlo.toml bank_steps --corner tt``, on commit 1af3bf4) the bank spans 1326 fF from code 0 to code 31. The largest departure is +0.356 of a mean step at code 8, where bit 3 turns on, and the smallest step is 0.79 at code 31. The steps alternate about the mean, because each bit's switch and wiring add their own off-state capacitance, so the bank holds about a third of a step of differential nonlinearity that the model's binary weights leave out. The bench runs two ngspice decks and takes about 12 s a corner.
 
 Logic bench on the model
 ------------------------
