@@ -36,7 +36,8 @@ for _part in PASSIVE:
     SCALARS += tuple(f"{_part}_{quantity}{suffix}" for quantity in ("capacitance_f", "conductance_s")
                      for suffix in ("", "_vdd_per_v", "_temperature_per_c"))
 LISTS = {"varactor_bias_v": len(VARACTOR_BIASES), "varactor_capacitance_f": len(VARACTOR_BIASES),
-         "varactor_capacitance_temperature_f_per_c": len(VARACTOR_BIASES), "pair_amplitude_v": len(PAIR_AMPLITUDES)}
+         "varactor_capacitance_temperature_f_per_c": len(VARACTOR_BIASES), "varactor_conductance_s": len(VARACTOR_BIASES),
+         "varactor_conductance_temperature_s_per_c": len(VARACTOR_BIASES), "pair_amplitude_v": len(PAIR_AMPLITUDES)}
 for _quantity in ("pair_capacitance_f", "pair_conductance_s", "supply_current_a"):
     for _suffix in ("", "_vdd_per_v", "_temperature_per_c", "_tail_per_a"):
         LISTS[_quantity + _suffix] = len(PAIR_AMPLITUDES)
@@ -219,6 +220,18 @@ def first_harmonic_capacitance(bias, capacitance, centre, swing, points=64):
     return float(np.mean(np.interp(centre + swing * np.cos(theta), bias, capacitance) * 2 * np.sin(theta) ** 2))
 
 
+def first_harmonic_conductance(bias, conductance, centre, swing, frequency_hz):
+    """Loss that a sine of a swing about a centre sees, from a G-V table taken at the block frequency.
+
+    The varactor's loss comes from the resistance in series with its charge, so it is weighted like the
+    charging current and grows with the square of the frequency."""
+    if not frequency_hz > 0:
+        raise MeasureError("the frequency must be positive")
+    if np.any(np.asarray(conductance, dtype=float) < 0):
+        raise MeasureError("the G-V table holds a negative conductance")
+    return first_harmonic_capacitance(bias, conductance, centre, swing) * (frequency_hz / BLOCK_HZ) ** 2
+
+
 def step_toward_typical(value, typical, step):
     return -step if value > typical + 1e-9 else step
 
@@ -295,7 +308,7 @@ class Blocks:
         return {name: (value.imag / omega, value.real) for name, value in parts.items()}
 
     def varactor(self, tag, temperature):
-        """C-V of each varactor from AC, its source, drain and body on ground."""
+        """C-V and G-V of each varactor from AC, its source, drain and body on ground."""
         body, control = [], []
         for index, (line, name, nets, _) in enumerate(self.parts.varactors):
             words = line.split()
@@ -304,19 +317,24 @@ class Blocks:
                 words[position] = f"g{index}" if net in self.parts.gates else "0"
             body += [f".subckt model_varactor{index} g{index}", " ".join(words), f".ends model_varactor{index}",
                      f"xcv{index} g{index} model_varactor{index}", f"vg{index} g{index} 0 dc 0 ac 1"]
-        control = ["let cv = vector(" + str(len(VARACTOR_BIASES)) + ")", "let count = 0"]
+        control = ["let cv = vector(" + str(len(VARACTOR_BIASES)) + ")", "let gv = vector(" + str(len(VARACTOR_BIASES)) + ")",
+                   "let count = 0"]
         control += [f"let biases = vector({len(VARACTOR_BIASES)})*0.025 + {VARACTOR_BIASES[0]}", "while count < length(biases)",
                     "  let bias = biases[count]", "  alter vg0 dc = $&bias", "  alter vg1 dc = $&bias",
                     f"  ac lin 1 {BLOCK_HZ} {BLOCK_HZ}", "  let c = -imag(i(vg0) + i(vg1))/(2*2*pi*" + f"{BLOCK_HZ})",
-                    "  set value = \"$&c\"", "  setplot const", "  let cv[count] = $value", "  let count = count + 1", "end",
-                    "let count = 0", "while count < length(cv)", "  let value = cv[count]", "  echo \"result cv$&count $&value\"",
-                    "  let count = count + 1", "end"]
+                    "  let g = -real(i(vg0) + i(vg1))/2", "  set value = \"$&c\"", "  set loss = \"$&g\"", "  setplot const",
+                    "  let cv[count] = $value", "  let gv[count] = $loss", "  let count = count + 1", "end",
+                    "let count = 0", "while count < length(cv)", "  let value = cv[count]", "  let loss = gv[count]",
+                    "  echo \"result cv$&count $&value\"", "  echo \"result gv$&count $&loss\"", "  let count = count + 1", "end"]
         log = self.run(f"model_varactor_{tag}", self.deck(f"varactor {tag}", "\n".join(body), "\n".join(control), temperature))
-        found = read_results(log, [f"cv{index}" for index in range(len(VARACTOR_BIASES))])
+        found = read_results(log, [f"{kind}{index}" for kind in ("cv", "gv") for index in range(len(VARACTOR_BIASES))])
         values = np.array([found[f"cv{index}"] for index in range(len(VARACTOR_BIASES))])
+        losses = np.array([found[f"gv{index}"] for index in range(len(VARACTOR_BIASES))])
         if np.any(values <= 0):
             raise MeasureError(f"the varactor's C-V holds a capacitance at or below zero in {tag}")
-        return values
+        if np.any(losses < 0):
+            raise MeasureError(f"the varactor's G-V holds a negative conductance in {tag}")
+        return values, losses
 
     def inductor(self, tag, temperature):
         """Inductance and series loss of honlo_inductor, its resistor as the kit gives it at the corner."""
@@ -372,14 +390,14 @@ class Blocks:
         return found
 
 
-def gate_admittance(passive, bias, capacitance, vtune, amplitude, frequency_hz):
+def gate_admittance(passive, bias, capacitance, conductance, vtune, amplitude, frequency_hz):
     """Tank admittance of the gate network and varactors at a differential amplitude, as the model takes it."""
     omega = 2 * np.pi * frequency_hz
     coupling = complex(passive["gate_coupling"][1], omega * passive["gate_coupling"][0])
     swing = amplitude / 2
     for _ in range(20):
-        load = complex(passive["gate_shunt"][1], omega * (passive["gate_shunt"][0]
-                       + first_harmonic_capacitance(bias, capacitance, -vtune, swing) / 2))
+        load = complex(passive["gate_shunt"][1] + first_harmonic_conductance(bias, conductance, -vtune, swing, frequency_hz) / 2,
+                       omega * (passive["gate_shunt"][0] + first_harmonic_capacitance(bias, capacitance, -vtune, swing) / 2))
         swing = abs(coupling / (coupling + load)) * amplitude / 2
     return complex(passive["gate_tank"][1], omega * passive["gate_tank"][0]) + coupling * load / (coupling + load)
 
@@ -456,11 +474,14 @@ def make_parameters(folder, header, netlist_path, vdd, temperature, corner, path
         say(f"model_blocks: {part} {passive[part][0] * 1e15:.3f} fF, {passive[part][1] * 1e6:.3f} uS")
 
     # Varactor
-    capacitance = blocks.varactor("corner", temperature)
-    capacitance_temperature = blocks.varactor("temperature", temperature + temperature_step)
+    capacitance, conductance = blocks.varactor("corner", temperature)
+    capacitance_temperature, conductance_temperature = blocks.varactor("temperature", temperature + temperature_step)
     values.update({"varactor_bias_v": np.array(VARACTOR_BIASES), "varactor_capacitance_f": capacitance,
-                   "varactor_capacitance_temperature_f_per_c": (capacitance_temperature - capacitance) / temperature_step})
-    say(f"model_blocks: varactor {capacitance.min() * 1e12:.3f} to {capacitance.max() * 1e12:.3f} pF over its C-V")
+                   "varactor_capacitance_temperature_f_per_c": (capacitance_temperature - capacitance) / temperature_step,
+                   "varactor_conductance_s": conductance,
+                   "varactor_conductance_temperature_s_per_c": (conductance_temperature - conductance) / temperature_step})
+    say(f"model_blocks: varactor {capacitance.min() * 1e12:.3f} to {capacitance.max() * 1e12:.3f} pF over its C-V, "
+        f"{np.interp(-vdd / 2, VARACTOR_BIASES, conductance) * 1e3:.4f} mS at vtune = vdd/2")
 
     # Pairs from the driven core at codes 0 and 31, less the passive core's AC admittance
     # Each end code is driven at the frequency where its tank meets its loss in a first pass at the block
@@ -470,7 +491,7 @@ def make_parameters(folder, header, netlist_path, vdd, temperature, corner, path
     bias = np.array(VARACTOR_BIASES)
 
     def gate(amplitude, omega):
-        return gate_admittance(passive, bias, capacitance, vdd / 2, amplitude, omega / (2 * np.pi))
+        return gate_admittance(passive, bias, capacitance, conductance, vdd / 2, amplitude, omega / (2 * np.pi))
 
     def passive_admittance(source, code, omega):
         return (complex(source["fixed"][1], omega * source["fixed"][0]) + code * complex(source["bank_unit_on"][1], omega * source["bank_unit_on"][0])

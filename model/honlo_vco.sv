@@ -16,7 +16,7 @@ module honlo_vco #(
   output real        supply_current  // A, core
 );
   localparam int SCALARS = 49;
-  localparam int LISTS = 22;
+  localparam int LISTS = 24;
   localparam int LENGTH = 256;
   localparam int WORDS = LENGTH + 2;
   localparam real PI = 3.14159265358979;
@@ -39,6 +39,8 @@ module honlo_vco #(
   localparam int PAIR_CAPACITANCE = 4;
   localparam int SUPPLY = 12;
   localparam int PAIR_CODE0 = 16;
+  localparam int VARACTOR_LOSS = 22;
+  localparam int VARACTOR_LOSS_TEMPERATURE = 23;
 
   localparam int POINTS = 32;
   localparam int UNITS = 31;
@@ -137,6 +139,8 @@ module honlo_vco #(
     list_names[19] = "pair_conductance_code0_s";
     list_names[20] = "pair_conductance_code0_s_vdd_per_v";
     list_names[21] = "pair_conductance_code0_s_temperature_per_c";
+    list_names[22] = "varactor_conductance_s";
+    list_names[23] = "varactor_conductance_temperature_s_per_c";
   endtask
 
   function automatic int scalar_id(input string name);
@@ -279,7 +283,9 @@ module honlo_vco #(
     for (int index = 0; index < LISTS; index++) check(length[index] > 0, $sformatf("%s is missing", list_names[index]));
     for (int index = VARACTOR; index <= VARACTOR_TEMPERATURE; index++)
       check(length[index] == length[BIAS], "a varactor list differs in length from varactor_bias_v");
-    for (int index = PAIR_CAPACITANCE; index < LISTS; index++)
+    for (int index = VARACTOR_LOSS; index <= VARACTOR_LOSS_TEMPERATURE; index++)
+      check(length[index] == length[BIAS], "a varactor list differs in length from varactor_bias_v");
+    for (int index = PAIR_CAPACITANCE; index < VARACTOR_LOSS; index++)
       check(length[index] == length[PAIR_AMPLITUDE], "a pair list differs in length from pair_amplitude_v");
     check(length[BIAS] >= 3 && length[PAIR_AMPLITUDE] >= 2, "the varactor or pair tables are too short");
     check(uniform(BIAS) && uniform(PAIR_AMPLITUDE), "varactor_bias_v and pair_amplitude_v must rise in equal steps");
@@ -296,6 +302,8 @@ module honlo_vco #(
     check(part_value(GATE_COUPLING, 0) > 0.0, "gate_coupling_capacitance_f must be positive");
     for (int index = 0; index < length[BIAS]; index++)
       check(entry[VARACTOR][index] > 0.0 && entry[VARACTOR][index] < 1e-9, "a varactor capacitance is out of range");
+    for (int index = 0; index < length[BIAS]; index++)
+      check(entry[VARACTOR_LOSS][index] >= 0.0 && entry[VARACTOR_LOSS][index] < 1.0, "a varactor conductance is out of range");
     for (int index = 0; index < length[PAIR_AMPLITUDE]; index++)
       check(entry[PAIR_AMPLITUDE][index] > 0.0 && entry[PAIR_AMPLITUDE][index] < 5.0
             && entry[SUPPLY][index] > 0.0 && entry[SUPPLY][index] < 0.1, "a pair amplitude or supply current is out of range");
@@ -360,6 +368,10 @@ module honlo_vco #(
     return interpolate(BIAS, VARACTOR, bias) + interpolate(BIAS, VARACTOR_TEMPERATURE, bias) * delta_temperature;
   endfunction
 
+  function automatic real varactor_conductance(input real bias);
+    return interpolate(BIAS, VARACTOR_LOSS, bias) + interpolate(BIAS, VARACTOR_LOSS_TEMPERATURE, bias) * delta_temperature;
+  endfunction
+
   // First-harmonic capacitance of a varactor whose gate swings about vss by a peak
   function automatic real varactor_large_signal(input real swing);
     real sum;
@@ -370,6 +382,20 @@ module honlo_vco #(
       sum += varactor_capacitance(-vtune + swing * $cos(theta)) * 2.0 * $sin(theta) ** 2;
     end
     return sum / points;
+  endfunction
+
+  // First-harmonic loss of a varactor, from its G-V at the block frequency
+  // The loss is the channel's series resistance charging the gate, so it is weighted like the
+  // charging current and scaled with the square of the frequency.
+  function automatic real varactor_loss(input real swing);
+    real sum;
+    real theta;
+    sum = 0.0;
+    for (int index = 0; index < points; index++) begin
+      theta = (index + 0.5) * 2.0 * PI / points;
+      sum += varactor_conductance(-vtune + swing * $cos(theta)) * 2.0 * $sin(theta) ** 2;
+    end
+    return sum / points * (omega / (2.0 * PI * scalar[6])) ** 2;
   endfunction
 
   // Tank admittance of the gate network and varactors at a differential amplitude
@@ -390,7 +416,7 @@ module honlo_vco #(
     coupling_imag = omega * part_value(GATE_COUPLING, 0);
     swing = level / 2.0;
     for (int iteration = 0; iteration < gate_steps; iteration++) begin
-      load_real = part_value(GATE_SHUNT, 1);
+      load_real = part_value(GATE_SHUNT, 1) + varactor_loss(swing) / 2.0;
       load_imag = omega * (part_value(GATE_SHUNT, 0) + varactor_large_signal(swing) / 2.0);
       sum_real = coupling_real + load_real;
       sum_imag = coupling_imag + load_imag;

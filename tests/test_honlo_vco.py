@@ -33,8 +33,8 @@ def resistance_for(quality, code):
     return omega0 * INDUCTANCE / quality
 
 
-def parameters(resistance):
-    """A parameter file whose tank has no amplitude or frequency dependence."""
+def parameters(resistance, varactor_loss=0.0):
+    """A parameter file whose tank has no amplitude or frequency dependence, but for the varactor's loss."""
     scalars = {"vdd_v": 1.8, "temperature_c": 27, "vdd_min_v": 1.7, "vdd_max_v": 1.9, "temperature_min_c": 7,
                "temperature_max_c": 47, "block_frequency_hz": 1.8e9, "pair_frequency_code0_hz": 1.9e9,
                "pair_frequency_code31_hz": 1.6e9, "inductance_h": INDUCTANCE,
@@ -48,7 +48,8 @@ def parameters(resistance):
             scalars[f"{part}_{quantity}_vdd_per_v"] = 0
             scalars[f"{part}_{quantity}_temperature_per_c"] = 0
     lists = {"varactor_bias_v": BIASES, "varactor_capacitance_f": [VARACTOR] * len(BIASES),
-             "varactor_capacitance_temperature_f_per_c": [0] * len(BIASES), "pair_amplitude_v": AMPLITUDES}
+             "varactor_capacitance_temperature_f_per_c": [0] * len(BIASES), "varactor_conductance_s": [varactor_loss] * len(BIASES),
+             "varactor_conductance_temperature_s_per_c": [0] * len(BIASES), "pair_amplitude_v": AMPLITUDES}
     flat = {"pair_capacitance_f": PAIRS, "pair_conductance_s": None, "supply_current_a": 4e-3,
             "pair_capacitance_code0_f": PAIRS, "pair_conductance_code0_s": None}
     for name, value in flat.items():
@@ -108,6 +109,42 @@ def test_binary_bank_weights(bench):
     assert figure(output, "frequency_hz") == pytest.approx(math.sqrt(square) / (2 * math.pi), rel=1e-4)
 
 
+def pair_conductance(amplitude):
+    return -10e-3 + 12e-3 * (amplitude - AMPLITUDES[0]) / (AMPLITUDES[-1] - AMPLITUDES[0])
+
+
+def lossy_varactor_answer(resistance, code, loss):
+    """Frequency and amplitude of the known-answer tank with a varactor loss per device at the block frequency."""
+    omega = 2 * math.pi * 1.8e9
+    for _ in range(60):
+        coupling = 1j * omega * COUPLING
+        load = loss * (omega / (2 * math.pi * 1.8e9)) ** 2 / 2 + 1j * omega * (SHUNT + VARACTOR / 2)
+        gate = coupling * load / (coupling + load)
+        capacitance = FIXED + code * BANK_ON + (31 - code) * BANK_OFF + PAIRS + gate.imag / omega
+        omega = math.sqrt(1 / (INDUCTANCE * capacitance) - (resistance / INDUCTANCE) ** 2)
+    tank = gate.real + resistance / (resistance ** 2 + (omega * INDUCTANCE) ** 2)
+    slope = 12e-3 / (AMPLITUDES[-1] - AMPLITUDES[0])
+    return omega / (2 * math.pi), AMPLITUDES[0] - (tank + pair_conductance(AMPLITUDES[0])) / slope
+
+
+@pytest.mark.parametrize("code", [0, 31])
+def test_varactor_loss_lowers_the_amplitude(bench, code):
+    resistance = resistance_for(7, code)
+    status, output = run(bench, parameters(resistance), code)
+    assert status == 0, output
+    lossless = figure(output, "amplitude_v")
+    status, output = run(bench, parameters(resistance, 2e-3), code)
+    assert status == 0, output
+    frequency, amplitude = lossy_varactor_answer(resistance, code, 2e-3)
+    print(f"code {code}: amplitude {figure(output, 'amplitude_v'):.6f} V with the loss, {amplitude:.6f} V expected, "
+          f"{lossless:.6f} V without")
+
+    # The loss scales with the square of the frequency, 25% above the block frequency's at code 0
+    assert figure(output, "amplitude_v") == pytest.approx(amplitude, abs=2e-5)
+    assert figure(output, "frequency_hz") == pytest.approx(frequency, rel=1e-5)
+    assert lossless - amplitude > 0.03
+
+
 def garble(text, old, new):
     assert old in text
     return text.replace(old, new, 1)
@@ -123,6 +160,8 @@ GARBLED = {
     "twice": GOOD + "inductance_h 3e-09\n",
     "two values": garble(GOOD, "inductance_h 3e-09", "inductance_h 3e-09 1"),
     "short list": garble(GOOD, "pair_amplitude_v 0.6 ", "pair_amplitude_v "),
+    "short loss list": garble(GOOD, "varactor_conductance_s 0.0 ", "varactor_conductance_s "),
+    "negative loss": garble(GOOD, "varactor_conductance_s 0.0 ", "varactor_conductance_s -1e-3 "),
     "no value": GOOD + "inductance_h\n",
     "out of range": garble(GOOD, "inductance_h 3e-09", "inductance_h -3e-09"),
     "truncated": GOOD[: len(GOOD) // 2],

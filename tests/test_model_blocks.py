@@ -8,7 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from model_blocks import (LISTS, SCALARS, CoreParts, MeasureError, admittance, element_nets, first_harmonic,  # noqa: E402
-                          first_harmonic_capacitance, read_results, step_toward_typical, write_parameters)
+                          first_harmonic_capacitance, first_harmonic_conductance, gate_admittance, read_results,
+                          step_toward_typical, write_parameters)
 
 CASES = Path(__file__).resolve().parent / "cases"
 F0 = 1.8e9
@@ -72,6 +73,42 @@ def test_first_harmonic_capacitance_rejects_bad_tables():
         first_harmonic_capacitance(bias[::-1], np.ones(bias.shape), 0.0, 1.0)
     with pytest.raises(MeasureError):
         first_harmonic_capacitance(bias, np.ones(80), 0.0, 1.0)
+
+
+def test_first_harmonic_conductance_known_answers():
+    bias = np.linspace(-2, 2, 81)
+    flat = np.full(bias.shape, 1e-3)
+    assert first_harmonic_conductance(bias, flat, 0.0, 1.0, 1.8e9) == pytest.approx(1e-3, rel=1e-9)
+    assert first_harmonic_conductance(bias, flat, 0.0, 1.0, 3.6e9) == pytest.approx(4e-3, rel=1e-9)
+
+    # A step of loss reads its local side under a small swing and the mean of both under a large one
+    step = np.where(bias < 0, 1e-4, 2e-3)
+    assert first_harmonic_conductance(bias, step, -1.0, 0.2, 1.8e9) == pytest.approx(1e-4, rel=1e-9)
+    assert first_harmonic_conductance(bias, step, 1.0, 0.2, 1.8e9) == pytest.approx(2e-3, rel=1e-9)
+    assert first_harmonic_conductance(bias, step, 0.0, 1.5, 1.8e9) == pytest.approx(1.05e-3, rel=0.02)
+
+
+def test_first_harmonic_conductance_rejects_bad_input():
+    bias = np.linspace(-2, 2, 81)
+    with pytest.raises(MeasureError):
+        first_harmonic_conductance(bias, np.full(bias.shape, -1e-3), 0.0, 1.0, 1.8e9)
+    with pytest.raises(MeasureError):
+        first_harmonic_conductance(bias, np.full(bias.shape, 1e-3), 0.0, 1.0, 0.0)
+    with pytest.raises(MeasureError):
+        first_harmonic_conductance(bias, np.full(80, 1e-3), 0.0, 1.0, 1.8e9)
+
+
+def test_gate_admittance_with_a_lossy_varactor():
+    bias = np.linspace(-2.4, 0.6, 121)
+    passive = {"gate_coupling": (2e-12, 0.0), "gate_shunt": (0.1e-12, 0.0), "gate_tank": (0.0, 0.0)}
+    omega = 2 * np.pi * 1.8e9
+    result = gate_admittance(passive, bias, np.full(bias.shape, 1e-12), np.full(bias.shape, 2e-3), 0.9, 1.4, 1.8e9)
+
+    # Series coupling into a load of half a varactor's loss and capacitance
+    loss, load, coupling = 1e-3, omega * 0.6e-12, omega * 2e-12
+    denominator = loss ** 2 + (load + coupling) ** 2
+    assert result.real == pytest.approx(loss * coupling ** 2 / denominator, rel=1e-9)
+    assert result.imag == pytest.approx(coupling * (loss ** 2 + load * (load + coupling)) / denominator, rel=1e-9)
 
 
 def test_read_results():
