@@ -981,7 +981,7 @@ The real-number model (``model/honlo_vco.sv``) gives the frequency, the fundamen
 
 * The bank uses its designed weights of 1, 2, 4, 8 and 16 units, with a unit's on and off admittance from AC of the core at codes 31 and 0 and without its bank.
 * The fixed part is the passive core without its bank, from AC. It holds the fixed MIM, the extracted wiring, the buffer's load and the bank's bias network.
-* The varactors' C-V comes from AC and is turned into the first-harmonic capacitance at the gate's swing, (1/π)∫C(a cos θ - vtune) sin²θ dθ. The gate network is a lumped π from a two-port AC, and the gate's mean sits at vss, because its resistor to vss carries no mean current.
+* The varactors' C-V and G-V come from AC at 1.8 GHz and are turned into the first-harmonic capacitance and conductance at the gate's swing, (1/π)∫C(a cos θ - vtune) sin²θ dθ and the same for G. The conductance is scaled with the square of the frequency, because the varactor's loss is its channel resistance in series with its charge. The gate network is a lumped π from a two-port AC, and the gate's mean sits at vss, because its resistor to vss carries no mean current.
 * The pairs come from the core without its varactor network, driven by a sine at each amplitude at codes 0 and 31, less the same core's AC admittance. Each end code is driven at the frequency where its tank meets its loss, found in a first pass at 1.8 GHz. Between those codes the pairs are taken by the share of units that are on.
 * The amplitude is found where the tank's conductance, the inductor's r/(r² + ω²L²) included, is met by the pairs' negative conductance.
 * The inductor's series loss is the kit's resistor at the corner, and the model solves the lossy tank, ω² = 1/(LC) - (r/L)², which is ω0 sqrt(1 - 1/Q²).
@@ -991,7 +991,7 @@ The amplitude output is the fundamental's, not the waveform's peak. At tt and co
 
 You run the model bench with ``signoff sim signoff/honlo.toml model --corner CORNER``. It runs the free-running extracted core with its inductor and tank load at all 32 codes at vtune = vdd/2, with a 4 ps maximum step, and counts whole cycles from 30 to 60 ns. Halving the step moved f(16) by 0.010 to 0.017%, under the 0.02% that a frequency figure may carry. The model's pushing is printed from two copies with 200 µA added to and taken from the tail.
 
-.. list-table:: Model bench on the extracted core, runs of commit 04cd79e (the model in its present form)
+.. list-table:: Model bench on the extracted core, runs of commit 951945e (the model in its present form)
    :header-rows: 1
 
    * - Corner
@@ -1000,35 +1000,77 @@ You run the model bench with ``signoff sim signoff/honlo.toml model --corner COR
      - Initial error (%)
      - Pushing (MHz/mA)
    * - tt
-     - 0.4945, 7
-     - 0.2484
-     - 5.3689
-     - -29.27
+     - 0.2783, 31 (model low)
+     - 0.0754
+     - 5.1210
+     - -29.83
    * - ss_hot
-     - 0.4056, 1
-     - 0.2688
-     - 6.2717
-     - -16.13
+     - 0.3858, 26
+     - 0.0864
+     - 6.1801
+     - -16.24
    * - ss_cold
-     - 1.4635, 7
-     - 0.0860
-     - 3.8987
-     - -25.32
+     - 0.7754, 7 (model low), not met
+     - 0.2316
+     - 3.3276
+     - -27.25
    * - ff_cold
-     - 0.4906, 10
-     - 0.0375
-     - 5.4968
-     - -18.15
+     - 0.8466, 10 (model high), not met
+     - 0.2569
+     - 5.2056
+     - -18.67
 
-Each corner took about 9.3 minutes on one thread with three corners side by side, about 5 minutes of it in the block simulations. The model's pushing at tt (-29.3 MHz/mA at code 16) is below the -40.1 MHz/mA that the phase_noise bench prints on the extracted core at code 8. The free-running frequency still rose about 0.02% per 15 ns at 60 ns at tt, so the transistor figures may read up to about 0.015% low, an estimate from one code.
+The runs are ``signoff sim signoff/honlo.toml model --corner CORNER`` on commit 951945e, four corners side by side (build/runs/model_CORNER), and each took about 10 minutes on one thread, about 5 minutes of it in the block simulations. The model's pushing at tt (-29.8 MHz/mA at code 16) is below the -40.1 MHz/mA that the phase_noise bench prints on the extracted core at code 8. The free-running frequency still rose about 0.02% per 15 ns at 60 ns at tt, so the transistor figures may read up to about 0.015% low, an estimate from one code.
 
-The agreement row is met at tt, ss_hot and ff_cold, with less than 0.01% to spare at tt and ff_cold, and missed at ss_cold. Three attempts are recorded:
+The agreement row is met at tt and ss_hot and missed at ss_cold, where the model reads 0.40 to 0.78% low across the codes, and at ff_cold, where it reads up to 0.85% high. Four attempts are recorded:
 
 1. The pairs were driven by a sine at 1.8 GHz at code 31, with the common mode held by 20 pF, and the off units took their large-signal value from a drive at code 0 (commit c565c63). Agreement was 0.887% at tt (code 0, model high) and 0.976% at ss_hot (code 31, model low). At code 0 at tt the free-running waveform carries a 6.6% third harmonic, because the swing nears the supply.
 2. The third and fifth harmonics that the inductor and the varactor network return were found by Newton passes with a free common mode. The harmonic currents did not converge in three passes, and against the first attempt's transistor frequencies the model read 0.959% low at tt and code 1. This form was not committed.
-3. Each end code was driven at its own frequency with a free common mode, and the pairs were taken between codes 0 and 31 (commit 04cd79e, the present model). The row was met at tt, ss_hot and ff_cold and missed at ss_cold, where the model reads 0.8 to 1.3% low across the codes.
+3. Each end code was driven at its own frequency with a free common mode, and the pairs were taken between codes 0 and 31 (commit 04cd79e). The row was met at tt (0.4945%), ss_hot (0.4056%) and ff_cold (0.4906%) and missed at ss_cold (1.4635% at code 7), where the model read 0.8 to 1.3% low across the codes.
 
-A driven transient of the varactor network at ss_cold showed 480 µS of loss against the model's 110 µS (204 to 279 against 93 µS at tt), because the model leaves out the varactor's own conductance. By estimate that accounts for about 0.5% of the ss_cold error, and the rest is not explained yet. Adding it would raise the model's frequency at every corner, where ff_cold already reads 0.49% high. The row stands in ``signoff/pending`` with its best figure.
+4. The model's parts were set one by one against block simulations of the extracted core at code 7, each driven at the free-running core's frequency and fundamental amplitude. These runs only located the errors, and no parameter was taken from them.
+
+   .. list-table:: Fundamental admittance at code 7 in the diagnostic runs, C (fF) and G (µS)
+      :header-rows: 1
+
+      * - Block
+        - ss_cold
+        - tt
+        - ff_cold
+      * - Whole core, sine drive
+        - 2330.5, -2581
+        - 2508.0, -2738
+        - 2582.4, -1050
+      * - Core without its varactor network, sine drive
+        - 1686.9, -3137
+        - 1764.6, -3013
+        - 1887.5, -1628
+      * - Varactor network alone, sine drive
+        - 686.1, +509
+        - 778.4, +262
+        - 722.9, +318
+      * - Whole core less its two parts
+        - -42.5, +47
+        - -35.0, +13
+        - -28.0, +260
+      * - Gate network in the model of attempt 3
+        - 697.0, +108
+        - 789.1, +92
+        - not run
+      * - Gate network with the G-V
+        - 697.4, +479
+        - 789.2, +240
+        - 734.6, +288
+      * - What the inductor needs at that frequency
+        - 2344.9, -2660
+        - 2531.9, -2874
+        - 2608, -1623
+
+   Three errors made up the ss_cold miss of attempt 3. The varactor's own loss was missing (AC puts it at 1.35 mS a varactor at ss_cold against 0.45 mS at tt), so the model's amplitude read up to 0.075 V high at ss_cold and its pairs' capacitance with it. The varactor network loads the common mode at twice the frequency, which takes 28 to 43 fF off the pairs' capacitance in the whole core, and the pairs were driven without it. The third harmonic that the tank returns adds 15 to 26 fF and makes the conductance more negative. At tt the last two nearly cancelled.
+
+   The varactor's G-V (commit 951945e, the present model) gave the table above. Three further forms were run and not kept. Taking the bank's units from AC at every code read up to 1.03% low at ss_cold, because the bank at rest bows by about half a unit at mid codes, which the oscillating core does not show, and the bits alone add up to 32.5 to 33 units, not 31, because they share the switches' bias rail. Driving the whole core, varactor network and inductor in place, through a trap at the third harmonic in each drive leg met the row at tt (0.4294%), ss_hot (0.3964%) and ss_cold (0.3412%), missed it at ff_cold (1.0276% at code 10, model high), and doubled the block simulations to about 15 minutes a corner, which the model and first_decisions benches both run in CI. A second trap at the fifth harmonic gave 0.9547% at ff_cold. At ff_cold the swing nears the supply and the third harmonic is 8% of the fundamental, and no form of the pairs' block tried here follows it within 0.5%.
+
+The present model has the best worst-corner figure of the four attempts, 0.8466% at ff_cold, against 1.4635% for attempt 3 and 1.0276% for the trap form. The row stands in ``signoff/pending`` with that figure.
 
 Planted fault of the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

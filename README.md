@@ -36,7 +36,7 @@ The datasheet, `doc/datasheet.rst`, gives every row of the specification at ever
 | fine_tuning (%) | at least 2 | 2.31 | ss_cold | extracted core |
 | first_decisions, match with the model | 1 | 1 at every corner | | extracted core and model |
 | first_decisions_time (µs) | at most 2 | 1.226 | every corner | extracted core |
-| calibration, error from 1.8 GHz (%) | at most 0.8 | 0.130 (code 8) | tt | whole circuit on transistors |
+| calibration, error from 1.8 GHz (%) | at most 0.8 | 0.108 (code 8) | tt | whole circuit on transistors |
 | power (mW) | at most 14 | 8.37 | tt | extracted core |
 | residual_error (%) | at most 0.8 | 0.269 | ss_hot | model |
 | model_agreement (%) | at most 0.5 | 1.464, not met | ss_cold | model against extracted core |
@@ -51,7 +51,7 @@ The drawn core passes DRC and LVS in `signoff/honlo_core.toml`. The table that `
 
 The project needs the `signoff` command installed on the machine, with ngspice 45, Verilator, Icarus Verilog, Magic, netgen, KLayout, OpenROAD-flow-scripts in `$FLOW_HOME` and the sky130A kit in `$PDK_ROOT`. `signoff` is the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Run the main job, the whole-circuit calibration at typical on transistors with the logic in the loop. It installs the Python packages and builds the logic on first use, prints each decision as the logic makes it (the reference cycle after en, the count of the window and the new code), and ends with the code found and its error from 1.8 GHz. It takes about 70 minutes on one thread:
+Run the main job, the whole-circuit calibration at typical on transistors with the logic in the loop. It installs the Python packages and builds the logic on first use, prints each decision as the logic makes it (the reference cycle after en, the count of the window and the new code), and ends with the code found and its error from 1.8 GHz. It takes about 45 minutes on one thread:
 
 ```
 make calibrate
@@ -61,7 +61,7 @@ make calibrate
 decision 1 cycle 28 count 43 code 8
 decision 2 cycle 50 count 45 code 4
 decision 3 cycle 88 count 93 code 7
-decision 4 cycle 158 count 182 code 9
+decision 4 cycle 158 count 181 code 9
 decision 5 cycle 228 count 179 code 8
 decision 6 cycle 394 count 450 code 9
 decision final cycle 560 count 447 code 8 done 1 fail 0
