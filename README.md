@@ -38,8 +38,8 @@ The datasheet, `doc/datasheet.rst`, gives every row of the specification at ever
 | first_decisions_time (µs) | at most 2 | 1.226 | every corner | extracted core |
 | calibration, error from 1.8 GHz (%) | at most 0.8 | 0.108 (code 8) | tt | whole circuit on transistors |
 | power (mW) | at most 14 | 8.37 | tt | extracted core |
-| residual_error (%) | at most 0.8 | 0.269 | ss_hot | model |
-| model_agreement (%) | at most 0.5 | 1.464, not met | ss_cold | model against extracted core |
+| residual_error (%) | at most 0.8 | 0.257 | ff_cold | model |
+| model_agreement (%) | at most 0.5 | 0.847, not met | ff_cold | model against extracted core |
 | bank_steps, largest departure from the mean step (steps) | at most 0.5 | 0.356 (code 8) | tt | extracted bank |
 | logic_bench, failures | 0 | 0 | | model and logic |
 | logic_reset, unknown outputs | 0 | 0 | | logic |
