@@ -128,7 +128,7 @@ done rises 560 reference cycles (14 µs) after en, whatever the VCO does, becaus
 Results
 -------
 
-Every row of the specification is listed at every corner that it judges, with the netlist and the run that gave it. A dash marks a corner that the row does not judge. The runs named by a command or a build folder were made with this release's circuits and layout on the commits from 96d2db2 to e7b2978, in which those rows' benches did not change. The CI run is ``.ci/run`` in a fresh clone of commit 35056e8, whose circuits, layout and benches for the rows that cite it are those of this release. Every transistor figure comes from the extracted core.
+Every row of the specification is listed at every corner that it judges, with the netlist and the bench that gave it. A dash marks a corner that the row does not judge. Every figure in the table was printed by one CI run, ``.ci/run`` in a fresh clone of commit 6892b7a with an empty HOME on 8 cores, which ran each row at each of its corners. Every transistor figure comes from the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -147,14 +147,14 @@ Every row of the specification is listed at every corner that it judges, with th
      - 0.809
      - 1.156
      - 1.618
-     - extracted core with the buffer load, bench startup, CI run of 35056e8
+     - extracted core with the buffer load, bench startup
    * - phase_noise, estimate at 1 MHz (dBc/Hz)
      - at most -112
      - -114.22
      - -116.77
      - -118.06
      - -113.95
-     - extracted core at the calibrated code (8, 8, 12, 6), bench phase_noise, ``signoff sim ... phase_noise``
+     - extracted core at the calibrated code (8, 8, 12, 6), bench phase_noise
    * - phase_noise_typical, stretch (dBc/Hz)
      - at most -118
      - -114.22, not met
@@ -168,14 +168,14 @@ Every row of the specification is listed at every corner that it judges, with th
      - 3.18
      - 2.31
      - 3.93
-     - extracted core, bench tuning, ``signoff sim ... tuning`` (build/runs/tuning)
+     - extracted core, bench tuning
    * - first_decisions, match with the model
      - 1
      - 1
      - 1
      - 1
      - 1
-     - extracted core with the logic, and the model from its own block simulations, bench first_decisions (build/runs/first_decisions)
+     - extracted core with the logic, and the model from its own block simulations, bench first_decisions
    * - first_decisions_time (µs)
      - at most 2
      - 1.226
@@ -185,38 +185,38 @@ Every row of the specification is listed at every corner that it judges, with th
      - as above
    * - calibration, error from 1.8 GHz (%)
      - at most 0.8
-     - 0.130 (code 8, 1.7976 GHz)
+     - 0.108 (code 8, 1.7981 GHz)
      - -
      - -
      - -
-     - whole circuit on transistors, bench calibration, ``make calibrate`` (build/calibrate)
+     - whole circuit on transistors, bench calibration at the default charge tolerance and a 6 ps cap, which read 0.022% higher than the fixture's tolerance (see the design notes)
    * - power (mW)
      - at most 14
      - 8.37
      - -
      - -
      - -
-     - extracted core, buffer and divider, bench power, CI run of 35056e8
+     - extracted core, buffer and divider, bench power
    * - residual_error, after calibration on the model (%)
      - at most 0.8
-     - 0.248
-     - 0.269
+     - 0.075
      - 0.086
-     - 0.038
-     - model, bench model, runs of commit 04cd79e
+     - 0.232
+     - 0.257
+     - model, bench model
    * - initial_error, code 16 on the model, printed (%)
      - none
-     - 5.37
-     - 6.27
-     - 3.90
-     - 5.50
+     - 5.12
+     - 6.18
+     - 3.33
+     - 5.21
      - as above
    * - model_agreement, largest error over the codes (%)
      - at most 0.5
-     - 0.495
-     - 0.406
-     - 1.464, not met
-     - 0.491
+     - 0.278
+     - 0.386
+     - 0.775, not met
+     - 0.847, not met
      - model against the free-running extracted core at a 4 ps step, as above
    * - logic_bench, failed checks
      - 0
@@ -224,7 +224,7 @@ Every row of the specification is listed at every corner that it judges, with th
      - -
      - -
      - -
-     - model and logic in Verilator, 1627 cases, bench logic (build/runs/logic)
+     - model and logic in Verilator, 1627 cases, bench logic
    * - logic_reset, unknown outputs
      - 0
      - 0
@@ -238,7 +238,7 @@ Every row of the specification is listed at every corner that it judges, with th
      - -
      - -
      - -
-     - sky130hd stock flow, bench flow, run of commit 7729cc7
+     - sky130hd stock flow, bench flow
    * - flow_setup_slack, slow and fast corners with a 5% derate (ns)
      - at least 0
      - 0.988
@@ -259,7 +259,7 @@ Every row of the specification is listed at every corner that it judges, with th
      - -0.072
      - -0.017
      - -0.070
-     - extracted core, bench tuning (build/runs/tuning)
+     - extracted core, bench tuning
    * - bank_trough, lowest off-switch node (V)
      - at least 0
      - 0.111
@@ -274,27 +274,34 @@ Every row of the specification is listed at every corner that it judges, with th
      - 1.683
      - 1.782
      - as above
+   * - bank_steps, largest departure of a code's step from the mean step (steps)
+     - at most 0.5
+     - 0.356
+     - 0.324
+     - 0.323
+     - 0.392
+     - extracted bank from AC at 1.8 GHz, at code 8 at every corner, bench bank_steps
    * - device_rating_mismatch, code 0, 5 samples (V)
      - at most 0
      - -
      - -
      - -
      - -0.112
-     - extracted core, bench bank_rating, CI run of 35056e8
+     - extracted core, bench bank_rating
    * - inductor_q at 1.8 GHz, printed
      - none
      - 9.96
      - 6.33
      - 9.97
      - 18.18
-     - schematic, bench inductor, CI run of 35056e8
+     - schematic, bench inductor
    * - divider_toggle (GHz)
      - at least 2.5
      - 3.6
      - 3.6
      - 3.2
      - 3.6
-     - schematic, bench div16, CI run of 35056e8
+     - schematic, bench div16
    * - divider_first_edge (VCO periods)
      - 8
      - 8
@@ -308,14 +315,14 @@ Every row of the specification is listed at every corner that it judges, with th
      - 4.35
      - 3.55
      - 4.68
-     - schematic, bench buffer, CI run of 35056e8
+     - schematic, bench buffer
 
-The phase-noise estimate is highest at ff_cold (-113.95 dBc/Hz), 1.95 dB inside the binding -112, and at typical it misses the -118 dBc/Hz stretch row by 3.8 dB. The tank place's flicker noise, mostly the nfet pair's, gives 58 to 66% of it at every corner. The model's agreement is missed at ss_cold, where the model reads 0.8 to 1.3% low, because it leaves out the varactor's own loss (see VCO model in the design notes). Both stand in ``signoff/pending``.
+The phase-noise estimate is highest at ff_cold (-113.95 dBc/Hz), 1.95 dB inside the binding -112, and at typical it misses the -118 dBc/Hz stretch row by 3.8 dB. The tank place's flicker noise, mostly the nfet pair's, gives 58 to 66% of it at every corner. The model's agreement is missed at ss_cold, where the model reads up to 0.78% low, and at ff_cold, where it reads up to 0.85% high, because its pairs are measured without the varactor network and the harmonics that the tank returns (see VCO model in the design notes). Both stand in ``signoff/pending``.
 
 Curves
 ------
 
-The plots are made by ``doc/plot_datasheet.py`` from the runs named in the table above, with ``make plots RUNS="FOLDER..."``, where each folder is the output folder of a ``signoff run`` or ``signoff sim``.
+The plots are made by ``doc/plot_datasheet.py`` with ``make plots RUNS="FOLDER..."``, where each folder is the output folder of a ``signoff run`` or ``signoff sim``. The four below come from the CI run of commit 6892b7a.
 
 .. figure:: datasheet_frequency_code.png
 
@@ -331,7 +338,7 @@ The plots are made by ``doc/plot_datasheet.py`` from the runs named in the table
 
 .. figure:: datasheet_calibration.png
 
-   Code and count of each decision against time after enable, whole circuit at typical, ``make calibrate``.
+   Code and count of each decision against time after enable, whole circuit at typical, calibration bench.
 
 .. figure:: honlo_core_layout.png
 
@@ -347,7 +354,7 @@ Supply and temperature
 
 ``make sweep-supply-temperature`` runs a full search on the model at vdd of 1.7, 1.8 and 1.9 V and at -40, 27 and 85 C, at the process and res and cap of tt, ss_hot and ff_cold (ss_cold has the process and res and cap of ss_hot, so with vdd and temp set it would repeat them). Each point makes its own parameters from block simulations of the extracted core there, so no point leans on the model's first-order terms. The table is ``build/sweep_supply_temperature.md``.
 
-Every one of the 27 searches raised done after 14 µs without fail. The largest error from 1.8 GHz was 0.416% (ss_hot at 1.8 V and 27 C), under the residual-error row's 0.8%, and the codes found ran from 4 to 11. Before the search, code 16 was 3.2 to 7.5% from 1.8 GHz. The run was ``make sweep-supply-temperature JOBS=3`` on commit e7b2978, 27 runs of about 5 minutes each on a shared machine, nearly all of it in the block simulations. Note that these are figures of the model, whose agreement with the transistors is only checked at the four corners, and is missed at ss_cold.
+Every one of the 27 searches raised done after 14 µs without fail. The largest error from 1.8 GHz was 0.416% (ss_hot at 1.8 V and 27 C), under the residual-error row's 0.8%, and the codes found ran from 4 to 11. Before the search, code 16 was 3.2 to 7.5% from 1.8 GHz. The run was ``make sweep-supply-temperature JOBS=3`` on commit e7b2978, 27 runs of about 5 minutes each on a shared machine, nearly all of it in the block simulations. Note that these are figures of the model before it carried the varactor's own loss (attempt 3 under VCO model in the design notes), and they have not been rerun with the present model. The model's agreement with the transistors is only checked at the four corners.
 
 .. list-table:: Full searches on the model, ``make sweep-supply-temperature`` (build/sweep_supply_temperature.md)
    :header-rows: 1
@@ -555,7 +562,7 @@ Phase noise over the codes
 
 ``make sweep-noise-codes`` runs the phase_noise bench at every code at tt on the extracted core. The table is ``build/sweep_noise_codes.md``.
 
-The estimate ran from -113.46 dBc/Hz (code 3, 1.865 GHz) to -117.15 dBc/Hz (code 31, 1.568 GHz), inside the binding -112 at every code, and it improves as the bank adds capacitance. The tank place's flicker noise gave 58 to 66% of it at every code, and the pushing ran from -24 to -44 MHz/mA. All 32 runs finished. The runs were the command of ``make sweep-noise-codes`` on the sources of commit 96d2db2 (the phase_noise bench has not changed since). To use idle cores, codes 28 to 31 were run in two more ``signoff sim`` calls of the same bench, their runs in the first call were stopped, and the table was made from the 32 finished runs with the target's own table script. Each code took 16 to 25 minutes on a shared machine.
+The estimate ran from -113.46 dBc/Hz (code 3, 1.865 GHz) to -117.15 dBc/Hz (code 31, 1.568 GHz), inside the binding -112 at every code, and it improves as the bank adds capacitance. The tank place's flicker noise gave 58 to 66% of it at every code, and the pushing ran from -24 to -44 MHz/mA. All 32 runs finished. The runs were the command of ``make sweep-noise-codes`` on the sources of commit 96d2db2. The phase_noise bench has since changed only in how it starts ngspice, and gave the same -114.22 dBc/Hz at tt afterwards. To use idle cores, codes 28 to 31 were run in two more ``signoff sim`` calls of the same bench, their runs in the first call were stopped, and the table was made from the 32 finished runs with the target's own table script. Each code took 16 to 25 minutes on a shared machine.
 
 .. list-table:: Phase-noise estimate at every code at tt, extracted core, ``make sweep-noise-codes`` (build/sweep_noise_codes.md)
    :header-rows: 1

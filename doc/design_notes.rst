@@ -497,7 +497,7 @@ The calibration bench therefore keeps the tolerance and solves with KLU, which c
      - 1.79653
      - 0.193
      - 253
-   * - chgtol 1e-15, KLU (adopted, CI run of commit 35056e8)
+   * - chgtol 1e-15, KLU (adopted until the attempt below, CI run of commit 35056e8)
      - 8
      - 13.976
      - 1.79765
@@ -650,6 +650,50 @@ CI stays 4 minutes under its 75-minute ceiling, misses its 30-minute aim and use
 The phase_noise bench, the largest share of the CPU, has since been halved. Each corner ran 34 minutes on a core, most of it in 64 injected transients of 100 ns at a 2 ps step, 16 phases of both signs into the tank and into the tail. By the core's symmetry the tank's ISF changes sign half a cycle later and the tail's repeats, so the bench now injects at the 8 phases of the first half cycle, mirrors them into the second, and injects once more at the first phase of the second half to print how far the drawn core is from that symmetry (``isf_mirror_tank_pct`` and ``isf_mirror_tail_pct``, in percent of each ISF's RMS). That is 36 injected transients in place of 64. At typical on the extracted core (``signoff sim signoff/honlo.toml phase_noise --corner tt``, on the sources committed as 96d2db2) the estimate was -114.22 dBc/Hz at code 8, against -114.23 with all 16 phases in the CI run of commit 35056e8, and the mirror checks gave 1.66% (tank) and 3.22% (tail). The run took 16 minutes on a machine at a load of about 4.
 
 A fresh-clone ``.ci/run`` of commit 82a0768, with the model, the logic bench, the reset test, the flow and the new faults, is over the 75-minute ceiling. Its calibration alone ran from 1.7 to 75.3 minutes after CI began (73.7 minutes against 68.7 in the run of commit 35056e8), and the spec check of signoff/honlo.toml ended OPEN with 21 of 22 rows passed, the failure being model_agreement at ss_cold, which is listed. Read from the run folders as above, every other bench had ended 48 minutes after CI began: phase_noise ran 20 minutes a corner, first_decisions 12.0 to 22.5 (its whole circuit and the model's block simulations), model 12.2 to 13.9, startup 40 samples of 1.3 to 2.1, tuning 5.8 to 6.5, the flow 6.8 and the logic bench 1.6, while honlo_core's 40 start-up samples at nice 10 ran from 1.7 to 43.9. For those 48 minutes the calibration shared the machine with up to 16 runnable processes and got about 85% of a core. signoff runs the faults after the rows, so the first_decisions fault, which reruns the whole circuit and the model, came after the calibration, and it was still running 86 minutes after CI began, when these notes were written. What would bring CI under its ceiling, none of it tried here: a fault aimed at a shorter bench that the model's weights still reveal, and the second configuration's start-up samples moved out of the calibration's way.
+
+Two of those changes were then made. The calibration runs at the default charge tolerance with a 6 ps cap (see Charge tolerance and solver), and the bank-bit fault is aimed at the bank_steps row, which takes about 12 s a corner. Running the second configuration at nice 19 was tried in the Makefile and taken back before any CI run, because its start-up samples could then wait out their 60-minute limit behind the main run's. A fresh-clone ``.ci/run`` of commit 6892b7a, with an empty HOME on 8 cores, exited 0 after 58.1 minutes and 345 CPU minutes (345.2 user and 3.7 system, from ``time``). signoff/honlo.toml ended SIGNOFF OPEN with 22 of 23 rows passed, the failure being model_agreement, which is listed, and all four faults caught in 115 s. signoff/honlo_core.toml ended SIGNOFF PASS.
+
+.. list-table:: Bench times in the CI run of commit 6892b7a, minutes after CI began
+   :header-rows: 1
+
+   * - Configuration and bench
+     - Runs
+     - Start to end (min)
+     - Wall of one run (min)
+   * - honlo, calibration
+     - 1 (tt)
+     - 1.7 to 56.2
+     - 54.5, at 224 CPU s per µs
+   * - honlo, first_decisions
+     - 4 corners
+     - 1.7 to 36.2
+     - 16.2 to 18.2
+   * - honlo, phase_noise
+     - 4 corners
+     - 1.7 to 24.6
+     - 22.7 to 22.9
+   * - honlo, startup
+     - 40 samples
+     - 19.0 to 32.6
+     - 1.2 to 1.7
+   * - honlo, tuning
+     - 4 corners
+     - 31.3 to 37.3
+     - 4.6 to 5.4
+   * - honlo, model
+     - 4 corners
+     - 32.6 to 48.3
+     - 11.9 to 12.3
+   * - honlo, flow, logic, div16 and the short benches
+     - 1 to 5 each
+     - 36.2 to 43.7
+     - 6.9, 2.3, 2.4 and under 0.3
+   * - honlo_core, DRC, LVS, extraction and 40 start-up samples at nice 10
+     - 1 each and 40
+     - 1.7 to 44.5
+     - 5.1 to 11.3 a sample
+
+The calibration is still the critical path. It ran at 224 CPU s per µs, against 179 on a machine at a load of about 4, and got about 80% of a core while both configurations had runs waiting. Once the other benches had ended at 48 minutes, it ran alone for its last 8 minutes. The faults then took 2 minutes. CI is now 17 minutes under its ceiling but still misses its 30-minute aim and the total of about 200 CPU minutes, which stay in ``signoff/pending`` as ``ci-time``. The calibration alone takes 43 CPU minutes, more than the aim, so only a shorter search on transistors or a faster solver would meet it.
 
 Layout
 ------
@@ -970,9 +1014,9 @@ The first_decisions bench is a command bench (``benches/first_decisions.py``). I
      - 1
      - 1.226
 
-The closest call is the model's second count at ss_cold, 46 against a target of 46, where the model reads low (see VCO model). The four runs shared the machine with about ten other runs, so their rates (433, 263, 370 and 584 CPU s per µs) do not compare with the CI run's.
+The closest call is the model's second count at ss_cold, 46 against a target of 46, where the model reads low (see VCO model). The table's model was that of attempt 3. The present model, with the varactor's loss, counted 43 and 45 at tt, 42 and 45 at ss_hot, 44 and 46 at ss_cold and 43 and 45 at ff_cold in the model bench's searches (build/runs/model_CORNER, commit 951945e), so it leaves the same codes at every corner. The four runs shared the machine with about ten other runs, so their rates (433, 263, 370 and 584 CPU s per µs) do not compare with the CI run's.
 
-With ``tests/faults/bank_bit3_units.patch`` applied to a clone and the core drawn and extracted again, the bench at tt (``signoff sim signoff/honlo.toml first_decisions --corner tt`` in the clone) counted 43 and then 46 on transistors, so code 8, which has lost 4 units a side, cleared the second decision's threshold and the code rose to 12. The model, which keeps the designed weights, counted 43 and 45 and went to code 4, so the bench printed match = 0 and the row failed. The fault entry reruns the row at every corner in CI.
+With ``tests/faults/bank_bit3_units.patch`` applied to a clone and the core drawn and extracted again, the bench at tt (``signoff sim signoff/honlo.toml first_decisions --corner tt`` in the clone) counted 43 and then 46 on transistors, so code 8, which has lost 4 units a side, cleared the second decision's threshold and the code rose to 12. The model, which keeps the designed weights, counted 43 and 45 and went to code 4, so the bench printed match = 0 and the row failed. The fault entry is now aimed at the bank_steps row (see Planted fault of the model).
 
 VCO model
 ---------

@@ -31,7 +31,7 @@ The plan of Honlo was reviewed before design work by reading and hand arithmetic
      - A model that computes 1/sqrt(LC) misses the lossy tank's lower resonance, 1% at ss_hot.
      - Blocks model_agreement
      - The model computes the lossy resonance from the kit's resistor at the corner.
-     - The model bench runs all 32 codes against the free-running extracted core at every corner (row model_agreement), and ``tests/test_honlo_vco.py`` checks the model's resonance against ω0 sqrt(1 - 1/Q²) at Q = 7. The row is met at tt, ss_hot and ff_cold and missed at ss_cold (1.46%), where the model leaves out the varactor's own loss. After three recorded attempts it stands in ``signoff/pending``.
+     - The model bench runs all 32 codes against the free-running extracted core at every corner (row model_agreement), and ``tests/test_honlo_vco.py`` checks the model's resonance against ω0 sqrt(1 - 1/Q²) at Q = 7. The row is met at tt and ss_hot and missed at ss_cold (0.78%, model low) and ff_cold (0.85%, model high), where the pairs' block leaves out the varactor network's load and the tank's harmonics. After four recorded attempts it stands in ``signoff/pending``.
    * - R5
      - The whole-circuit calibration transient could outrun its time limit.
      - Costs margin, a time-out fails the row

@@ -40,7 +40,7 @@ The datasheet, `doc/datasheet.rst`, gives every row of the specification at ever
 | power (mW) | at most 14 | 8.37 | tt | extracted core |
 | residual_error (%) | at most 0.8 | 0.257 | ff_cold | model |
 | model_agreement (%) | at most 0.5 | 0.847, not met | ff_cold | model against extracted core |
-| bank_steps, largest departure from the mean step (steps) | at most 0.5 | 0.356 (code 8) | tt | extracted bank |
+| bank_steps, largest departure from the mean step (steps) | at most 0.5 | 0.392 (code 8) | ff_cold | extracted bank |
 | logic_bench, failures | 0 | 0 | | model and logic |
 | logic_reset, unknown outputs | 0 | 0 | | logic |
 | flow violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 0.988, 0.201 | slow and fast Liberty | sky130hd stock flow |
