@@ -1121,7 +1121,7 @@ Planted fault of the model
 
 ``tests/faults/bank_bit3_units.patch`` gives bank bit 3 the four unit capacitors a side of bit 2 in place of its eight, in the schematic and in the drawn core alike, so LVS still matches (``signoff run signoff/honlo_core.toml --only lvs`` on a patched copy passed). Its fault entry rebuilds the layout and the extraction. The model keeps the designed binary weights, so at every code with bit 3 set the transistors run faster than the model says.
 
-Two rows see it. On the transistors code 8 clears the second decision's 1.82 GHz threshold, so the first_decisions row's code rises where the model's falls (match 0 at tt, in a run of the fault by hand, and at 3 of 4 corners in the fault run of the CI run of commit 82a0768). The bank_steps row (see Bank steps) sees the bank's capacitance fall from code 7 to code 8 and jump from code 15 to code 16. The fault entry is aimed at bank_steps, because signoff reruns a fault's whole row at every corner after the other rows, and first_decisions costs about 23 minutes there against under a minute for bank_steps. On a patched copy (``make layout extract``, then ``signoff sim signoff/honlo.toml bank_steps --corner tt``) bank_steps printed 5.36 of a mean step at code 16, against 0.36 on the drawn bank.
+Two rows see it. On the transistors code 8 clears the second decision's 1.82 GHz threshold, so the first_decisions row's code rises where the model's falls (match 0 at tt, in a run of the fault by hand, and at 3 of 4 corners in the fault run of the CI run of commit 82a0768). The bank_steps row (see Bank steps) sees the bank's capacitance fall from code 7 to code 8 and jump from code 15 to code 16. The fault entry is aimed at bank_steps, because signoff reruns a fault's whole row at every corner after the other rows, and first_decisions costs about 23 minutes there against under a minute for bank_steps. On a patched copy (``make layout extract``, then ``signoff sim signoff/honlo.toml bank_steps --corner tt``) bank_steps printed 5.36 of a mean step at code 16, against 0.36 on the drawn bank. In the CI run of commit 6892b7a the fault gave 5.31 to 5.41 at the four corners, against 0.32 to 0.39 on the drawn bank.
 
 Bank steps
 ~~~~~~~~~~
