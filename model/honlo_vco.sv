@@ -364,22 +364,19 @@ module honlo_vco #(
     return share * pair_value(PAIR_CAPACITANCE + 4 * quantity, level) + (1.0 - share) * low;
   endfunction
 
-  function automatic real varactor_capacitance(input real bias);
-    return interpolate(BIAS, VARACTOR, bias) + interpolate(BIAS, VARACTOR_TEMPERATURE, bias) * delta_temperature;
+  // Varactor table at a bias, its temperature list following it
+  function automatic real varactor_table(input int list, input real bias);
+    return interpolate(BIAS, list, bias) + interpolate(BIAS, list + 1, bias) * delta_temperature;
   endfunction
 
-  function automatic real varactor_conductance(input real bias);
-    return interpolate(BIAS, VARACTOR_LOSS, bias) + interpolate(BIAS, VARACTOR_LOSS_TEMPERATURE, bias) * delta_temperature;
-  endfunction
-
-  // First-harmonic capacitance of a varactor whose gate swings about vss by a peak
-  function automatic real varactor_large_signal(input real swing);
+  // First-harmonic value of a varactor table whose gate swings about vss by a peak
+  function automatic real varactor_large_signal(input int list, input real swing);
     real sum;
     real theta;
     sum = 0.0;
     for (int index = 0; index < points; index++) begin
       theta = (index + 0.5) * 2.0 * PI / points;
-      sum += varactor_capacitance(-vtune + swing * $cos(theta)) * 2.0 * $sin(theta) ** 2;
+      sum += varactor_table(list, -vtune + swing * $cos(theta)) * 2.0 * $sin(theta) ** 2;
     end
     return sum / points;
   endfunction
@@ -388,14 +385,7 @@ module honlo_vco #(
   // The loss is the channel's series resistance charging the gate, so it is weighted like the
   // charging current and scaled with the square of the frequency.
   function automatic real varactor_loss(input real swing);
-    real sum;
-    real theta;
-    sum = 0.0;
-    for (int index = 0; index < points; index++) begin
-      theta = (index + 0.5) * 2.0 * PI / points;
-      sum += varactor_conductance(-vtune + swing * $cos(theta)) * 2.0 * $sin(theta) ** 2;
-    end
-    return sum / points * (omega / (2.0 * PI * scalar[6])) ** 2;
+    return varactor_large_signal(VARACTOR_LOSS, swing) * (omega / (2.0 * PI * scalar[6])) ** 2;
   endfunction
 
   // Tank admittance of the gate network and varactors at a differential amplitude
@@ -417,7 +407,7 @@ module honlo_vco #(
     swing = level / 2.0;
     for (int iteration = 0; iteration < gate_steps; iteration++) begin
       load_real = part_value(GATE_SHUNT, 1) + varactor_loss(swing) / 2.0;
-      load_imag = omega * (part_value(GATE_SHUNT, 0) + varactor_large_signal(swing) / 2.0);
+      load_imag = omega * (part_value(GATE_SHUNT, 0) + varactor_large_signal(VARACTOR, swing) / 2.0);
       sum_real = coupling_real + load_real;
       sum_imag = coupling_imag + load_imag;
       ratio = $sqrt((coupling_real ** 2 + coupling_imag ** 2) / (sum_real ** 2 + sum_imag ** 2));
