@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from model_blocks import BLOCK_HZ, Blocks, MeasureError, core_nets, fixture, read_results  # noqa: E402
+from model_blocks import BLOCK_HZ, Blocks, MeasureError, read_results  # noqa: E402
 
 CODES = 32
 
@@ -39,12 +39,9 @@ def bank_deck_body(blocks, vdd, level):
     body, control = [f"vsupply vdd 0 {vdd}"], [f"ac lin 1 {BLOCK_HZ} {BLOCK_HZ}"]
     for code in range(CODES):
         name = f"bank{code}"
-        tank = (f"tp_{name}", f"tn_{name}")
-        body += [f"iref_{name} iref_{name} 0 dc 200u", f"vtune_{name} vtune_{name} 0 {vdd / 2}",
-                 f"x{name} {fixture(blocks.parts.ports, core_nets(name, code, 'vdd', tank))} model_passive",
-                 f"vp_{name} {tank[0]} 0 dc {level} ac 0.5", f"vn_{name} {tank[1]} 0 dc {level} ac 0.5 180"]
-        control += [f"let c_{name} = imag((i(vn_{name}) - i(vp_{name}))/2)/(2*pi*{BLOCK_HZ})",
-                    f"echo \"result c_{name} $&c_{name}\""]
+        lines, current = blocks.driven_tank(name, code, vdd, level, "model_passive", load=False)
+        body += lines
+        control += [f"let c_{name} = imag({current})/(2*pi*{BLOCK_HZ})", f"echo \"result c_{name} $&c_{name}\""]
     return "\n".join(body), "\n".join(control)
 
 

@@ -264,6 +264,17 @@ class Blocks:
         log = self.run("model_rest", self.deck("rest", body, control, self.temperature))
         return read_results(log, ["level"])["level"]
 
+    def driven_tank(self, name, code, vdd, level, model, load=True):
+        """A core copy at a code with its tank held at a level and driven by 1 V of differential AC;
+        returns its lines and the expression of its differential current."""
+        tank = (f"tp_{name}", f"tn_{name}")
+        lines = [f"iref_{name} iref_{name} 0 dc 200u", f"vtune_{name} vtune_{name} 0 {vdd / 2}",
+                 f"x{name} {fixture(self.parts.ports, core_nets(name, code, 'vdd', tank))} {model}"]
+        if load:
+            lines.append(f"xload_{name} vdd vdd {tank[0]} {tank[1]} model_load")
+        lines += [f"vp_{name} {tank[0]} 0 dc {level} ac 0.5", f"vn_{name} {tank[1]} 0 dc {level} ac 0.5 180"]
+        return lines, f"(i(vn_{name}) - i(vp_{name}))/2"
+
     def passive(self, tag, vdd, temperature, level):
         """Differential admittances of the passive core, the bank and the gate network from AC."""
         body = [f"vsupply vdd 0 {vdd}"]
@@ -271,12 +282,9 @@ class Blocks:
 
         # Passive core at codes 0 and 31 and without the bank
         for name, code, model in (("code0", 0, "model_passive"), ("code31", 31, "model_passive"), ("nobank", 0, "model_nobank")):
-            tank = (f"tp_{name}", f"tn_{name}")
-            body += [f"iref_{name} iref_{name} 0 dc 200u", f"vtune_{name} vtune_{name} 0 {vdd / 2}",
-                     f"x{name} {fixture(self.parts.ports, core_nets(name, code, 'vdd', tank))} {model}",
-                     f"xload_{name} vdd vdd {tank[0]} {tank[1]} model_load",
-                     f"vp_{name} {tank[0]} 0 dc {level} ac 0.5", f"vn_{name} {tank[1]} 0 dc {level} ac 0.5 180"]
-            control.append(f"let y_{name} = (i(vn_{name}) - i(vp_{name}))/2")
+            lines, current = self.driven_tank(name, code, vdd, level, model)
+            body += lines
+            control.append(f"let y_{name} = {current}")
 
         # Gate network with each port driven while the other is held
         for name, drive_tank in (("gate_tank", True), ("gate_gate", False)):
