@@ -695,6 +695,8 @@ Two of those changes were then made. The calibration runs at the default charge 
 
 The calibration is still the critical path. It ran at 224 CPU s per µs, against 179 on a machine at a load of about 4, and got about 80% of a core while both configurations had runs waiting. Once the other benches had ended at 48 minutes, it ran alone for its last 8 minutes. The faults then took 2 minutes. CI is now 17 minutes under its ceiling but still misses its 30-minute aim and the total of about 200 CPU minutes, which stay in ``signoff/pending`` as ``ci-time``. The calibration alone takes 43 CPU minutes, more than the aim, so only a shorter search on transistors or a faster solver would meet it.
 
+A second fresh-clone ``.ci/run``, of commit 5af4aab, whose only code changes share the model's varactor averaging and the bank decks' tank copies without changing a figure, exited 0 after 53.5 minutes and 331 CPU minutes with the same figures, SIGNOFF OPEN for signoff/honlo.toml (only model_agreement failing, listed) and SIGNOFF PASS for signoff/honlo_core.toml.
+
 Layout
 ------
 
