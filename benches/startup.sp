@@ -53,31 +53,23 @@ alterparam sigma = $&sigma_new
 * Start at code 16
 alterparam code = 16
 reset
-tran 10p 150n 0 10p
+tran 10p 105n 0 10p
 let differential = v(outp)-v(outn)
 meas tran high16 max differential from=100n to=105n
 meas tran low16 min differential from=100n to=105n
-meas tran high16_settled max differential from=145n to=150n
-meas tran low16_settled min differential from=145n to=150n
 let amplitude16 = (high16-low16)/2
-let settled16 = (high16_settled-low16_settled)/2
 set amplitude16 = "$&amplitude16"
 echo "amplitude_code16 = $&amplitude16"
-echo "settled_code16 = $&settled16"
 
 * Start at code 31
 alterparam code = 31
 reset
-tran 10p 150n 0 10p
+tran 10p 105n 0 10p
 let differential = v(outp)-v(outn)
 meas tran high31 max differential from=100n to=105n
 meas tran low31 min differential from=100n to=105n
-meas tran high31_settled max differential from=145n to=150n
-meas tran low31_settled min differential from=145n to=150n
 let amplitude31 = (high31-low31)/2
-let settled31 = (high31_settled-low31_settled)/2
 echo "amplitude_code31 = $&amplitude31"
-echo "settled_code31 = $&settled31"
 
 * Report the worse code
 let amplitude = $amplitude16

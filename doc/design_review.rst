@@ -26,7 +26,7 @@ The plan of Honlo was reviewed before design work by reading and hand arithmetic
      - The inductor's met5 loss rises with the res corner and with temperature, so Q falls well below 10 at ss_hot and amplitude, loop gain and phase noise lose margin.
      - Blocks startup, costs phase-noise margin
      - The sizer uses the per-corner Q that the kit's resistor gives, holds loop gain at codes 0 and 31, and sets the typical amplitude to at least 1.05 V.
-     - The inductor bench prints Q at every corner. The startup bench prints the 100 ns and settled amplitudes at codes 16 and 31. The phase-noise bench prints each source's share.
+     - The inductor bench prints Q at every corner. The startup bench prints the 100 ns amplitudes at codes 16 and 31, and the tuning bench the steady amplitudes there at every corner. The phase-noise bench prints each source's share.
    * - R4
      - A model that computes 1/sqrt(LC) misses the lossy tank's lower resonance, 1% at ss_hot.
      - Blocks model_agreement

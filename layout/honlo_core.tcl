@@ -790,22 +790,6 @@ proc varactors {} {
     pin vtune m4 -159 [expr {$yvtune - 0.5}] -158 [expr {$yvtune + 0.5}] 6
 }
 
-# Fixed tank MIMs beside the bank
-proc fixed_caps {} {
-    global W
-    foreach side {-1 1} {
-        set half [expr {$side < 0 ? "p" : "n"}]
-        set x [expr {$side * 124.0}]
-        set bb [mim fixed_$half 6.55 $x 104.0]
-        mim_top $x 6.55 104.0
-        set vx [expr {[lindex $bb 2] - 0.6}]
-        stack $vx 104.0 2 3
-        hwire m2 $vx [expr {$side * ($W - 2)}] 104.0 0.16
-        stack [expr {$side * ($W - 2)}] 104.0 2 3
-        R m5 [expr {min($x - 3, $side * 100)}] 100.0 [expr {max($x + 3, $side * 100)}] 108.0
-    }
-}
-
 # Tank buses, supply rails and the remaining pins
 proc buses {} {
     global W Ytop yvdd bank_y0
@@ -836,7 +820,6 @@ bank_bias
 settle_inverter
 tail_filter
 varactors
-fixed_caps
 buses
 
 select top cell

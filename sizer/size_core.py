@@ -13,10 +13,9 @@ SIZES = HERE / "sizes.json"
 
 BOLTZMANN = 1.380649e-23
 F_TARGET = 1.8e9
-# Place code 16 at 1.821 GHz at typical in this model. The whole circuit runs about 1% higher,
-# where f(16) clears the first search threshold (1.78 GHz) by 1% at ss_hot and f(24) stays
-# 1% below the second at ss_cold.
-F_CODE16 = 1.821e9
+# Place code 16 at 1.803 GHz at typical in this model. With the drawn core's wiring counted, the model
+# put the drawn core at 3 nH at 1.7135 GHz, where the tuning bench read 1.7082 GHz on the extraction.
+F_CODE16 = 1.803e9
 F_OFFSET = 1e6
 GAMMA_RMS = 0.7
 L_MIN_UM = 0.15
@@ -46,18 +45,21 @@ SPEC = {
     "loop_gain_corner": 1.5,
     "amplitude_tt_v": 1.05,
     "amplitude_ss_hot_v": 0.75,
-    "tail_max_a": 4.2e-3,
+    # About 11 mW at typical with the buffer and divider
+    "tail_max_a": 5.6e-3,
     "pmos_density_ua_um": (2.0, 4.0),
     "nmos_density_ua_um": (2.0, 16.0),
     "inductance_h": (2.5e-9, 3.0e-9),
-    # Varactor span as a fraction of the largest tank, both directions together.
-    # The C-V step moves by about 0.2 V over temperature, so only part of it is centred at ss_cold.
-    "varactor_span": 0.18,
+    # Varactor span as a fraction of the largest tank, both directions together. The drawn core holds
+    # 0.163 and its smallest fine-tuning span is 2.39% (ss_cold) against 2%, so 0.14 keeps the row.
+    "varactor_span": 0.14,
     "equal_gm": True,
 }
 
-# Fixed loads on each tank node: buffer input (5 fF) and the top level's wire estimate (15 fF)
-C_LOAD_SIDE = 0.02e-12
+# Fixed loads on each tank node: buffer input and the drawn core's extracted wiring (186 fF to the
+# PMOS pair's tail node, 141 fF to vss, 112 fF to the varactor gate, 68 fF to bit 4 and the rest)
+C_LOAD_SIDE = 0.005e-12
+C_WIRING_SIDE = 0.63e-12
 
 # Capacitance on each tank node that the whole circuit shows above this model at code 16
 # and typical (large-signal pair and varactor charge), added to the budget
@@ -183,7 +185,7 @@ class CoreModel:
         return monomial(0.5 * fraction, cu=1)
 
     def fixed_cap(self):
-        return (self.device_cap() + (C_LOAD_SIDE + C_EXCESS_SIDE) / 2 + monomial(VARACTOR_MID / 2, cv=1)
+        return (self.device_cap() + (C_LOAD_SIDE + C_WIRING_SIDE + C_EXCESS_SIDE) / 2 + monomial(VARACTOR_MID / 2, cv=1)
                 + 31 * self.switch_off_cap())
 
     # Losses
@@ -275,7 +277,8 @@ def report(model, point):
     parts = {
         "nfet pair": model.device_cap().value(point) - model.node_cap("tt", "pfet").value(point) / 2,
         "pfet pair": model.node_cap("tt", "pfet").value(point) / 2,
-        "buffer and wire": C_LOAD_SIDE / 2,
+        "buffer": C_LOAD_SIDE / 2,
+        "extracted wiring": C_WIRING_SIDE / 2,
         "large-signal excess": C_EXCESS_SIDE / 2,
         "varactor": VARACTOR_MID / 2 * point["cv"],
         "bank off": 31 * model.switch_off_cap().value(point),
@@ -303,7 +306,7 @@ def report(model, point):
     lines.append("Estimated f(code) in GHz at each corner")
     lines.append("  corner    " + "".join(f"{code:>8d}" for code in (0, 8, 16, 24, 31)))
     for corner in Q_CORNER:
-        fixed = (C_LOAD_SIDE + C_EXCESS_SIDE) / 2
+        fixed = (C_LOAD_SIDE + C_WIRING_SIDE + C_EXCESS_SIDE) / 2
         mim = tank - model.device_cap().value(point) - fixed
         base = model.device_cap(corner).value(point) + fixed + MIM_CORNER[corner] * mim
         shift = math.sqrt(1 - 1 / Q_CORNER[corner] ** 2)

@@ -45,11 +45,6 @@ xrgn gaten vss vss sky130_fd_pr__res_high_po_0p35 l=1.2
 xmvp vtune gatep vtune vtune sky130_fd_pr__pfet_01v8 w=1025 l=0.5 nf=205 ad=149 as=149 pd=1087 ps=1087
 xmvn vtune gaten vtune vtune sky130_fd_pr__pfet_01v8 w=1025 l=0.5 nf=205 ad=149 as=149 pd=1087 ps=1087
 
-* Fixed MIM of 91 fF a side lowers every code by about 0.4%, which evens the first two decisions'
-* clearances at ss_hot (code 16) and ss_cold (code 24)
-xcfp outp vss sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55
-xcfn outn vss sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55
-
 * Bank drivers
 * Divider of 19 equal poly units sets the bank's two rails as fractions of vdd. bias (8/19) holds an off
 * switch's nodes mid-way in the window where the swing at code 0 stays below the supply and above vss at
