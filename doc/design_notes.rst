@@ -781,7 +781,7 @@ The merge turns 334 fingers into 49 devices and drops 84 shorted dummies (64 MIM
 Wiring capacitance
 ~~~~~~~~~~~~~~~~~~
 
-The extraction holds 3660 fF of wiring. Each tank node carries about 630 fF of it: 186 fF to the PMOS pair's tail node, 141 fF to vss, 112 fF to its varactor gate in parallel with the coupling MIMs, 68 fF to bit 4's plates and 47 fF to the other tank node. The tank buses run over the pairs and the bank, and the tail node's wide met1 lies under them. That moved every code down by about 6% at typical:
+The extraction holds 3660 fF of wiring. Each tank node carries about 630 fF of it: 186 fF to the PMOS pair's tail node, 141 fF to vss, 112 fF to its varactor gate in parallel with the coupling MIMs, 68 fF to bit 4's plates and 47 fF to the other tank node. That moved every code down by about 6% at typical:
 
 .. list-table:: Tuning bench at tt, vtune = vdd/2, 10 ps step
    :header-rows: 1
@@ -891,6 +891,99 @@ With decision 2's target at 46 counts, ``signoff sim signoff/honlo.toml first_de
      - 478
 
 The second decision came 1.226 µs after en at every corner. The tail current moved by at most 1.35% between the two windows (ff_cold), with the tail gate 1.0 mV lower. At the pushing that phase_noise prints (about -25 to -40 MHz/mA), 1% of the tail moves the frequency by about 0.1%. These runs are 1.5 to 2 times slower than the schematic before the tail filter (194, 161, 187 and 311 CPU s per µs in the table below), mostly because of the charge tolerance that came with the filter (see Charge tolerance and solver), so the bench's time limit is 40 minutes.
+
+Tank re-budget
+~~~~~~~~~~~~~~
+
+The first drawn core left 1.8 GHz at code 8 at typical, so a slow tank ran out of bank. The tank is now budgeted with the extracted wiring as a known term, and the bank is centred with the inductor, which lies outside the drawn core.
+
+Where the wiring sits
+    The 186 fF from each tank node to the PMOS pair's tail node lies inside the PMOS pair's own rows. A copy of the layout script that draws only the two PMOS rows, flattened and extracted in Magic with ``ext2spice cthresh 0`` (folder /tmp/pfetonly), gave 92.6 fF from each of outp and outn to the pair's n-well, which is tied to the tail, in each row, so 185 fF a node. It is the gate poly and the drain strips over the n-well. The tank buses run at 50 to 60 um from the axis, 15 um clear of the tail mirror's row and 30 um clear of the PMOS rows, and no tail metal lies under them, so rerouting the buses would not move this term. Only a smaller PMOS pair or one drawn with less poly over its well would.
+
+The fixed MIM
+    The 91 fF a side of fixed MIM evened the first two decisions' clearances on the off-centre bank. With the bank centred, both decisions clear their thresholds by more than 1% without it, so it is dropped from the schematic and the layout.
+
+The sizer
+    ``make sizer`` now carries the drawn core's wiring, 630 fF a tank node, as a fixed capacitance, lets the tail take up to 5.6 mA (about 11 mW at typical with the buffer and divider), and keeps the inductance free from 2.5 to 3 nH at Q = 10 (its series resistance scales with it). With the wiring counted, its model put the drawn core at 3 nH at 1.7135 GHz, where the tuning bench read 1.7082 GHz on the extraction, so code 16 is placed at 1.803 GHz in the model. The sizer's varactor span, a budget of its own, went from 0.18 to 0.14 of the largest tank. The drawn core holds 0.163, and its smallest fine-tuning span is 2.39% (ss_cold) against the 2% row, so 0.14 still keeps that row. At 0.18 no inductance from 2.5 to 3 nH was feasible with the wiring counted.
+
+.. list-table:: The sizer's point with the wiring counted, against the drawn core
+   :header-rows: 1
+
+   * - Quantity
+     - Sizer
+     - Drawn core
+   * - Inductance (nH)
+     - 2.50, at its lower bound
+     - 2.77
+   * - Tail current (mA)
+     - 4.82
+     - 4.2
+   * - nfet pair, width by length (um)
+     - 157 by 0.157
+     - 130 by 0.15
+   * - pfet pair width (um)
+     - 1059
+     - 925
+   * - Bank unit, differential step (fF)
+     - 114
+     - 93
+   * - Varactor, largest capacitance (pF)
+     - 3.93
+     - 4.13
+   * - Estimate at 1 MHz, typical (dBc/Hz)
+     - -120.9 (sizer's own estimate)
+     - -114.22 (phase_noise, extracted, CI run of commit 6892b7a)
+
+The capacitance that the lower inductance returns goes to the bank, which the specification asks to cover about ±12%, and to the varactor. The sizer leaves the nfet pair's channel at 0.157 um, so the longer channel of the stretch row's third attempt (see Sizer flicker term) does not fit the budget once the wiring is counted. The drawn core has not been redrawn to the sizer's point. Its bank covers about ±10% at typical (f(0) 2.016 GHz and f(31) 1.645 GHz), which is enough for the ±8% reach. The redraw stands in ``signoff/pending`` as ``tank-redraw``.
+
+The inductor
+    At 2.75 nH with the fixed MIM dropped, the tuning bench read f(16) = 1.8011 GHz at typical, 1.0% under the first decision's 1.82 GHz threshold. The inductor is therefore 2.77 nH (two halves of 1.385 nH and 172.7 um of met5 for Q = 9.96 at typical), which puts f(16) 0.3% under 1.8 GHz and 1.3% under the threshold.
+
+.. list-table:: Tuning bench on the extracted core with the 2.77 nH inductor, vtune = vdd/2, 10 ps step
+   :header-rows: 1
+
+   * - Corner
+     - f(0) (GHz)
+     - f(8) (GHz)
+     - f(16) (GHz)
+     - f(16) at 5 ps (GHz)
+     - f(24) (GHz)
+     - f(31) (GHz)
+     - Smallest span (%)
+   * - tt
+     - 2.016
+     - 1.893
+     - 1.794
+     - 1.796
+     - 1.708
+     - 1.645
+     - 3.56
+   * - ss_hot
+     - 2.030
+     - 1.887
+     - 1.771
+     - 1.772
+     - 1.670
+     - 1.596
+     - 3.24
+   * - ss_cold
+     - 2.134
+     - 1.969
+     - 1.842
+     - 1.843
+     - 1.734
+     - 1.657
+     - 2.39
+   * - ff_cold
+     - 1.991
+     - 1.875
+     - 1.784
+     - 1.786
+     - 1.706
+     - 1.650
+     - 4.15
+
+The run is ``signoff sim signoff/honlo.toml tuning inductor --corner tt,ss_cold,ff_cold,ss_hot -j 4 --out build/runs/tuning_l277``. 1.8 GHz lies 0.24% above f(16) at typical, where a step is about 0.65%. Against the 1.82 GHz threshold of 46 counts, f(16) clears by 1.3% (tt), 2.6% (ss_hot), 1.9% (ff_cold) and 1.3% upwards (ss_cold). Decision 1 then goes to code 8 at three corners and to code 24 at ss_cold, and f(8) clears 1.82 GHz by 3.0 to 4.0% and f(24) at ss_cold by 4.7%. From the bank's ends, a tank 8% slow still reaches within 0.8% of 1.8 GHz at every corner (f(0) of 1.991 GHz at ff_cold reaches 10.3%), and so does one 8% fast (f(31) of 1.657 GHz at ss_cold reaches 9.5%). The model bench prints both reaches from the search itself. Every rating figure of the run holds (largest excess over the supply -0.017 V at ss_cold), and the inductor's Q is 9.96, 6.33, 9.97 and 18.2 at tt, ss_hot, ss_cold and ff_cold.
 
 Phase noise on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
