@@ -13,9 +13,23 @@ from oscillator_measure import MeasureError, crossings  # noqa: E402
 TARGET_HZ = 1.8e9
 REFERENCE_HZ = 40e6
 DIVIDE = 16
-EARLY_TARGETS = (45, 46)
+PACKAGE = Path(__file__).resolve().parents[1] / "rtl" / "honlo_cal_pkg.sv"
 GATE_AVERAGE_S = 10e-9
 COLUMNS = ("en", "div", "run", "code4", "code3", "code2", "code1", "code0", "done", "fail", "gate", "bias", "tail")
+
+
+def early_targets(path=PACKAGE):
+    """Targets of decisions 1 and 2, read from the logic's package."""
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    text = path.read_text()
+    targets = []
+    for name in ("FIRST_TARGET", "SECOND_TARGET"):
+        found = re.findall(rf"^\s*parameter\s+int\s+{name}\s*=\s*(\d+)\s*;", text, re.MULTILINE)
+        if len(found) != 1:
+            raise MeasureError(f"{path} gives {name} {len(found)} times, not once")
+        targets.append(int(found[0]))
+    return tuple(targets)
 
 
 def load(path):
@@ -103,8 +117,9 @@ def cpu_rate(log, simulated):
     return float(match[1]) / (simulated * 1e6)
 
 
-def decisions(time, waves, vdd):
+def decisions(time, waves, vdd, targets=None):
     """Figures of the first two decisions."""
+    targets = targets or early_targets()
     half = vdd / 2
     enable = crossings(time, waves["en"], half)
     if not enable.size:
@@ -125,7 +140,7 @@ def decisions(time, waves, vdd):
         after = changes[index] + 2e-9
         codes.append(code_at(time, waves, after, half))
         figures[f"count_{index + 1}"] = count
-        figures[f"margin_{index + 1}"] = count - EARLY_TARGETS[index]
+        figures[f"margin_{index + 1}"] = count - targets[index]
         figures[f"code_{index + 1}"] = codes[-1]
         figures[f"f_ghz_{index + 1}"] = divided_frequency(time, waves, half, opening, closing) / 1e9
         # Average the gate node over 10 ns, because it carries half the tank swing
@@ -134,7 +149,7 @@ def decisions(time, waves, vdd):
 
     # Check that each step went the way its count says
     for index in range(2):
-        faster = figures[f"count_{index + 1}"] >= EARLY_TARGETS[index]
+        faster = figures[f"count_{index + 1}"] >= targets[index]
         if (codes[index + 1] > codes[index]) != faster:
             raise MeasureError(f"decision {index + 1} moved the code from {codes[index]} to {codes[index + 1]} against its count")
     return figures

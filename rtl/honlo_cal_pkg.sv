@@ -11,9 +11,11 @@ package honlo_cal_pkg;
   parameter int INITIAL_CODE     = 16;
   parameter int CODE_MAX         = 31;
   parameter int DECISIONS        = 6;
-  // Place decision 2's threshold at 1.82 GHz, because the drawn core puts code 8 within 0.1% of
-  // 1.78 GHz at ff_cold and 1.1% above it at tt, and 1.82 GHz clears both by more than 1%
-  parameter int FIRST_TARGET     = 45;
+  // Place both early thresholds at 1.82 GHz (46 counts). The re-centred tank's budget puts f(16)
+  // near 1.80, 1.78, 1.85 and 1.79 GHz at tt, ss_hot, ss_cold and ff_cold, so 1.82 GHz clears every
+  // corner by at least 1%, and f(8) or f(24) clears it by more than 3%. Recheck both targets
+  // against the extracted corner table.
+  parameter int FIRST_TARGET     = 46;
   parameter int SECOND_TARGET    = 46;
   parameter int EARLY_TARGET_MAX = 46;
   parameter int FAIL_PERCENT     = 10;

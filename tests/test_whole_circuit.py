@@ -12,6 +12,7 @@ from oscillator_measure import MeasureError  # noqa: E402
 
 VDD = 1.8
 STEP = 0.05e-9
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def square(time, frequency_hz, start=0.0):
@@ -40,15 +41,37 @@ def search(vco_hz, codes, windows, stop, done_at=None):
 
 
 def test_counts_margins_and_time_of_two_fast_decisions():
-    # 1.9 GHz counts 47 or 48 in 400 ns, above 45, so the code rises twice
+    # 1.9 GHz counts 47 or 48 in 400 ns, above the package's 46, so the code rises twice
     windows = [(300e-9, 700e-9), (850e-9, 1250e-9)]
     time, waves = search(1.9e9, [16, 24, 28], windows, 1.6e-6)
     figures = whole_circuit.decisions(time, waves, VDD)
     assert figures["count_1"] in (47, 48)
-    assert figures["margin_1"] == figures["count_1"] - 45
+    assert figures["margin_1"] == figures["count_1"] - whole_circuit.early_targets()[0]
     assert (figures["code_1"], figures["code_2"]) == (24, 28)
     assert figures["f_ghz_1"] == pytest.approx(1.9, rel=1e-3)
     assert figures["time_us"] == pytest.approx((1250e-9 + 50e-9 - 50e-9) * 1e6, abs=0.01)
+
+
+def test_early_targets_from_the_package():
+    print("whole circuit: early targets read from a package case", flush=True)
+    assert whole_circuit.early_targets(CASES / "targets_pkg.sv") == (44, 47)
+
+
+@pytest.mark.parametrize("targets", [(44, 47), (47, 44)])
+def test_margins_follow_each_decisions_target(targets):
+    print(f"whole circuit: margins against targets {targets}", flush=True)
+    windows = [(300e-9, 700e-9), (850e-9, 1250e-9)]
+    time, waves = search(1.9e9, [16, 24, 28], windows, 1.6e-6)
+    figures = whole_circuit.decisions(time, waves, VDD, targets)
+    assert figures["margin_1"] == figures["count_1"] - targets[0]
+    assert figures["margin_2"] == figures["count_2"] - targets[1]
+
+
+def test_missing_or_garbled_package_fails(tmp_path):
+    with pytest.raises(MeasureError, match="SECOND_TARGET"):
+        whole_circuit.early_targets(CASES / "targets_pkg_garbled.sv")
+    with pytest.raises(MeasureError, match="missing"):
+        whole_circuit.early_targets(tmp_path / "absent.sv")
 
 
 def test_gate_is_averaged_over_the_swing():
