@@ -127,6 +127,7 @@ def summarise(record):
         figures["worst_error_pct"] = value
         notes.append(f"worst residual error {value:.4f} % in {key}")
     figures["walk_cases_out_of_reach"] = len(walk) - len(reached)
+    figures["walk_cases_with_fail"] = sum(1 for key in walk if record["results"][key]["fail"])
     if not reached:
         failures += 1
         notes.append("no case of the walk has 1.8 GHz in the bank's reach")

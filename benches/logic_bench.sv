@@ -168,7 +168,7 @@ module honlo_logic_bench;
   int  expected_code;
   bit  expected_done;
   bit  expected_fail;
-  int  final_count;
+  int  chosen_count;
   int  windows_seen;
 
   always begin
@@ -181,6 +181,7 @@ module honlo_logic_bench;
     int      best_window;
     int      last_code;
     int      last_error;
+    int      last_count;
     int      error;
     int      read_edges;
     real     exact;
@@ -193,13 +194,14 @@ module honlo_logic_bench;
     expected_code = INITIAL_CODE;
     expected_done = 1'b0;
     expected_fail = 1'b0;
-    final_count   = -1;
+    chosen_count  = -1;
     windows_seen  = 0;
     best_code     = INITIAL_CODE;
     best_error    = -1;
     best_window   = 1;
     last_code     = INITIAL_CODE;
     last_error    = -1;
+    last_count    = -1;
 
     for (index = 1; index <= WINDOWS && en && !expected_done; index++) begin
 
@@ -242,15 +244,18 @@ module honlo_logic_bench;
         expected_fail = 1'b1;
         expected_done = 1'b1;
       end else if (index == WINDOWS) begin
-        final_count   = count;
-        expected_fail = error * 100 > TARGET_FINAL * FAIL_PERCENT;
-        if (expected_fail) expected_code = nearer ? expected_code : best_code;
-        else if (!(error * WINDOW_6 < last_error * WINDOW_FINAL)) expected_code = last_code;
+        if (error * WINDOW_6 < last_error * WINDOW_FINAL) chosen_count = count;
+        else begin
+          expected_code = last_code;
+          chosen_count  = last_count;
+        end
+        expected_fail = distance(chosen_count, TARGET_FINAL) > FAIL_COUNTS;
         expected_done = 1'b1;
       end else begin
         if (index == DECISIONS) begin
           last_code  = window_code;
           last_error = error;
+          last_count = count;
         end
         if (count >= target) expected_code = expected_code + step_of(index) > CODE_MAX ? CODE_MAX : expected_code + step_of(index);
         else                 expected_code = expected_code < step_of(index) ? 0 : expected_code - step_of(index);
@@ -344,6 +349,8 @@ module honlo_logic_bench;
     fastest   = reach[0] * (1.0 + value);
     slowest   = reach[31] * (1.0 + value);
     reachable = slowest <= TARGET_HZ && fastest >= TARGET_HZ;
+    check("fail_from_chosen_count", chosen_count > 0 && fail == (distance(chosen_count, TARGET_FINAL) > FAIL_COUNTS),
+          $sformatf("chosen count %0d, fail %b", chosen_count, fail));
     if (reachable) begin
       check("reached_without_fail", done && !fail, $sformatf("done %b fail %b", done, fail));
       check("residual_error", error_pct(divider_frequency) <= RESIDUAL_PCT,
@@ -351,8 +358,12 @@ module honlo_logic_bench;
     end else begin
       check("nearer_end", code == (slowest > TARGET_HZ ? 5'd31 : 5'd0),
             $sformatf("code %0d, reach %.4f to %.4f GHz", code, slowest * 1.0e-9, fastest * 1.0e-9));
-      check("fail_from_final_count", final_count > 0 && fail == (distance(final_count, TARGET_FINAL) * 100 > TARGET_FINAL * FAIL_PERCENT),
-            $sformatf("final count %0d, fail %b", final_count, fail));
+
+      // Expect fail beyond the residual limit
+      // Within it the end code may count 4 off or 3 off, so there fail follows the chosen count alone.
+      if (error_pct(divider_frequency) > RESIDUAL_PCT)
+        check("fail_out_of_reach", done && fail,
+              $sformatf("done %b fail %b, code %0d %.4f %% from 1.8 GHz", done, fail, code, error_pct(divider_frequency)));
     end
     $display("reach %s %0d", case_key, reachable);
     found = int'(code);

@@ -37,6 +37,9 @@ module honlo_cal
   if (START_WAIT < 2 || READ_WAIT < 1 || SETTLE_WAIT < 3) begin : wait_check
     $error("honlo_cal: START_WAIT >= 2, READ_WAIT >= 1 and SETTLE_WAIT >= 3 are required");
   end
+  if (WINDOW_6 != WINDOW_FINAL || TARGET_6 != TARGET_FINAL) begin : final_window_check
+    $error("honlo_cal: window 6 and the final window must match in length and target");
+  end
 
   // Look up decision settings
   function automatic cycles_t window_of(input logic [2:0] index);
@@ -128,6 +131,7 @@ module honlo_cal
   logic [4:0] next_code;
   logic       nearer_than_best;
   logic       nearer_than_last;
+  count_t     chosen_error;
   logic       final_fail;
 
   // No synchroniser is needed here. The divider holds div low from the end of each
@@ -149,7 +153,10 @@ module honlo_cal
                           < product_t'(best_error) * product_t'(window);
   assign nearer_than_last = product_t'(error) * product_t'(WINDOW_6)
                           < product_t'(last_error) * product_t'(WINDOW_FINAL);
-  assign final_fail = 32'(error) * 100 > 32'(TARGET_FINAL) * FAIL_PERCENT;
+
+  // Judge fail on the chosen code's count, which need not be the final window's
+  assign chosen_error = nearer_than_last ? error : last_error;
+  assign final_fail   = chosen_error > count_t'(FAIL_COUNTS);
 
   // Hold the tail filter's switch from en until the first window
   // settle follows en at once, because reset_n releases only two reference edges later and
@@ -223,8 +230,7 @@ module honlo_cal
               counter_clear_n <= 1'b0;
               state           <= FINISHED;
             end else if (decision == 3'(DECISIONS)) begin
-              if (final_fail) code <= nearer_than_best ? code : best_code;
-              else if (!nearer_than_last) code <= last_code;
+              if (!nearer_than_last) code <= last_code;
               fail            <= final_fail;
               done            <= 1'b1;
               run             <= 1'b1;

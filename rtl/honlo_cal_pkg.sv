@@ -18,7 +18,9 @@ package honlo_cal_pkg;
   parameter int FIRST_TARGET     = 46;
   parameter int SECOND_TARGET    = 46;
   parameter int EARLY_TARGET_MAX = 46;
-  parameter int FAIL_PERCENT     = 10;
+
+  // Raise fail when the chosen code's count departs from TARGET_FINAL by more than this (0.67%)
+  parameter int FAIL_COUNTS      = 3;
 
   // Windows in reference cycles
   parameter int WINDOW_1     = 16;

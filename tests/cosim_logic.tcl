@@ -53,6 +53,7 @@ foreach {line name number} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
 }
 
 # Expected figures as name, low and high
+# The first search's div stays 4.9% fast at every code, so it ends at code 31 with fail high.
 set checks {
     window1        399.0  401.0
     window2        399.0  401.0
@@ -68,7 +69,7 @@ set checks {
     decision2_us     0.0    2.0
     done_us         13.8   14.2
     final_code      30.9   31.1
-    final_fail       0.0    0.2
+    final_fail       1.6    2.0
     final_run        1.6    2.0
     reset_code      15.9   16.1
     reset_run        0.0    0.2

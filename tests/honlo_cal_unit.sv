@@ -71,10 +71,17 @@ module honlo_cal_unit;
   realtime enable_time;
   realtime code_times [0:15];
   real     windows [0:15];
+  int      counts [0:15];
+  int      div_edges;
   int      window_count;
   int      code_changes;
 
-  always @(posedge run) window_start = $realtime;
+  always @(posedge run) begin
+    window_start = $realtime;
+    div_edges    = 0;
+  end
+
+  always @(posedge div) if (run === 1'b1 && !done) div_edges++;
 
   // Record settle's edges
   realtime settle_fall;
@@ -84,7 +91,10 @@ module honlo_cal_unit;
   always @(posedge settle) settle_rises++;
 
   always @(negedge run) begin
-    if (window_count < 16) windows[window_count] = ($realtime - window_start) / REF_PERIOD_NS;
+    if (window_count < 16) begin
+      windows[window_count] = ($realtime - window_start) / REF_PERIOD_NS;
+      counts[window_count]  = div_edges;
+    end
     window_count++;
   end
 
@@ -143,9 +153,24 @@ module honlo_cal_unit;
     check({name, " keeps run high after done"}, run === 1'b1, "");
   endtask
 
+  // Search a VCO whose last two codes count near 450 and check fail against the chosen count
+  task automatic fail_rule(input string name, input real centre, input real curve_slope, input int expected_code,
+                           input int window_6_count, input int final_count, input bit expected_fail);
+    int cycles;
+    centre_ghz    = centre;
+    slope         = curve_slope;
+    divider_alive = 1'b1;
+    search(cycles);
+    check({name, " counts as planned"}, window_count == 7 && counts[5] == window_6_count && counts[6] == final_count,
+          $sformatf("%0d windows, window 6 counts %0d, final window %0d", window_count, counts[5], counts[6]));
+    check({name, expected_fail ? " raises fail" : " leaves fail low"},
+          done && fail == expected_fail && code == expected_code,
+          $sformatf("done %b fail %b code %0d, expected fail %b at code %0d", done, fail, code, expected_fail, expected_code));
+  endtask
+
   // Stop a hung test
   initial begin
-    #200_000;
+    #400_000;
     $fatal(1, "honlo_cal unit test timed out");
   end
 
@@ -212,6 +237,18 @@ module honlo_cal_unit;
     search(cycles);
     check("unreachable frequency fails at code 31", done && fail && code == 31,
           $sformatf("done %b fail %b code %0d", done, fail, code));
+
+    // Judge fail on the chosen code's count, 3 and 4 counts from 450 at either end of the bank
+    $display("fail rule");
+    fail_rule("3 counts slow", 1.59533, 0.0127, 0, 447, 447, 1'b0);
+    fail_rule("4 counts slow", 1.59319, 0.0127, 0, 446, 446, 1'b1);
+    fail_rule("3 counts fast", 1.97795, 0.0127, 31, 453, 453, 1'b0);
+    fail_rule("4 counts fast", 1.98057, 0.0127, 31, 454, 454, 1'b1);
+
+    // Keep fail low when only the final window is off
+    // Code 16 counts 450 in window 6, so decision 6 moves to code 17, whose 1% step leaves the
+    // final window 4 counts short while code 16 is chosen.
+    fail_rule("final window 4 off, chosen code on target", 1.8008, 0.02, 16, 450, 446, 1'b0);
 
     // Fail with a dead divider
     $display("dead divider");

@@ -8,17 +8,17 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from logic import BenchError, boundary_counts, parse, summarise, worst_error  # noqa: E402
 
-TARGETS = [45, 46, 90, 180, 180, 450, 450]
+TARGETS = [46, 46, 90, 180, 180, 450, 450]
 
 
-def walk_case(key, offset, error_pct, reach=1):
+def walk_case(key, offset, error_pct, reach=1, fail=0):
     """One walk case whose every window lies offset counts from its target."""
     lines = [f"case {key} spread_walk"]
     for index, target in enumerate(TARGETS, 1):
         exact = target + offset
         lines.append(f"window {key} {index} {target} {exact:.6f} {int(exact + 0.5)} 16")
     lines.append(f"reach {key} {reach}")
-    lines.append(f"result {key} checks=40 failed=0 code=16 done=1 fail=0 done_cycle=560 error_pct={error_pct:.4f}")
+    lines.append(f"result {key} checks=40 failed=0 code=16 done=1 fail={fail} done_cycle=560 error_pct={error_pct:.4f}")
     return lines
 
 
@@ -28,7 +28,7 @@ def bench_log(first_error=0.3, second_error=0.6):
     lines += walk_case("walk_+0.0100", -0.25, second_error)
     lines += ["case toggle_window_3 enable_toggle",
               "check toggle_window_3 clean_search FAIL done 1 fail 0 code 15, 16 without the toggle",
-              "window toggle_window_3 1 45 44.750000 45 16",
+              "window toggle_window_3 1 46 45.750000 46 16",
               "result toggle_window_3 checks=50 failed=1 code=15 done=1 fail=0 done_cycle=560 error_pct=0.7000",
               "end",
               "- Verilator: $finish at 23ms"]
@@ -82,10 +82,21 @@ def test_cases_out_of_reach_are_left_out_of_the_worst():
     assert figures["walk_cases_out_of_reach"] == 1
 
 
+def test_walk_cases_with_fail_are_counted():
+    print("logic bench: one walk case of three raises fail", flush=True)
+    lines = (["note bench"] + walk_case("walk_-0.0800", -0.25, 1.2, reach=0, fail=1) + walk_case("walk_-0.0790", -0.75, 0.7, reach=0)
+             + walk_case("walk_+0.0100", -0.25, 0.3) + ["case outside_-0.2500 outside_walk", "reach outside_-0.2500 0",
+             "result outside_-0.2500 checks=30 failed=0 code=0 done=1 fail=1 done_cycle=560 error_pct=18.0000", "end"])
+    figures, _ = summarise(parse(lines))
+    assert figures["walk_cases_out_of_reach"] == 2
+    assert figures["walk_cases_with_fail"] == 1
+    assert figures["failures"] == 0
+
+
 @pytest.mark.parametrize("change", [
     lambda lines: [line for line in lines if line != "end"],
     lambda lines: [line for line in lines if not line.startswith("result toggle")],
-    lambda lines: [line.replace("44.750000", "forty") for line in lines],
+    lambda lines: [line.replace("45.750000", "forty") for line in lines],
     lambda lines: [line.replace("failed=1", "failed=one") for line in lines],
     lambda lines: [line.replace("enable_toggle", "unknown_kind") for line in lines],
     lambda lines: lines[:3] + ["segmentation fault"] + lines[3:],
