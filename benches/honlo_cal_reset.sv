@@ -6,6 +6,7 @@ module honlo_cal_reset;
 
   localparam real REF_PERIOD_NS  = 25.0;
   localparam real DIV_HALF_NS    = 4.444;
+  localparam real SLOW_HALF_NS   = 4.6;
   localparam real SAMPLE_DELAY   = 1.0;
   localparam int  LOW_CYCLES     = 8;
   localparam int  MID_SEARCH     = 70;
@@ -38,15 +39,17 @@ module honlo_cal_reset;
   always #(REF_PERIOD_NS / 2.0) ref_clk = ~ref_clk;
 
   // Divider, held low while run is low
+  real div_half_ns = DIV_HALF_NS;
+
   always begin
     div = 1'b0;
     wait (run === 1'b1);
-    #(DIV_HALF_NS);
+    #(div_half_ns);
     while (run === 1'b1) begin
       div = 1'b1;
-      #(DIV_HALF_NS);
+      #(div_half_ns);
       div = 1'b0;
-      #(DIV_HALF_NS);
+      #(div_half_ns);
     end
   end
 
@@ -129,8 +132,38 @@ module honlo_cal_reset;
       $display("reset: error, done did not rise within %0d reference cycles", SEARCH_LIMIT);
       $fatal(1, "honlo_cal reset test scenario failed");
     end
-    $display("reset: done after %0d reference cycles, code %0d", cycles, code);
+    $display("reset: done after %0d reference cycles, code %0d, fail %b", cycles, code, fail);
     repeat (AFTER_DONE) @(posedge ref_clk);
+
+    // Search with the divider 3.4% slow, which must end in fail
+    $display("reset: en low, then a search with div at %.1f MHz", 500.0 / SLOW_HALF_NS);
+    en = 1'b0;
+    div_half_ns = SLOW_HALF_NS;
+    repeat (TOGGLE_CYCLES) @(posedge ref_clk);
+    #3.0;
+    en = 1'b1;
+    cycles = 0;
+    while (done !== 1'b1 && cycles < SEARCH_LIMIT) begin
+      @(posedge ref_clk);
+      cycles++;
+    end
+    if (done !== 1'b1 || fail !== 1'b1) begin
+      $display("reset: error, the slow search did not end in fail (done %b fail %b)", done, fail);
+      $fatal(1, "honlo_cal reset test scenario failed");
+    end
+    $display("reset: done after %0d reference cycles, code %0d, fail %b", cycles, code, fail);
+    repeat (AFTER_DONE) @(posedge ref_clk);
+
+    // Lower en after the failed search, which must clear fail and done at once
+    #3.0;
+    en = 1'b0;
+    #(SAMPLE_DELAY);
+    if (fail !== 1'b0 || done !== 1'b0 || run !== 1'b0 || code !== 5'd16) begin
+      $display("reset: error, en low left fail %b done %b run %b code %0d", fail, done, run, code);
+      $fatal(1, "honlo_cal reset test scenario failed");
+    end
+    $display("reset: en low clears fail");
+    repeat (LOW_CYCLES) @(posedge ref_clk);
     #(SAMPLE_DELAY + 1.0);
 
     $display("unknown_outputs = %0d", unknowns);
