@@ -91,6 +91,7 @@ module honlo_cal_reset;
   end
 
   int cycles;
+  bit cleared;
 
   initial begin
     $display("reset: en low from time zero");
@@ -155,19 +156,19 @@ module honlo_cal_reset;
     repeat (AFTER_DONE) @(posedge ref_clk);
 
     // Lower en after the failed search, which must clear fail and done at once
+    // A miss stops the test only after the figures, so that the unknown outputs are still counted.
     #3.0;
     en = 1'b0;
     #(SAMPLE_DELAY);
-    if (fail !== 1'b0 || done !== 1'b0 || run !== 1'b0 || code !== 5'd16) begin
-      $display("reset: error, en low left fail %b done %b run %b code %0d", fail, done, run, code);
-      $fatal(1, "honlo_cal reset test scenario failed");
-    end
-    $display("reset: en low clears fail");
+    cleared = fail === 1'b0 && done === 1'b0 && run === 1'b0 && code === 5'd16;
+    if (cleared) $display("reset: en low clears fail");
+    else         $display("reset: error, en low left fail %b done %b run %b code %0d", fail, done, run, code);
     repeat (LOW_CYCLES) @(posedge ref_clk);
     #(SAMPLE_DELAY + 1.0);
 
     $display("unknown_outputs = %0d", unknowns);
     $display("samples = %0d", samples);
+    if (!cleared) $fatal(1, "honlo_cal reset test scenario failed");
     $display("reset: finished");
     $finish;
   end
