@@ -15,6 +15,7 @@ from oscillator_measure import (MeasureError, NOISY, assign_places, crossings, f
 
 TARGET_HZ = 1.8e9
 OFFSET_HZ = 1e6
+CURVE_OFFSETS_HZ = (1e5, 3e5, 1e6, 3e6, 1e7)
 PHASES = 16
 MIRROR_SIGN = {"tank": -1, "tail": 1}
 FINE_PHASES = 256
@@ -235,6 +236,24 @@ def pushing(runner, code):
     return (found[0] - found[1]) / (2 * PUSH_STEP)
 
 
+def offset_curve(white, baseband):
+    """Phase noise in dBc/Hz at each offset, from white terms and the baseband terms read at that offset.
+
+    white holds (density, ISF RMS) pairs, and baseband maps each offset to its (density, ISF mean) pairs."""
+    if not white or not baseband:
+        raise MeasureError("the curve needs white terms and baseband terms at one offset at least")
+    return {offset: phase_noise_dbc(offset, list(white) + list(terms)) for offset, terms in sorted(baseband.items())}
+
+
+def curve_name(offset):
+    """Figure name of the curve at an offset, such as pn_300khz_dbc."""
+    if offset >= 1e6 and offset % 1e6 == 0:
+        return f"pn_{offset / 1e6:.0f}mhz_dbc"
+    if offset >= 1e3 and offset % 1e3 == 0:
+        return f"pn_{offset / 1e3:.0f}khz_dbc"
+    raise MeasureError(f"no figure name for an offset of {offset} Hz")
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist_path = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -330,12 +349,13 @@ def main():
     sources = [(band, densities, fine[place], white) for band, densities, place, white in plots]
 
     # Weight each device by its effective ISF
-    terms, shares = [], {}
+    terms, shares, expanded = [], {}, []
     for band, densities, place_isf, white in sources:
         for device, density in densities.items():
             rms, mean = isf_figures(place_isf, modulation.get(device))
             weight = rms if white else mean
             terms.append((density, weight))
+            expanded.append((band, device, place_isf, white))
             shares[(device, band)] = (density, density * weight ** 2)
 
     # Print the estimate and every share above 0.1%
@@ -355,6 +375,24 @@ def main():
     say(f"code = {code}")
     say(f"f_ghz = {f0 / 1e9:.5f}")
     say(f"pn_1mhz_dbc = {estimate:.2f}")
+
+    # Read the baseband densities again at each offset of the curve
+    white = [(density, isf_figures(fine[place], modulation.get(device))[0])
+             for band, densities, place, is_white in plots if is_white for device, density in densities.items()]
+    baseband = {OFFSET_HZ: [term for term, (_, _, _, is_white) in zip(terms, expanded) if not is_white]}
+    for offset in CURVE_OFFSETS_HZ:
+        if offset != OFFSET_HZ:
+            terms_here = []
+            for place in ("tank", "tail"):
+                for device, density in noise_plot(runner, code, held, offset, place).items():
+                    terms_here.append((density, isf_figures(fine[place], modulation.get(device))[1]))
+            baseband[offset] = terms_here
+    curve = offset_curve(white, baseband)
+    if abs(curve[OFFSET_HZ] - estimate) > 1e-6:
+        raise MeasureError(f"the curve gives {curve[OFFSET_HZ]:.4f} dBc/Hz at 1 MHz against the estimate's {estimate:.4f}")
+    for offset, value in curve.items():
+        if offset != OFFSET_HZ:
+            say(f"{curve_name(offset)} = {value:.2f}")
     say(f"phase_noise: an estimate from {runner.count} ngspice runs on {netlist_path}")
 
 

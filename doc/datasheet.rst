@@ -90,8 +90,8 @@ While en is low the code is 16, run is low and div is held low. When en rises th
    * - 1
      - ±8 from 16
      - 16
-     - 45
-     - 1.78 GHz
+     - 46
+     - 1.82 GHz
    * - 2
      - ±4
      - 16
@@ -123,7 +123,7 @@ While en is low the code is 16, run is low and div is held low. When en rises th
      - 450
      - 1.798 GHz
 
-done rises 560 reference cycles (14 µs) after en, whatever the VCO does, because no wait depends on div. A window that counts nothing, or a final count more than 10% from 450, raises fail with done and keeps the nearest code seen. After done, run stays high and the divider runs freely. Lowering en at any time returns the logic to its reset state.
+done rises 560 reference cycles (14 µs) after en, whatever the VCO does, because no wait depends on div. fail rises with done when the count of the chosen code (the nearer of the last two codes to 450) departs from 450 by more than 3 counts (0.67%), or when a window counts nothing, which keeps the nearest code seen. A search that ends within 0.67% of 1.8 GHz never raises fail, and one that ends more than 0.89% away always does, so a tank that the bank cannot reach ends at code 0 or 31 with fail high. After done, run stays high and the divider runs freely. Lowering en at any time returns the logic to its reset state.
 
 Results
 -------

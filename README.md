@@ -103,7 +103,7 @@ While designing, run one bench at one corner with `make BENCH CORNER=tt` (for ex
 
 | Decision | Step | Window (reference cycles) | Target count |
 |---|---|---|---|
-| 1 | 8 from 16 | 16 | 45 |
+| 1 | 8 from 16 | 16 | 46 |
 | 2 | 4 | 16 | 46 |
 | 3 | 3 | 32 | 90 |
 | 4 | 2 | 64 | 180 |
@@ -111,13 +111,13 @@ While designing, run one bench at one corner with `make BENCH CORNER=tt` (for ex
 | 6 | 1 | 160 | 450 |
 | final | choose the nearer of the last two codes | 160 | 450 |
 
-The divider's first edge comes half a division after run rises, so a count of N over 16 reference cycles stands for (N - 0.5) times 40 MHz. Decision 1's target of 45 counts sits at 1.78 GHz and decision 2's target of 46 counts at 1.82 GHz. On the extracted core code 16 clears 1.78 GHz and the code after decision 1 (8 at every corner) clears 1.82 GHz by at least 1.1% (see Wiring capacitance in `doc/design_notes.rst`).
+The divider's first edge comes half a division after run rises, so a count of N over 16 reference cycles stands for (N - 0.5) times 40 MHz, and both early targets of 46 counts sit at 1.82 GHz. On the extracted core f(16) clears 1.82 GHz by at least 1.3% at every corner, below it at tt, ss_hot and ff_cold and above it at ss_cold, and the code after decision 1 (8, or 24 at ss_cold) clears it by at least 3.0% (see Tank re-budget in `doc/design_notes.rst`).
 
 The logic's settle output is high from the moment en rises until the first window opens, and low otherwise. It closes the switch across the core's tail-filter resistor, so that the reference diode charges the 10 pF filter directly while the oscillator starts. The filter's own time constant is about 11 µs, and with the switch open its 1.1 MOhm resistor keeps the diode's noise off the tail gate.
 
 The d_cosim wrapper, `rtl/honlo_cal_cosim.sv`, counts div itself while run is high and prints each decision once the logic has read the count and set the new code, so `make calibrate` shows the search as it runs. These lines come from the wrapper, which is simulation-only, and not from the logic that the flow synthesises.
 
-A window that counts nothing, or a final count more than 10% from 450, raises fail and keeps the nearest code seen. Every wait is bounded in reference cycles. After done, run stays high and the divider runs freely. The targets of decisions 1 and 2 must never exceed 46 counts (1.82 GHz), and elaboration stops with an error if they do.
+The final code is whichever of the last two codes counted nearer to 450 in its 160-cycle window. fail rises with done when that chosen count is more than 3 counts (0.67%) from 450, which happens when the bank cannot bring the VCO within about 0.8% of 1.8 GHz, and the code is then the nearer end code. A window that counts nothing also raises fail and keeps the nearest code seen. Every wait is bounded in reference cycles. After done, run stays high and the divider runs freely. The targets of decisions 1 and 2 must never exceed 46 counts (1.82 GHz), and elaboration stops with an error if they do.
 
 ## Files
 
