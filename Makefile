@@ -8,7 +8,7 @@ BENCHES := inductor buffer div16 core_off startup tuning bank_rating phase_noise
            model logic reset flow
 CROSSINGS := ff_hot,tt_rc_high,tt_rc_low
 JOBS ?= 3
-RUNS ?= build/signoff/honlo
+RUNS ?= build/signoff/honlo build/kvco
 VDD ?= 1.8
 TEMPERATURE ?= 27
 # ss_cold has ss_hot's process and res and cap, so with vdd and temp set the two would repeat each other
@@ -19,7 +19,7 @@ NOISE_CODES := $(shell seq -s, 0 31)
 CROSSING_BENCHES := inductor buffer div16 tuning startup power
 
 .PHONY: all setup build layout extract test unit signoff pending calibrate calibrate-model sizer device-fit $(BENCHES) \
-        crossings sweep-supply-temperature sweep-noise-codes plots clean
+        crossings sweep-supply-temperature sweep-noise-codes sweep-drift kvco plots clean
 
 all: build
 
@@ -164,6 +164,20 @@ sweep-noise-codes: build extract
 	    code f_ghz amplitude_v pushing_mhz_per_ma pn_1mhz_dbc share_tank_white_pct share_tank_flicker_pct \
 	    share_tail_white_pct share_tail_flicker_pct || status=1; \
 	exit $$status
+
+# Frequency of every code at -40 and 85 C at 1.8 V for each process, and its drift per degree
+# ss_hot and ff_cold stand for the ss and ff processes, because with vdd and temp set their twins would repeat them
+sweep-drift: build extract
+	@echo "running the tuning bench at -40 and 85 C for tt, ss and ff, $(JOBS) at a time, into build/drift"
+	@$(SIGNOFF) sim $(CONFIG) tuning --corner tt,ss_hot,ff_cold --at vdd=1.8 --at temp=-40,85 -j $(JOBS) --out build/drift; \
+	status=$$?; \
+	$(PYTHON) benches/drift_table.py build/drift/spec/tuning build/drift_table.md || status=1; \
+	exit $$status
+
+# Frequency and KVCO against vtune at codes 0, 16 and 31 at the four corners, about 2 minutes a corner
+kvco: build extract
+	@echo "running the kvco bench at the four corners, $(JOBS) at a time, into build/kvco"
+	$(SIGNOFF) sim $(CONFIG) kvco --corner tt,ss_hot,ss_cold,ff_cold -j $(JOBS) --out build/kvco
 
 # Plot the datasheet's curves from the run folders of the benches
 plots: setup

@@ -6,6 +6,8 @@ These notes keep the corner table behind the bank and the first two search targe
 Corner table
 ------------
 
+This section keeps the tables of the first circuit, whose bank was placed for targets of 45 counts. The centred bank of the drawn core and the present targets of 46 counts for both early decisions are under Tank re-budget.
+
 The first two decisions count div over 16 reference cycles (400 ns). The divider leaves its held state on run's rising edge and gives its first rising edge after 8 VCO periods, half a division, so a count of N stands for a VCO frequency of (N - 0.5) times 40 MHz. A target of 45 counts therefore sits at 1.78 GHz. The targets of decisions 1 and 2 must never exceed 46 counts, so that the later steps (3, 2, 1, 1) can still reach the right code from either side.
 
 The bank is placed so that f(16) clears 1.78 GHz by at least 1% at every corner, and so does the code after decision 1. With code 16 above the threshold everywhere, decision 1 always goes to code 24, and f(24) must then stay at least 1% below 1.78 GHz. Both targets are 45 counts.

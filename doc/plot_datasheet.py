@@ -16,6 +16,10 @@ TUNING = re.compile(r"tuning: code (\d+) f ([\d.eE+-]+) GHz span [\d.eE+-]+ % at
 DECISION = re.compile(r"decision (\d+|final) cycle (\d+) count (\d+) code (\d+)")
 FIGURE = re.compile(r"^(\w+) = ([\d.eE+-]+)\s*$", re.M)
 SHARES = ("tank_white", "tank_flicker", "tail_white", "tail_flicker")
+KVCO_CODES = (0, 16, 31)
+KVCO_POINTS = 9
+OFFSETS_HZ = (1e5, 3e5, 1e6, 3e6, 1e7)
+OFFSET_NAMES = ("100khz", "300khz", "1mhz", "3mhz", "10mhz")
 
 
 class PlotError(RuntimeError):
@@ -95,6 +99,57 @@ def plot_noise(runs, folder):
     return save(figure, folder / "datasheet_phase_noise.png")
 
 
+def kvco_curve(runs, corner, code):
+    """vtune in V, frequency in GHz and KVCO between neighbouring points in MHz per V at one code."""
+    figures = dict(FIGURE.findall(read(runs, "kvco", corner, "run.log")))
+    try:
+        volts = [float(figures[f"vtune_code{code}_point{index}_v"]) for index in range(KVCO_POINTS)]
+        frequency = [float(figures[f"f_code{code}_point{index}_ghz"]) for index in range(KVCO_POINTS)]
+        slope = [float(figures[f"kvco_code{code}_step{index}_mhz_per_v"]) for index in range(KVCO_POINTS - 1)]
+    except KeyError as error:
+        raise PlotError(f"the kvco run at {corner} printed no {error}")
+    if float(figures.get("kvco_failed", 1)) != 0:
+        raise PlotError(f"the kvco run at {corner} lost oscillation at some point")
+    return volts, frequency, slope
+
+
+def plot_kvco(runs, folder):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 6), sharex=True)
+    colours = dict(zip(CORNERS, plt.rcParams["axes.prop_cycle"].by_key()["color"]))
+    for corner in CORNERS:
+        for code, style in zip(KVCO_CODES, ("-", "--", ":")):
+            volts, frequency, slope = kvco_curve(runs, corner, code)
+            middles = [(low + high) / 2 for low, high in zip(volts, volts[1:])]
+            top.plot(volts, frequency, style, marker=".", color=colours[corner], label=f"{corner}, code {code}")
+            bottom.plot(middles, slope, style, marker=".", color=colours[corner])
+    top.set_ylabel("frequency (GHz)")
+    top.set_title("Frequency and KVCO against vtune, extracted core, kvco bench")
+    top.legend(fontsize=6, ncol=2)
+    top.grid(alpha=0.3)
+    bottom.set_ylabel("KVCO (MHz/V)")
+    bottom.set_xlabel("vtune (V)")
+    bottom.grid(alpha=0.3)
+    return save(figure, folder / "datasheet_kvco.png")
+
+
+def plot_offset(runs, folder):
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for corner in CORNERS:
+        figures = dict(FIGURE.findall(read(runs, "phase_noise", corner, "command.log")))
+        names = [f"pn_{name}_dbc" for name in OFFSET_NAMES]
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise PlotError(f"the phase_noise run at {corner} printed no {', '.join(missing)}")
+        axes.semilogx(OFFSETS_HZ, [float(figures[name]) for name in names], marker="o",
+                      label=f"{corner}, code {figures.get('code', '?')}")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_title("Phase noise at the calibrated code, estimate, extracted core")
+    axes.legend()
+    axes.grid(alpha=0.3, which="both")
+    return save(figure, folder / "datasheet_phase_noise_offset.png")
+
+
 def plot_calibration(runs, folder):
     found = DECISION.findall(read(runs, "calibration", "tt", "run.log"))
     if len(found) != 7:
@@ -131,6 +186,8 @@ def main():
         plot_codes(runs, folder)
         plot_tuning(runs, folder, 16)
         plot_noise(runs, folder)
+        plot_offset(runs, folder)
+        plot_kvco(runs, folder)
         plot_calibration(runs, folder)
     except PlotError as error:
         print(f"plot_datasheet: failed: {error}", file=sys.stderr)
