@@ -699,6 +699,8 @@ The calibration is still the critical path. It ran at 224 CPU s per µs, against
 
 A second fresh-clone ``.ci/run``, of commit 5af4aab, whose only code changes share the model's varactor averaging and the bank decks' tank copies without changing a figure, exited 0 after 53.5 minutes and 331 CPU minutes with the same figures, SIGNOFF OPEN for signoff/honlo.toml (only model_agreement failing, listed) and SIGNOFF PASS for signoff/honlo_core.toml.
 
+The startup bench of ``signoff/honlo.toml`` now ends each transient at 105 ns, its last measure, in place of 150 ns, where it used to print a settled amplitude that no row reads (the tuning bench prints the steady amplitudes at codes 16 and 31 at every corner). Two samples at tt (``signoff sim signoff/honlo.toml startup --corner tt --samples 2``, the old deck in a copy of the tree beside the new one, both running at once) gave the same figures to the last digit, 1.16724 and 1.16844 V, and took 1.5 minutes a sample against 1.9 before. The phase_noise bench's eight added ``.noise`` runs for the curve against offset take about a second each.
+
 Layout
 ------
 
