@@ -336,6 +336,14 @@ The plots are made by ``doc/plot_datasheet.py`` with ``make plots RUNS="FOLDER..
 
    Share of each place and band in the phase-noise estimate at 1 MHz at the calibrated code, extracted core, phase_noise bench.
 
+.. figure:: datasheet_phase_noise_offset.png
+
+   Phase-noise estimate from 100 kHz to 10 MHz offset at the calibrated code at the four corners, extracted core, phase_noise bench. The baseband densities are read with ``.noise`` at each offset, so the 1/f^3 region and the tail filter's roll-off come from the devices themselves.
+
+.. figure:: datasheet_kvco.png
+
+   Frequency and KVCO against vtune at nine points over the vtune range at codes 0, 16 and 31 at the four corners, extracted core, kvco bench (``make kvco``).
+
 .. figure:: datasheet_calibration.png
 
    Code and count of each decision against time after enable, whole circuit at typical, calibration bench.
@@ -343,6 +351,32 @@ The plots are made by ``doc/plot_datasheet.py`` with ``make plots RUNS="FOLDER..
 .. figure:: honlo_core_layout.png
 
    The drawn core, made by ``layout/render_core.py`` from the GDS that ``make layout`` builds.
+
+You set the loop gain of a PLL around Honlo from KVCO at the calibrated code. The kvco bench runs the extracted core with its inductor and tank load for 50 ns at each point and counts 25 whole cycles after 25 ns, with a 10 ps step that reads about 0.07% low. KVCO falls toward the ends of the vtune range, where the varactor's C-V step flattens. At ss_cold the step sits highest, so KVCO at code 31 falls to 13 MHz/V at the lowest vtune. The run is ``signoff sim signoff/honlo.toml kvco --corner tt`` and ``--corner ss_hot,ss_cold,ff_cold -j 3`` on commit c1e47d2, with the 2.77 nH inductor.
+
+.. list-table:: Frequency (GHz) at vtune = vdd/2, and KVCO (MHz/V) there with its smallest and largest magnitude over the vtune range, extracted core, kvco bench
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 16
+     - Code 31
+   * - tt
+     - 2.016, -352 (144 to 368)
+     - 1.794, -261 (89 to 266)
+     - 1.645, -205 (64 to 208)
+   * - ss_hot
+     - 2.030, -360 (117 to 380)
+     - 1.771, -257 (75 to 271)
+     - 1.596, -199 (56 to 209)
+   * - ss_cold
+     - 2.134, -405 (195 to 413)
+     - 1.842, -264 (54 to 292)
+     - 1.657, -189 (13 to 226)
+   * - ff_cold
+     - 1.991, -319 (214 to 337)
+     - 1.784, -235 (151 to 239)
+     - 1.650, -190 (114 to 190)
 
 Sweeps
 ------
@@ -556,6 +590,147 @@ Every one of the 27 searches raised done after 14 µs without fail. The largest 
      - 6.4420
      - 0
 
+
+Frequency drift
+~~~~~~~~~~~~~~~
+
+``make sweep-drift`` runs the tuning bench at -40 and 85 C at vdd = 1.8 V for the tt, ss and ff processes (the corners tt, ss_hot and ff_cold with their temperature and supply overridden) and writes each code's drift per degree, taken about the mean of the two frequencies, to ``build/drift_table.md``. Every code falls as the die warms. The drift is largest at code 0 and at the ss process, where code 16 moves by 3.8% from -40 to 85 C, which the residual-error row does not cover once the part has been calibrated at one temperature. The run was ``signoff sim signoff/honlo.toml tuning --corner tt,ss_hot,ff_cold --at vdd=1.8 --at temp=-40,85 -j 3 --out build/drift`` on commit 736cb63, followed by the target's table script, all six runs finishing.
+
+.. list-table:: Drift of each code's frequency from -40 to 85 C at vdd = 1.8 V and vtune = vdd/2 (ppm/C), extracted core, ``make sweep-drift`` (build/drift_table.md)
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss
+     - ff
+   * - 0
+     - -337.4
+     - -366.1
+     - -279.2
+   * - 1
+     - -327.2
+     - -359.2
+     - -268.1
+   * - 2
+     - -316.1
+     - -352.3
+     - -256.1
+   * - 3
+     - -308.4
+     - -346.9
+     - -247.3
+   * - 4
+     - -298.6
+     - -341.5
+     - -235.9
+   * - 5
+     - -291.4
+     - -337.0
+     - -226.5
+   * - 6
+     - -284.6
+     - -332.5
+     - -219.3
+   * - 7
+     - -278.7
+     - -329.3
+     - -211.9
+   * - 8
+     - -272.0
+     - -325.5
+     - -202.8
+   * - 9
+     - -266.2
+     - -322.6
+     - -195.3
+   * - 10
+     - -260.5
+     - -319.5
+     - -187.2
+   * - 11
+     - -256.1
+     - -316.7
+     - -181.1
+   * - 12
+     - -252.1
+     - -314.6
+     - -176.1
+   * - 13
+     - -248.1
+     - -312.3
+     - -169.9
+   * - 14
+     - -244.3
+     - -310.0
+     - -164.3
+   * - 15
+     - -241.2
+     - -308.5
+     - -159.9
+   * - 16
+     - -237.6
+     - -306.8
+     - -154.5
+   * - 17
+     - -234.2
+     - -305.1
+     - -148.8
+   * - 18
+     - -231.3
+     - -304.1
+     - -143.4
+   * - 19
+     - -228.6
+     - -302.7
+     - -139.6
+   * - 20
+     - -226.0
+     - -301.7
+     - -134.4
+   * - 21
+     - -223.6
+     - -300.9
+     - -130.1
+   * - 22
+     - -221.8
+     - -300.1
+     - -126.6
+   * - 23
+     - -219.8
+     - -299.0
+     - -123.5
+   * - 24
+     - -218.1
+     - -298.9
+     - -121.0
+   * - 25
+     - -216.2
+     - -298.4
+     - -117.2
+   * - 26
+     - -214.8
+     - -298.0
+     - -113.7
+   * - 27
+     - -213.2
+     - -297.6
+     - -110.9
+   * - 28
+     - -212.1
+     - -297.8
+     - -109.0
+   * - 29
+     - -210.7
+     - -297.7
+     - -106.0
+   * - 30
+     - -209.5
+     - -297.6
+     - -103.8
+   * - 31
+     - -208.6
+     - -297.4
+     - -101.4
 
 Phase noise over the codes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
