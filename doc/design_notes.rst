@@ -1447,3 +1447,6 @@ Design failures
    * - With the tail filter, the calibration bench on the extracted core took 113 CPU minutes at typical, more than CI's 75-minute ceiling on its own.
      - The charge tolerance of 1e-15 that the whole-circuit fixture needs nearly doubles the time points, and the default tolerance reads the calibrated frequency 0.062% low.
      - The bench solves with KLU, 12% faster on the same steps. In the CI run of commit 35056e8, where it ran alone for its last 30 minutes, it took 68.5 CPU minutes, and CI took 71 minutes. The 30-minute aim and the CPU total stay open in ``signoff/pending`` as ``ci-time`` (see CI time).
+   * - On the drawn core 1.8 GHz sat at code 8 at typical, and on the model a tank 7% slow ended 1.11% off with done high and fail low.
+     - The extracted wiring, about 630 fF a tank node, lowered every code by about 6%, and fail was judged on the final window against 10% of 450.
+     - A 2.77 nH inductor centres the bank (see Tank re-budget), both early targets are 46 counts, and fail is judged on the chosen code's count against 3 counts.
