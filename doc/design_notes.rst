@@ -1030,7 +1030,7 @@ With both targets at 46 counts, ``signoff sim signoff/honlo.toml first_decisions
      - 45, 47
      - 453
 
-Against 1.82 GHz the windows clear by 1.3% (tt), 2.2% (ss_hot), 1.6% (ss_cold, upwards) and 2.0% (ff_cold) in decision 1, and by 2.9 to 4.1% in decision 2.
+Against 1.82 GHz the windows clear by 1.3% (tt), 2.2% (ss_hot), 1.6% (ss_cold, upwards) and 2.0% (ff_cold) in decision 1, and by 2.9 to 4.4% in decision 2.
 
 Phase noise on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
