@@ -2,6 +2,9 @@
 
 `timescale 1ns / 1fs
 
+// Value of a table between the located entry and the next
+`define HONLO_AT(table, index, share) (table[index] * (1.0 - (share)) + table[(index) + 1] * (share))
+
 module honlo_vco #(
   // Current added to the tail (A), which the model bench steps to print the pushing
   parameter real tail_shift = 0.0
@@ -15,43 +18,86 @@ module honlo_vco #(
   output real        amplitude,      // V, differential peak
   output real        supply_current  // A, core
 );
-  localparam int SCALARS = 49;
-  localparam int LISTS = 24;
   localparam int LENGTH = 256;
   localparam int WORDS = LENGTH + 2;
+  localparam int NAMES = 73;
+  // The first names of the table take one value each
+  localparam int SCALARS = 49;
+  localparam int POINTS = 32;
+  localparam int UNITS = 31;
   localparam real PI = 3.14159265358979;
   // Half the vtune port's range, with room for the benches' own steps
   localparam real VTUNE_REACH = 0.5;
 
-  // Parts of the tank
-  localparam int FIXED = 0;
-  localparam int BANK_ON = 1;
-  localparam int BANK_OFF = 2;
-  localparam int GATE_COUPLING = 3;
-  localparam int GATE_SHUNT = 4;
-  localparam int GATE_TANK = 5;
+  // Corner and the range of its slopes
+  real corner_vdd;
+  real corner_temperature;
+  real vdd_min;
+  real vdd_max;
+  real temperature_min;
+  real temperature_max;
+  real block_frequency;
+  real pair_frequency_code0;
+  real pair_frequency_code31;
 
-  // Lists
-  localparam int BIAS = 0;
-  localparam int VARACTOR = 1;
-  localparam int VARACTOR_TEMPERATURE = 2;
-  localparam int PAIR_AMPLITUDE = 3;
-  localparam int PAIR_CAPACITANCE = 4;
-  localparam int SUPPLY = 12;
-  localparam int PAIR_CODE0 = 16;
-  localparam int VARACTOR_LOSS = 22;
-  localparam int VARACTOR_LOSS_TEMPERATURE = 23;
+  // Inductor
+  real inductance;
+  real inductor_resistance;
+  real inductor_resistance_per_vdd;
+  real inductor_resistance_per_temperature;
 
-  localparam int POINTS = 32;
-  localparam int UNITS = 31;
+  // Passive parts, differential, each with its supply and temperature slopes
+  real fixed_capacitance, fixed_capacitance_per_vdd, fixed_capacitance_per_temperature;
+  real fixed_conductance, fixed_conductance_per_vdd, fixed_conductance_per_temperature;
+  real bank_on_capacitance, bank_on_capacitance_per_vdd, bank_on_capacitance_per_temperature;
+  real bank_on_conductance, bank_on_conductance_per_vdd, bank_on_conductance_per_temperature;
+  real bank_off_capacitance, bank_off_capacitance_per_vdd, bank_off_capacitance_per_temperature;
+  real bank_off_conductance, bank_off_conductance_per_vdd, bank_off_conductance_per_temperature;
+  real coupling_capacitance, coupling_capacitance_per_vdd, coupling_capacitance_per_temperature;
+  real coupling_conductance, coupling_conductance_per_vdd, coupling_conductance_per_temperature;
+  real shunt_capacitance, shunt_capacitance_per_vdd, shunt_capacitance_per_temperature;
+  real shunt_conductance, shunt_conductance_per_vdd, shunt_conductance_per_temperature;
+  real gate_tank_capacitance, gate_tank_capacitance_per_vdd, gate_tank_capacitance_per_temperature;
+  real gate_tank_conductance, gate_tank_conductance_per_vdd, gate_tank_conductance_per_temperature;
 
-  real scalar [0:SCALARS-1];
-  real entry [0:LISTS-1][0:LENGTH-1];
-  int  length [0:LISTS-1];
-  bit  scalar_seen [0:SCALARS-1];
-  string scalar_names [0:SCALARS-1];
-  string list_names [0:LISTS-1];
-  bit  loaded = 0;
+  // Varactor C-V and G-V against gate-to-body bias, one device
+  real varactor_bias [0:LENGTH-1];
+  real varactor_capacitance [0:LENGTH-1];
+  real varactor_capacitance_per_temperature [0:LENGTH-1];
+  real varactor_conductance [0:LENGTH-1];
+  real varactor_conductance_per_temperature [0:LENGTH-1];
+
+  // Driven pairs against amplitude, at code 31 and at code 0
+  real pair_amplitude [0:LENGTH-1];
+  real pair_capacitance [0:LENGTH-1];
+  real pair_capacitance_per_vdd [0:LENGTH-1];
+  real pair_capacitance_per_temperature [0:LENGTH-1];
+  real pair_capacitance_per_tail [0:LENGTH-1];
+  real pair_conductance [0:LENGTH-1];
+  real pair_conductance_per_vdd [0:LENGTH-1];
+  real pair_conductance_per_temperature [0:LENGTH-1];
+  real pair_conductance_per_tail [0:LENGTH-1];
+  real supply [0:LENGTH-1];
+  real supply_per_vdd [0:LENGTH-1];
+  real supply_per_temperature [0:LENGTH-1];
+  real supply_per_tail [0:LENGTH-1];
+  real pair_capacitance_code0 [0:LENGTH-1];
+  real pair_capacitance_code0_per_vdd [0:LENGTH-1];
+  real pair_capacitance_code0_per_temperature [0:LENGTH-1];
+  real pair_conductance_code0 [0:LENGTH-1];
+  real pair_conductance_code0_per_vdd [0:LENGTH-1];
+  real pair_conductance_code0_per_temperature [0:LENGTH-1];
+  int  bias_points;
+  int  amplitude_points;
+
+  // Names of the file, and those given so far with their lengths
+  string names [0:NAMES-1];
+  int    name_count;
+  string given [0:NAMES-1];
+  int    given_length [0:NAMES-1];
+  int    given_count;
+  real   staged [0:LENGTH-1];
+  bit    loaded = 0;
   string path = "";
 
   // Solver counts, set at run time so that Verilator does not unroll the nested loops
@@ -66,92 +112,38 @@ module honlo_vco #(
   real tail_current_shift;
   real omega;
 
-  // Names of the parameter file by their index
-  task automatic name_tables();
-    scalar_names[0] = "vdd_v";
-    scalar_names[1] = "temperature_c";
-    scalar_names[2] = "vdd_min_v";
-    scalar_names[3] = "vdd_max_v";
-    scalar_names[4] = "temperature_min_c";
-    scalar_names[5] = "temperature_max_c";
-    scalar_names[6] = "block_frequency_hz";
-    scalar_names[7] = "inductance_h";
-    scalar_names[8] = "inductor_resistance_ohm";
-    scalar_names[9] = "inductor_resistance_vdd_ohm_per_v";
-    scalar_names[10] = "inductor_resistance_temperature_ohm_per_c";
-    scalar_names[11] = "fixed_capacitance_f";
-    scalar_names[12] = "fixed_capacitance_f_vdd_per_v";
-    scalar_names[13] = "fixed_capacitance_f_temperature_per_c";
-    scalar_names[14] = "fixed_conductance_s";
-    scalar_names[15] = "fixed_conductance_s_vdd_per_v";
-    scalar_names[16] = "fixed_conductance_s_temperature_per_c";
-    scalar_names[17] = "bank_unit_on_capacitance_f";
-    scalar_names[18] = "bank_unit_on_capacitance_f_vdd_per_v";
-    scalar_names[19] = "bank_unit_on_capacitance_f_temperature_per_c";
-    scalar_names[20] = "bank_unit_on_conductance_s";
-    scalar_names[21] = "bank_unit_on_conductance_s_vdd_per_v";
-    scalar_names[22] = "bank_unit_on_conductance_s_temperature_per_c";
-    scalar_names[23] = "bank_unit_off_capacitance_f";
-    scalar_names[24] = "bank_unit_off_capacitance_f_vdd_per_v";
-    scalar_names[25] = "bank_unit_off_capacitance_f_temperature_per_c";
-    scalar_names[26] = "bank_unit_off_conductance_s";
-    scalar_names[27] = "bank_unit_off_conductance_s_vdd_per_v";
-    scalar_names[28] = "bank_unit_off_conductance_s_temperature_per_c";
-    scalar_names[29] = "gate_coupling_capacitance_f";
-    scalar_names[30] = "gate_coupling_capacitance_f_vdd_per_v";
-    scalar_names[31] = "gate_coupling_capacitance_f_temperature_per_c";
-    scalar_names[32] = "gate_coupling_conductance_s";
-    scalar_names[33] = "gate_coupling_conductance_s_vdd_per_v";
-    scalar_names[34] = "gate_coupling_conductance_s_temperature_per_c";
-    scalar_names[35] = "gate_shunt_capacitance_f";
-    scalar_names[36] = "gate_shunt_capacitance_f_vdd_per_v";
-    scalar_names[37] = "gate_shunt_capacitance_f_temperature_per_c";
-    scalar_names[38] = "gate_shunt_conductance_s";
-    scalar_names[39] = "gate_shunt_conductance_s_vdd_per_v";
-    scalar_names[40] = "gate_shunt_conductance_s_temperature_per_c";
-    scalar_names[41] = "gate_tank_capacitance_f";
-    scalar_names[42] = "gate_tank_capacitance_f_vdd_per_v";
-    scalar_names[43] = "gate_tank_capacitance_f_temperature_per_c";
-    scalar_names[44] = "gate_tank_conductance_s";
-    scalar_names[45] = "gate_tank_conductance_s_vdd_per_v";
-    scalar_names[46] = "gate_tank_conductance_s_temperature_per_c";
-    scalar_names[47] = "pair_frequency_code0_hz";
-    scalar_names[48] = "pair_frequency_code31_hz";
-    list_names[0] = "varactor_bias_v";
-    list_names[1] = "varactor_capacitance_f";
-    list_names[2] = "varactor_capacitance_temperature_f_per_c";
-    list_names[3] = "pair_amplitude_v";
-    list_names[4] = "pair_capacitance_f";
-    list_names[5] = "pair_capacitance_f_vdd_per_v";
-    list_names[6] = "pair_capacitance_f_temperature_per_c";
-    list_names[7] = "pair_capacitance_f_tail_per_a";
-    list_names[8] = "pair_conductance_s";
-    list_names[9] = "pair_conductance_s_vdd_per_v";
-    list_names[10] = "pair_conductance_s_temperature_per_c";
-    list_names[11] = "pair_conductance_s_tail_per_a";
-    list_names[12] = "supply_current_a";
-    list_names[13] = "supply_current_a_vdd_per_v";
-    list_names[14] = "supply_current_a_temperature_per_c";
-    list_names[15] = "supply_current_a_tail_per_a";
-    list_names[16] = "pair_capacitance_code0_f";
-    list_names[17] = "pair_capacitance_code0_f_vdd_per_v";
-    list_names[18] = "pair_capacitance_code0_f_temperature_per_c";
-    list_names[19] = "pair_conductance_code0_s";
-    list_names[20] = "pair_conductance_code0_s_vdd_per_v";
-    list_names[21] = "pair_conductance_code0_s_temperature_per_c";
-    list_names[22] = "varactor_conductance_s";
-    list_names[23] = "varactor_conductance_temperature_s_per_c";
+  task automatic add(input string name);
+    names[name_count] = name;
+    name_count++;
   endtask
 
-  function automatic int scalar_id(input string name);
-    for (int index = 0; index < SCALARS; index++) if (scalar_names[index] == name) return index;
-    return -1;
-  endfunction
+  // Add the six names of a passive part
+  task automatic add_part(input string part);
+    add({part, "_capacitance_f"}); add({part, "_capacitance_f_vdd_per_v"}); add({part, "_capacitance_f_temperature_per_c"});
+    add({part, "_conductance_s"}); add({part, "_conductance_s_vdd_per_v"}); add({part, "_conductance_s_temperature_per_c"});
+  endtask
 
-  function automatic int list_id(input string name);
-    for (int index = 0; index < LISTS; index++) if (list_names[index] == name) return index;
-    return -1;
-  endfunction
+  // List every name of the file
+  task automatic name_table();
+    name_count = 0;
+    add("vdd_v"); add("temperature_c"); add("vdd_min_v"); add("vdd_max_v"); add("temperature_min_c"); add("temperature_max_c");
+    add("block_frequency_hz"); add("pair_frequency_code0_hz"); add("pair_frequency_code31_hz");
+    add("inductance_h"); add("inductor_resistance_ohm"); add("inductor_resistance_vdd_ohm_per_v");
+    add("inductor_resistance_temperature_ohm_per_c");
+    add_part("fixed"); add_part("bank_unit_on"); add_part("bank_unit_off");
+    add_part("gate_coupling"); add_part("gate_shunt"); add_part("gate_tank");
+    add("varactor_bias_v"); add("varactor_capacitance_f"); add("varactor_capacitance_temperature_f_per_c");
+    add("varactor_conductance_s"); add("varactor_conductance_temperature_s_per_c");
+    add("pair_amplitude_v");
+    add("pair_capacitance_f"); add("pair_capacitance_f_vdd_per_v"); add("pair_capacitance_f_temperature_per_c");
+    add("pair_capacitance_f_tail_per_a");
+    add("pair_conductance_s"); add("pair_conductance_s_vdd_per_v"); add("pair_conductance_s_temperature_per_c");
+    add("pair_conductance_s_tail_per_a");
+    add("supply_current_a"); add("supply_current_a_vdd_per_v"); add("supply_current_a_temperature_per_c");
+    add("supply_current_a_tail_per_a");
+    add("pair_capacitance_code0_f"); add("pair_capacitance_code0_f_vdd_per_v"); add("pair_capacitance_code0_f_temperature_per_c");
+    add("pair_conductance_code0_s"); add("pair_conductance_code0_s_vdd_per_v"); add("pair_conductance_code0_s_temperature_per_c");
+  endtask
 
   // Bank weight of a bit in units, as designed
   function automatic int weight(input int bit_index);
@@ -216,6 +208,119 @@ module honlo_vco #(
     if (!condition) $fatal(1, "honlo_vco: %s: %s", path, message);
   endtask
 
+  function automatic int name_index(input string name);
+    for (int index = 0; index < name_count; index++) if (names[index] == name) return index;
+    return -1;
+  endfunction
+
+  function automatic int given_index(input string name);
+    for (int index = 0; index < given_count; index++) if (given[index] == name) return index;
+    return -1;
+  endfunction
+
+  // Table axes must rise in equal steps, because the model locates a point by division
+  function automatic bit uniform_staged(input int count);
+    real step;
+    if (count < 2) return 0;
+    step = staged[1] - staged[0];
+    if (step <= 0.0) return 0;
+    for (int index = 2; index < count; index++)
+      if (magnitude(staged[index] - staged[index - 1] - step) > 1e-6 * step) return 0;
+    return 1;
+  endfunction
+
+  `define HONLO_TAKE(table) for (int index = 0; index < count; index++) table[index] = staged[index]
+
+  // Put one line's values under their name
+  task automatic store(input int line, input string name, input int count);
+    case (1'b1)
+      name == "vdd_v": corner_vdd = staged[0];
+      name == "temperature_c": corner_temperature = staged[0];
+      name == "vdd_min_v": vdd_min = staged[0];
+      name == "vdd_max_v": vdd_max = staged[0];
+      name == "temperature_min_c": temperature_min = staged[0];
+      name == "temperature_max_c": temperature_max = staged[0];
+      name == "block_frequency_hz": block_frequency = staged[0];
+      name == "pair_frequency_code0_hz": pair_frequency_code0 = staged[0];
+      name == "pair_frequency_code31_hz": pair_frequency_code31 = staged[0];
+      name == "inductance_h": inductance = staged[0];
+      name == "inductor_resistance_ohm": inductor_resistance = staged[0];
+      name == "inductor_resistance_vdd_ohm_per_v": inductor_resistance_per_vdd = staged[0];
+      name == "inductor_resistance_temperature_ohm_per_c": inductor_resistance_per_temperature = staged[0];
+      name == "fixed_capacitance_f": fixed_capacitance = staged[0];
+      name == "fixed_capacitance_f_vdd_per_v": fixed_capacitance_per_vdd = staged[0];
+      name == "fixed_capacitance_f_temperature_per_c": fixed_capacitance_per_temperature = staged[0];
+      name == "fixed_conductance_s": fixed_conductance = staged[0];
+      name == "fixed_conductance_s_vdd_per_v": fixed_conductance_per_vdd = staged[0];
+      name == "fixed_conductance_s_temperature_per_c": fixed_conductance_per_temperature = staged[0];
+      name == "bank_unit_on_capacitance_f": bank_on_capacitance = staged[0];
+      name == "bank_unit_on_capacitance_f_vdd_per_v": bank_on_capacitance_per_vdd = staged[0];
+      name == "bank_unit_on_capacitance_f_temperature_per_c": bank_on_capacitance_per_temperature = staged[0];
+      name == "bank_unit_on_conductance_s": bank_on_conductance = staged[0];
+      name == "bank_unit_on_conductance_s_vdd_per_v": bank_on_conductance_per_vdd = staged[0];
+      name == "bank_unit_on_conductance_s_temperature_per_c": bank_on_conductance_per_temperature = staged[0];
+      name == "bank_unit_off_capacitance_f": bank_off_capacitance = staged[0];
+      name == "bank_unit_off_capacitance_f_vdd_per_v": bank_off_capacitance_per_vdd = staged[0];
+      name == "bank_unit_off_capacitance_f_temperature_per_c": bank_off_capacitance_per_temperature = staged[0];
+      name == "bank_unit_off_conductance_s": bank_off_conductance = staged[0];
+      name == "bank_unit_off_conductance_s_vdd_per_v": bank_off_conductance_per_vdd = staged[0];
+      name == "bank_unit_off_conductance_s_temperature_per_c": bank_off_conductance_per_temperature = staged[0];
+      name == "gate_coupling_capacitance_f": coupling_capacitance = staged[0];
+      name == "gate_coupling_capacitance_f_vdd_per_v": coupling_capacitance_per_vdd = staged[0];
+      name == "gate_coupling_capacitance_f_temperature_per_c": coupling_capacitance_per_temperature = staged[0];
+      name == "gate_coupling_conductance_s": coupling_conductance = staged[0];
+      name == "gate_coupling_conductance_s_vdd_per_v": coupling_conductance_per_vdd = staged[0];
+      name == "gate_coupling_conductance_s_temperature_per_c": coupling_conductance_per_temperature = staged[0];
+      name == "gate_shunt_capacitance_f": shunt_capacitance = staged[0];
+      name == "gate_shunt_capacitance_f_vdd_per_v": shunt_capacitance_per_vdd = staged[0];
+      name == "gate_shunt_capacitance_f_temperature_per_c": shunt_capacitance_per_temperature = staged[0];
+      name == "gate_shunt_conductance_s": shunt_conductance = staged[0];
+      name == "gate_shunt_conductance_s_vdd_per_v": shunt_conductance_per_vdd = staged[0];
+      name == "gate_shunt_conductance_s_temperature_per_c": shunt_conductance_per_temperature = staged[0];
+      name == "gate_tank_capacitance_f": gate_tank_capacitance = staged[0];
+      name == "gate_tank_capacitance_f_vdd_per_v": gate_tank_capacitance_per_vdd = staged[0];
+      name == "gate_tank_capacitance_f_temperature_per_c": gate_tank_capacitance_per_temperature = staged[0];
+      name == "gate_tank_conductance_s": gate_tank_conductance = staged[0];
+      name == "gate_tank_conductance_s_vdd_per_v": gate_tank_conductance_per_vdd = staged[0];
+      name == "gate_tank_conductance_s_temperature_per_c": gate_tank_conductance_per_temperature = staged[0];
+      name == "varactor_bias_v": begin
+        if (!uniform_staged(count)) fail(line, "varactor_bias_v must rise in equal steps");
+        `HONLO_TAKE(varactor_bias);
+        bias_points = count;
+      end
+      name == "varactor_capacitance_f": `HONLO_TAKE(varactor_capacitance);
+      name == "varactor_capacitance_temperature_f_per_c": `HONLO_TAKE(varactor_capacitance_per_temperature);
+      name == "varactor_conductance_s": `HONLO_TAKE(varactor_conductance);
+      name == "varactor_conductance_temperature_s_per_c": `HONLO_TAKE(varactor_conductance_per_temperature);
+      name == "pair_amplitude_v": begin
+        if (!uniform_staged(count)) fail(line, "pair_amplitude_v must rise in equal steps");
+        `HONLO_TAKE(pair_amplitude);
+        amplitude_points = count;
+      end
+      name == "pair_capacitance_f": `HONLO_TAKE(pair_capacitance);
+      name == "pair_capacitance_f_vdd_per_v": `HONLO_TAKE(pair_capacitance_per_vdd);
+      name == "pair_capacitance_f_temperature_per_c": `HONLO_TAKE(pair_capacitance_per_temperature);
+      name == "pair_capacitance_f_tail_per_a": `HONLO_TAKE(pair_capacitance_per_tail);
+      name == "pair_conductance_s": `HONLO_TAKE(pair_conductance);
+      name == "pair_conductance_s_vdd_per_v": `HONLO_TAKE(pair_conductance_per_vdd);
+      name == "pair_conductance_s_temperature_per_c": `HONLO_TAKE(pair_conductance_per_temperature);
+      name == "pair_conductance_s_tail_per_a": `HONLO_TAKE(pair_conductance_per_tail);
+      name == "supply_current_a": `HONLO_TAKE(supply);
+      name == "supply_current_a_vdd_per_v": `HONLO_TAKE(supply_per_vdd);
+      name == "supply_current_a_temperature_per_c": `HONLO_TAKE(supply_per_temperature);
+      name == "supply_current_a_tail_per_a": `HONLO_TAKE(supply_per_tail);
+      name == "pair_capacitance_code0_f": `HONLO_TAKE(pair_capacitance_code0);
+      name == "pair_capacitance_code0_f_vdd_per_v": `HONLO_TAKE(pair_capacitance_code0_per_vdd);
+      name == "pair_capacitance_code0_f_temperature_per_c": `HONLO_TAKE(pair_capacitance_code0_per_temperature);
+      name == "pair_conductance_code0_s": `HONLO_TAKE(pair_conductance_code0);
+      name == "pair_conductance_code0_s_vdd_per_v": `HONLO_TAKE(pair_conductance_code0_per_vdd);
+      name == "pair_conductance_code0_s_temperature_per_c": `HONLO_TAKE(pair_conductance_code0_per_temperature);
+      default: fail(line, $sformatf("the model has no place for %s", name));
+    endcase
+  endtask
+
+  `undef HONLO_TAKE
+
   // Read the parameter file
   task automatic load();
     int file;
@@ -226,19 +331,17 @@ module honlo_vco #(
     string text;
     real value;
     line_number = 0;
+    given_count = 0;
 
     if (!$value$plusargs("vco_parameters=%s", path)) $fatal(1, "honlo_vco: no +vco_parameters=FILE given");
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "honlo_vco: cannot open the parameter file %s", path);
-    for (int index = 0; index < SCALARS; index++) scalar_seen[index] = 0;
-    for (int index = 0; index < LISTS; index++) length[index] = 0;
 
     while ($fgets(line, file) > 0) begin
       int start;
       byte character;
       bit ending;
-      int scalar_index;
-      int list_index;
+      int known;
       line_number++;
 
       // Split the line into words up to a comment
@@ -259,136 +362,173 @@ module honlo_vco #(
       if (count == 0) continue;
       if (count < 2) fail(line_number, $sformatf("%s has no value", words[0]));
 
-      // Store the values under the name
-      scalar_index = scalar_id(words[0]);
-      list_index = list_id(words[0]);
-      if (scalar_index < 0 && list_index < 0) fail(line_number, $sformatf("unknown name %s", words[0]));
-      if (scalar_index >= 0 && count != 2) fail(line_number, $sformatf("%s takes one value", words[0]));
-      if ((scalar_index >= 0 && scalar_seen[scalar_index]) || (list_index >= 0 && length[list_index] > 0))
-        fail(line_number, $sformatf("%s is given twice", words[0]));
-      if (list_index >= 0 && count - 1 > LENGTH) fail(line_number, $sformatf("%s holds more than %0d values", words[0], LENGTH));
+      // Check the name and its values
+      known = name_index(words[0]);
+      if (known < 0) fail(line_number, $sformatf("unknown name %s", words[0]));
+      if (given_index(words[0]) >= 0) fail(line_number, $sformatf("%s is given twice", words[0]));
+      if (known < SCALARS && count != 2) fail(line_number, $sformatf("%s takes one value", words[0]));
+      if (count - 1 > LENGTH) fail(line_number, $sformatf("%s holds more than %0d values", words[0], LENGTH));
       for (int index = 1; index < count; index++) begin
         text = words[index];
         if (!is_number(text) || $sscanf(text, "%f", value) != 1) fail(line_number, $sformatf("%s is not a number", text));
-        if (scalar_index >= 0) scalar[scalar_index] = value;
-        else entry[list_index][index - 1] = value;
+        staged[index - 1] = value;
       end
-      if (scalar_index >= 0) scalar_seen[scalar_index] = 1;
-      else length[list_index] = count - 1;
+
+      // Keep the values under their name
+      store(line_number, words[0], count - 1);
+      given[given_count] = words[0];
+      given_length[given_count] = count - 1;
+      given_count++;
     end
     $fclose(file);
 
-    // Check that every name came and every value lies in its range
-    for (int index = 0; index < SCALARS; index++) check(scalar_seen[index], $sformatf("%s is missing", scalar_names[index]));
-    for (int index = 0; index < LISTS; index++) check(length[index] > 0, $sformatf("%s is missing", list_names[index]));
-    for (int index = VARACTOR; index <= VARACTOR_TEMPERATURE; index++)
-      check(length[index] == length[BIAS], "a varactor list differs in length from varactor_bias_v");
-    for (int index = VARACTOR_LOSS; index <= VARACTOR_LOSS_TEMPERATURE; index++)
-      check(length[index] == length[BIAS], "a varactor list differs in length from varactor_bias_v");
-    for (int index = PAIR_CAPACITANCE; index < VARACTOR_LOSS; index++)
-      check(length[index] == length[PAIR_AMPLITUDE], "a pair list differs in length from pair_amplitude_v");
-    check(length[BIAS] >= 3 && length[PAIR_AMPLITUDE] >= 2, "the varactor or pair tables are too short");
-    check(uniform(BIAS) && uniform(PAIR_AMPLITUDE), "varactor_bias_v and pair_amplitude_v must rise in equal steps");
-    check(scalar[2] < scalar[0] && scalar[0] < scalar[3], "vdd_v must lie between vdd_min_v and vdd_max_v");
-    check(scalar[4] < scalar[1] && scalar[1] < scalar[5], "temperature_c must lie between temperature_min_c and temperature_max_c");
-    check(scalar[0] > 1.0 && scalar[0] < 2.5, "vdd_v is out of range");
-    check(scalar[1] > -60.0 && scalar[1] < 150.0, "temperature_c is out of range");
-    check(scalar[6] > 1e8 && scalar[6] < 1e10, "block_frequency_hz is out of range");
-    check(scalar[47] > 1e8 && scalar[47] < 1e10 && scalar[48] > 1e8 && scalar[48] < 1e10, "a pair drive frequency is out of range");
-    check(scalar[7] > 1e-10 && scalar[7] < 1e-7, "inductance_h is out of range");
-    check(scalar[8] > 0.0 && scalar[8] < 100.0, "inductor_resistance_ohm is out of range");
-    check(part_value(FIXED, 0) >= 0.0 && part_value(BANK_OFF, 0) >= 0.0, "a fixed or bank-off capacitance is negative");
-    check(part_value(BANK_ON, 0) > part_value(BANK_OFF, 0), "the bank unit's on capacitance must exceed its off capacitance");
-    check(part_value(GATE_COUPLING, 0) > 0.0, "gate_coupling_capacitance_f must be positive");
-    for (int index = 0; index < length[BIAS]; index++)
-      check(entry[VARACTOR][index] > 0.0 && entry[VARACTOR][index] < 1e-9, "a varactor capacitance is out of range");
-    for (int index = 0; index < length[BIAS]; index++)
-      check(entry[VARACTOR_LOSS][index] >= 0.0 && entry[VARACTOR_LOSS][index] < 1.0, "a varactor conductance is out of range");
-    for (int index = 0; index < length[PAIR_AMPLITUDE]; index++)
-      check(entry[PAIR_AMPLITUDE][index] > 0.0 && entry[PAIR_AMPLITUDE][index] < 5.0
-            && entry[SUPPLY][index] > 0.0 && entry[SUPPLY][index] < 0.1, "a pair amplitude or supply current is out of range");
+    // Check that every name came and every list has its axis's length
+    for (int index = 0; index < name_count; index++) check(given_index(names[index]) >= 0, $sformatf("%s is missing", names[index]));
+    for (int index = 0; index < given_count; index++) begin
+      string name;
+      name = given[index];
+      if (name_index(name) < SCALARS) continue;
+      if (name.substr(0, 8) == "varactor_")
+        check(given_length[index] == bias_points, $sformatf("%s differs in length from varactor_bias_v", name));
+      else
+        check(given_length[index] == amplitude_points, $sformatf("%s differs in length from pair_amplitude_v", name));
+    end
+
+    // Check that every value lies in its range
+    check(bias_points >= 3 && amplitude_points >= 2, "the varactor or pair tables are too short");
+    check(vdd_min < corner_vdd && corner_vdd < vdd_max, "vdd_v must lie between vdd_min_v and vdd_max_v");
+    check(temperature_min < corner_temperature && corner_temperature < temperature_max,
+          "temperature_c must lie between temperature_min_c and temperature_max_c");
+    check(corner_vdd > 1.0 && corner_vdd < 2.5, "vdd_v is out of range");
+    check(corner_temperature > -60.0 && corner_temperature < 150.0, "temperature_c is out of range");
+    check(block_frequency > 1e8 && block_frequency < 1e10, "block_frequency_hz is out of range");
+    check(pair_frequency_code0 > 1e8 && pair_frequency_code0 < 1e10 && pair_frequency_code31 > 1e8 && pair_frequency_code31 < 1e10,
+          "a pair drive frequency is out of range");
+    check(inductance > 1e-10 && inductance < 1e-7, "inductance_h is out of range");
+    check(inductor_resistance > 0.0 && inductor_resistance < 100.0, "inductor_resistance_ohm is out of range");
+    check(fixed_capacitance >= 0.0 && bank_off_capacitance >= 0.0, "a fixed or bank-off capacitance is negative");
+    check(bank_on_capacitance > bank_off_capacitance, "the bank unit's on capacitance must exceed its off capacitance");
+    check(coupling_capacitance > 0.0, "gate_coupling_capacitance_f must be positive");
+    for (int index = 0; index < bias_points; index++) begin
+      check(varactor_capacitance[index] > 0.0 && varactor_capacitance[index] < 1e-9, "a varactor capacitance is out of range");
+      check(varactor_conductance[index] >= 0.0 && varactor_conductance[index] < 1.0, "a varactor conductance is out of range");
+    end
+    for (int index = 0; index < amplitude_points; index++)
+      check(pair_amplitude[index] > 0.0 && pair_amplitude[index] < 5.0 && supply[index] > 0.0 && supply[index] < 0.1,
+            "a pair amplitude or supply current is out of range");
   endtask
 
-  // Table numbers index short arrays
-  /* verilator lint_off UNUSEDSIGNAL */
-  function automatic bit uniform(input int list);
-    real step;
-    step = entry[list][1] - entry[list][0];
-    if (step <= 0.0) return 0;
-    for (int index = 2; index < length[list]; index++)
-      if (magnitude(entry[list][index] - entry[list][index - 1] - step) > 1e-6 * step) return 0;
-    return 1;
+  // Passive parts at the working point
+  real resistance;
+  real fixed_c, fixed_g;
+  real bank_on_c, bank_on_g;
+  real bank_off_c, bank_off_g;
+  real coupling_c, coupling_g;
+  real shunt_c, shunt_g;
+  real gate_tank_c, gate_tank_g;
+
+  function automatic real at_working_point(input real value, input real per_vdd, input real per_temperature);
+    return value + per_vdd * delta_vdd + per_temperature * delta_temperature;
   endfunction
 
-  // Part of the tank at the working point; quantity 0 is capacitance, 1 conductance
-  function automatic real part_value(input int part, input int quantity);
-    int index;
-    index = 11 + 6 * part + 3 * quantity;
-    return scalar[index] + scalar[index + 1] * delta_vdd + scalar[index + 2] * delta_temperature;
-  endfunction
+  // Move every passive part to the working point's supply and temperature
+  task automatic passive_parts();
+    resistance = at_working_point(inductor_resistance, inductor_resistance_per_vdd, inductor_resistance_per_temperature);
+    fixed_c = at_working_point(fixed_capacitance, fixed_capacitance_per_vdd, fixed_capacitance_per_temperature);
+    fixed_g = at_working_point(fixed_conductance, fixed_conductance_per_vdd, fixed_conductance_per_temperature);
+    bank_on_c = at_working_point(bank_on_capacitance, bank_on_capacitance_per_vdd, bank_on_capacitance_per_temperature);
+    bank_on_g = at_working_point(bank_on_conductance, bank_on_conductance_per_vdd, bank_on_conductance_per_temperature);
+    bank_off_c = at_working_point(bank_off_capacitance, bank_off_capacitance_per_vdd, bank_off_capacitance_per_temperature);
+    bank_off_g = at_working_point(bank_off_conductance, bank_off_conductance_per_vdd, bank_off_conductance_per_temperature);
+    coupling_c = at_working_point(coupling_capacitance, coupling_capacitance_per_vdd, coupling_capacitance_per_temperature);
+    coupling_g = at_working_point(coupling_conductance, coupling_conductance_per_vdd, coupling_conductance_per_temperature);
+    shunt_c = at_working_point(shunt_capacitance, shunt_capacitance_per_vdd, shunt_capacitance_per_temperature);
+    shunt_g = at_working_point(shunt_conductance, shunt_conductance_per_vdd, shunt_conductance_per_temperature);
+    gate_tank_c = at_working_point(gate_tank_capacitance, gate_tank_capacitance_per_vdd, gate_tank_capacitance_per_temperature);
+    gate_tank_g = at_working_point(gate_tank_conductance, gate_tank_conductance_per_vdd, gate_tank_conductance_per_temperature);
+  endtask
 
-  // Linear interpolation in a uniform table, held at its ends
-  function automatic real interpolate(input int axis, input int list, input real at);
-    real step;
+  // Locate a point in a uniform table, held at its ends
+  task automatic locate(input real first, input real second, input int count, input real at, output int index, output real share);
     real position;
-    int index;
-    real share;
-    step = entry[axis][1] - entry[axis][0];
-    position = (at - entry[axis][0]) / step;
-    if (position <= 0.0) return entry[list][0];
-    if (position >= length[axis] - 1) return entry[list][length[axis] - 1];
-    index = int'($floor(position));
-    share = position - index;
-    return entry[list][index] * (1.0 - share) + entry[list][index + 1] * share;
-  endfunction
-  /* verilator lint_on UNUSEDSIGNAL */
-
-  // Pair quantity at an amplitude with its supply, temperature and tail terms
-  function automatic real pair_value(input int list, input real level);
-    return interpolate(PAIR_AMPLITUDE, list, level) + interpolate(PAIR_AMPLITUDE, list + 1, level) * delta_vdd
-           + interpolate(PAIR_AMPLITUDE, list + 2, level) * delta_temperature
-           + interpolate(PAIR_AMPLITUDE, list + 3, level) * tail_current_shift;
-  endfunction
-
-  // Pairs between their driven values at codes 0 and 31, by the units that are on; quantity 0 is capacitance, 1 conductance
-  // The ends differ by the harmonics that the tank returns, which grow as the bank's capacitance falls.
-  function automatic real pairs(input int quantity, input int units, input real level);
-    int list;
-    real share;
-    real low;
-    list = PAIR_CODE0 + 3 * quantity;
-    share = real'(units) / UNITS;
-    low = interpolate(PAIR_AMPLITUDE, list, level) + interpolate(PAIR_AMPLITUDE, list + 1, level) * delta_vdd
-          + interpolate(PAIR_AMPLITUDE, list + 2, level) * delta_temperature
-          + interpolate(PAIR_AMPLITUDE, PAIR_CAPACITANCE + 4 * quantity + 3, level) * tail_current_shift;
-    return share * pair_value(PAIR_CAPACITANCE + 4 * quantity, level) + (1.0 - share) * low;
-  endfunction
-
-  // Varactor table at a bias, its temperature list following it
-  function automatic real varactor_table(input int list, input real bias);
-    return interpolate(BIAS, list, bias) + interpolate(BIAS, list + 1, bias) * delta_temperature;
-  endfunction
-
-  // First-harmonic value of a varactor table whose gate swings about vss by a peak
-  function automatic real varactor_large_signal(input int list, input real swing);
-    real sum;
-    real theta;
-    sum = 0.0;
-    for (int index = 0; index < points; index++) begin
-      theta = (index + 0.5) * 2.0 * PI / points;
-      sum += varactor_table(list, -vtune + swing * $cos(theta)) * 2.0 * $sin(theta) ** 2;
+    position = (at - first) / (second - first);
+    if (position <= 0.0) begin
+      index = 0;
+      share = 0.0;
+    end else if (position >= count - 1) begin
+      index = count - 2;
+      share = 1.0;
+    end else begin
+      index = int'($floor(position));
+      share = position - index;
     end
-    return sum / points;
-  endfunction
+  endtask
 
-  // First-harmonic loss of a varactor, from its G-V at the block frequency
-  // The loss is the channel's series resistance charging the gate, so it is weighted like the
-  // charging current and scaled with the square of the frequency.
-  function automatic real varactor_loss(input real swing);
-    return varactor_large_signal(VARACTOR_LOSS, swing) * (omega / (2.0 * PI * scalar[6])) ** 2;
-  endfunction
+  // Pairs at an amplitude, between their driven values at codes 0 and 31 by the units that are on
+  // The ends differ by the harmonics that the tank returns, which grow as the bank's capacitance falls.
+  task automatic pairs(input int units, input real level, output real conductance, output real capacitance);
+    real share;
+    real capacitance_31;
+    real capacitance_0;
+    real conductance_31;
+    real conductance_0;
+    int  index;
+    real part;
+    locate(pair_amplitude[0], pair_amplitude[1], amplitude_points, level, index, part);
+    capacitance_31 = `HONLO_AT(pair_capacitance, index, part) + `HONLO_AT(pair_capacitance_per_vdd, index, part) * delta_vdd
+                     + `HONLO_AT(pair_capacitance_per_temperature, index, part) * delta_temperature
+                     + `HONLO_AT(pair_capacitance_per_tail, index, part) * tail_current_shift;
+    conductance_31 = `HONLO_AT(pair_conductance, index, part) + `HONLO_AT(pair_conductance_per_vdd, index, part) * delta_vdd
+                     + `HONLO_AT(pair_conductance_per_temperature, index, part) * delta_temperature
+                     + `HONLO_AT(pair_conductance_per_tail, index, part) * tail_current_shift;
+    capacitance_0 = `HONLO_AT(pair_capacitance_code0, index, part) + `HONLO_AT(pair_capacitance_code0_per_vdd, index, part) * delta_vdd
+                    + `HONLO_AT(pair_capacitance_code0_per_temperature, index, part) * delta_temperature
+                    + `HONLO_AT(pair_capacitance_per_tail, index, part) * tail_current_shift;
+    conductance_0 = `HONLO_AT(pair_conductance_code0, index, part) + `HONLO_AT(pair_conductance_code0_per_vdd, index, part) * delta_vdd
+                    + `HONLO_AT(pair_conductance_code0_per_temperature, index, part) * delta_temperature
+                    + `HONLO_AT(pair_conductance_per_tail, index, part) * tail_current_shift;
+    share = real'(units) / UNITS;
+    capacitance = share * capacitance_31 + (1.0 - share) * capacitance_0;
+    conductance = share * conductance_31 + (1.0 - share) * conductance_0;
+  endtask
+
+  // Supply current of the core at an amplitude
+  task automatic core_current(input real level, output real current);
+    int  index;
+    real part;
+    locate(pair_amplitude[0], pair_amplitude[1], amplitude_points, level, index, part);
+    current = `HONLO_AT(supply, index, part) + `HONLO_AT(supply_per_vdd, index, part) * delta_vdd
+              + `HONLO_AT(supply_per_temperature, index, part) * delta_temperature
+              + `HONLO_AT(supply_per_tail, index, part) * tail_current_shift;
+  endtask
+
+  // First-harmonic capacitance and loss of one varactor whose gate swings about vss by a peak
+  // (1/pi) integral of C(swing cos(theta) - vtune) sin^2(theta) over a cycle, and the same for G. The loss is the
+  // channel's series resistance charging the gate, so it is weighted like C and scaled with the square of the frequency.
+  task automatic varactor(input real swing, output real capacitance, output real conductance);
+    real theta;
+    real bias;
+    real capacitance_sum;
+    real conductance_sum;
+    int  index;
+    real part;
+    capacitance_sum = 0.0;
+    conductance_sum = 0.0;
+    for (int step = 0; step < points; step++) begin
+      theta = (step + 0.5) * 2.0 * PI / points;
+      bias = -vtune + swing * $cos(theta);
+      locate(varactor_bias[0], varactor_bias[1], bias_points, bias, index, part);
+      capacitance_sum += (`HONLO_AT(varactor_capacitance, index, part)
+                          + `HONLO_AT(varactor_capacitance_per_temperature, index, part) * delta_temperature) * 2.0 * $sin(theta) ** 2;
+      conductance_sum += (`HONLO_AT(varactor_conductance, index, part)
+                          + `HONLO_AT(varactor_conductance_per_temperature, index, part) * delta_temperature) * 2.0 * $sin(theta) ** 2;
+    end
+    capacitance = capacitance_sum / points;
+    conductance = conductance_sum / points * (omega / (2.0 * PI * block_frequency)) ** 2;
+  endtask
 
   // Tank admittance of the gate network and varactors at a differential amplitude
+  // The coupling capacitor feeds a load of the shunt and half a varactor, found with the gate's own swing.
   // The gate's mean sits exactly at vss, because its resistor to vss carries no mean current.
   task automatic gate_network(input real level, output real conductance, output real capacitance);
     real coupling_real;
@@ -397,52 +537,48 @@ module honlo_vco #(
     real load_imag;
     real sum_real;
     real sum_imag;
-    real ratio;
     real swing;
+    real varactor_c;
+    real varactor_g;
     real denominator;
     real product_real;
     real product_imag;
-    coupling_real = part_value(GATE_COUPLING, 1);
-    coupling_imag = omega * part_value(GATE_COUPLING, 0);
+    coupling_real = coupling_g;
+    coupling_imag = omega * coupling_c;
     swing = level / 2.0;
     for (int iteration = 0; iteration < gate_steps; iteration++) begin
-      load_real = part_value(GATE_SHUNT, 1) + varactor_loss(swing) / 2.0;
-      load_imag = omega * (part_value(GATE_SHUNT, 0) + varactor_large_signal(VARACTOR, swing) / 2.0);
+      varactor(swing, varactor_c, varactor_g);
+      load_real = shunt_g + varactor_g / 2.0;
+      load_imag = omega * (shunt_c + varactor_c / 2.0);
       sum_real = coupling_real + load_real;
       sum_imag = coupling_imag + load_imag;
-      ratio = $sqrt((coupling_real ** 2 + coupling_imag ** 2) / (sum_real ** 2 + sum_imag ** 2));
-      swing = ratio * level / 2.0;
+      swing = $sqrt((coupling_real ** 2 + coupling_imag ** 2) / (sum_real ** 2 + sum_imag ** 2)) * level / 2.0;
     end
 
-    // Series coupling into the gate's load, plus the network's own shunt on the tank
+    // Coupling in series with the load, Y = Yc Yl / (Yc + Yl), plus the network's own shunt on the tank
     denominator = sum_real ** 2 + sum_imag ** 2;
     product_real = coupling_real * load_real - coupling_imag * load_imag;
     product_imag = coupling_real * load_imag + coupling_imag * load_real;
-    conductance = part_value(GATE_TANK, 1) + (product_real * sum_real + product_imag * sum_imag) / denominator;
-    capacitance = part_value(GATE_TANK, 0) + (product_imag * sum_real - product_real * sum_imag) / denominator / omega;
+    conductance = gate_tank_g + (product_real * sum_real + product_imag * sum_imag) / denominator;
+    capacitance = gate_tank_c + (product_imag * sum_real - product_real * sum_imag) / denominator / omega;
   endtask
 
-  // Tank conductance and capacitance at an amplitude, the inductor's own loss included
+  // Tank conductance and capacitance at an amplitude, the inductor's own loss r/(r^2 + w^2 L^2) included
   task automatic tank(input int units, input real level, output real conductance, output real capacitance);
     real gate_conductance;
     real gate_capacitance;
-    real inductance;
-    real resistance;
-    inductance = scalar[7];
-    resistance = scalar[8] + scalar[9] * delta_vdd + scalar[10] * delta_temperature;
+    real pair_g;
+    real pair_c;
     gate_network(level, gate_conductance, gate_capacitance);
-    conductance = part_value(FIXED, 1) + units * part_value(BANK_ON, 1) + (UNITS - units) * part_value(BANK_OFF, 1)
-                  + gate_conductance + pairs(1, units, level)
+    pairs(units, level, pair_g, pair_c);
+    conductance = fixed_g + units * bank_on_g + (UNITS - units) * bank_off_g + gate_conductance + pair_g
                   + resistance / (resistance ** 2 + (omega * inductance) ** 2);
-    capacitance = part_value(FIXED, 0) + units * part_value(BANK_ON, 0) + (UNITS - units) * part_value(BANK_OFF, 0)
-                  + gate_capacitance + pairs(0, units, level);
+    capacitance = fixed_c + units * bank_on_c + (UNITS - units) * bank_off_c + gate_capacitance + pair_c;
   endtask
 
-  // Solve for the amplitude at which the tank's loss is met and for the lossy tank's resonance
+  // Solve for the amplitude at which the pairs meet the tank's loss, and for the lossy tank's resonance
   task automatic evaluate();
     int units;
-    real inductance;
-    real resistance;
     real low;
     real high;
     real level;
@@ -450,24 +586,24 @@ module honlo_vco #(
     real capacitance;
     real square;
     units = 0;
-    inductance = scalar[7];
 
-    delta_vdd = vdd - scalar[0];
-    delta_temperature = temperature - scalar[1];
+    delta_vdd = vdd - corner_vdd;
+    delta_temperature = temperature - corner_temperature;
     tail_current_shift = tail_shift;
-    resistance = scalar[8] + scalar[9] * delta_vdd + scalar[10] * delta_temperature;
-    if (vdd < scalar[2] || vdd > scalar[3])
-      $fatal(1, "honlo_vco: vdd %0.3f V lies outside %0.3f to %0.3f V, the range of %s", vdd, scalar[2], scalar[3], path);
-    if (temperature < scalar[4] || temperature > scalar[5])
-      $fatal(1, "honlo_vco: temperature %0.1f C lies outside %0.1f to %0.1f C, the range of %s", temperature, scalar[4], scalar[5], path);
+    if (vdd < vdd_min || vdd > vdd_max)
+      $fatal(1, "honlo_vco: vdd %0.3f V lies outside %0.3f to %0.3f V, the range of %s", vdd, vdd_min, vdd_max, path);
+    if (temperature < temperature_min || temperature > temperature_max)
+      $fatal(1, "honlo_vco: temperature %0.1f C lies outside %0.1f to %0.1f C, the range of %s", temperature, temperature_min,
+             temperature_max, path);
     if (magnitude(vtune - vdd / 2.0) > VTUNE_REACH) $fatal(1, "honlo_vco: vtune %0.3f V lies outside vdd/2 +- %0.2f V", vtune, VTUNE_REACH);
     for (int bit_index = 0; bit_index < 5; bit_index++) if (code[bit_index]) units += weight(bit_index);
+    passive_parts();
 
-    omega = 2.0 * PI * scalar[6];
+    omega = 2.0 * PI * block_frequency;
     for (int outer = 0; outer < resonance_steps; outer++) begin
       // Bisect the amplitude within the pair table
-      low = entry[PAIR_AMPLITUDE][0];
-      high = entry[PAIR_AMPLITUDE][length[PAIR_AMPLITUDE] - 1];
+      low = pair_amplitude[0];
+      high = pair_amplitude[amplitude_points - 1];
       tank(units, low, conductance, capacitance);
       if (conductance > 0.0) $fatal(1, "honlo_vco: code %0d does not reach the smallest amplitude of %s", code, path);
       tank(units, high, conductance, capacitance);
@@ -479,7 +615,7 @@ module honlo_vco #(
         else high = level;
       end
 
-      // Resonance of the tank with the inductor's series loss: omega0 sqrt(1 - 1/Q^2)
+      // Resonance of the tank with the inductor's series loss, w^2 = 1/(LC) - (r/L)^2
       square = 1.0 / (inductance * capacitance) - (resistance / inductance) ** 2;
       if (square <= 0.0) $fatal(1, "honlo_vco: the tank of code %0d does not resonate", code);
       omega = $sqrt(square);
@@ -487,7 +623,7 @@ module honlo_vco #(
 
     frequency = omega / (2.0 * PI);
     amplitude = level;
-    supply_current = pair_value(SUPPLY, level);
+    core_current(level, supply_current);
   endtask
 
   initial begin
@@ -495,7 +631,7 @@ module honlo_vco #(
     resonance_steps = 6;
     gate_steps = 8;
     points = POINTS;
-    name_tables();
+    name_table();
     load();
     loaded = 1;
   end
@@ -511,3 +647,5 @@ module honlo_vco #(
     @(en, code, vtune, vdd, temperature);
   end
 endmodule
+
+`undef HONLO_AT
