@@ -22,6 +22,10 @@ STEP = 4e-12
 STOP = 60e-9
 READ = 30e-9
 PUSHING_STEP = 200e-6
+# Scan the tank's spread in 0.1% steps out to 25% each way, against the residual-error limit
+REACH_STEP = 0.001
+REACH_SPAN = 0.25
+REACH_LIMIT_PCT = 0.8
 CORE_PORTS = ("vdd", "vss", "iref", "en", "settle", "vtune", "outp", "outn", "code4", "code3", "code2", "code1", "code0")
 
 
@@ -116,12 +120,42 @@ def run_tool(command, folder, name, timeout=1200):
     return result.stdout
 
 
-def search(folder, parameters, vdd, temperature):
-    """One search of the logic on the model; returns its figures and its decisions."""
+def search(folder, parameters, vdd, temperature, scale=1.0, name="search"):
+    """One search of the logic on the model, with the tank's L times C scaled; returns its figures and its decisions."""
     if not SEARCH.is_file():
         raise MeasureError(f"the search harness {SEARCH} is not built; run make build")
-    output = run_tool([str(SEARCH), f"+vco_parameters={parameters}", f"+vdd={vdd}", f"+temperature={temperature}"], folder, "search")
+    output = run_tool([str(SEARCH), f"+vco_parameters={parameters}", f"+vdd={vdd}", f"+temperature={temperature}",
+                       f"+tank_scale={scale:.9f}"], folder, name)
     return read_search(output)
+
+
+def tank_scale(spread):
+    """Factor on the tank's L times C that moves a lossless tank's frequency by a relative spread."""
+    if not -0.5 < spread < 0.5:
+        raise MeasureError(f"a spread of {spread} is out of range")
+    return 1 / (1 + spread) ** 2
+
+
+def spread_reach(error_at, direction, step=REACH_STEP, span=REACH_SPAN, limit=REACH_LIMIT_PCT):
+    """Largest spread in one direction, in percent, up to which every step of the scan ends within the limit.
+
+    error_at(spread) gives the search's error from 1.8 GHz in percent, or raises MeasureError where the model
+    cannot run, which ends the scan as a miss would. Returns the reach and the spread and reason that ended the scan."""
+    if direction not in (-1, 1) or not 0 < step < span:
+        raise MeasureError("the scan needs a direction of -1 or 1 and a step inside its span")
+    reach = 0.0
+    for index in range(1, int(round(span / step)) + 1):
+        spread = direction * index * step
+        try:
+            error = error_at(spread)
+        except MeasureError as problem:
+            return reach, abs(spread) * 100, f"the model stopped: {problem}"
+        if not isinstance(error, float) or not np.isfinite(error) or error < 0:
+            raise MeasureError(f"the search's error at a spread of {spread:+.4f} reads {error!r}")
+        if error > limit:
+            return reach, abs(spread) * 100, f"the search ended {error:.4f}% off"
+        reach = round(index * step * 100, 6)
+    return reach, None, f"the scan ended at {span * 100:g}%"
 
 
 def model_sweep(folder, parameters, vdd, temperature):
@@ -179,6 +213,13 @@ def main():
     say(f"search_code = {found['code']:.0f}")
     say(f"residual_pct = {found['error_pct']:.4f}")
     say(f"initial_error_pct = {found['initial_error_pct']:.4f}")
+
+    # Spread reach, the tank's L times C scaled through the inductance
+    for name, direction in (("slow", -1), ("fast", 1)):
+        reach, end, reason = spread_reach(
+            lambda spread: search(folder, parameters, vdd, temperature, tank_scale(spread), f"reach_{name}")[0]["error_pct"], direction)
+        say(f"model: {name} spread scan stopped at {end:.1f}%, {reason}" if end is not None else f"model: {name} spread scan, {reason}")
+        say(f"reach_{name}_pct = {reach:.1f}")
 
 
 if __name__ == "__main__":

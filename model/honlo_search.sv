@@ -26,6 +26,7 @@ module honlo_search;
   real temperature;
   real vtune;
   real spread = 0.0;
+  real tank_scale;
   real divider_frequency;
 
   honlo_search_loop loop (
@@ -84,7 +85,9 @@ module honlo_search;
     if (!$value$plusargs("temperature=%f", temperature)) $fatal(1, "honlo_search: +temperature=C is required");
     if (!$value$plusargs("vtune=%f", vtune)) vtune = vdd / 2.0;
     if (!$value$plusargs("spread=%f", spread)) spread = 0.0;
-    $display("search at vdd %.3f V, %.1f C, vtune %.3f V, spread %.4f", vdd, temperature, vtune, spread);
+    if (!$value$plusargs("tank_scale=%f", tank_scale)) tank_scale = 1.0;
+    $display("search at vdd %.3f V, %.1f C, vtune %.3f V, spread %.4f, tank L times C scaled by %.6f", vdd, temperature, vtune, spread,
+             tank_scale);
 
     // Enable between reference edges and read code 16
     repeat (4) @(posedge ref_clk);

@@ -100,6 +100,9 @@ module honlo_vco #(
   bit    loaded = 0;
   string path = "";
 
+  // Factor on the tank's L times C, applied to the inductance, for studies of the tank's spread
+  real tank_scale = 1.0;
+
   // Solver counts, set at run time so that Verilator does not unroll the nested loops
   int bisections;
   int resonance_steps;
@@ -419,6 +422,7 @@ module honlo_vco #(
   endtask
 
   // Passive parts at the working point
+  real tank_inductance;
   real resistance;
   real fixed_c, fixed_g;
   real bank_on_c, bank_on_g;
@@ -433,6 +437,7 @@ module honlo_vco #(
 
   // Move every passive part to the working point's supply and temperature
   task automatic passive_parts();
+    tank_inductance = inductance * tank_scale;
     resistance = at_working_point(inductor_resistance, inductor_resistance_per_vdd, inductor_resistance_per_temperature);
     fixed_c = at_working_point(fixed_capacitance, fixed_capacitance_per_vdd, fixed_capacitance_per_temperature);
     fixed_g = at_working_point(fixed_conductance, fixed_conductance_per_vdd, fixed_conductance_per_temperature);
@@ -572,7 +577,7 @@ module honlo_vco #(
     gate_network(level, gate_conductance, gate_capacitance);
     pairs(units, level, pair_g, pair_c);
     conductance = fixed_g + units * bank_on_g + (UNITS - units) * bank_off_g + gate_conductance + pair_g
-                  + resistance / (resistance ** 2 + (omega * inductance) ** 2);
+                  + resistance / (resistance ** 2 + (omega * tank_inductance) ** 2);
     capacitance = fixed_c + units * bank_on_c + (UNITS - units) * bank_off_c + gate_capacitance + pair_c;
   endtask
 
@@ -616,7 +621,7 @@ module honlo_vco #(
       end
 
       // Resonance of the tank with the inductor's series loss, w^2 = 1/(LC) - (r/L)^2
-      square = 1.0 / (inductance * capacitance) - (resistance / inductance) ** 2;
+      square = 1.0 / (tank_inductance * capacitance) - (resistance / tank_inductance) ** 2;
       if (square <= 0.0) $fatal(1, "honlo_vco: the tank of code %0d does not resonate", code);
       omega = $sqrt(square);
     end
@@ -633,6 +638,8 @@ module honlo_vco #(
     points = POINTS;
     name_table();
     load();
+    if ($value$plusargs("tank_scale=%f", tank_scale) && !(tank_scale > 0.5 && tank_scale < 2.0))
+      $fatal(1, "honlo_vco: +tank_scale=%0g lies outside 0.5 to 2", tank_scale);
     loaded = 1;
   end
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from model import CODES, MeasureError, core_ports, read_search, read_sweep, worst_error  # noqa: E402
+from model import CODES, MeasureError, core_ports, read_search, read_sweep, spread_reach, tank_scale, worst_error  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -109,3 +109,62 @@ def test_core_ports():
     assert core_ports((CASES / "model_core.spice").read_text())[6:8] == ("outp", "outn")
     with pytest.raises(MeasureError):
         core_ports(".subckt honlo_core vdd vss outp outn\n.ends\n")
+
+
+def test_tank_scale_known_answers():
+    # A tank 8% slow has 1/0.92^2 of its L times C, and one 10% fast 1/1.1^2
+    assert tank_scale(-0.08) == pytest.approx(1.181474, rel=1e-6)
+    assert tank_scale(0.10) == pytest.approx(0.826446, rel=1e-6)
+    with pytest.raises(MeasureError):
+        tank_scale(0.6)
+
+
+def bank(slow_edge, fast_edge):
+    """Search error of a bank that reaches 1.8 GHz within 0.3% between two spreads and misses by 1.5% outside."""
+    def error_at(spread):
+        return 0.3 if -slow_edge - 1e-9 <= spread <= fast_edge + 1e-9 else 1.5
+    return error_at
+
+
+def test_spread_reach_known_answer_in_both_directions():
+    error_at = bank(0.093, 0.121)
+    assert spread_reach(error_at, -1)[:2] == pytest.approx((9.3, 9.4))
+    assert spread_reach(error_at, 1)[:2] == pytest.approx((12.1, 12.2))
+    error_at = bank(0.121, 0.093)
+    assert spread_reach(error_at, -1)[:2] == pytest.approx((12.1, 12.2))
+    assert spread_reach(error_at, 1)[:2] == pytest.approx((9.3, 9.4))
+
+
+def test_spread_reach_stops_at_the_first_miss():
+    # A miss at 3% alone ends the reach, though the search ends within the limit beyond it
+    def error_at(spread):
+        return 0.9 if abs(spread + 0.03) < 1e-9 else 0.1
+    reach, end, reason = spread_reach(error_at, -1)
+    assert (reach, end) == pytest.approx((2.9, 3.0))
+    assert "0.9000% off" in reason
+
+
+def test_spread_reach_ends_where_the_model_stops():
+    def error_at(spread):
+        if spread > 0.05 - 1e-9:
+            raise MeasureError("search failed with status 1; see reach_fast.log")
+        return 0.2
+    reach, end, reason = spread_reach(error_at, 1)
+    assert (reach, end) == pytest.approx((4.9, 5.0))
+    assert "stopped" in reason
+
+
+def test_spread_reach_holds_over_its_whole_span():
+    reach, end, _ = spread_reach(lambda spread: 0.1, 1)
+    assert reach == pytest.approx(25.0) and end is None
+
+
+def test_spread_reach_rejects_garbled_errors():
+    with pytest.raises(MeasureError):
+        spread_reach(lambda spread: float("nan"), -1)
+    with pytest.raises(MeasureError):
+        spread_reach(lambda spread: "0.2", -1)
+    with pytest.raises(MeasureError):
+        spread_reach(lambda spread: -0.1, 1)
+    with pytest.raises(MeasureError):
+        spread_reach(lambda spread: 0.1, 0)
