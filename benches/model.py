@@ -77,9 +77,9 @@ def worst_error(model, transistor):
 
 
 def read_sweep(text):
-    """Frequency, amplitude, supply current and harmonic shift of every code, and the pushing, from the model sweep's output."""
+    """Frequency, amplitude and supply current of every code, and the pushing, from the model sweep's output."""
     rows = {}
-    for match in re.finditer(r"(?m)^code (\d+) frequency_hz (\S+) amplitude_v (\S+) supply_current_a (\S+) harmonic_shift (\S+)$", text):
+    for match in re.finditer(r"(?m)^code (\d+) frequency_hz (\S+) amplitude_v (\S+) supply_current_a (\S+)$", text):
         code = int(match[1])
         if code in rows:
             raise MeasureError(f"the sweep printed code {code} twice")
@@ -181,8 +181,7 @@ def main():
     say("model: running the model over every code in Verilator")
     table, pushing, amplitude_push = model_sweep(folder, parameters, vdd, temperature)
     for code in range(CODES):
-        say(f"model: code {code} model {table[code, 0] / 1e9:.5f} GHz, {table[code, 1]:.4f} V, {table[code, 2] * 1e3:.4f} mA, "
-            f"harmonic shift {table[code, 3] * 100:+.4f}%")
+        say(f"model: code {code} model {table[code, 0] / 1e9:.5f} GHz, {table[code, 1]:.4f} V, {table[code, 2] * 1e3:.4f} mA")
     say(f"model_pushing_mhz_per_ma = {pushing / 1e9:.4f}")
     say(f"model: amplitude pushing {amplitude_push / 1e3:.4f} V/mA at code 16")
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from oscillator_measure import MeasureError, frequency, run_ngspice, spice_lines, subcircuits  # noqa: E402
+from oscillator_measure import MeasureError, run_ngspice, spice_lines, subcircuits  # noqa: E402
 
 BLOCK_HZ = 1.8e9
 CODES = 32
@@ -24,18 +24,6 @@ DRIVE_STOP = 7e-9
 DRIVE_READ = 3.5e-9
 DRIVE_RAMP = 1.5e-9
 DRIVE_STEP = 3e-12
-# Trap each drive leg at the third harmonic with a parallel L and C. The resistor across the trap damps the mode in
-# which the trap's inductance below 3f resonates with the tank, which the pairs sustain at small drive without it.
-TRAP_INDUCTANCE = 0.5e-9
-TRAP_RESISTANCE = 50.0
-# A trapped drive must hold the core's zero crossings at its own frequency, and land within 12% of its amplitude
-LOCK_TOLERANCE = 1e-3
-AMPLITUDE_TOLERANCE = 0.12
-HARMONICS = (3, 5)
-# AC of the tank from 4 to 11 GHz covers the third and fifth harmonics of every end code
-HARMONIC_START_HZ = 4e9
-HARMONIC_STOP_HZ = 11e9
-HARMONIC_POINTS = 141
 TANK_LOAD = Path(__file__).resolve().parent / "tank_load.inc"
 COMMAND = "benches/model_blocks.py in the model bench, signoff sim signoff/honlo.toml model --corner {corner}"
 
@@ -56,8 +44,6 @@ for _quantity in ("pair_capacitance_f", "pair_conductance_s", "supply_current_a"
 for _quantity in ("pair_capacitance_code0_f", "pair_conductance_code0_s"):
     for _suffix in ("", "_vdd_per_v", "_temperature_per_c"):
         LISTS[_quantity + _suffix] = len(PAIR_AMPLITUDES)
-for _order in HARMONICS:
-    LISTS[f"harmonic{_order}_ratio"] = LISTS[f"harmonic{_order}_ratio_code0"] = len(PAIR_AMPLITUDES)
 
 
 def say(text):
@@ -123,17 +109,14 @@ class CoreParts:
         skip_bank = {id(item) for item in self.bank}
         self.nobank = [item[0] for item in elements if id(item) not in taken and id(item) not in skip_bank]
         self.active = self.passive + [item[0] for item in self.pairs]
-        self.tank = [item[0] for item in elements if id(item) not in {id(pair) for pair in self.pairs}]
 
     def subcircuit(self, name, lines, extra_ports=""):
         return f".subckt {name} {' '.join(self.ports)}{extra_ports}\n" + "\n".join(lines) + f"\n.ends {name}\n"
 
     def variants(self):
-        """Core copies without the pairs and the varactor network, with and without the bank, with the pairs, whole,
-        and without the pairs."""
+        """Core copies without the pairs and the varactor network, with and without the bank, and with the pairs."""
         return (self.subcircuit("model_passive", self.passive) + self.subcircuit("model_nobank", self.nobank)
                 + self.subcircuit("model_active", self.active, f" {self.tail}")
-                + self.subcircuit("model_whole", self.body, f" {self.tail}") + self.subcircuit("model_tank", self.tank)
                 + f".subckt model_load vdd en outp outn\n.include \"{TANK_LOAD}\"\n.ends model_load\n")
 
     def gate_lines(self, tag, tank_nodes, gate_nodes):
@@ -196,8 +179,8 @@ def read_results(log, names):
     return values
 
 
-def first_harmonic(time, value, frequency_hz, start, order=1):
-    """Complex amplitude of the fundamental, or of a harmonic of it, over the fundamental's whole cycles after start."""
+def first_harmonic(time, value, frequency_hz, start):
+    """Complex amplitude of the fundamental over the whole cycles after start."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape or time.size < 3:
@@ -206,8 +189,6 @@ def first_harmonic(time, value, frequency_hz, start, order=1):
         raise MeasureError("the waveform is not a rising time series of numbers")
     if not frequency_hz > 0:
         raise MeasureError("the frequency must be positive")
-    if order not in range(1, 8):
-        raise MeasureError(f"a harmonic of order {order} is not measured")
     cycles = int(np.floor((time[-1] - start) * frequency_hz + 1e-9))
     if start < time[0] or cycles < 2:
         raise MeasureError(f"fewer than two whole cycles after {start:g} s")
@@ -215,7 +196,7 @@ def first_harmonic(time, value, frequency_hz, start, order=1):
     # Integrate on a fine uniform grid over whole cycles
     grid = time[-1] - np.linspace(cycles / frequency_hz, 0, cycles * 512 + 1)
     sample = np.interp(grid, time, value)
-    phasor = sample * np.exp(-2j * np.pi * order * frequency_hz * grid)
+    phasor = sample * np.exp(-2j * np.pi * frequency_hz * grid)
     return 2 * np.trapezoid(phasor, grid) * frequency_hz / cycles
 
 
@@ -417,78 +398,6 @@ class Blocks:
         return found
 
 
-    def trapped(self, tag, vdd, temperature, tail_step, frequencies, gate, inductor):
-        """Whole core with its inductor and tank load, driven by a sine of each amplitude at each end code's frequency
-        through a trap at the third harmonic in each leg; gives the admittance of the core less its varactor network,
-        the supply current, and the fundamental and harmonic voltages and leg currents."""
-        body, saves, copies = [f"vload load 0 {vdd}"], [], []
-        for code, drive_hz in frequencies.items():
-            trap_capacitance = 1 / ((2 * np.pi * 3 * drive_hz) ** 2 * TRAP_INDUCTANCE)
-            for index, amplitude in enumerate(PAIR_AMPLITUDES):
-                name = f"c{code}a{index}"
-                supply, tank = f"vdd_{name}", (f"tp_{name}", f"tn_{name}")
-                drive = f"({amplitude}*cos(2*pi*{drive_hz}*time))*min(time/{DRIVE_RAMP}, 1)/2"
-                body += [f"vsupply_{name} {supply} 0 {vdd}", f"iref_{name} iref_{name} 0 dc 200u",
-                         f"vtune_{name} vtune_{name} 0 {vdd / 2}",
-                         f"x{name} {fixture(self.parts.ports, core_nets(name, code, supply, tank))} tail_{name} model_whole",
-                         f"xl_{name} {tank[0]} {tank[1]} honlo_inductor",
-                         f"xload_{name} load load {tank[0]} {tank[1]} model_load",
-                         f"ccm_{name} cm_{name} 0 1f", f"rcm_{name} cm_{name} 0 1g",
-                         f"bp_{name} dp_{name} cm_{name} v = {drive}", f"bn_{name} dn_{name} cm_{name} v = -{drive}"]
-                for leg, node in (("p", tank[0]), ("n", tank[1])):
-                    body += [f"lt{leg}_{name} {node} d{leg}_{name} {TRAP_INDUCTANCE}",
-                             f"ct{leg}_{name} {node} d{leg}_{name} {trap_capacitance:.6e}",
-                             f"rt{leg}_{name} {node} d{leg}_{name} {TRAP_RESISTANCE}"]
-                if tail_step:
-                    body.append(f"ipush_{name} {supply} tail_{name} dc {tail_step}")
-                saves += [f"v({tank[0]})", f"v({tank[1]})", f"i(bp_{name})", f"i(bn_{name})", f"i(vsupply_{name})"]
-                copies.append((code, index, drive_hz))
-        control = (f"save {' '.join(saves)}\ntran {DRIVE_STEP} {DRIVE_STOP} 0 {DRIVE_STEP}\n"
-                   f"wrdata model_trapped_{tag}.dat {' '.join(saves)}\n")
-        self.run(f"model_trapped_{tag}", self.deck(f"trapped {tag}", "\n".join(body), control, temperature))
-        data = np.loadtxt(self.folder / f"model_trapped_{tag}.dat")
-        if data.ndim != 2 or data.shape[1] != 2 * len(saves):
-            raise MeasureError(f"model_trapped_{tag}.dat does not hold {len(saves)} vectors")
-        time = data[:, 0]
-        measured = {}
-        for position, (code, index, drive_hz) in enumerate(copies):
-            plus, minus, into_plus, into_minus, supply = (data[:, 2 * (5 * position + column) + 1] for column in range(5))
-            voltage, current = plus - minus, (into_minus - into_plus) / 2
-            fundamental = first_harmonic(time, voltage, drive_hz, DRIVE_READ)
-            crossing_hz = frequency(time, voltage, DRIVE_READ)
-            if abs(crossing_hz / drive_hz - 1) > LOCK_TOLERANCE:
-                raise MeasureError(f"the trapped drive of code {code} at {PAIR_AMPLITUDES[index]} V runs at {crossing_hz / 1e9:.4f} GHz, "
-                                   f"not its {drive_hz / 1e9:.4f} GHz, in {tag}")
-            late = time >= DRIVE_READ
-            measured[(code, index)] = {
-                "amplitude": abs(fundamental),
-                "admittance": first_harmonic(time, current, drive_hz, DRIVE_READ) / fundamental
-                - inductor_admittance(*inductor, drive_hz) - gate(abs(fundamental), 2 * np.pi * drive_hz),
-                "supply": -np.trapezoid(supply[late], time[late]) / (time[-1] - DRIVE_READ),
-                "fundamental": fundamental,
-                "harmonics": {order: (first_harmonic(time, voltage, drive_hz, DRIVE_READ, order),
-                                      first_harmonic(time, current, drive_hz, DRIVE_READ, order)) for order in HARMONICS}}
-        return on_amplitude_grid(measured, frequencies, tag)
-
-    def harmonic_tank(self, vdd, temperature, level):
-        """Differential admittance of the core without its pairs, with the inductor and tank load, at codes 0 and 31
-        from AC over the harmonics' band."""
-        body, control, names = [f"vsupply vdd 0 {vdd}"], [f"ac lin {HARMONIC_POINTS} {HARMONIC_START_HZ} {HARMONIC_STOP_HZ}"], []
-        for code in (0, 31):
-            name = f"harmonic{code}"
-            lines, current = self.driven_tank(name, code, vdd, level, "model_tank")
-            body += lines + [f"xl_{name} tp_{name} tn_{name} honlo_inductor"]
-            control += [f"let y_{name} = {current}", f"wrdata model_harmonic_{code}.dat real(y_{name}) imag(y_{name})"]
-        self.run("model_harmonic", self.deck("harmonic tank", "\n".join(body), "\n".join(control), temperature))
-        tank = {}
-        for code in (0, 31):
-            data = np.loadtxt(self.folder / f"model_harmonic_{code}.dat")
-            if data.ndim != 2 or data.shape != (HARMONIC_POINTS, 4) or not np.all(np.isfinite(data)):
-                raise MeasureError(f"model_harmonic_{code}.dat does not hold {HARMONIC_POINTS} points of one admittance")
-            tank[code] = (data[:, 0], data[:, 1] + 1j * data[:, 3])
-        return tank
-
-
 def gate_admittance(passive, bias, capacitance, conductance, vtune, amplitude, frequency_hz):
     """Tank admittance of the gate network and varactors at a differential amplitude, as the model takes it."""
     omega = 2 * np.pi * frequency_hz
@@ -499,63 +408,6 @@ def gate_admittance(passive, bias, capacitance, conductance, vtune, amplitude, f
                        omega * (passive["gate_shunt"][0] + first_harmonic_capacitance(bias, capacitance, -vtune, swing) / 2))
         swing = abs(coupling / (coupling + load)) * amplitude / 2
     return complex(passive["gate_tank"][1], omega * passive["gate_tank"][0]) + coupling * load / (coupling + load)
-
-
-def inductor_admittance(inductance, resistance, frequency_hz):
-    """Admittance of the inductor with its series loss."""
-    return 1 / complex(resistance, 2 * np.pi * frequency_hz * inductance)
-
-
-def linear(at, axis, values):
-    """Piecewise-linear value of a rising axis, continued straight past its ends."""
-    axis = np.asarray(axis, dtype=float)
-    values = np.asarray(values)
-    index = int(np.clip(np.searchsorted(axis, at) - 1, 0, axis.size - 2))
-    share = (at - axis[index]) / (axis[index + 1] - axis[index])
-    return values[index] * (1 - share) + values[index + 1] * share
-
-
-def on_amplitude_grid(measured, frequencies, tag):
-    """Each end code's figures moved from the amplitudes that the trapped drive reached to the pair table's amplitudes.
-
-    The trap carries the drive's fundamental current, so a drive lands up to about a tenth off its amplitude, low
-    where the pairs' conductance is negative and high where it is positive."""
-    found = {}
-    for code in frequencies:
-        reached = np.array([measured[(code, index)]["amplitude"] for index in range(len(PAIR_AMPLITUDES))])
-        if np.any(np.diff(reached) <= 0) or np.any(np.abs(reached / np.array(PAIR_AMPLITUDES) - 1) > AMPLITUDE_TOLERANCE):
-            raise MeasureError(f"the trapped drive of code {code} reached {np.round(reached, 4)} V in {tag}")
-        for index, amplitude in enumerate(PAIR_AMPLITUDES):
-            entry = {}
-            for key in ("admittance", "supply", "fundamental"):
-                entry[key] = linear(amplitude, reached, [measured[(code, point)][key] for point in range(len(PAIR_AMPLITUDES))])
-            entry["harmonics"] = {}
-            for order in HARMONICS:
-                pairs = [measured[(code, point)]["harmonics"][order] for point in range(len(PAIR_AMPLITUDES))]
-                entry["harmonics"][order] = (linear(amplitude, reached, [pair[0] for pair in pairs]),
-                                             linear(amplitude, reached, [pair[1] for pair in pairs]))
-            found[(code, index)] = entry
-    return found
-
-
-def free_harmonic(voltage, leg_current, tank_admittance):
-    """Harmonic voltage of the free-running tank from a driven block's harmonic voltage and leg current.
-
-    The core's nonlinear current at the harmonic is the leg's current taken from what the tank's admittance
-    draws, I = Y V - I_leg, and without the leg it makes V = I / Y = V - I_leg / Y."""
-    if not (np.isfinite(voltage) and np.isfinite(leg_current) and np.isfinite(tank_admittance)) or abs(tank_admittance) == 0:
-        raise MeasureError("a harmonic voltage, leg current or tank admittance is not a usable number")
-    return voltage - leg_current / tank_admittance
-
-
-def harmonic_shift(ratios):
-    """Relative frequency shift of the harmonics, -1/2 sum over n of (n^2 - 1)/n (V_n/V_1)^2 (Groszkowski)."""
-    total = 0.0
-    for order, ratio in ratios.items():
-        if order < 2 or not (np.isfinite(ratio) and ratio >= 0):
-            raise MeasureError(f"harmonic {order} has a ratio of {ratio}")
-        total += (order ** 2 - 1) / order * ratio ** 2
-    return -total / 2
 
 
 def end_code_frequency(found, code, drive_hz, gate, inductance, resistance):
@@ -639,9 +491,9 @@ def make_parameters(folder, header, netlist_path, vdd, temperature, corner, path
     say(f"model_blocks: varactor {capacitance.min() * 1e12:.3f} to {capacitance.max() * 1e12:.3f} pF over its C-V, "
         f"{np.interp(-vdd / 2, VARACTOR_BIASES, conductance) * 1e3:.4f} mS at vtune = vdd/2")
 
-    # Pairs from the whole core driven in place at codes 0 and 31, less the passive core's AC admittance, the gate
-    # network as the model takes it and the inductor. Each end code is driven at the frequency where its tank meets
-    # its loss in a first pass at the block frequency, because the pairs' admittance depends on the frequency.
+    # Pairs from the driven core at codes 0 and 31, less the passive core's AC admittance
+    # Each end code is driven at the frequency where its tank meets its loss in a first pass at the block
+    # frequency, because the pairs' admittance reads about 7 fF higher at 1.8 GHz than at code 31's 1.57 GHz.
     units = sum(BANK_WEIGHTS)
     ends = (0, 31)
     bias = np.array(VARACTOR_BIASES)
@@ -653,29 +505,19 @@ def make_parameters(folder, header, netlist_path, vdd, temperature, corner, path
         return (complex(source["fixed"][1], omega * source["fixed"][0]) + code * complex(source["bank_unit_on"][1], omega * source["bank_unit_on"][0])
                 + (units - code) * complex(source["bank_unit_off"][1], omega * source["bank_unit_off"][0]))
 
-    # The first pass drives the core without its varactor network and inductor, because an end code driven
-    # far from its resonance draws enough current to pull the trapped drive off its amplitude.
     found = blocks.driven("block_frequency", vdd, temperature, 0.0, {code: BLOCK_HZ for code in ends})
-    frequencies, levels = {}, {}
+    frequencies = {}
     for code in ends:
-        frequencies[code], levels[code] = end_code_frequency(found, code, BLOCK_HZ, gate, inductance, resistance)
-        say(f"model_blocks: code {code} meets its loss at {levels[code]:.4f} V and {frequencies[code] / 1e9:.5f} GHz")
-    found = blocks.trapped("corner", vdd, temperature, 0.0, frequencies, gate, (inductance, resistance))
+        frequencies[code], level = end_code_frequency(found, code, BLOCK_HZ, gate, inductance, resistance)
+        say(f"model_blocks: code {code} meets its loss at {level:.4f} V and {frequencies[code] / 1e9:.5f} GHz")
+    found = blocks.driven("corner", vdd, temperature, 0.0, frequencies)
     values["pair_frequency_code0_hz"] = frequencies[0]
     values["pair_frequency_code31_hz"] = frequencies[31]
 
-    # Supply, temperature and tail runs at the same frequencies, each less its own gate network and inductor
-    def gate_at(source, varactor_capacitance, varactor_conductance, supply):
-        return lambda amplitude, omega: gate_admittance(source, bias, varactor_capacitance, varactor_conductance, supply / 2, amplitude,
-                                                        omega / (2 * np.pi))
-
-    runs = {"corner": (found, passive),
-            "vdd": (blocks.trapped("vdd", vdd + vdd_step, temperature, 0.0, frequencies,
-                                   gate_at(passive_vdd, capacitance, conductance, vdd + vdd_step), (inductance, resistance)), passive_vdd),
-            "temperature": (blocks.trapped("temperature", vdd, temperature + temperature_step, 0.0, frequencies,
-                                           gate_at(passive_temperature, capacitance_temperature, conductance_temperature, vdd),
-                                           (inductance, resistance_warm)), passive_temperature),
-            "tail": (blocks.trapped("tail", vdd, temperature, TAIL_STEP, {31: frequencies[31]}, gate, (inductance, resistance)), passive)}
+    # Supply, temperature and tail runs at the same frequencies
+    runs = {"corner": (found, passive), "vdd": (blocks.driven("vdd", vdd + vdd_step, temperature, 0.0, frequencies), passive_vdd),
+            "temperature": (blocks.driven("temperature", vdd, temperature + temperature_step, 0.0, frequencies), passive_temperature),
+            "tail": (blocks.driven("tail", vdd, temperature, TAIL_STEP, {31: frequencies[31]}), passive)}
     results = {}
     for tag, (driven, source) in runs.items():
         result = {}
@@ -688,26 +530,6 @@ def make_parameters(folder, header, netlist_path, vdd, temperature, corner, path
             result[f"pair_conductance{suffix}_s"] = pair.real
         result["supply_current_a"] = np.array([driven[(31, index)]["supply"] for index in range(len(PAIR_AMPLITUDES))])
         results[tag] = result
-
-    # Harmonic voltages of the free-running tank, from the trapped drive's harmonics and the tank's AC admittance
-    admittances = blocks.harmonic_tank(vdd, temperature, level)
-    for code, suffix in ((31, ""), (0, "_code0")):
-        axis, tank_admittance = admittances[code]
-        for order in HARMONICS:
-            ratios = []
-            for index in range(len(PAIR_AMPLITUDES)):
-                entry = found[(code, index)]
-                harmonic_hz = order * frequencies[code]
-                if not axis[0] <= harmonic_hz <= axis[-1]:
-                    raise MeasureError(f"harmonic {order} of code {code} at {harmonic_hz / 1e9:.3f} GHz lies outside the tank's AC")
-                pair_capacitance = results["corner"][f"pair_capacitance{suffix}_f"][index]
-                admittance_here = (np.interp(harmonic_hz, axis, tank_admittance.real) + 1j * np.interp(harmonic_hz, axis, tank_admittance.imag)
-                                   + 2j * np.pi * harmonic_hz * pair_capacitance)
-                ratios.append(abs(free_harmonic(*entry["harmonics"][order], admittance_here)) / abs(entry["fundamental"]))
-            values[f"harmonic{order}_ratio{suffix}"] = np.array(ratios)
-        ratios = {order: float(np.interp(levels[code], PAIR_AMPLITUDES, values[f"harmonic{order}_ratio{suffix}"])) for order in HARMONICS}
-        say(f"model_blocks: code {code} at {levels[code]:.4f} V, " + ", ".join(f"V{order}/V1 {ratio * 100:.3f}%" for order, ratio in ratios.items())
-            + f", harmonic shift {harmonic_shift(ratios) * 100:+.4f}%")
     values["pair_amplitude_v"] = np.array(PAIR_AMPLITUDES)
     for quantity, nominal in results["corner"].items():
         values[quantity] = nominal

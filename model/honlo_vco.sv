@@ -20,7 +20,7 @@ module honlo_vco #(
 );
   localparam int LENGTH = 256;
   localparam int WORDS = LENGTH + 2;
-  localparam int NAMES = 77;
+  localparam int NAMES = 73;
   // The first names of the table take one value each
   localparam int SCALARS = 49;
   localparam int POINTS = 32;
@@ -87,12 +87,6 @@ module honlo_vco #(
   real pair_conductance_code0 [0:LENGTH-1];
   real pair_conductance_code0_per_vdd [0:LENGTH-1];
   real pair_conductance_code0_per_temperature [0:LENGTH-1];
-
-  // Harmonic voltages of the free-running tank over the fundamental, at code 31 and at code 0
-  real third_harmonic [0:LENGTH-1];
-  real third_harmonic_code0 [0:LENGTH-1];
-  real fifth_harmonic [0:LENGTH-1];
-  real fifth_harmonic_code0 [0:LENGTH-1];
   int  bias_points;
   int  amplitude_points;
 
@@ -115,8 +109,7 @@ module honlo_vco #(
   int gate_steps;
   int points;
 
-  // Working point of one evaluation, and the harmonic shift of the last
-  real harmonic_shift;
+  // Working point of one evaluation
   real delta_vdd;
   real delta_temperature;
   real tail_current_shift;
@@ -153,7 +146,6 @@ module honlo_vco #(
     add("supply_current_a_tail_per_a");
     add("pair_capacitance_code0_f"); add("pair_capacitance_code0_f_vdd_per_v"); add("pair_capacitance_code0_f_temperature_per_c");
     add("pair_conductance_code0_s"); add("pair_conductance_code0_s_vdd_per_v"); add("pair_conductance_code0_s_temperature_per_c");
-    add("harmonic3_ratio"); add("harmonic3_ratio_code0"); add("harmonic5_ratio"); add("harmonic5_ratio_code0");
   endtask
 
   // Bank weight of a bit in units, as designed
@@ -326,10 +318,6 @@ module honlo_vco #(
       name == "pair_conductance_code0_s": `HONLO_TAKE(pair_conductance_code0);
       name == "pair_conductance_code0_s_vdd_per_v": `HONLO_TAKE(pair_conductance_code0_per_vdd);
       name == "pair_conductance_code0_s_temperature_per_c": `HONLO_TAKE(pair_conductance_code0_per_temperature);
-      name == "harmonic3_ratio": `HONLO_TAKE(third_harmonic);
-      name == "harmonic3_ratio_code0": `HONLO_TAKE(third_harmonic_code0);
-      name == "harmonic5_ratio": `HONLO_TAKE(fifth_harmonic);
-      name == "harmonic5_ratio_code0": `HONLO_TAKE(fifth_harmonic_code0);
       default: fail(line, $sformatf("the model has no place for %s", name));
     endcase
   endtask
@@ -428,13 +416,9 @@ module honlo_vco #(
       check(varactor_capacitance[index] > 0.0 && varactor_capacitance[index] < 1e-9, "a varactor capacitance is out of range");
       check(varactor_conductance[index] >= 0.0 && varactor_conductance[index] < 1.0, "a varactor conductance is out of range");
     end
-    for (int index = 0; index < amplitude_points; index++) begin
+    for (int index = 0; index < amplitude_points; index++)
       check(pair_amplitude[index] > 0.0 && pair_amplitude[index] < 5.0 && supply[index] > 0.0 && supply[index] < 0.1,
             "a pair amplitude or supply current is out of range");
-      check(third_harmonic[index] >= 0.0 && third_harmonic[index] < 0.5 && third_harmonic_code0[index] >= 0.0
-            && third_harmonic_code0[index] < 0.5 && fifth_harmonic[index] >= 0.0 && fifth_harmonic[index] < 0.5
-            && fifth_harmonic_code0[index] >= 0.0 && fifth_harmonic_code0[index] < 0.5, "a harmonic ratio is out of range");
-    end
   endtask
 
   // Passive parts at the working point
@@ -511,21 +495,6 @@ module honlo_vco #(
     share = real'(units) / UNITS;
     capacitance = share * capacitance_31 + (1.0 - share) * capacitance_0;
     conductance = share * conductance_31 + (1.0 - share) * conductance_0;
-  endtask
-
-  // Frequency shift of the tank's harmonics at an amplitude, dw/w = -1/2 sum over n of (n^2 - 1)/n (Vn/V1)^2
-  // This is the reactive-power balance of Groszkowski, with Vn between its values at codes 0 and 31 by the units that are on.
-  task automatic harmonics(input int units, input real level, output real shift);
-    int  index;
-    real part;
-    real share;
-    real third;
-    real fifth;
-    locate(pair_amplitude[0], pair_amplitude[1], amplitude_points, level, index, part);
-    share = real'(units) / UNITS;
-    third = share * `HONLO_AT(third_harmonic, index, part) + (1.0 - share) * `HONLO_AT(third_harmonic_code0, index, part);
-    fifth = share * `HONLO_AT(fifth_harmonic, index, part) + (1.0 - share) * `HONLO_AT(fifth_harmonic_code0, index, part);
-    shift = -0.5 * ((3.0 ** 2 - 1.0) / 3.0 * third ** 2 + (5.0 ** 2 - 1.0) / 5.0 * fifth ** 2);
   endtask
 
   // Supply current of the core at an amplitude
@@ -651,11 +620,10 @@ module honlo_vco #(
         else high = level;
       end
 
-      // Resonance of the tank with the inductor's series loss, w^2 = 1/(LC) - (r/L)^2, lowered by the harmonics
+      // Resonance of the tank with the inductor's series loss, w^2 = 1/(LC) - (r/L)^2
       square = 1.0 / (tank_inductance * capacitance) - (resistance / tank_inductance) ** 2;
       if (square <= 0.0) $fatal(1, "honlo_vco: the tank of code %0d does not resonate", code);
-      harmonics(units, level, harmonic_shift);
-      omega = $sqrt(square) * (1.0 + harmonic_shift);
+      omega = $sqrt(square);
     end
 
     frequency = omega / (2.0 * PI);

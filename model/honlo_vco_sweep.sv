@@ -39,8 +39,7 @@ module honlo_vco_sweep;
     for (int index = 0; index < 32; index++) begin
       code = index[4:0];
       #1;
-      $display("code %0d frequency_hz %0.6e amplitude_v %0.5f supply_current_a %0.6e harmonic_shift %0.6e", index, frequency, amplitude,
-               supply_current, model.harmonic_shift);
+      $display("code %0d frequency_hz %0.6e amplitude_v %0.5f supply_current_a %0.6e", index, frequency, amplitude, supply_current);
       if (index == 16)
         $display("pushing_hz_per_a %0.6e amplitude_v_per_a %0.6e supply_current_step_a %0.6e at code 16",
                  (frequency_up - frequency_down) / (2.0 * TAIL_STEP), (amplitude_up - amplitude_down) / (2.0 * TAIL_STEP),

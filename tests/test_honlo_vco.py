@@ -33,9 +33,8 @@ def resistance_for(quality, code):
     return omega0 * INDUCTANCE / quality
 
 
-def parameters(resistance, varactor_loss=0.0, third=(0.0, 0.0), fifth=(0.0, 0.0)):
-    """A parameter file whose tank has no amplitude or frequency dependence, but for the varactor's loss,
-    with harmonic ratios at codes 31 and 0."""
+def parameters(resistance, varactor_loss=0.0):
+    """A parameter file whose tank has no amplitude or frequency dependence, but for the varactor's loss."""
     scalars = {"vdd_v": 1.8, "temperature_c": 27, "vdd_min_v": 1.7, "vdd_max_v": 1.9, "temperature_min_c": 7,
                "temperature_max_c": 47, "block_frequency_hz": 1.8e9, "pair_frequency_code0_hz": 1.9e9,
                "pair_frequency_code31_hz": 1.6e9, "inductance_h": INDUCTANCE,
@@ -57,9 +56,6 @@ def parameters(resistance, varactor_loss=0.0, third=(0.0, 0.0), fifth=(0.0, 0.0)
         lists[name] = [-10e-3 + 12e-3 * index / 7 for index in range(8)] if value is None else [value] * 8
         for suffix in ("_vdd_per_v", "_temperature_per_c") + (("_tail_per_a",) if "code0" not in name else ()):
             lists[name + suffix] = [0] * 8
-    for name, (top, bottom) in (("harmonic3_ratio", third), ("harmonic5_ratio", fifth)):
-        lists[name] = [top] * 8
-        lists[name + "_code0"] = [bottom] * 8
     lines = ["# Hand-written test tank"]
     lines += [f"{name} {value!r}" for name, value in scalars.items()]
     lines += [f"{name} {' '.join(repr(value) for value in values)}" for name, values in lists.items()]
@@ -149,40 +145,6 @@ def test_varactor_loss_lowers_the_amplitude(bench, code):
     assert lossless - amplitude > 0.03
 
 
-def lossy_resonance(code):
-    resistance = resistance_for(7, code)
-    square = 1 / (INDUCTANCE * tank_capacitance(code)) - (resistance / INDUCTANCE) ** 2
-    return math.sqrt(square) / (2 * math.pi)
-
-
-def test_third_harmonic_of_8_percent_lowers_the_frequency_by_0_85_percent(bench):
-    status, output = run(bench, parameters(resistance_for(7, 16), third=(0.08, 0.08)), 16)
-    assert status == 0, output
-    shift = figure(output, "frequency_hz") / lossy_resonance(16) - 1
-    print(f"third harmonic of 8%: shift {shift * 100:+.4f}%, by hand -1/2 (9 - 1)/3 0.08^2 = -0.8533%")
-    assert shift == pytest.approx(-0.5 * 8 / 3 * 0.08 ** 2, rel=1e-4)
-
-
-def test_fifth_harmonic_weight(bench):
-    # A fifth of 5% weighs (25 - 1)/5, so it lowers the frequency by 0.6%, not the 0.33% of the third's weight
-    status, output = run(bench, parameters(resistance_for(7, 16), fifth=(0.05, 0.05)), 16)
-    assert status == 0, output
-    shift = figure(output, "frequency_hz") / lossy_resonance(16) - 1
-    print(f"fifth harmonic of 5%: shift {shift * 100:+.4f}%")
-    assert shift == pytest.approx(-0.006, rel=1e-4)
-
-
-@pytest.mark.parametrize("code", [0, 16, 31])
-def test_harmonics_between_the_end_codes(bench, code):
-    # A third of 8% at code 31 and none at code 0 is taken by the share of units that are on
-    status, output = run(bench, parameters(resistance_for(7, code), third=(0.08, 0.0)), code)
-    assert status == 0, output
-    ratio = 0.08 * code / 31
-    shift = figure(output, "frequency_hz") / lossy_resonance(code) - 1
-    print(f"code {code}: V3/V1 {ratio * 100:.3f}%, shift {shift * 100:+.4f}%")
-    assert shift == pytest.approx(-0.5 * 8 / 3 * ratio ** 2, abs=1e-7)
-
-
 def garble(text, old, new):
     assert old in text
     return text.replace(old, new, 1)
@@ -200,8 +162,6 @@ GARBLED = {
     "short list": garble(GOOD, "pair_amplitude_v 0.6 ", "pair_amplitude_v "),
     "short loss list": garble(GOOD, "varactor_conductance_s 0.0 ", "varactor_conductance_s "),
     "negative loss": garble(GOOD, "varactor_conductance_s 0.0 ", "varactor_conductance_s -1e-3 "),
-    "negative harmonic": garble(GOOD, "harmonic3_ratio 0.0 ", "harmonic3_ratio -0.01 "),
-    "short harmonic list": garble(GOOD, "harmonic5_ratio_code0 0.0 ", "harmonic5_ratio_code0 "),
     "no value": GOOD + "inductance_h\n",
     "out of range": garble(GOOD, "inductance_h 3e-09", "inductance_h -3e-09"),
     "truncated": GOOD[: len(GOOD) // 2],

@@ -39,8 +39,7 @@ def sweep_text(skip=None, repeat=None, finished=True):
     for code in range(CODES):
         if code == skip:
             continue
-        lines.append(f"code {code} frequency_hz {1.9e9 - code * 1e7:.6e} amplitude_v 1.30000 supply_current_a 4.300000e-03 "
-                     f"harmonic_shift {-0.003 + code * 1e-4:.6e}")
+        lines.append(f"code {code} frequency_hz {1.9e9 - code * 1e7:.6e} amplitude_v 1.30000 supply_current_a 4.300000e-03")
         if code == repeat:
             lines.append(lines[-1])
         if code == 16:
@@ -52,11 +51,9 @@ def sweep_text(skip=None, repeat=None, finished=True):
 
 def test_read_sweep():
     table, pushing, amplitude = read_sweep(sweep_text())
-    assert table.shape == (CODES, 4)
+    assert table.shape == (CODES, 3)
     assert table[0, 0] == pytest.approx(1.9e9)
     assert table[31, 0] == pytest.approx(1.59e9)
-    assert table[0, 3] == pytest.approx(-0.003)
-    assert table[31, 3] == pytest.approx(0.0001)
     assert pushing == pytest.approx(-3.5e10)
     assert amplitude == pytest.approx(150)
 

@@ -7,9 +7,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from model_blocks import (LISTS, PAIR_AMPLITUDES, SCALARS, CoreParts, MeasureError, admittance, element_nets,  # noqa: E402
-                          first_harmonic, first_harmonic_capacitance, first_harmonic_conductance, free_harmonic, gate_admittance,
-                          harmonic_shift, linear, on_amplitude_grid, read_results, step_toward_typical, write_parameters)
+from model_blocks import (LISTS, SCALARS, CoreParts, MeasureError, admittance, element_nets, first_harmonic,  # noqa: E402
+                          first_harmonic_capacitance, first_harmonic_conductance, gate_admittance, read_results,
+                          step_toward_typical, write_parameters)
 
 CASES = Path(__file__).resolve().parent / "cases"
 F0 = 1.8e9
@@ -35,70 +35,6 @@ def test_first_harmonic_rejects_garbled_waveforms():
         first_harmonic(TIME, np.cos(TIME), F0, 9.5e-9)
     with pytest.raises(MeasureError):
         first_harmonic(TIME, np.cos(TIME)[:-1], F0, 2e-9)
-
-
-def test_third_and_fifth_harmonics():
-    value = np.cos(2 * np.pi * F0 * TIME) + 0.08 * np.cos(6 * np.pi * F0 * TIME + 0.4) + 0.02 * np.cos(10 * np.pi * F0 * TIME - 1.0)
-    assert first_harmonic(TIME, value, F0, 2e-9, 3) == pytest.approx(0.08 * np.exp(0.4j), abs=2e-4)
-    assert first_harmonic(TIME, value, F0, 2e-9, 5) == pytest.approx(0.02 * np.exp(-1.0j), abs=2e-4)
-    assert first_harmonic(TIME, value, F0, 2e-9) == pytest.approx(1.0, abs=2e-4)
-    with pytest.raises(MeasureError):
-        first_harmonic(TIME, value, F0, 2e-9, 0)
-
-
-def test_free_harmonic_known_answer():
-    # A leg that carries 1 mA into a tank of 50 mS had added 20 mV to the harmonic, so the free tank has -10 mV
-    assert free_harmonic(0.01, 1e-3, 0.05) == pytest.approx(-0.01)
-    assert free_harmonic(0.01, -1e-3, 0.05) == pytest.approx(0.03)
-    assert free_harmonic(0.02j, 0.0, 0.05 + 0.01j) == pytest.approx(0.02j)
-    with pytest.raises(MeasureError):
-        free_harmonic(0.01, 1e-3, 0.0)
-    with pytest.raises(MeasureError):
-        free_harmonic(float("nan"), 1e-3, 0.05)
-
-
-def test_harmonic_shift_known_answers():
-    # A third of 8% lowers the frequency by 0.85%, and a fifth of 5% by 0.6%
-    assert harmonic_shift({3: 0.08}) == pytest.approx(-0.0085333, rel=1e-4)
-    assert harmonic_shift({5: 0.05}) == pytest.approx(-0.006, rel=1e-9)
-    assert harmonic_shift({3: 0.08, 5: 0.05}) == pytest.approx(-0.0145333, rel=1e-4)
-    with pytest.raises(MeasureError):
-        harmonic_shift({3: -0.01})
-    with pytest.raises(MeasureError):
-        harmonic_shift({1: 0.5})
-
-
-def test_linear_inside_and_past_the_ends():
-    axis, values = [0.7, 0.9, 1.1], [1.0, 3.0, 4.0]
-    assert linear(0.8, axis, values) == pytest.approx(2.0)
-    assert linear(1.0, axis, values) == pytest.approx(3.5)
-    assert linear(0.6, axis, values) == pytest.approx(0.0)
-    assert linear(1.2, axis, values) == pytest.approx(4.5)
-
-
-def grid_entries(reached):
-    return {(0, index): {"amplitude": amplitude, "admittance": complex(amplitude, 0), "supply": 4e-3, "fundamental": complex(amplitude),
-                         "harmonics": {3: (0.05 * amplitude, 0.0), 5: (0.01 * amplitude, 0.0)}}
-            for index, amplitude in enumerate(reached)}
-
-
-def test_on_amplitude_grid_moves_to_the_table():
-    reached = [amplitude * (0.92 if amplitude < 1.3 else 1.06) for amplitude in PAIR_AMPLITUDES]
-    found = on_amplitude_grid(grid_entries(reached), {0: 1.8e9}, "test")
-    for index, amplitude in enumerate(PAIR_AMPLITUDES):
-        assert found[(0, index)]["admittance"] == pytest.approx(amplitude)
-        assert found[(0, index)]["harmonics"][3][0] == pytest.approx(0.05 * amplitude)
-
-
-def test_on_amplitude_grid_rejects_a_drive_off_its_amplitude():
-    reached = list(PAIR_AMPLITUDES)
-    reached[2] *= 0.8
-    with pytest.raises(MeasureError):
-        on_amplitude_grid(grid_entries(reached), {0: 1.8e9}, "test")
-    reached = list(PAIR_AMPLITUDES)
-    reached[3], reached[4] = reached[4], reached[3]
-    with pytest.raises(MeasureError):
-        on_amplitude_grid(grid_entries(reached), {0: 1.8e9}, "test")
 
 
 def test_admittance_of_a_capacitor_and_a_conductance():
