@@ -1023,21 +1023,47 @@ With ``tests/faults/bank_bit3_units.patch`` applied to a clone and the core draw
 VCO model
 ---------
 
-The real-number model (``model/honlo_vco.sv``) gives the frequency, the fundamental's amplitude and the core's supply current against code, vtune, vdd and temperature. It reads a parameter file that ``benches/model_blocks.py`` writes from block simulations of the extracted core at the corner. Those parameters are never taken from the free-running transients that the agreement row compares with.
+The real-number model (``model/honlo_vco.sv``) gives the frequency, the fundamental's amplitude and the core's supply current against code, vtune, vdd and temperature. It reads a parameter file that ``benches/model_blocks.py`` writes from block simulations of the extracted core at the corner. Each line is a name with its value or table, and the model takes it by name into a variable of the same meaning, for example ``inductance_h`` into ``inductance`` and ``bank_unit_on_capacitance_f`` into ``bank_on_capacitance``. A name that the model does not know, a name given twice or left out, a value that is not a whole decimal number and a table whose length differs from its axis each stop the model with the file's name and line. Those parameters are never taken from the free-running transients that the agreement row compares with.
+
+At each evaluation the model moves every passive part to the working point's supply and temperature by its slopes, and then solves these equations, where n is the number of units that are on and A the differential amplitude of the fundamental.
+
+.. list-table:: Equations of the model
+   :header-rows: 1
+
+   * - Quantity
+     - Equation
+   * - Tank capacitance
+     - C = C_fixed + n C_on + (31 - n) C_off + C_gate(A) + C_pairs(A, n)
+   * - Tank conductance
+     - G = G_fixed + n G_on + (31 - n) G_off + G_gate(A) + G_pairs(A, n) + r/(r² + ω²L²)
+   * - Gate network
+     - Y_gate = Y_gate_tank + Y_c Y_l/(Y_c + Y_l), with Y_l = Y_shunt + Y_varactor(a)/2 and the gate's swing a, which is A/2 times the magnitude of Y_c/(Y_c + Y_l)
+   * - Pairs
+     - C_pairs = (n/31) C_31(A) + (1 - n/31) C_0(A), and the same for G
+   * - Amplitude
+     - G(A) = 0, by bisection within the pair table
+   * - Frequency
+     - ω² = 1/(LC) - (r/L)², which is ω0 sqrt(1 - 1/Q²)
+
+The parts come from these block simulations.
 
 * The bank uses its designed weights of 1, 2, 4, 8 and 16 units, with a unit's on and off admittance from AC of the core at codes 31 and 0 and without its bank.
-* The fixed part is the passive core without its bank, from AC. It holds the fixed MIM, the extracted wiring, the buffer's load and the bank's bias network.
-* The varactors' C-V and G-V come from AC at 1.8 GHz and are turned into the first-harmonic capacitance and conductance at the gate's swing, (1/π)∫C(a cos θ - vtune) sin²θ dθ and the same for G. The conductance is scaled with the square of the frequency, because the varactor's loss is its channel resistance in series with its charge. The gate network is a lumped π from a two-port AC, and the gate's mean sits at vss, because its resistor to vss carries no mean current.
-* The pairs come from the core without its varactor network, driven by a sine at each amplitude at codes 0 and 31, less the same core's AC admittance. Each end code is driven at the frequency where its tank meets its loss, found in a first pass at 1.8 GHz. Between those codes the pairs are taken by the share of units that are on.
-* The amplitude is found where the tank's conductance, the inductor's r/(r² + ω²L²) included, is met by the pairs' negative conductance.
-* The inductor's series loss is the kit's resistor at the corner, and the model solves the lossy tank, ω² = 1/(LC) - (r/L)², which is ω0 sqrt(1 - 1/Q²).
-* vdd and temperature enter through first-order coefficients from the same block runs 0.1 V and 20 C toward typical. The model stops with an error more than 0.1 V or 20 C from its corner, or with vtune outside vdd/2 ± 0.5 V.
+* The fixed part is the passive core without its bank, from AC. It holds the extracted wiring, the buffer's load and the bank's bias network.
+* The varactors' C-V and G-V come from AC at 1.8 GHz and are turned into the first-harmonic capacitance and conductance at the gate's swing, (1/π)∫C(a cos θ - vtune) sin²θ dθ and the same for G. The conductance is scaled with the square of the frequency, because the varactor's loss is its channel resistance in series with its charge. The gate network is a lumped π from a two-port AC (Y_c, Y_shunt and Y_gate_tank), and the gate's mean sits at vss, because its resistor to vss carries no mean current.
+* The pairs come from the core without its varactor network, driven by a sine at each amplitude at codes 0 and 31, less the same core's AC admittance. Each end code is driven at the frequency where its tank meets its loss, found in a first pass at 1.8 GHz.
+* The inductor's inductance and series loss come from AC and the kit's resistor at the corner.
+* vdd and temperature enter through first-order slopes from the same block runs 0.1 V and 20 C toward typical. The model stops with an error more than 0.1 V or 20 C from its corner, or with vtune outside vdd/2 ± 0.5 V.
 
-The amplitude output is the fundamental's, not the waveform's peak. At tt and code 0 the two differ by about 5% (1.544 V against 1.472 V).
+The amplitude output is the fundamental's, not the waveform's peak. At tt and code 0 the two differ by about 5%.
 
-You run the model bench with ``signoff sim signoff/honlo.toml model --corner CORNER``. It runs the free-running extracted core with its inductor and tank load at all 32 codes at vtune = vdd/2, with a 4 ps maximum step, and counts whole cycles from 30 to 60 ns. Halving the step moved f(16) by 0.010 to 0.017%, under the 0.02% that a frequency figure may carry. The model's pushing is printed from two copies with 200 µA added to and taken from the tail.
+You run the model bench with ``signoff sim signoff/honlo.toml model --corner CORNER``. It runs the free-running extracted core with its inductor and tank load at all 32 codes at vtune = vdd/2, with a 4 ps maximum step, and counts whole cycles from 30 to 60 ns. Halving the step moved f(16) by 0.012 to 0.018%, under the 0.02% that a frequency figure may carry. The model's pushing is printed from two copies with 200 µA added to and taken from the tail.
 
-.. list-table:: Model bench on the extracted core, runs of commit 951945e (the model in its present form)
+Spread reach
+~~~~~~~~~~~~
+
+The bench also prints how far the tank may spread before the search misses 1.8 GHz. It runs the search on the model at the corner's parameters with the tank's L times C scaled by 1/(1 + s)², which moves a lossless tank's frequency by the factor 1 + s. The model applies the factor to its inductance alone (the plusarg ``+tank_scale`` of the search harness), so the inductor's series resistance stays as it is, and its loss r/(r² + ω²L²), the varactor's loss and the amplitude follow the new inductance and frequency. The scan steps s by 0.1% from 0, once toward the slow side and once toward the fast side, out to 25%. ``reach_slow_pct`` and ``reach_fast_pct`` are the largest spreads up to which every step ends within 0.8% of 1.8 GHz. A step at which the model cannot run, because the amplitude of a code leaves the pair table, ends the scan as a miss would, and the bench says which ended it. The project rows reach_slow and reach_fast hold both at 8% or more. The scan takes about 6 s a corner.
+
+.. list-table:: Model bench on the extracted core with the 2.75 nH tank, the present model (commit 83a244b)
    :header-rows: 1
 
    * - Corner
@@ -1045,30 +1071,42 @@ You run the model bench with ``signoff sim signoff/honlo.toml model --corner COR
      - Residual (%)
      - Initial error (%)
      - Pushing (MHz/mA)
+     - Slow reach (%)
+     - Fast reach (%)
    * - tt
-     - 0.2783, 31 (model low)
-     - 0.0754
-     - 5.1210
-     - -29.83
+     - 0.2938, 31 (model low)
+     - 0.1246
+     - 0.7564
+     - -30.91
+     - 9.9
+     - 9.7
    * - ss_hot
-     - 0.3858, 26
-     - 0.0864
-     - 6.1801
-     - -16.24
+     - 0.3718, 24 (model high)
+     - 0.3327
+     - 1.9280
+     - -16.67
+     - 10.2
+     - 10.2
    * - ss_cold
-     - 0.7754, 7 (model low), not met
-     - 0.2316
-     - 3.3276
-     - -27.25
+     - 0.8678, 7 (model low), not met
+     - 0.3901
+     - 1.1154
+     - -28.48
+     - 13.8
+     - 9.4
    * - ff_cold
-     - 0.8466, 10 (model high), not met
-     - 0.2569
-     - 5.2056
-     - -18.67
+     - 0.7254, 10 (model high), not met
+     - 0.2390
+     - 0.8452
+     - -19.62
+     - 9.6
+     - 9.3
 
-The runs are ``signoff sim signoff/honlo.toml model --corner CORNER`` on commit 951945e, four corners side by side (build/runs/model_CORNER), and each took about 10 minutes on one thread, about 5 minutes of it in the block simulations. The model's pushing at tt (-29.8 MHz/mA at code 16) is below the -40.1 MHz/mA that the phase_noise bench prints on the extracted core at code 8. The free-running frequency still rose about 0.02% per 15 ns at 60 ns at tt, so the transistor figures may read up to about 0.015% low, an estimate from one code.
+Every reach is 8% or more, so both rows are met at every corner. The smallest are 9.4% fast at ss_cold and 9.3% fast at ff_cold. At ss_hot the fast scan ended at 10.3%, where code 31's amplitude falls below the pair table's 0.7 V and the model stops, so 10.2% is the model's limit there and not the search's. Every other scan ended at the first step where the search missed 1.8 GHz by more than 0.8%.
 
-The agreement row is met at tt and ss_hot and missed at ss_cold, where the model reads 0.40 to 0.78% low across the codes, and at ff_cold, where it reads up to 0.85% high. Four attempts are recorded:
+The runs are ``signoff sim signoff/honlo.toml model --corner CORNER --out build/runs/model_s2_CORNER`` in a clean copy of commit 83a244b (``git archive``, then ``make build extract``), at most two at a time on a machine shared with other runs. Each took 9.2 to 10.6 minutes on one thread, 3.7 to 4.6 minutes of it in the block simulations and about 6 s in the reach scan. Reading the parameters by name changed no figure. At tt the bench printed the same 32 frequencies, amplitudes and currents, agreement (0.2938% at code 31), residual (0.1246%), initial error (0.7564%) and pushing (-30.9105 MHz/mA) on commit 73114a9 (build/runs/model_ref2_tt, from a clean copy) as on commit 83a244b (build/runs/model_s2_tt), with every per-code line the same. The block simulations wrote the same parameter file in both runs. The model sweep built from both commits printed the same lines on that file and on the earlier typical file, there also at 1.75 V, 40 C and vtune 0.2 V above vdd/2, and so did the search harness on that file, but for its first line, which now names the tank's scale. The free-running frequency still rose about 0.02% per 15 ns at 60 ns in an earlier run at tt, so the transistor figures may read up to about 0.015% low, an estimate from one code.
+
+The agreement row is met at tt and ss_hot and missed at ss_cold, where the model reads 0.43 to 0.87% low across the codes, and at ff_cold, where it reads from 0.11% low to 0.73% high. Five attempts are recorded. The first four were made with the 3.0 nH tank.
 
 1. The pairs were driven by a sine at 1.8 GHz at code 31, with the common mode held by 20 pF, and the off units took their large-signal value from a drive at code 0 (commit c565c63). Agreement was 0.887% at tt (code 0, model high) and 0.976% at ss_hot (code 31, model low). At code 0 at tt the free-running waveform carries a 6.6% third harmonic, because the swing nears the supply.
 2. The third and fifth harmonics that the inductor and the varactor network return were found by Newton passes with a free common mode. The harmonic currents did not converge in three passes, and against the first attempt's transistor frequencies the model read 0.959% low at tt and code 1. This form was not committed.
@@ -1116,7 +1154,356 @@ The agreement row is met at tt and ss_hot and missed at ss_cold, where the model
 
    The varactor's G-V (commit 951945e, the present model) gave the table above. Three further forms were run and not kept. Taking the bank's units from AC at every code read up to 1.03% low at ss_cold, because the bank at rest bows by about half a unit at mid codes, which the oscillating core does not show, and the bits alone add up to 32.5 to 33 units, not 31, because they share the switches' bias rail. Driving the whole core, varactor network and inductor in place, through a trap at the third harmonic in each drive leg met the row at tt (0.4294%), ss_hot (0.3964%) and ss_cold (0.3412%), missed it at ff_cold (1.0276% at code 10, model high), and doubled the block simulations to about 15 minutes a corner, which the model and first_decisions benches both run in CI. A second trap at the fifth harmonic gave 0.9547% at ff_cold. At ff_cold the swing nears the supply and the third harmonic is 8% of the fundamental, and no form of the pairs' block tried here follows it within 0.5%.
 
-The present model has the best worst-corner figure of the four attempts, 0.8466% at ff_cold, against 1.4635% for attempt 3 and 1.0276% for the trap form. The row stands in ``signoff/pending`` with that figure.
+5. The whole core, varactor network and inductor in place, was driven at each end code through a trap at the third harmonic in each drive leg, and the model lowered its frequency by the harmonic shift, Δω/ω = -½ Σ (n² - 1)/n · (V_n/V_1)² over n = 3 and 5 (commit 2d5d2af). A third harmonic of 8% gives 0.85% and a fifth of 5% gives 0.6%, and the model's unit test at that commit checked both cases.
+
+   * Each trap was 0.5 nH in parallel with the capacitance that tunes it to three times the drive's frequency and with 50 Ω. In trial runs of the blocks outside the bench, traps of 1 nH with 300 Ω and with 100 Ω let a mode in which the trap's inductance resonates with the tank near 2.9 GHz run at code 0 and 0.7 V, because the pairs' conductance there is about -9 mS. The block failed a copy whose zero crossings ran more than 0.1% off its drive's frequency.
+   * The drive landed up to a tenth off its amplitude, because the trap carries the fundamental current, so each end code's figures were moved to the pair table's amplitudes by linear interpolation in the amplitudes that the drives reached.
+   * The first pass that finds each end code's frequency kept the core without its varactor network and inductor, because an end code driven at 1.8 GHz, far from its resonance, pulled the trapped drive up to 18% off its amplitude.
+   * The pairs' table was the driven admittance less the inductor's, less the gate network as the model takes it, less the passive core's AC admittance.
+   * The harmonic voltage of the free-running tank was taken as V_n = V_n,block - I_n,leg / Y(nω), where V_n,block and I_n,leg are the block's harmonic voltage and the trap legs' harmonic current, and Y(nω) is the tank's admittance at the harmonic from AC of the core without its pairs, with its inductor and tank load, from 4 to 11 GHz, plus the pairs' capacitance at that amplitude. V_n/V_1 was tabled against amplitude at codes 0 and 31 and taken between them by the share of units that are on, like the pairs.
+
+   .. list-table:: Attempt 5 against the present model, ``signoff sim signoff/honlo.toml model --corner CORNER`` (build/runs/model_a5_CORNER from a clean copy of commit 2d5d2af, build/runs/model_s2_CORNER from commit 83a244b)
+      :header-rows: 1
+
+      * - Corner
+        - Attempt 5, worst (%), code
+        - Attempt 5, range over the codes (%)
+        - Present, worst (%), code
+        - Present, range over the codes (%)
+        - Block simulations, present and attempt 5 (min)
+      * - tt
+        - -1.019, 31
+        - -1.019 to -0.452
+        - -0.294, 31
+        - -0.294 to +0.069
+        - 4.1 and 4.5
+      * - ss_hot
+        - -1.442, 3
+        - -1.442 to -0.996
+        - +0.372, 24
+        - -0.210 to +0.372
+        - 3.7 and 4.9
+      * - ss_cold
+        - -1.115, 31
+        - -1.115 to -0.567
+        - -0.868, 7
+        - -0.868 to -0.431
+        - 4.6 and 6.2
+      * - ff_cold
+        - stopped in the block simulations
+        - none
+        - +0.725, 10
+        - -0.106 to +0.725
+        - 4.2 and not finished
+
+   The errors are the model less the transistors, so a negative figure means that the model reads low. At tt the harmonic shift that the model printed was -0.51% at code 0, -0.23% at code 16 and -0.09% at code 31, from V3/V1 of 6.0% and 1.9% at the end codes' amplitudes. Without it the same parameters read +0.02% at code 0, -0.45% at code 16 and -0.93% at code 31 (the bench's model frequencies divided by one plus the printed shift). This suggests that at code 0 the trapped block's fundamental admittance, measured with the third harmonic on the tank, already holds the harmonic shift, so that the term adds it a second time, and that at code 31, where the third harmonic is under 2%, the trapped block reads low on its own. One cause of the second may be the varactor gates, whose 2 kΩ settles in about 15 ns, so that in a 7 ns drive they may still carry the kick of the common mode's rise. A variant that held the gates at vss through a switch in the fixture until 1.5 ns and read from 4 ns put code 0 about 2% high at tt in a trial run of its trapped block outside the bench, and it was neither run through the bench nor committed.
+
+   At ff_cold attempt 5 gave no figure. Its trapped block stopped because the drive of code 0 at 0.7 V ran at 1.9778 GHz, not its 1.9830 GHz, so the mode between the trap and the tank ran there even with 50 Ω. At the three corners that ran it read low at every code, by 0.45 to 1.44%, and its worst corner (1.442% at ss_hot) is worse than the present form's (0.8678% at ss_cold). The fourth attempt's model and blocks were therefore restored (commit 15b8c2c), and the harmonic term left the model with them. Attempt 5's block simulations took 4.5 to 6.2 minutes a corner against 3.7 to 4.6 minutes for the present form on the same shared machine, which would have added 0.4 to 1.7 minutes to each model and first_decisions run in CI.
+
+.. list-table:: Model less transistors at every code (%), the present form (commit 83a244b) and attempt 5 (commit 2d5d2af), ``signoff sim signoff/honlo.toml model --corner CORNER`` (build/runs/model_s2_CORNER and build/runs/model_a5_CORNER); attempt 5 stopped in its block simulations at ff_cold
+   :header-rows: 1
+
+   * - Code
+     - tt, present
+     - ss_hot, present
+     - ss_cold, present
+     - ff_cold, present
+     - tt, attempt 5
+     - ss_hot, attempt 5
+     - ss_cold, attempt 5
+     - ff_cold, attempt 5
+   * - 0
+     - -0.093
+     - -0.135
+     - -0.692
+     - +0.540
+     - -0.487
+     - -1.323
+     - -0.601
+     - stopped
+   * - 1
+     - -0.151
+     - -0.200
+     - -0.784
+     - +0.519
+     - -0.553
+     - -1.402
+     - -0.687
+     - stopped
+   * - 2
+     - -0.067
+     - -0.100
+     - -0.705
+     - +0.631
+     - -0.481
+     - -1.317
+     - -0.602
+     - stopped
+   * - 3
+     - -0.182
+     - -0.210
+     - -0.859
+     - +0.529
+     - -0.607
+     - -1.442
+     - -0.753
+     - stopped
+   * - 4
+     - -0.013
+     - +0.001
+     - -0.653
+     - +0.709
+     - -0.452
+     - -1.250
+     - -0.567
+     - stopped
+   * - 5
+     - -0.091
+     - -0.059
+     - -0.735
+     - +0.639
+     - -0.544
+     - -1.326
+     - -0.670
+     - stopped
+   * - 6
+     - -0.092
+     - -0.022
+     - -0.729
+     - +0.632
+     - -0.558
+     - -1.309
+     - -0.687
+     - stopped
+   * - 7
+     - -0.221
+     - -0.128
+     - -0.868
+     - +0.499
+     - -0.699
+     - -1.432
+     - -0.850
+     - stopped
+   * - 8
+     - -0.006
+     - +0.151
+     - -0.631
+     - +0.700
+     - -0.500
+     - -1.176
+     - -0.637
+     - stopped
+   * - 9
+     - -0.049
+     - +0.119
+     - -0.671
+     - +0.656
+     - -0.555
+     - -1.202
+     - -0.701
+     - stopped
+   * - 10
+     - +0.032
+     - +0.204
+     - -0.578
+     - +0.725
+     - -0.488
+     - -1.100
+     - -0.631
+     - stopped
+   * - 11
+     - -0.066
+     - +0.092
+     - -0.676
+     - +0.613
+     - -0.598
+     - -1.217
+     - -0.752
+     - stopped
+   * - 12
+     - -0.045
+     - +0.122
+     - -0.643
+     - +0.593
+     - -0.591
+     - -1.194
+     - -0.741
+     - stopped
+   * - 13
+     - -0.107
+     - +0.055
+     - -0.704
+     - +0.513
+     - -0.665
+     - -1.266
+     - -0.823
+     - stopped
+   * - 14
+     - -0.103
+     - +0.067
+     - -0.691
+     - +0.488
+     - -0.674
+     - -1.262
+     - -0.833
+     - stopped
+   * - 15
+     - -0.213
+     - -0.048
+     - -0.800
+     - +0.352
+     - -0.797
+     - -1.382
+     - -0.963
+     - stopped
+   * - 16
+     - -0.084
+     - +0.112
+     - -0.657
+     - +0.441
+     - -0.681
+     - -1.232
+     - -0.842
+     - stopped
+   * - 17
+     - -0.099
+     - +0.107
+     - -0.665
+     - +0.401
+     - -0.709
+     - -1.245
+     - -0.871
+     - stopped
+   * - 18
+     - -0.031
+     - +0.197
+     - -0.579
+     - +0.437
+     - -0.654
+     - -1.163
+     - -0.806
+     - stopped
+   * - 19
+     - -0.100
+     - +0.134
+     - -0.643
+     - +0.336
+     - -0.736
+     - -1.233
+     - -0.892
+     - stopped
+   * - 20
+     - +0.069
+     - +0.349
+     - -0.433
+     - +0.464
+     - -0.575
+     - -1.029
+     - -0.703
+     - stopped
+   * - 21
+     - +0.008
+     - +0.322
+     - -0.465
+     - +0.391
+     - -0.627
+     - -1.064
+     - -0.756
+     - stopped
+   * - 22
+     - -0.020
+     - +0.337
+     - -0.458
+     - +0.339
+     - -0.647
+     - -1.058
+     - -0.770
+     - stopped
+   * - 23
+     - -0.126
+     - +0.261
+     - -0.538
+     - +0.214
+     - -0.755
+     - -1.141
+     - -0.868
+     - stopped
+   * - 24
+     - -0.071
+     - +0.372
+     - -0.468
+     - +0.227
+     - -0.712
+     - -1.040
+     - -0.796
+     - stopped
+   * - 25
+     - -0.104
+     - +0.330
+     - -0.491
+     - +0.178
+     - -0.757
+     - -1.039
+     - -0.821
+     - stopped
+   * - 26
+     - -0.062
+     - +0.352
+     - -0.431
+     - +0.205
+     - -0.728
+     - -0.996
+     - -0.795
+     - stopped
+   * - 27
+     - -0.144
+     - +0.235
+     - -0.504
+     - +0.116
+     - -0.821
+     - -1.094
+     - -0.900
+     - stopped
+   * - 28
+     - -0.122
+     - +0.244
+     - -0.460
+     - +0.111
+     - -0.811
+     - -1.067
+     - -0.888
+     - stopped
+   * - 29
+     - -0.174
+     - +0.165
+     - -0.502
+     - +0.048
+     - -0.876
+     - -1.127
+     - -0.961
+     - stopped
+   * - 30
+     - -0.198
+     - +0.120
+     - -0.512
+     - +0.003
+     - -0.912
+     - -1.154
+     - -1.001
+     - stopped
+   * - 31
+     - -0.294
+     - -0.004
+     - -0.597
+     - -0.106
+     - -1.019
+     - -1.260
+     - -1.115
+     - stopped
+
+The present model has the best worst-corner figure of the five attempts, 0.8678% at ss_cold with the 2.75 nH tank, and the row stands in ``signoff/pending`` with that figure.
+
+With the present model and the 2.75 nH tank, ``signoff sim signoff/honlo.toml first_decisions --corner tt`` in the clean copy of commit 83a244b (build/runs/first_decisions_s2_tt) counted 45 and 43 on transistors and on the model from its own block simulations, so both went to codes 24 and 20 and the bench printed match = 1. It took 13.2 minutes. The first count equals the first target of 45 (margin_1 = 0), and f(16) on transistors was 1.788 GHz, 0.45% above the 1.78 GHz at which that count rounds down. The other three corners were not run with this tank.
 
 Planted fault of the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1200,6 +1587,9 @@ Search on the model
    * - ``+spread=FRACTION``
      - relative shift of the model's frequency
      - 0
+   * - ``+tank_scale=FACTOR``
+     - factor on the tank's L times C, applied to the model's inductance
+     - 1
 
 Each decision prints ``decision N cycle C count K code M`` (N from 1 to 6, then ``final``), where C counts reference edges from en and M is the code after the decision. The search ends with ``code``, ``frequency_hz``, ``error_pct`` (the magnitude of the error from 1.8 GHz), ``initial_frequency_hz`` and ``initial_error_pct`` at code 16 before the search, ``done_cycle`` and ``fail``. The program exits with an error if done has not risen 560 reference cycles after en. That exit has not been seen, because the logic always finishes in time.
 
