@@ -1503,7 +1503,7 @@ The agreement row is met at tt and ss_hot and missed at ss_cold, where the model
 
 The present model has the best worst-corner figure of the five attempts, 0.8678% at ss_cold with the 2.75 nH tank, and the row stands in ``signoff/pending`` with that figure.
 
-With the present model and the 2.75 nH tank, ``signoff sim signoff/honlo.toml first_decisions --corner tt`` in the clean copy of commit 83a244b (build/runs/first_decisions_s2_tt) counted 45 and 43 on transistors and on the model from its own block simulations, so both went to codes 24 and 20 and the bench printed match = 1. It took 13.2 minutes. The first count equals the first target of 45 (margin_1 = 0), and f(16) on transistors was 1.788 GHz, 0.45% above the 1.78 GHz at which that count rounds down. The other three corners were not run with this tank.
+With the present model and the 2.75 nH tank, ``signoff sim signoff/honlo.toml first_decisions --corner tt`` in the clean copy of commit 83a244b (build/runs/first_decisions_s2_tt) counted 45 and 43 on transistors and on the model from its own block simulations, so both went to codes 24 and 20 and the bench printed match = 1. It took 13.2 minutes. The first count equals the first target of 45 (margin_1 = 0), and f(16) on transistors was 1.788 GHz, 0.45% above the 1.78 GHz at which that count rounds down. At ss_cold the same bench (build/runs/first_decisions_s2_ss_cold) counted 46 and 43 on both sides, went to codes 24 and 20 and printed match = 1. ss_hot and ff_cold were not run with this tank.
 
 Planted fault of the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
