@@ -46,7 +46,7 @@ def transistor_decisions(folder, header, netlist, vdd):
 def model_decisions(folder, header, netlist, vdd, temperature, corner):
     """Counts and codes of the model's first two decisions, from its own block simulations."""
     folder.mkdir(exist_ok=True)
-    parameters = make_parameters(folder, header, netlist, vdd, temperature, corner)
+    parameters = make_parameters(folder, header, netlist, vdd, temperature, corner, derivatives=False)
     _, decisions = search(folder, parameters, vdd, temperature)
     return [(int(count), int(code)) for _, _, count, code in decisions[:2]]
 

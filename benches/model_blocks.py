@@ -19,6 +19,9 @@ VARACTOR_BIASES = tuple(round(-2.4 + 0.025 * index, 4) for index in range(121))
 TAIL_STEP = 200e-6
 VDD_STEP = 0.1
 TEMPERATURE_STEP = 20.0
+# Range of a file made without derivatives, which holds one point only
+POINT_VDD_V = 1e-3
+POINT_TEMPERATURE_C = 0.01
 # Drive the core for 7 ns and read whole cycles after 3.5 ns, once the tail and the common mode have settled
 DRIVE_STOP = 7e-9
 DRIVE_READ = 3.5e-9
@@ -448,21 +451,27 @@ def write_parameters(path, values, corner):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def make_parameters(folder, header, netlist_path, vdd, temperature, corner, path=None):
-    """Run every block simulation of a corner and write the parameter file; returns its path."""
+def make_parameters(folder, header, netlist_path, vdd, temperature, corner, path=None, derivatives=True):
+    """Run every block simulation of a corner and write the parameter file; returns its path.
+
+    Without derivatives the supply, temperature and tail runs are left out, every derivative is written as
+    zero, and the file's range shrinks to the corner's own point, so the model refuses any other point."""
     folder = Path(folder)
     blocks = Blocks(folder, header, netlist_path, vdd, temperature)
     say(f"model_blocks: corner {corner} at {vdd} V and {temperature} C, tail node {blocks.parts.tail}, "
         f"{len(blocks.parts.bank) // 2} bank units a side, {len(blocks.parts.gate_network)} gate network elements")
     vdd_step = step_toward_typical(vdd, 1.8, VDD_STEP)
     temperature_step = step_toward_typical(temperature, 27.0, TEMPERATURE_STEP)
+    vdd_range, temperature_range = (VDD_STEP, TEMPERATURE_STEP) if derivatives else (POINT_VDD_V, POINT_TEMPERATURE_C)
     values = {"vdd_v": vdd, "temperature_c": temperature, "block_frequency_hz": BLOCK_HZ,
-              "vdd_min_v": vdd - VDD_STEP, "vdd_max_v": vdd + VDD_STEP,
-              "temperature_min_c": temperature - TEMPERATURE_STEP, "temperature_max_c": temperature + TEMPERATURE_STEP}
+              "vdd_min_v": vdd - vdd_range, "vdd_max_v": vdd + vdd_range,
+              "temperature_min_c": temperature - temperature_range, "temperature_max_c": temperature + temperature_range}
+    if not derivatives:
+        say("model_blocks: the supply, temperature and tail runs are left out, so the file holds this corner's point only")
 
     # Inductor
     inductance, resistance = blocks.inductor("corner", temperature)
-    _, resistance_warm = blocks.inductor("temperature", temperature + temperature_step)
+    _, resistance_warm = blocks.inductor("temperature", temperature + temperature_step) if derivatives else (inductance, resistance)
     values.update({"inductance_h": inductance, "inductor_resistance_ohm": resistance, "inductor_resistance_vdd_ohm_per_v": 0.0,
                    "inductor_resistance_temperature_ohm_per_c": (resistance_warm - resistance) / temperature_step})
     say(f"model_blocks: inductor {inductance * 1e9:.4f} nH and {resistance:.4f} Ohm, Q {2 * np.pi * BLOCK_HZ * inductance / resistance:.3f} "
@@ -472,8 +481,8 @@ def make_parameters(folder, header, netlist_path, vdd, temperature, corner, path
     level = blocks.common_mode()
     say(f"model_blocks: tank level at rest {level:.4f} V")
     passive = blocks.passive("corner", vdd, temperature, level)
-    passive_vdd = blocks.passive("vdd", vdd + vdd_step, temperature, level)
-    passive_temperature = blocks.passive("temperature", vdd, temperature + temperature_step, level)
+    passive_vdd = blocks.passive("vdd", vdd + vdd_step, temperature, level) if derivatives else passive
+    passive_temperature = blocks.passive("temperature", vdd, temperature + temperature_step, level) if derivatives else passive
     for part in PASSIVE:
         for position, quantity in enumerate(("capacitance_f", "conductance_s")):
             values[f"{part}_{quantity}"] = passive[part][position]
@@ -483,7 +492,8 @@ def make_parameters(folder, header, netlist_path, vdd, temperature, corner, path
 
     # Varactor
     capacitance, conductance = blocks.varactor("corner", temperature)
-    capacitance_temperature, conductance_temperature = blocks.varactor("temperature", temperature + temperature_step)
+    capacitance_temperature, conductance_temperature = (blocks.varactor("temperature", temperature + temperature_step) if derivatives
+                                                        else (capacitance, conductance))
     values.update({"varactor_bias_v": np.array(VARACTOR_BIASES), "varactor_capacitance_f": capacitance,
                    "varactor_capacitance_temperature_f_per_c": (capacitance_temperature - capacitance) / temperature_step,
                    "varactor_conductance_s": conductance,
@@ -515,9 +525,12 @@ def make_parameters(folder, header, netlist_path, vdd, temperature, corner, path
     values["pair_frequency_code31_hz"] = frequencies[31]
 
     # Supply, temperature and tail runs at the same frequencies
-    runs = {"corner": (found, passive), "vdd": (blocks.driven("vdd", vdd + vdd_step, temperature, 0.0, frequencies), passive_vdd),
-            "temperature": (blocks.driven("temperature", vdd, temperature + temperature_step, 0.0, frequencies), passive_temperature),
-            "tail": (blocks.driven("tail", vdd, temperature, TAIL_STEP, {31: frequencies[31]}), passive)}
+    runs = {"corner": (found, passive)}
+    if derivatives:
+        runs.update({"vdd": (blocks.driven("vdd", vdd + vdd_step, temperature, 0.0, frequencies), passive_vdd),
+                     "temperature": (blocks.driven("temperature", vdd, temperature + temperature_step, 0.0, frequencies),
+                                     passive_temperature),
+                     "tail": (blocks.driven("tail", vdd, temperature, TAIL_STEP, {31: frequencies[31]}), passive)})
     results = {}
     for tag, (driven, source) in runs.items():
         result = {}
@@ -530,6 +543,8 @@ def make_parameters(folder, header, netlist_path, vdd, temperature, corner, path
             result[f"pair_conductance{suffix}_s"] = pair.real
         result["supply_current_a"] = np.array([driven[(31, index)]["supply"] for index in range(len(PAIR_AMPLITUDES))])
         results[tag] = result
+    if not derivatives:
+        results.update({tag: results["corner"] for tag in ("vdd", "temperature", "tail")})
     values["pair_amplitude_v"] = np.array(PAIR_AMPLITUDES)
     for quantity, nominal in results["corner"].items():
         values[quantity] = nominal

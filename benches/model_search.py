@@ -22,7 +22,8 @@ def main():
     say(f"model_search: corner {corner} at {vdd} V and {temperature} C, a full search on the model")
 
     # Make the parameters here, then search
-    parameters = make_parameters(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, temperature, corner)
+    parameters = make_parameters(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, temperature, corner,
+                                 derivatives=False)
     found, decisions = search(folder, parameters, vdd, temperature)
     for number, cycle, count, code in decisions:
         say(f"decision {number} cycle {cycle} count {count} code {code}")
