@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/honlo.toml
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES := inductor buffer div16 core_off startup tuning bank_rating phase_noise power first_decisions first_decisions_delayed calibration \
+BENCHES := inductor buffer div16 core_off startup tuning bank_rating phase_noise pushing power first_decisions first_decisions_delayed calibration \
            model logic reset flow
 CROSSINGS := ff_hot,tt_rc_high,tt_rc_low
 JOBS ?= 3

@@ -32,7 +32,7 @@ TANK_LOAD = Path(__file__).resolve().parent / "tank_load.inc"
 FIXTURE = """
 vsupply vdd 0 {vdd}
 ireference iref 0 dc 200u
-vtune_src vtune_drive 0 {vdd/2}
+vtune_src vtune_drive 0 VTUNE_LEVEL
 rtune vtune_drive vtune 1k
 venable enable_source 0 {vdd}
 renable enable_source en 1k
@@ -113,8 +113,8 @@ def code_lines(code):
 
 
 class Runner:
-    def __init__(self, folder, header, netlist, core):
-        self.folder, self.header, self.netlist, self.core, self.count = folder, header, netlist, core, 0
+    def __init__(self, folder, header, netlist, core, vtune="{vdd/2}"):
+        self.folder, self.header, self.netlist, self.core, self.vtune, self.count = folder, header, netlist, core, vtune, 0
         self.probe = core.probes()
 
     def body(self, code, opened=None, extra=""):
@@ -124,7 +124,8 @@ class Runner:
         else:
             core = self.core.fixture("honlo_core_open", " tail_node held_outp held_outn")
             core += f"vheld_p held_outp 0 dc {opened[0]:.6f}\nvheld_n held_outn 0 dc {opened[1]:.6f}\n"
-        return core.replace("CODE_LINES", code_lines(code)) + f".include \"{TANK_LOAD}\"\n" + extra
+        core = core.replace("CODE_LINES", code_lines(code)).replace("VTUNE_LEVEL", self.vtune)
+        return core + f".include \"{TANK_LOAD}\"\n" + extra
 
     def run(self, name, body, control):
         """Run one deck and return its log, failing on any error."""
@@ -227,12 +228,12 @@ def operating_point(runner, code, probes):
 
 
 def pushing(runner, code):
-    """Frequency change per change of tail current, from a current added to the tail node."""
+    """Frequency change per change of tail current, from a current added to the tail node, and the mean frequency."""
     found = []
     for sign, tag in ((1, "push_up"), (-1, "push_down")):
         time, (differential, _) = oscillate(runner, code, tag, injection=f"\nipush vdd tail_node dc {sign * PUSH_STEP:.6e}\n")
         found.append(frequency(time, differential, SETTLE + AFTER - 40e-9))
-    return (found[0] - found[1]) / (2 * PUSH_STEP)
+    return (found[0] - found[1]) / (2 * PUSH_STEP), (found[0] + found[1]) / 2
 
 
 def main():
@@ -292,7 +293,7 @@ def main():
     say(f"amplitude_v = {amplitude:.4f}")
 
     # Pushing by the tail current
-    push = pushing(runner, code)
+    push, _ = pushing(runner, code)
     say(f"pushing_mhz_per_ma = {push / 1e9:.4f}")
 
     # Inject charge of both signs at equal phases of the first half cycle, across the tank and into the tail
