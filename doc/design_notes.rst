@@ -977,6 +977,197 @@ The sizer's choice was simulated as the stretch row's third attempt: ``signoff s
 The core keeps the nfet pair at 130 um by 0.15 um, which ``sizer/sizes.json`` no longer holds. The longer channel adds about 63 fF of differential pair capacitance (sizer figure) to a tank that the drawn core's wiring has already filled (see Wiring capacitance), and its 0.8 dB does not close the stretch row. The sources other than the nfet pair's flicker add up to -118.9 dBc/Hz on their own, so even a pair with no flicker noise would leave less than 1 dB of margin. The stretch row stays unmet and listed with its three attempts.
 
 
+Pushing
+-------
+
+The pushing is the change of frequency per change of tail current. The phase_noise bench measures it by adding 200 µA to the tail node and taking it away, and reads each frequency 60 to 100 ns after the start. At typical on the extracted core the tail's Γdc equals 2π times the pushing (-2.231e11 rad/C against 2π times -35.83 MHz/mA, 2.251e11 rad/C, in the tt run of the corner table below), so the tail's noise and the common-mode half of the nfet pair's flicker noise reach the phase through it. A varactor whose swing is centred on the middle of its C-V step has a large-signal capacitance that does not change with the amplitude (AM-to-PM conversion in varactor-tuned oscillators, Levantino and colleagues), so the varactor's bias network was examined as a way to null the pushing at the calibrated point.
+
+Pushing against vtune
+~~~~~~~~~~~~~~~~~~~~~
+
+The pushing bench (outside CI) runs the phase_noise bench's own pushing measurement at code 16 at nine levels of vtune from 0 to vdd, each in a folder of its own. It prints ``null_vtune_v`` where the pushing changes sign, and says so when it does not. ``--at vtune=V`` runs it at one level. The table comes from ``signoff sim signoff/honlo.toml pushing --corner tt`` on the extracted core of commit 2df84ac (run folder build/runs/push_base), with the varactor gates on vss through 2 kOhm and the coupling MIM equal to the varactor's largest capacitance.
+
+.. list-table:: Pushing against vtune at code 16, tt, extracted core
+   :header-rows: 1
+
+   * - vtune (V)
+     - f (GHz)
+     - Pushing (MHz/mA)
+   * - 0
+     - 1.8939
+     - -30.17
+   * - 0.225
+     - 1.8969
+     - -38.97
+   * - 0.45
+     - 1.8822
+     - -43.54
+   * - 0.675
+     - 1.8429
+     - -42.27
+   * - 0.9
+     - 1.7861
+     - -34.84
+   * - 1.125
+     - 1.7366
+     - -29.38
+   * - 1.35
+     - 1.7124
+     - -30.04
+   * - 1.575
+     - 1.7055
+     - -30.54
+   * - 1.8
+     - 1.7031
+     - -30.57
+
+The pushing never changes sign. From 1.35 V up the varactor stays inverted over its whole swing and its capacitance is flat, and the pushing stays between -30.0 and -30.6 MHz/mA. That part does not come from the varactor, so it belongs to the pairs' capacitance and the tank's harmonics, which the varactor's network does not reach. Lower down the varactor adds a negative part, largest near 0.45 V (-13.5 MHz/mA), where the calibrated point sits on the lower half of the C-V step. It adds a positive part only between about 1.08 and 1.35 V, and at most about 0.7 MHz/mA. At vdd/2 it adds -4.8 MHz/mA to the pairs' -30. The lowest pushing that the varactor can give is therefore about -29.4 MHz/mA, with the calibrated point near vtune = 1.1 V on this curve.
+
+Note also that the frequency rises from 0 to 0.225 V. Below about 0.2 V the gate swings above the body and the varactor turns towards accumulation, so its C-V curve has a minimum there.
+
+Bias network candidates
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The varactor's state follows vtune less the gate's DC level, so a gate held at a level Vg moves the sweep's curve by Vg towards higher vtune. Moving the calibrated point up the curve, towards 1.1 V, needs the gate about 0.2 V below vss. The gate already returns to vss, the lowest level in the core, and every tap of the bank's 19-unit divider raises it, which moves the calibrated point down the step, where the pushing is larger. Taps near vdd/2 put the calibrated point near 0 V on the curve, where the frequency moves by less than 0.8% from 0 to 0.45 V and not in one direction, and taps above vdd/2 move the varactor onto its accumulation side, which reverses the sign of the tuning that the calibration and the model rely on.
+
+The coupling ratio changes both the varactor's swing and the tank's total capacitance, against which the pairs' own capacitance change is weighed. Each candidate was drawn in a copy of the project under build/cand (tap2, cc75 and cc112), extracted with ``make layout extract``, and run with ``signoff sim signoff/honlo.toml pushing --corner tt --at vtune=0.9`` and ``signoff sim signoff/honlo.toml tuning --corner tt`` in that copy. The phase-noise column comes from ``signoff sim signoff/honlo.toml phase_noise --corner tt`` at the code that the bench calibrates.
+
+.. list-table:: Varactor network candidates, code 16, tt, extracted core
+   :header-rows: 1
+
+   * - Candidate
+     - Pushing at vdd/2 (MHz/mA)
+     - f(16) at vdd/2 (GHz)
+     - Smallest span (%)
+     - Varactor gate-to-body peak (V)
+     - Phase noise (dBc/Hz)
+   * - Gates on vss, coupling MIM 4 x 22.65 µm (as drawn)
+     - -34.84
+     - 1.7861
+     - 3.50
+     - 1.705
+     - -114.79 at code 15
+   * - Gates on the divider's 2/19 tap (0.19 V)
+     - -40.30
+     - 1.8313
+     - 2.48
+     - 1.522
+     - not run
+   * - Coupling MIM 4 x 19.6 µm (0.75 of the area)
+     - -36.46
+     - 1.8070
+     - 2.86
+     - 1.657
+     - not run
+   * - Coupling MIM 4 x 24 µm (1.12 of the area)
+     - -34.20
+     - 1.7783
+     - 3.75
+     - 1.725
+     - -114.92 at code 14
+
+The tap behaves as the sweep predicts. At 0.19 V it reads -40.30 MHz/mA, against -41 on the sweep at 0.71 V, and it raises f(16) by 2.5%, which undoes the bank's centring. A smaller coupling MIM makes the pushing larger, because the pairs' capacitance change is then weighed against a smaller tank, and it costs span. A larger one helps by only 0.64 MHz/mA, which is at most 0.16 dB of phase noise even if every noise source acted through the pushing. The 24 µm units also break the kit's MIM spacing rule (capm.2a in Magic's check) in the present floorplan, so that candidate was simulated only to show the trend. It also raises the varactor's gate-to-body peak, to 1.802 V at ff_cold against the 1.8 V of the varactor_gate_body row, and to 0.5 mV under the supply at ss_cold (tuning bench in the same copy, runs tune_ff_cold and tune_ss_cold). The phase noise of the tap and of the smaller MIM was not run, because both make the pushing larger and the span smaller.
+
+Choice and its figures
+~~~~~~~~~~~~~~~~~~~~~~
+
+No candidate nulls the pushing, and none lowers it by more than 2%, so the core keeps its network as drawn: the varactor gates return to vss through 2 kOhm, and the coupling MIM equals the varactor's largest capacitance. Neither spice/honlo_core.spice nor the layout changes, and the start-up row was not rerun. Even the best point on the sweep (-29.4 MHz/mA) would gain at most 1.3 dB at tt if every share but the tank's white noise scaled with the square of the pushing, about -116.1 dBc/Hz, which still leaves the stretch row short. The remaining -30 MHz/mA comes from the pairs and the harmonics, so only the pairs' sizing can lower it further.
+
+The figures of the core as drawn at every corner come from ``signoff sim signoff/honlo.toml phase_noise --corner CORNER`` and ``signoff sim signoff/honlo.toml tuning --corner CORNER`` on the extracted core of commit 2df84ac (run folders build/runs/pn_base_CORNER and build/runs/tune_base_CORNER). The code is the one that the phase_noise bench calibrates. The span, the gate-to-body peak and the rating excess are the tuning bench's figures over every code and the vtune range.
+
+.. list-table:: Core as drawn, extracted, every corner
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - f (GHz)
+     - Amplitude (V)
+     - Pushing (MHz/mA)
+     - Phase noise (dBc/Hz)
+     - Smallest span (%)
+     - Gate-to-body peak (V)
+     - Rating excess (V)
+   * - tt
+     - 15
+     - 1.7982
+     - 1.305
+     - -35.83
+     - -114.79
+     - 3.50
+     - 1.705
+     - -0.084
+   * - ss_hot
+     - 13
+     - 1.8059
+     - 1.016
+     - -20.24
+     - -118.20
+     - 3.19
+     - 1.625
+     - -0.070
+   * - ss_cold
+     - 18
+     - 1.7987
+     - 1.298
+     - -33.58
+     - -118.99
+     - 2.33
+     - 1.682
+     - -0.018
+   * - ff_cold
+     - 14
+     - 1.7951
+     - 1.698
+     - -32.93
+     - -114.33
+     - 4.11
+     - 1.780
+     - -0.072
+
+Every corner meets the binding -112 dBc/Hz, with 2.3 dB to spare at ff_cold, the worst. The fine tuning is narrowest at ss_cold (2.33% against 2%), where the varactor also comes closest to its rating (18 mV under the supply), and the gate-to-body peak is highest at ff_cold (20 mV under 1.8 V). These margins leave the network little room in either direction.
+
+Fourth attempt at the stretch row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stretch row's fourth attempt is the coupling MIM of 4 x 24 µm, the only candidate that lowered the pushing at code 16. ``signoff sim signoff/honlo.toml phase_noise --corner tt`` in its copy (run folder build/runs/pn_tt there) calibrated code 14 at 1.7993 GHz, with 1.305 V of amplitude and -35.85 MHz/mA of pushing, and estimated -114.92 dBc/Hz. That is 0.13 dB better than the core as drawn (-114.79 dBc/Hz at code 15), a gain that the change of code alone can explain, and 3.1 dB short of -118. The pushing at the calibrated code did not move. The candidate is not adopted, because it breaks the MIM spacing rule and the varactor_gate_body row at ff_cold.
+
+.. list-table:: Shares of the fourth attempt and of the core as drawn, tt, extracted core
+   :header-rows: 1
+
+   * - Source
+     - Fourth attempt
+     - As drawn
+   * - nfet pair, flicker (both devices)
+     - 60.4%
+     - 60.1%
+   * - filter resistor, flicker (27 segments)
+     - 10.8%
+     - 10.8%
+   * - tail device, white
+     - 7.3%
+     - 7.5%
+   * - tail device, flicker
+     - 7.3%
+     - 7.4%
+   * - pairs, white (four devices)
+     - 7.4%
+     - 7.2%
+   * - enable switch (xmpass), flicker and white
+     - 3.8%
+     - 3.9%
+   * - inductor loss, white
+     - 1.9%
+     - 1.9%
+   * - tank place, white and flicker
+     - 9.69% and 61.55%
+     - 9.39% and 61.27%
+   * - tail place, white and flicker
+     - 8.78% and 19.98%
+     - 8.95% and 20.40%
+
+The stretch row stays unmet and listed. Its fourth attempt shows that the varactor's network cannot carry the pushing's null, and that the nfet pair's flicker noise, about 60% of the estimate, is still the largest share.
+
+
 First decisions against the model
 ---------------------------------
 
