@@ -737,6 +737,8 @@ Phase noise over the codes
 
 ``make sweep-noise-codes`` runs the phase_noise bench at every code at tt on the extracted core. The table is ``build/sweep_noise_codes.md``.
 
+Note that the table below is of the core with the 3 nH inductor and the fixed MIM, before the bank was centred, and that the sweep has not been rerun since (it stands in ``signoff/pending`` as ``sweep-noise-codes``). With the 2.77 nH inductor every code runs about 5% faster, and the phase_noise bench gives the estimate at the calibrated code at every corner in the results above.
+
 The estimate ran from -113.46 dBc/Hz (code 3, 1.865 GHz) to -117.15 dBc/Hz (code 31, 1.568 GHz), inside the binding -112 at every code, and it improves as the bank adds capacitance. The tank place's flicker noise gave 58 to 66% of it at every code, and the pushing ran from -24 to -44 MHz/mA. All 32 runs finished. The runs were the command of ``make sweep-noise-codes`` on the sources of commit 96d2db2. The phase_noise bench has since changed only in how it starts ngspice, and gave the same -114.22 dBc/Hz at tt afterwards. To use idle cores, codes 28 to 31 were run in two more ``signoff sim`` calls of the same bench, their runs in the first call were stopped, and the table was made from the 32 finished runs with the target's own table script. Each code took 16 to 25 minutes on a shared machine.
 
 .. list-table:: Phase-noise estimate at every code at tt, extracted core, ``make sweep-noise-codes`` (build/sweep_noise_codes.md)
