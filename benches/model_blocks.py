@@ -544,7 +544,8 @@ def make_parameters(folder, header, netlist_path, vdd, temperature, corner, path
         result["supply_current_a"] = np.array([driven[(31, index)]["supply"] for index in range(len(PAIR_AMPLITUDES))])
         results[tag] = result
     if not derivatives:
-        results.update({tag: results["corner"] for tag in ("vdd", "temperature", "tail")})
+        results.update({tag: results["corner"] for tag in ("vdd", "temperature")})
+        results["tail"] = {quantity: value for quantity, value in results["corner"].items() if "_code0" not in quantity}
     values["pair_amplitude_v"] = np.array(PAIR_AMPLITUDES)
     for quantity, nominal in results["corner"].items():
         values[quantity] = nominal

@@ -132,8 +132,23 @@ The plan of Honlo was reviewed before design work by reading and hand arithmetic
      - Costs reliability
      - fail is judged on the count of the chosen code, the nearer of the last two, and rises beyond 3 counts (0.67%).
      - The logic bench expects fail in every walk case that ends more than 0.8% off and in none inside the bank's range. The logic's unit test holds 3 and 4 counts off on both sides and T3's case of a final window 4 counts off with the chosen code at 450. The reset test runs a search that must end in fail and clears it with en.
+   * - D3
+     - The free-running waveforms carried a third harmonic of 8.6% at ff_cold and code 0, whose reactive-power balance lowers the frequency by about 1%, yet the model without such a term read within 0.17% at typical, so another of its terms was off the other way.
+     - Costs model_agreement at ff_cold and trust at the others
+     - Attempt 5 drove the whole core in place through a third-harmonic trap and added the shift of Groszkowski from the trap's harmonic currents and the tank's AC. It read 0.45 to 1.44% low at tt, ss_hot and ss_cold, and at ff_cold its trapped block could not hold the core at its drive frequency, so the fourth attempt's form was restored. model_agreement stays unmet and listed.
+     - model_agreement at every corner on the model bench. The design notes under VCO model give attempt 5's errors with their signs at every corner and code. Its harmonic term and that term's unit test against a hand case (8% of third harmonic gives 0.853%) left the tree with the attempt and stand in commit 2d5d2af.
+   * - D4
+     - At typical the tail's Γdc equalled 2π times the pushing, so the tail's noise and the common-mode half of the nfet pair's flicker noise reached the phase through the pushing.
+     - Costs the stretch row and most of the margin
+     - The pushing at code 16 at tt was swept against vtune and stays between -29.4 and -43.5 MHz/mA from 0 to vdd, about -30 of it from the pairs and harmonics. No level of the varactor's gate return and no coupling ratio that the rows allow changes its sign, so the varactor network is kept and the pairs' sizing, which goes with the tank's redraw, is left as the lever. Both stand in ``signoff/pending`` (``pushing-null`` and ``tank-redraw``).
+     - The pushing bench outside CI, recorded in the design notes under Pushing with the candidates and the stretch row's fourth attempt. The phase_noise bench prints the pushing and the shares at every corner.
    * - D5
      - The datasheet gave phase noise at 1 MHz only and fine tuning at three points of vtune, and its sweeps were made with the model before it carried the varactor's loss.
      - Costs the datasheet's use
      - The phase_noise bench prints the estimate from 100 kHz to 10 MHz offset, the kvco bench gives frequency and KVCO at nine points of vtune at codes 0, 16 and 31, and ``make sweep-drift`` gives each code's drift per degree.
      - The datasheet's curves and tables, each naming its run.
+   * - D6
+     - The model read its parameters as arrays indexed by arithmetic, so its tank equation could not be checked against the notes without a table of offsets.
+     - Costs maintenance
+     - The model reads each parameter by name into a named variable, and its tank, gate-network, pair, amplitude and resonance equations are written as the design notes give them.
+     - The model's unit tests, and the model bench at tt before and after the change, which gave the same figures and the same parameter file.
