@@ -701,6 +701,8 @@ A second fresh-clone ``.ci/run``, of commit 5af4aab, whose only code changes sha
 
 The startup bench of ``signoff/honlo.toml`` now ends each transient at 105 ns, its last measure, in place of 150 ns, where it used to print a settled amplitude that no row reads (the tuning bench prints the steady amplitudes at codes 16 and 31 at every corner). Two samples at tt (``signoff sim signoff/honlo.toml startup --corner tt --samples 2``, the old deck in a copy of the tree beside the new one, both running at once) gave the same figures to the last digit, 1.16724 and 1.16844 V, and took 1.5 minutes a sample against 1.9 before. The phase_noise bench's eight added ``.noise`` runs for the curve against offset take about a second each.
 
+The first_decisions bench and ``make sweep-supply-temperature`` (through the model_search bench) now make the model from the corner's own point only. They search at the very supply and temperature of their block simulations, so the supply, temperature and tail runs that give the model's first-order terms are left out, every such term is written as zero, and the parameter file's range shrinks to 1 mV and 0.01 C about the point, so that the model refuses any other point. The model bench keeps every run, because it prints the model's pushing. At tt, on the first_decisions run's own netlists (build/runs/fd), the block simulations took 126 s in place of 260 s, every nominal parameter came out identical, and the search made the same decisions (45 counts to code 8, then 47 counts to code 12).
+
 Layout
 ------
 
