@@ -93,6 +93,16 @@ module honlo_cal_reset;
   int cycles;
   bit cleared;
 
+  // Raise en and count reference cycles until done, within the search limit
+  task automatic search_to_done();
+    en = 1'b1;
+    cycles = 0;
+    while (done !== 1'b1 && cycles < SEARCH_LIMIT) begin
+      @(posedge ref_clk);
+      cycles++;
+    end
+  endtask
+
   initial begin
     $display("reset: en low from time zero");
 
@@ -123,12 +133,7 @@ module honlo_cal_reset;
     // Search again to the end
     #3.0;
     $display("reset: en high again");
-    en = 1'b1;
-    cycles = 0;
-    while (done !== 1'b1 && cycles < SEARCH_LIMIT) begin
-      @(posedge ref_clk);
-      cycles++;
-    end
+    search_to_done();
     if (done !== 1'b1) begin
       $display("reset: error, done did not rise within %0d reference cycles", SEARCH_LIMIT);
       $fatal(1, "honlo_cal reset test scenario failed");
@@ -142,12 +147,7 @@ module honlo_cal_reset;
     div_half_ns = SLOW_HALF_NS;
     repeat (TOGGLE_CYCLES) @(posedge ref_clk);
     #3.0;
-    en = 1'b1;
-    cycles = 0;
-    while (done !== 1'b1 && cycles < SEARCH_LIMIT) begin
-      @(posedge ref_clk);
-      cycles++;
-    end
+    search_to_done();
     if (done !== 1'b1 || fail !== 1'b1) begin
       $display("reset: error, the slow search did not end in fail (done %b fail %b)", done, fail);
       $fatal(1, "honlo_cal reset test scenario failed");
