@@ -388,7 +388,7 @@ Supply and temperature
 
 ``make sweep-supply-temperature`` runs a full search on the model at vdd of 1.7, 1.8 and 1.9 V and at -40, 27 and 85 C, at the process and res and cap of tt, ss_hot and ff_cold (ss_cold has the process and res and cap of ss_hot, so with vdd and temp set it would repeat them). Each point makes its own parameters from block simulations of the extracted core there, so no point leans on the model's first-order terms. The table is ``build/sweep_supply_temperature.md``.
 
-Every one of the 27 searches raised done after 14 µs without fail. The largest error from 1.8 GHz was 0.416% (ss_hot at 1.8 V and 27 C), under the residual-error row's 0.8%, and the codes found ran from 4 to 11. Before the search, code 16 was 3.2 to 7.5% from 1.8 GHz. The run was ``make sweep-supply-temperature JOBS=3`` on commit e7b2978, 27 runs of about 5 minutes each on a shared machine, nearly all of it in the block simulations. Note that these are figures of the model before it carried the varactor's own loss (attempt 3 under VCO model in the design notes), and they have not been rerun with the present model. The model's agreement with the transistors is only checked at the four corners.
+Every one of the 27 searches raised done after 14 µs without fail. The largest error from 1.8 GHz was 0.353% (ss_hot at 1.9 V and 85 C), under the residual-error row's 0.8%, and the codes found ran from 12 to 19. Before the search, code 16 was 0.13 to 2.68% from 1.8 GHz. The run was ``make sweep-supply-temperature JOBS=6`` on commit 74d56fd with the 2.77 nH inductor and the present model, 27 runs that took 8 minutes on the machine, nearly all of it in the block simulations. Each point's block simulations leave out the supply, temperature and tail runs, because the search runs at the point itself. The model's agreement with the transistors is only checked at the four corners.
 
 .. list-table:: Full searches on the model, ``make sweep-supply-temperature`` (build/sweep_supply_temperature.md)
    :header-rows: 1
@@ -403,193 +403,192 @@ Every one of the 27 searches raised done after 14 µs without fail. The largest 
    * - tt
      - 1.7
      - -40
-     - 11
-     - 0.0365
-     - 3.5199
+     - 19
+     - 0.1860
+     - 1.9423
      - 0
    * - tt
      - 1.8
      - -40
-     - 9
-     - 0.2229
-     - 4.5779
+     - 17
+     - 0.1335
+     - 0.8233
      - 0
    * - tt
      - 1.9
      - -40
-     - 8
-     - 0.2306
-     - 5.4809
+     - 16
+     - 0.1554
+     - 0.1554
      - 0
    * - tt
      - 1.7
      - 27
-     - 9
-     - 0.0103
-     - 4.6137
+     - 17
+     - 0.1031
+     - 0.5560
      - 0
    * - tt
      - 1.8
      - 27
-     - 8
-     - 0.2484
-     - 5.3689
+     - 16
+     - 0.3000
+     - 0.3000
      - 0
    * - tt
      - 1.9
      - 27
-     - 6
-     - 0.3655
-     - 6.0238
+     - 14
+     - 0.2052
+     - 1.0662
      - 0
    * - tt
      - 1.7
      - 85
-     - 7
-     - 0.0704
-     - 5.7205
+     - 15
+     - 0.1700
+     - 0.8062
      - 0
    * - tt
      - 1.8
      - 85
-     - 6
-     - 0.0666
-     - 6.3309
+     - 14
+     - 0.2388
+     - 1.5017
      - 0
    * - tt
      - 1.9
      - 85
-     - 5
-     - 0.1391
-     - 6.8776
+     - 13
+     - 0.2328
+     - 2.1183
      - 0
    * - ss_hot
      - 1.7
      - -40
-     - 11
-     - 0.0860
-     - 3.8987
+     - 18
+     - 0.2105
+     - 1.7550
      - 0
    * - ss_hot
      - 1.8
      - -40
-     - 10
-     - 0.3221
-     - 4.7943
+     - 17
+     - 0.0312
+     - 0.7176
      - 0
    * - ss_hot
      - 1.9
      - -40
-     - 8
-     - 0.4000
-     - 5.4735
+     - 16
+     - 0.1264
+     - 0.1264
      - 0
    * - ss_hot
      - 1.7
      - 27
-     - 10
-     - 0.4042
-     - 4.8637
+     - 16
+     - 0.3476
+     - 0.3476
      - 0
    * - ss_hot
      - 1.8
      - 27
-     - 8
-     - 0.4161
-     - 5.5499
+     - 15
+     - 0.2765
+     - 0.4686
      - 0
    * - ss_hot
      - 1.9
      - 27
-     - 8
-     - 0.3248
-     - 6.2002
+     - 14
+     - 0.2539
+     - 1.2308
      - 0
    * - ss_hot
      - 1.7
      - 85
-     - 8
-     - 0.2688
-     - 6.2717
+     - 14
+     - 0.1929
+     - 1.3308
      - 0
    * - ss_hot
      - 1.8
      - 85
-     - 7
-     - 0.2068
-     - 6.8984
+     - 13
+     - 0.2437
+     - 2.0362
      - 0
    * - ss_hot
      - 1.9
      - 85
-     - 6
-     - 0.0920
-     - 7.4780
+     - 12
+     - 0.3526
+     - 2.6806
      - 0
    * - ff_cold
      - 1.7
      - -40
-     - 11
-     - 0.0106
-     - 3.1932
+     - 19
+     - 0.2834
+     - 2.2156
      - 0
    * - ff_cold
      - 1.8
      - -40
-     - 9
-     - 0.0546
-     - 4.4776
+     - 17
+     - 0.1544
+     - 0.7753
      - 0
    * - ff_cold
      - 1.9
      - -40
-     - 7
-     - 0.0375
-     - 5.4968
+     - 15
+     - 0.2469
+     - 0.3727
      - 0
    * - ff_cold
      - 1.7
      - 27
-     - 8
-     - 0.1281
-     - 4.7624
+     - 17
+     - 0.2513
+     - 0.3376
      - 0
    * - ff_cold
      - 1.8
      - 27
-     - 6
-     - 0.3040
-     - 5.6312
+     - 15
+     - 0.0830
+     - 0.6723
      - 0
    * - ff_cold
      - 1.9
      - 27
-     - 5
-     - 0.1090
-     - 6.3762
+     - 13
+     - 0.2379
+     - 1.4783
      - 0
    * - ff_cold
      - 1.7
      - 85
-     - 7
-     - 0.2297
-     - 5.3440
+     - 15
+     - 0.0996
+     - 0.4687
      - 0
    * - ff_cold
      - 1.8
      - 85
-     - 5
-     - 0.2217
-     - 5.9307
+     - 14
+     - 0.0093
+     - 1.1366
      - 0
    * - ff_cold
      - 1.9
      - 85
-     - 4
-     - 0.1807
-     - 6.4420
+     - 13
+     - 0.0490
+     - 1.7137
      - 0
-
 
 Frequency drift
 ~~~~~~~~~~~~~~~
