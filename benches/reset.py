@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 SOURCES = ["rtl/honlo_cal_pkg.sv", "rtl/honlo_cal.sv", "benches/honlo_cal_reset.sv"]
-FIGURES = ("unknown_outputs", "samples")
+FIGURES = ("unknown_outputs", "samples", "scenario_errors")
 
 
 class ResetError(Exception):

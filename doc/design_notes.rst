@@ -1935,11 +1935,11 @@ Reset test
 
 The reset test (``benches/honlo_cal_reset.sv``, run by the ``reset`` bench in Icarus) samples code, run, done, fail and settle 1 ns after every edge of ref and counts each output that is unknown (X or Z). en is held low for 8 reference cycles, raised for 70 cycles (the search is then in its third window at code 4 with run high), lowered for 5 cycles and raised again until done, with 20 cycles after that. The divider in this part runs at a fixed 112.5 MHz, so the chosen count is 450 and the search ends without fail. The codes that it reaches mean nothing, and only defined outputs are judged.
 
-The test then covers fail. en is lowered for 5 cycles while the divider slows to 108.7 MHz (1.739 GHz, 3.4% slow at every code), and the search that follows must end at done with fail high. After 20 more cycles en is lowered once more, and 1 ns later fail, done and run must be low and the code back at 16. The test stops with an error if the search is not under way at the toggle, if done does not rise within 700 reference cycles, if the slow search ends without fail, or if en low leaves any of those outputs set. The last of these stops it only after it has printed its figures, so the unknown outputs are still counted.
+The test then covers fail. en is lowered for 5 cycles while the divider slows to 108.7 MHz (1.739 GHz, 3.4% slow at every code), and the search that follows must end at done with fail high. After 20 more cycles en is lowered once more, and 1 ns later fail, done and run must be low and the code back at 16. The test counts a scenario error if the search is not under way at the toggle, if done does not rise within 700 reference cycles, if the slow search ends without fail, or if en low leaves any of those outputs set, and it prints the count as ``scenario_errors`` beside ``unknown_outputs``. The project row ``reset_scenarios`` holds it at 0. A scenario error no longer stops the test, because a run that stops gives signoff no figure, and a fault that makes both figures wrong must still show on the locked row.
 
 Sampling starts at the first rising edge of ref. With en low from time zero and no edge on it, ``enable_sync`` clears only at that edge, so code, run, done and fail are unknown in simulation until then. settle is gated by en and is low from time zero.
 
-``signoff sim signoff/honlo.toml reset --corner tt --out build/runs/reset`` (commit 5a57610) gave no unknown output in 2517 samples. The planted fault ``tests/faults/reset_fail_unassigned.patch`` drops the reset of fail. Applied with ``git apply`` to a copy of the tree in /tmp and run there with the same command (``--out build/runs/reset_fault``), it gave 1286 unknown samples, and en low left fail high after the failed search, so the bench exited with an error and the row had no value.
+``signoff sim signoff/honlo.toml reset --corner tt --out build/runs/reset`` (commit 5a57610) gave no unknown output in 2517 samples. The planted fault ``tests/faults/reset_fail_unassigned.patch`` drops the reset of fail. Applied with ``git apply`` to a copy of the tree in /tmp and run there with the same command (``--out build/runs/reset_fault``), it gave 1286 unknown samples, and en low left fail high after the failed search. The bench then exited with an error, so the row had no value, and the CI run of commit 44aa760 counted the fault as not caught. With the scenario error counted as a figure, the same patch on a copy of the tree gave ``unknown_outputs`` 1286 and ``scenario_errors`` 1, and both rows missed (``signoff sim signoff/honlo.toml reset`` in that copy). Unpatched, the bench gives 0 and 0 in 2517 samples (``--out build/runs/reset2``).
 
 OpenROAD flow
 -------------

@@ -16,7 +16,7 @@ def read_case(name):
 
 
 def test_clean_output():
-    assert read_case("reset_clean.log") == {"unknown_outputs": 0, "samples": 1329}
+    assert read_case("reset_clean.log") == {"unknown_outputs": 0, "samples": 1329, "scenario_errors": 0}
 
 
 def test_unknowns_counted():
@@ -41,3 +41,9 @@ def test_unfinished_run_fails():
 def test_empty_output_fails():
     with pytest.raises(ResetError):
         read_figures("")
+
+
+def test_scenario_error_counted():
+    figures = read_case("reset_scenario_error.log")
+    assert figures["scenario_errors"] == 1
+    assert figures["unknown_outputs"] == 0

@@ -80,7 +80,7 @@ Run the tests, which do the same set-up, draw the core, run the project's own te
 make test
 ```
 
-While designing, run one bench at one corner with `make BENCH CORNER=tt` (for example `make startup`), which calls `signoff sim signoff/honlo.toml BENCH --corner tt`. The sweeps that are too long for CI are `make sweep-supply-temperature` and `make sweep-noise-codes` (`JOBS=3` runs at a time), which write their tables under `build/`. Their results are in the datasheet.
+While designing, run one bench at one corner with `make BENCH CORNER=tt` (for example `make startup`), which calls `signoff sim signoff/honlo.toml BENCH --corner tt`. The sweeps that are too long for CI are `make sweep-supply-temperature`, `make sweep-noise-codes` and `make sweep-drift` (`JOBS=3` runs at a time), which write their tables under `build/`. `make kvco` gives frequency and KVCO against vtune at codes 0, 16 and 31 at the four corners, and `make pushing` the pushing against vtune at code 16. Their results are in the datasheet and the design notes.
 
 ## Ports of honlo_top
 
