@@ -128,7 +128,7 @@ done rises 560 reference cycles (14 µs) after en, whatever the VCO does, becaus
 Results
 -------
 
-Every row of the specification is listed at every corner that it judges, with the netlist and the bench that gave it. A dash marks a corner that the row does not judge. Every figure in the table was printed by one CI run, ``.ci/run`` in a fresh clone of commit 6892b7a with an empty HOME on 8 cores, which ran each row at each of its corners. Every transistor figure comes from the extracted core.
+Every row of the specification is listed at every corner that it judges, with the netlist and the bench that gave it. A dash marks a corner that the row does not judge. Every figure in the table was printed by one CI run, ``.ci/run`` in a fresh clone of commit a9758cc with an empty HOME on 8 cores, which ran each row at each of its corners. Every transistor figure comes from the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -143,31 +143,31 @@ Every row of the specification is listed at every corner that it judges, with th
      - Source and run
    * - startup, smallest amplitude at 100 ns of 10 mismatch samples (V)
      - at least 0.6
-     - 1.165
-     - 0.809
-     - 1.156
-     - 1.618
+     - 1.161
+     - 0.804
+     - 1.147
+     - 1.611
      - extracted core with the buffer load, bench startup
    * - phase_noise, estimate at 1 MHz (dBc/Hz)
      - at most -112
-     - -114.22
-     - -116.77
+     - -114.69
      - -118.06
-     - -113.95
-     - extracted core at the calibrated code (8, 8, 12, 6), bench phase_noise
+     - -118.90
+     - -114.55
+     - extracted core at the calibrated code (15, 14, 19, 14), bench phase_noise
    * - phase_noise_typical, stretch (dBc/Hz)
      - at most -118
-     - -114.22, not met
+     - -114.69, not met
      - -
      - -
      - -
      - as above
    * - fine_tuning, smallest span up or down over the codes (%)
      - at least 2
-     - 3.48
-     - 3.18
-     - 2.31
-     - 3.93
+     - 3.56
+     - 3.24
+     - 2.39
+     - 4.15
      - extracted core, bench tuning
    * - first_decisions, match with the model
      - 1
@@ -185,39 +185,53 @@ Every row of the specification is listed at every corner that it judges, with th
      - as above
    * - calibration, error from 1.8 GHz (%)
      - at most 0.8
-     - 0.108 (code 8, 1.7981 GHz)
+     - 0.209 (code 16, 1.7962 GHz)
      - -
      - -
      - -
      - whole circuit on transistors, bench calibration at the default charge tolerance and a 6 ps cap, which read 0.022% higher than the fixture's tolerance (see the design notes)
    * - power (mW)
      - at most 14
-     - 8.37
+     - 8.40
      - -
      - -
      - -
      - extracted core, buffer and divider, bench power
    * - residual_error, after calibration on the model (%)
      - at most 0.8
-     - 0.075
-     - 0.086
-     - 0.232
-     - 0.257
+     - 0.300
+     - 0.193
+     - 0.211
+     - 0.247
      - model, bench model
    * - initial_error, code 16 on the model, printed (%)
      - none
-     - 5.12
-     - 6.18
-     - 3.33
-     - 5.21
+     - 0.300
+     - 1.331
+     - 1.755
+     - 0.373
      - as above
    * - model_agreement, largest error over the codes (%)
      - at most 0.5
-     - 0.278
-     - 0.386
-     - 0.775, not met
-     - 0.847, not met
+     - 0.296
+     - 0.376
+     - 0.895, not met
+     - 0.776, not met
      - model against the free-running extracted core at a 4 ps step, as above
+   * - reach_slow, project row, largest slow tank spread that the search on the model still takes within 0.8% (%)
+     - at least 8
+     - 10.5
+     - 10.9
+     - 14.6
+     - 10.2
+     - model, bench model
+   * - reach_fast, project row, the same for a fast tank (%)
+     - at least 8
+     - 9.4
+     - 9.6
+     - 9.0
+     - 9.0
+     - as above
    * - logic_bench, failed checks
      - 0
      - 0
@@ -231,7 +245,14 @@ Every row of the specification is listed at every corner that it judges, with th
      - -
      - -
      - -
-     - logic in Icarus, 1329 samples, bench reset
+     - logic in Icarus, 2517 samples, bench reset
+   * - reset_scenarios, project row, scenario errors of the reset test
+     - 0
+     - 0
+     - -
+     - -
+     - -
+     - as above
    * - flow_violations
      - 0
      - 0
@@ -241,36 +262,36 @@ Every row of the specification is listed at every corner that it judges, with th
      - sky130hd stock flow, bench flow
    * - flow_setup_slack, slow and fast corners with a 5% derate (ns)
      - at least 0
-     - 0.988
+     - 1.158
      - -
      - -
      - -
      - as above
    * - flow_hold_slack, slow and fast corners with a 5% derate (ns)
      - at least 0
-     - 0.201
+     - 0.191
      - -
      - -
      - -
      - as above
    * - device_rating, worst excess over the supply (V)
      - at most 0
-     - -0.084
-     - -0.072
+     - -0.081
+     - -0.068
      - -0.017
-     - -0.070
+     - -0.069
      - extracted core, bench tuning
    * - bank_trough, lowest off-switch node (V)
      - at least 0
-     - 0.111
-     - 0.120
+     - 0.110
+     - 0.119
      - 0.051
-     - 0.108
+     - 0.109
      - as above
    * - varactor_gate_body (V)
      - at most 1.8
-     - 1.706
-     - 1.626
+     - 1.707
+     - 1.628
      - 1.683
      - 1.782
      - as above
@@ -286,7 +307,7 @@ Every row of the specification is listed at every corner that it judges, with th
      - -
      - -
      - -
-     - -0.112
+     - -0.111
      - extracted core, bench bank_rating
    * - inductor_q at 1.8 GHz, printed
      - none
@@ -317,7 +338,7 @@ Every row of the specification is listed at every corner that it judges, with th
      - 4.68
      - schematic, bench buffer
 
-The phase-noise estimate is highest at ff_cold (-113.95 dBc/Hz), 1.95 dB inside the binding -112, and at typical it misses the -118 dBc/Hz stretch row by 3.8 dB. The tank place's flicker noise, mostly the nfet pair's, gives 58 to 66% of it at every corner. The model's agreement is missed at ss_cold, where the model reads up to 0.78% low, and at ff_cold, where it reads up to 0.85% high, because its pairs are measured without the varactor network and the harmonics that the tank returns (see VCO model in the design notes). Both stand in ``signoff/pending``.
+The phase-noise estimate is highest at ff_cold (-114.55 dBc/Hz), 2.55 dB inside the binding -112, and at typical it misses the -118 dBc/Hz stretch row by 3.3 dB. The tank place's flicker noise, mostly the nfet pair's, gives 57 to 61% of it at every corner, and the pushing at the calibrated code is -20 to -37 MHz/mA. The model's agreement is missed at ss_cold, where the model reads up to 0.90% low, and at ff_cold, where it reads up to 0.78% high (see VCO model in the design notes, where five attempts are recorded). Both stand in ``signoff/pending``.
 
 Curves
 ------

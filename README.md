@@ -30,20 +30,22 @@ The datasheet, `doc/datasheet.rst`, gives every row of the specification at ever
 
 | Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
-| startup, 10 mismatch samples (V) | at least 0.6 | 0.809 | ss_hot | extracted core |
-| phase_noise at 1 MHz (dBc/Hz) | at most -112 | -113.95 | ff_cold | extracted core, estimate |
-| phase_noise_typical, stretch (dBc/Hz) | at most -118 | -114.22, not met | tt | extracted core, estimate |
-| fine_tuning (%) | at least 2 | 2.31 | ss_cold | extracted core |
+| startup, 10 mismatch samples (V) | at least 0.6 | 0.804 | ss_hot | extracted core |
+| phase_noise at 1 MHz (dBc/Hz) | at most -112 | -114.55 | ff_cold | extracted core, estimate |
+| phase_noise_typical, stretch (dBc/Hz) | at most -118 | -114.69, not met | tt | extracted core, estimate |
+| fine_tuning (%) | at least 2 | 2.39 | ss_cold | extracted core |
 | first_decisions, match with the model | 1 | 1 at every corner | | extracted core and model |
 | first_decisions_time (µs) | at most 2 | 1.226 | every corner | extracted core |
-| calibration, error from 1.8 GHz (%) | at most 0.8 | 0.108 (code 8) | tt | whole circuit on transistors |
-| power (mW) | at most 14 | 8.37 | tt | extracted core |
-| residual_error (%) | at most 0.8 | 0.257 | ff_cold | model |
-| model_agreement (%) | at most 0.5 | 0.847, not met | ff_cold | model against extracted core |
+| calibration, error from 1.8 GHz (%) | at most 0.8 | 0.209 (code 16) | tt | whole circuit on transistors |
+| power (mW) | at most 14 | 8.40 | tt | extracted core |
+| residual_error (%) | at most 0.8 | 0.300 | tt | model |
+| model_agreement (%) | at most 0.5 | 0.895, not met | ss_cold | model against extracted core |
+| reach_slow, project row (%) | at least 8 | 10.2 | ff_cold | model |
+| reach_fast, project row (%) | at least 8 | 9.0 | ss_cold and ff_cold | model |
 | bank_steps, largest departure from the mean step (steps) | at most 0.5 | 0.392 (code 8) | ff_cold | extracted bank |
 | logic_bench, failures | 0 | 0 | | model and logic |
-| logic_reset, unknown outputs | 0 | 0 | | logic |
-| flow violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 0.988, 0.201 | slow and fast Liberty | sky130hd stock flow |
+| logic_reset, unknown outputs, and reset_scenarios | 0 and 0 | 0 and 0 | | logic |
+| flow violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 1.158, 0.191 | slow and fast Liberty | sky130hd stock flow |
 
 The drawn core passes DRC and LVS in `signoff/honlo_core.toml`. The table that `signoff` writes for `signoff/honlo.toml` (`build/signoff/honlo/spec/table.md`) marks every row "on the schematic", but the netlists that its runs simulated (`cells.spice` in each run folder) hold the extracted core. The design notes, `doc/design_notes.rst`, keep the corner table, the model's attempts, the logic bench's cases, the flow's settings, the CPU time of each bench and each design failure. Rows that are not met are listed in `signoff/pending` with their reasons.
 
@@ -58,13 +60,13 @@ make calibrate
 ```
 
 ```
-decision 1 cycle 28 count 43 code 8
-decision 2 cycle 50 count 45 code 4
-decision 3 cycle 88 count 93 code 7
-decision 4 cycle 158 count 181 code 9
-decision 5 cycle 228 count 179 code 8
-decision 6 cycle 394 count 450 code 9
-decision final cycle 560 count 447 code 8 done 1 fail 0
+decision 1 cycle 28 count 45 code 8
+decision 2 cycle 50 count 47 code 12
+decision 3 cycle 88 count 92 code 15
+decision 4 cycle 158 count 181 code 17
+decision 5 cycle 228 count 179 code 16
+decision 6 cycle 394 count 449 code 15
+decision final cycle 560 count 452 code 16 done 1 fail 0
 ```
 
 Run the same search on the model at a corner. It makes the model's parameters from block simulations of the extracted core at that corner (about 5 minutes), then searches in seconds. With a parameter file that you already have, it runs the search alone in seconds:
