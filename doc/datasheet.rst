@@ -343,7 +343,7 @@ The phase-noise estimate is highest at ff_cold (-114.55 dBc/Hz), 2.55 dB inside 
 Curves
 ------
 
-The plots are made by ``doc/plot_datasheet.py`` with ``make plots RUNS="FOLDER..."``, where each folder is the output folder of a ``signoff run`` or ``signoff sim``. The four below come from the CI run of commit 6892b7a.
+The plots are made by ``doc/plot_datasheet.py`` with ``make plots RUNS="FOLDER..."``, where each folder is the output folder of a ``signoff run`` or ``signoff sim``. The frequency, fine-tuning, phase-noise and calibration plots below come from the CI run of commit a9758cc, and the KVCO plot from the kvco runs named under it (``make plots RUNS="FOLDER build/runs/kvco_tt build/runs/kvco_corners"``).
 
 .. figure:: datasheet_frequency_code.png
 
