@@ -703,6 +703,46 @@ The startup bench of ``signoff/honlo.toml`` now ends each transient at 105 ns, i
 
 The first_decisions bench and ``make sweep-supply-temperature`` (through the model_search bench) now make the model from the corner's own point only. They search at the very supply and temperature of their block simulations, so the supply, temperature and tail runs that give the model's first-order terms are left out, every such term is written as zero, and the parameter file's range shrinks to 1 mV and 0.01 C about the point, so that the model refuses any other point. The model bench keeps every run, because it prints the model's pushing. At tt, on the first_decisions run's own netlists (build/runs/fd), the block simulations took 126 s in place of 260 s, every nominal parameter came out identical, and the search made the same decisions (45 counts to code 8, then 47 counts to code 12).
 
+A fresh-clone ``.ci/run`` of commit a9758cc, with the centred bank, the shorter start-up transients and the first decisions' shorter block simulations, exited 0 after 68.0 minutes and 379 CPU minutes (375.7 user and 3.2 system, from ``time``), on 8 cores with an empty HOME. signoff/honlo.toml ended SIGNOFF OPEN with 25 of 26 rows passed, the failure being model_agreement, which is listed, and all four faults caught in 101 s. signoff/honlo_core.toml ended SIGNOFF PASS. An earlier run of commit 44aa760 gave the same figures but counted the reset fault as not caught (see Reset test).
+
+.. list-table:: Bench times in the CI run of commit a9758cc, minutes after CI began
+   :header-rows: 1
+
+   * - Configuration and bench
+     - Runs
+     - Start to end (min)
+     - Wall of one run (min)
+   * - honlo, calibration
+     - 1 (tt)
+     - 2.2 to 66.4
+     - 64.2, at 264 CPU s per µs
+   * - honlo, phase_noise
+     - 4 corners
+     - 2.2 to 27.3
+     - 24.9 to 25.2
+   * - honlo, first_decisions
+     - 4 corners
+     - 2.2 to 28.0
+     - 10.2 to 15.6
+   * - honlo, startup
+     - 40 samples
+     - 14.4 to 30.5
+     - 1.0 to 1.2
+   * - honlo, model
+     - 4 corners
+     - 30.5 to 49.2
+     - 13.0 to 14.2
+   * - honlo, tuning
+     - 4 corners
+     - 29.4 to 33.4
+     - 3.6 to 4.0
+   * - honlo, flow, logic, div16 and the short benches
+     - 1 to 5 each
+     - 36.3 to 44.2
+     - 6.1, 1.0, 2.7 to 3.0 and under 0.4
+
+The start-up samples took 1.0 to 1.2 minutes each against 1.2 to 1.7 in the run of commit 6892b7a, and first_decisions 10.2 to 15.6 minutes against 16.2 to 18.2. The total still rose, from 345 to 379 CPU minutes, and the calibration, still the critical path, ran at 264 CPU s per µs against 224, while up to 16 processes were runnable for its first 45 minutes. The phase_noise runs took about 2 minutes longer a corner at the centred codes. CI stays 7 minutes under its 75-minute ceiling and misses its 30-minute aim and the total of about 200 CPU minutes, which stay in ``signoff/pending`` as ``ci-time``.
+
 Layout
 ------
 
