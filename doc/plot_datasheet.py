@@ -9,6 +9,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from phase_noise import CURVE_OFFSETS_HZ, curve_name  # noqa: E402
+
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 REFERENCE_NS = 25.0
 TUNING = re.compile(r"tuning: code (\d+) f ([\d.eE+-]+) GHz span [\d.eE+-]+ % at the lowest vtune ([\d.eE+-]+) GHz "
@@ -18,8 +21,6 @@ FIGURE = re.compile(r"^(\w+) = ([\d.eE+-]+)\s*$", re.M)
 SHARES = ("tank_white", "tank_flicker", "tail_white", "tail_flicker")
 KVCO_CODES = (0, 16, 31)
 KVCO_POINTS = 9
-OFFSETS_HZ = (1e5, 3e5, 1e6, 3e6, 1e7)
-OFFSET_NAMES = ("100khz", "300khz", "1mhz", "3mhz", "10mhz")
 
 
 class PlotError(RuntimeError):
@@ -136,11 +137,11 @@ def plot_offset(runs, folder):
     figure, axes = plt.subplots(figsize=(6, 4))
     for corner in CORNERS:
         figures = dict(FIGURE.findall(read(runs, "phase_noise", corner, "command.log")))
-        names = [f"pn_{name}_dbc" for name in OFFSET_NAMES]
+        names = [curve_name(offset) for offset in CURVE_OFFSETS_HZ]
         missing = [name for name in names if name not in figures]
         if missing:
             raise PlotError(f"the phase_noise run at {corner} printed no {', '.join(missing)}")
-        axes.semilogx(OFFSETS_HZ, [float(figures[name]) for name in names], marker="o",
+        axes.semilogx(CURVE_OFFSETS_HZ, [float(figures[name]) for name in names], marker="o",
                       label=f"{corner}, code {figures.get('code', '?')}")
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
