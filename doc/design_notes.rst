@@ -2116,3 +2116,6 @@ Design failures
    * - On the drawn core 1.8 GHz sat at code 8 at typical, and on the model a tank 7% slow ended 1.11% off with done high and fail low.
      - The extracted wiring, about 630 fF a tank node, lowered every code by about 6%, and fail was judged on the final window against 10% of 450.
      - A 2.77 nH inductor centres the bank (see Tank re-budget), both early targets are 46 counts, and fail is judged on the chosen code's count against 3 counts.
+   * - In the CI run of commit 44aa760 the planted reset fault counted as not caught.
+     - The reset test stopped with an error when en low left fail set, so the bench gave signoff no figure, and a run without a figure does not count as a row going from pass to fail.
+     - The test counts scenario errors as the figure ``scenario_errors``, held at 0 by the project row ``reset_scenarios``, and no longer stops on them (see Reset test).
