@@ -42,6 +42,8 @@ CORE_LINE
 xinductor outp outn honlo_inductor
 """
 PUSH_STEP = 200e-6
+# Guess the calibrated code from code 16 with the bank's step near it, about 0.6% a code
+CODE_STEP = 0.006
 
 
 def say(text):
@@ -153,25 +155,61 @@ def oscillate(runner, code, tag, injection="", extra_save=""):
     return waveform(runner.folder / f"{tag}.dat", 2 + len(extra_save.split()))
 
 
-def find_code(runner):
-    """Bisect the bank for the code nearest the target, as the calibration does."""
-    measured = {}
+def nearest_code(measure, first=16, step=CODE_STEP):
+    """Code whose frequency is nearest the target, from a guess and a walk to the two codes either side of it.
+
+    measure(code) gives a code's frequency, which must fall as the code rises. The guess comes from the
+    first code's frequency and the bank's step, and the walk then measures one code at a time."""
+    found = {}
+
+    def at(code):
+        if code not in found:
+            found[code] = measure(code)
+            ordered = [found[key] for key in sorted(found)]
+            if any(later >= earlier for earlier, later in zip(ordered, ordered[1:])):
+                raise MeasureError(f"the frequency does not fall as the code rises: {found}")
+        return found[code]
+
+    # Guess from the first code
+    if not at(first) > 0:
+        raise MeasureError(f"code {first} gives a frequency of {found[first]}")
+    guess = first + round(np.log(found[first] / TARGET_HZ) / step)
+    code = min(max(guess, 0), 31)
+
+    # Walk to the pair of codes either side of the target
+    while True:
+        if at(code) >= TARGET_HZ:
+            if code == 31:
+                return code, found
+            if at(code + 1) < TARGET_HZ:
+                pair = (code, code + 1)
+                break
+            code += 1
+        else:
+            if code == 0:
+                return code, found
+            if at(code - 1) >= TARGET_HZ:
+                pair = (code - 1, code)
+                break
+            code -= 1
+
+    # Take the nearer of the pair
+    return min(pair, key=lambda candidate: abs(found[candidate] - TARGET_HZ)), found
+
+
+def find_code(runner, probes):
+    """The code nearest the target, as the calibration finds it, with the run at that code."""
+    runs = {}
 
     def measure(code):
-        if code not in measured:
-            time, (differential, _) = oscillate(runner, code, f"code{code}")
-            measured[code] = frequency(time, differential, SETTLE - 15e-9)
-            say(f"phase_noise: code {code} runs at {measured[code] / 1e9:.4f} GHz")
-        return measured[code]
+        runs[code] = oscillate(runner, code, f"code{code}", extra_save=probes)
+        time, (differential, *_) = runs[code]
+        value = frequency(time, differential, SETTLE - 15e-9)
+        say(f"phase_noise: code {code} runs at {value / 1e9:.4f} GHz")
+        return value
 
-    code = 16
-    for step in (8, 4, 2, 1):
-        code += step if measure(code) >= TARGET_HZ else -step
-    code = min(max(code, 0), 31)
-    neighbour = code + 1 if measure(code) >= TARGET_HZ else code - 1
-    if 0 <= neighbour <= 31 and abs(measure(neighbour) - TARGET_HZ) < abs(measure(code) - TARGET_HZ):
-        code = neighbour
-    return code, measured[code]
+    code, found = nearest_code(measure)
+    return code, found[code], runs[code]
 
 
 def read_raw(path):
@@ -272,20 +310,21 @@ def main():
     say(f"phase_noise: tail place: {', '.join(sorted(device for device, where in core.places.items() if where == 'tail'))}")
 
     # Calibrated code, or the code that the noise sweep sets
+    # Save the pairs' transconductance in every code run, so that the run at the chosen code is the reference
+    probes = [f"@m.{leaf[0]}.m{leaf[2]}[gm]" for leaf in core.pairs]
     chosen = os.environ.get("SIGNOFF_CODE")
     if chosen is None:
-        code, f0 = find_code(runner)
+        code, f0, reference = find_code(runner, " ".join(probes))
         say(f"phase_noise: calibrated code {code} at {f0 / 1e9:.4f} GHz")
     else:
         code = int(float(chosen))
         if not 0 <= code <= 31 or code != float(chosen):
             raise MeasureError(f"the code {chosen} is not a bank code")
-        time, (differential, _) = oscillate(runner, code, f"code{code}")
-        f0 = frequency(time, differential, SETTLE - 15e-9)
+        reference = oscillate(runner, code, f"code{code}", extra_save=" ".join(probes))
+        f0 = frequency(reference[0], reference[1][0], SETTLE - 15e-9)
         say(f"phase_noise: code {code}, set by the sweep, at {f0 / 1e9:.4f} GHz")
 
     # Densities from .noise at the biased core with its cross-coupling open
-    probes = [f"@m.{leaf[0]}.m{leaf[2]}[gm]" for leaf in core.pairs]
     held, gm_op = operating_point(runner, code, probes)
     say(f"phase_noise: pair gates held at {held[0]:.4f} and {held[1]:.4f} V in the open-loop .noise runs")
     plots = [
@@ -296,7 +335,7 @@ def main():
     ]
 
     # Reference run with the pairs' transconductance
-    time, vectors = oscillate(runner, code, "reference", extra_save=" ".join(probes))
+    time, vectors = reference
     differential, gms = vectors[0], vectors[2:]
     period = 1 / frequency(time, differential, SETTLE - 15e-9)
 

@@ -1,5 +1,5 @@
 Honlo start-up from noise
-.param code=16 ts_noise=10p sigma=0 en_start=0
+.param code=16 ts_noise=30p sigma=0 en_start=0
 
 * Supplies and reference
 vsupply vdd 0 {vdd}
@@ -33,6 +33,8 @@ xinductor outp outn honlo_inductor
 .include tank_load.inc
 
 * Seeded noise across the tank
+* Draw a new noise value every 30 ps, because each draw is a breakpoint and draws every 10 ps made the run
+* twice as long. The linear steps between draws take 1% off the noise power at 1.8 GHz.
 inoise outp outn dc 0 ac 1 trrandom(2 {ts_noise} 0 {sigma})
 
 .control
@@ -44,7 +46,7 @@ reset
 noise v(outp,outn) inoise lin 5 1.6g 2.0g
 setplot noise1
 let density = mean(inoise_spectrum)
-let sigma_new = density/sqrt(2*10e-12)
+let sigma_new = density/sqrt(2*30e-12)
 let density_pa = density*1e12
 echo "noise_density_pa = $&density_pa"
 alterparam en_start = 0

@@ -743,6 +743,79 @@ A fresh-clone ``.ci/run`` of commit a9758cc, with the centred bank, the shorter 
 
 The start-up samples took 1.0 to 1.2 minutes each against 1.2 to 1.7 in the run of commit 6892b7a, and first_decisions 10.2 to 15.6 minutes against 16.2 to 18.2. The total still rose, from 345 to 379 CPU minutes, and the calibration, still the critical path, ran at 264 CPU s per µs against 224, while up to 16 processes were runnable for its first 45 minutes. The phase_noise runs took about 2 minutes longer a corner at the centred codes. CI stays 7 minutes under its 75-minute ceiling and misses its 30-minute aim and the total of about 200 CPU minutes, which stay in ``signoff/pending`` as ``ci-time``.
 
+Shorter start-up, first-decision and phase-noise runs
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Three benches were then shortened, each checked against its own figures before the change. The runs below were made on an otherwise idle machine, or beside ``make sweep-noise-codes`` where a time is given as shared.
+
+The start-up benches of both configurations drew the seeded noise across the tank every 10 ps. Each draw is a breakpoint, after which ngspice shortens its step, so a sample took about 80 s of CPU at tt although the print step is also 10 ps. They now draw every 30 ps, which keeps the noise density and still reaches well past 1.8 GHz and its second harmonic, and the linear steps between draws take 1% off the noise power at 1.8 GHz. The crest of a 1.8 GHz sine can fall up to 5 ps from a 10 ps print point, so the amplitude that the bench reads has a resolution of about 0.16%.
+
+.. list-table:: Start-up sample 1 at tt, one deck run by hand with the draw interval changed
+   :header-rows: 1
+
+   * - Noise draws every
+     - Smaller amplitude, code 31 (V)
+     - CPU (s)
+   * - 10 ps (the bench before)
+     - 1.16844
+     - 68
+   * - 20 ps
+     - 1.16883
+     - 43
+   * - 30 ps (adopted)
+     - 1.16963
+     - 33
+   * - 50 ps
+     - 1.17024
+     - 32
+   * - no noise source
+     - 1.17126
+     - 21
+
+All 10 samples at ss_hot, the corner where the row is nearest its limit, rose by 0.09 to 0.12% at both codes (``signoff sim signoff/honlo.toml startup --corner ss_hot``, on the deck of commit 30adfa7 and on the new one). The row's worst sample is still sample 4, at 0.804128 V before and 0.804956 V after. A sample took 63 to 68 s against 121 to 162 s, both shared with six phase-noise runs.
+
+The first_decisions transient now ends at 1.35 µs in place of 1.6 µs. The reference paces both decisions, so the second comes 1.278 µs after the start at every corner, and the run ends 70 ns later. ngspice takes the same steps up to 1.35 µs either way, and at tt (``signoff sim signoff/honlo.toml first_decisions --corner tt``, on both decks) every figure came out the same to the last digit (45 counts to code 8, 47 counts to code 12, 1.22559 µs, f 1.79653 and 1.89388 GHz, tail drift -0.569577%), with match 1. The transient is 16% shorter.
+
+The phase_noise bench found the calibrated code by bisection from code 16, which ran five or six codes, and then ran the chosen code once more as its reference, with the pairs' transconductance saved. It now guesses the code from code 16's frequency and a bank step of 0.6% a code, walks one code at a time to the two codes either side of 1.8 GHz and takes the nearer, and every code run saves the transconductance, so the chosen code's run is the reference. Because the bank's frequency falls as the code rises, the walk ends on the same code as the bisection, and every other run is the same deck as before. At tt it ran codes 16 and 15 in place of 16, 8, 12, 14 and 15 and the reference, 53 ngspice runs in place of 57, and every figure that it prints, each device's share among them, came out the same to the last digit (-114.69 dBc/Hz at code 15, ``signoff sim signoff/honlo.toml phase_noise --corner tt`` on the sources of commit 30adfa7 and on the new ones). Its unit tests check the code over a bank moved from 12% slow to 12% fast, three runs at most from a good guess, the nearer of unequal neighbours in both orders, the bank's ends, and a bank whose frequency does not fall.
+
+Two faster forms were tried and not adopted:
+
+* The phase_noise bench with a 3 or 4 ps step in place of 2 ps, all of it at tt (``signoff sim signoff/honlo.toml phase_noise --corner tt`` in copies of commit 30adfa7 with the step changed). Both move the estimate by more than its resolution, and both spoil the symmetry check of the tail's ISF, so the 2 ps step stays.
+* The model bench's free-running runs ended at 45 ns in place of 60 ns, read from the 60 ns runs of ``signoff sim signoff/honlo.toml model --corner tt``. The frequency between 30 and 45 ns differs from the one between 30 and 60 ns by -0.0205% at code 31 to +0.0177% at code 0, because the varactor gates are still settling, and that passes the 0.02% resolution of a frequency at codes 30 and 31.
+
+.. list-table:: phase_noise at tt with three time steps
+   :header-rows: 1
+
+   * - Step
+     - Estimate at 1 MHz (dBc/Hz)
+     - At 100 kHz (dBc/Hz)
+     - f at code 15 (GHz)
+     - Tail ISF mirror check (%)
+     - CPU (min)
+   * - 2 ps (the bench)
+     - -114.69
+     - -82.96
+     - 1.80679
+     - 5.32
+     - 25.1
+   * - 3 ps
+     - -114.59
+     - -82.84
+     - 1.80660
+     - 8.75
+     - 16.4
+   * - 4 ps
+     - -114.76
+     - -82.77
+     - 1.80634
+     - 14.94
+     - 12.6
+
+What would shorten CI further, none of it tried here:
+
+* Phase noise. Each injected transient spends 40 ns starting the oscillator before its pulse and 60 ns after it. Several pulses in one transient, with signs in a Hadamard pattern, would share that, but each pulse would then land on a phase already moved by the earlier ones, and that second-order error is about 1% of the ISF at the present 5 fC.
+* Start-up. Code 31 gave the smaller amplitude in every sample above, by about 0.11 V at tt and 0.16 V at ss_hot, so the run at code 16 sets no row figure. It is kept, because code 16 is the code at which the logic enables the core.
+
 Layout
 ------
 

@@ -29,4 +29,4 @@ def test_deck_holds_the_corner_and_the_fixture():
     assert lines[0] == "Honlo first two search decisions on transistors"
     assert lines[1:4] == ['.include "/corner/header.spice"', '.include "/corner/cells.spice"', '.include "/kit/cells.spice"']
     assert "whole_circuit.inc" not in deck and "$ROOT" not in deck and "../spice/" not in deck
-    assert "honlo_top.spice" in deck and "honlo_cal_cosim.so" in deck and "tran 10p 1.6u" in deck
+    assert "honlo_top.spice" in deck and "honlo_cal_cosim.so" in deck and "tran 10p 1.35u" in deck
