@@ -155,7 +155,7 @@ sweep-supply-temperature: build extract
 	    code frequency_ghz error_pct initial_error_pct done_us fail || status=1; \
 	exit $$status
 
-# Estimate phase noise at every code at typical, about 16 CPU minutes a code
+# Estimate phase noise at every code at typical, about 25 CPU minutes a code
 sweep-noise-codes: build extract
 	@echo "running the phase-noise estimate at every code at tt, $(JOBS) at a time, into build/sweep-noise-codes"
 	@$(SIGNOFF) sim $(CONFIG) phase_noise --corner tt --at code=$(NOISE_CODES) -j $(JOBS) --out build/sweep-noise-codes; \

@@ -757,9 +757,7 @@ Phase noise over the codes
 
 ``make sweep-noise-codes`` runs the phase_noise bench at every code at tt on the extracted core. The table is ``build/sweep_noise_codes.md``.
 
-Note that the table below is of the core with the 3 nH inductor and the fixed MIM, before the bank was centred, and that the sweep has not been rerun since (it stands in ``signoff/pending`` as ``sweep-noise-codes``). With the 2.77 nH inductor every code runs about 5% faster, and the phase_noise bench gives the estimate at the calibrated code at every corner in the results above.
-
-The estimate ran from -113.46 dBc/Hz (code 3, 1.865 GHz) to -117.15 dBc/Hz (code 31, 1.568 GHz), inside the binding -112 at every code, and it improves as the bank adds capacitance. The tank place's flicker noise gave 58 to 66% of it at every code, and the pushing ran from -24 to -44 MHz/mA. All 32 runs finished. The runs were the command of ``make sweep-noise-codes`` on the sources of commit 96d2db2. The phase_noise bench has since changed only in how it starts ngspice, and gave the same -114.22 dBc/Hz at tt afterwards. To use idle cores, codes 28 to 31 were run in two more ``signoff sim`` calls of the same bench, their runs in the first call were stopped, and the table was made from the 32 finished runs with the target's own table script. Each code took 16 to 25 minutes on a shared machine.
+The estimate ran from -113.14 dBc/Hz (code 0, 2.010 GHz) to -116.89 dBc/Hz (code 31, 1.646 GHz), inside the binding -112 at every code, and it improves as the bank adds capacitance. At code 15, the code that the bench finds at tt, it is -114.69 dBc/Hz, the figure of the results above. The tank place's flicker noise gave 57 to 66% of it at every code, and the pushing ran from -25 to -46 MHz/mA. All 32 runs finished. The runs were the command of ``make sweep-noise-codes JOBS=6`` on the sources of commit 30adfa7, the core with the 2.77 nH inductor and the centred bank. The phase_noise bench has since changed only in how it finds the calibrated code and in taking that code's run as its reference, and at tt it gave the same figures to the last digit afterwards. To use idle cores, codes 26 to 31 were run in a second ``signoff sim`` call of the same bench, their runs in the first call were stopped, and the table was made from the 32 finished runs with the target's own table script. Each code took 23 to 30 minutes with eight or nine runs on the 8 cores.
 
 .. list-table:: Phase-noise estimate at every code at tt, extracted core, ``make sweep-noise-codes`` (build/sweep_noise_codes.md)
    :header-rows: 1
@@ -771,195 +769,195 @@ The estimate ran from -113.46 dBc/Hz (code 3, 1.865 GHz) to -117.15 dBc/Hz (code
      - Estimate (dBc/Hz)
      - Tank flicker (%)
    * - 0
-     - 1.90765
-     - 1.4781
-     - -43.6318
-     - -113.56
-     - 59.63
+     - 2.01037
+     - 1.4809
+     - -45.7379
+     - -113.14
+     - 59.38
    * - 1
-     - 1.89358
-     - 1.4656
-     - -43.6044
-     - -113.97
-     - 57.73
+     - 1.99528
+     - 1.4677
+     - -45.7537
+     - -113.45
+     - 59.51
    * - 2
-     - 1.87736
-     - 1.4510
-     - -43.4166
-     - -113.64
-     - 59.54
+     - 1.97779
+     - 1.4525
+     - -45.5918
+     - -113.54
+     - 57.35
    * - 3
-     - 1.86520
-     - 1.4408
-     - -43.1429
-     - -113.46
-     - 59.35
+     - 1.96471
+     - 1.4419
+     - -45.3055
+     - -113.25
+     - 58.73
    * - 4
-     - 1.84821
-     - 1.4254
-     - -42.6319
-     - -113.65
-     - 59.40
+     - 1.94647
+     - 1.4260
+     - -44.7567
+     - -113.18
+     - 59.44
    * - 5
-     - 1.83603
-     - 1.4148
-     - -42.1579
-     - -113.81
-     - 59.76
+     - 1.93335
+     - 1.4149
+     - -44.2898
+     - -113.36
+     - 59.40
    * - 6
-     - 1.82280
-     - 1.4038
-     - -41.5892
-     - -113.98
-     - 59.18
+     - 1.91914
+     - 1.4036
+     - -43.6239
+     - -113.57
+     - 59.47
    * - 7
-     - 1.81216
-     - 1.3951
-     - -41.0628
-     - -114.10
-     - 59.79
+     - 1.90769
+     - 1.3946
+     - -43.0689
+     - -113.79
+     - 58.45
    * - 8
-     - 1.79580
-     - 1.3805
-     - -40.1269
-     - -114.22
-     - 59.65
+     - 1.89007
+     - 1.3795
+     - -42.0765
+     - -113.96
+     - 59.38
    * - 9
-     - 1.78417
-     - 1.3702
-     - -39.4623
-     - -114.40
-     - 60.13
+     - 1.87762
+     - 1.3689
+     - -41.3430
+     - -114.02
+     - 59.49
    * - 10
-     - 1.77073
-     - 1.3582
-     - -38.6182
-     - -114.63
-     - 59.97
+     - 1.86312
+     - 1.3566
+     - -40.4481
+     - -114.20
+     - 59.62
    * - 11
-     - 1.76062
-     - 1.3500
-     - -37.9983
-     - -114.57
-     - 59.60
+     - 1.85226
+     - 1.3481
+     - -39.7503
+     - -114.16
+     - 60.94
    * - 12
-     - 1.74876
-     - 1.3406
-     - -37.1694
-     - -114.71
-     - 59.95
+     - 1.83948
+     - 1.3386
+     - -38.8585
+     - -114.38
+     - 60.52
    * - 13
-     - 1.73846
-     - 1.3319
-     - -36.4646
-     - -114.74
-     - 60.30
+     - 1.82847
+     - 1.3296
+     - -38.1191
+     - -114.49
+     - 60.32
    * - 14
-     - 1.72733
-     - 1.3228
-     - -35.7159
-     - -114.98
-     - 60.66
+     - 1.81645
+     - 1.3203
+     - -37.2826
+     - -114.63
+     - 60.98
    * - 15
-     - 1.71834
-     - 1.3156
-     - -35.0728
-     - -115.02
-     - 61.05
+     - 1.80679
+     - 1.3130
+     - -36.6168
+     - -114.69
+     - 61.46
    * - 16
-     - 1.70551
-     - 1.3053
-     - -34.1507
-     - -115.11
-     - 61.95
+     - 1.79312
+     - 1.3025
+     - -35.6373
+     - -114.86
+     - 61.75
    * - 17
-     - 1.69536
-     - 1.2964
-     - -33.4427
-     - -115.32
-     - 62.32
+     - 1.78219
+     - 1.2934
+     - -34.8483
+     - -115.08
+     - 61.31
    * - 18
-     - 1.68404
-     - 1.2867
-     - -32.6079
-     - -115.41
-     - 62.28
+     - 1.77003
+     - 1.2835
+     - -33.9151
+     - -115.26
+     - 61.71
    * - 19
-     - 1.67517
-     - 1.2794
-     - -31.9681
-     - -115.60
-     - 62.34
+     - 1.76051
+     - 1.2761
+     - -33.2488
+     - -115.24
+     - 62.59
    * - 20
-     - 1.66249
-     - 1.2682
-     - -31.0098
-     - -115.71
-     - 62.58
+     - 1.74690
+     - 1.2647
+     - -32.2086
+     - -115.27
+     - 62.96
    * - 21
-     - 1.65351
-     - 1.2608
-     - -30.3190
-     - -115.82
-     - 63.22
+     - 1.73729
+     - 1.2570
+     - -31.4783
+     - -115.50
+     - 62.95
    * - 22
-     - 1.64419
-     - 1.2534
-     - -29.6564
-     - -116.27
-     - 63.83
+     - 1.72728
+     - 1.2496
+     - -30.7693
+     - -115.65
+     - 63.37
    * - 23
-     - 1.63629
-     - 1.2472
-     - -29.0616
-     - -116.15
-     - 62.99
+     - 1.71882
+     - 1.2433
+     - -30.1330
+     - -115.76
+     - 63.63
    * - 24
-     - 1.62594
-     - 1.2390
-     - -28.3158
-     - -116.21
-     - 64.15
+     - 1.70771
+     - 1.2350
+     - -29.3388
+     - -115.99
+     - 63.77
    * - 25
-     - 1.61723
-     - 1.2316
-     - -27.6497
-     - -116.60
-     - 63.69
+     - 1.69837
+     - 1.2275
+     - -28.6470
+     - -116.10
+     - 64.15
    * - 26
-     - 1.60750
-     - 1.2233
-     - -26.9183
-     - -116.56
-     - 64.35
+     - 1.68795
+     - 1.2191
+     - -27.8461
+     - -116.29
+     - 63.61
    * - 27
-     - 1.59987
-     - 1.2172
-     - -26.3877
-     - -116.65
-     - 64.81
+     - 1.67977
+     - 1.2130
+     - -27.2787
+     - -116.40
+     - 64.04
    * - 28
-     - 1.59074
-     - 1.2099
-     - -25.6826
-     - -116.77
-     - 65.26
+     - 1.66999
+     - 1.2057
+     - -26.5318
+     - -116.54
+     - 64.88
    * - 29
-     - 1.58291
-     - 1.2036
-     - -25.1391
-     - -116.77
-     - 65.62
+     - 1.66161
+     - 1.1991
+     - -25.9500
+     - -116.62
+     - 65.28
    * - 30
-     - 1.57482
-     - 1.1971
-     - -24.5525
-     - -117.06
-     - 65.57
+     - 1.65295
+     - 1.1927
+     - -25.3043
+     - -116.77
+     - 65.21
    * - 31
-     - 1.56798
-     - 1.1917
-     - -24.0417
-     - -117.15
-     - 66.14
+     - 1.64562
+     - 1.1872
+     - -24.8093
+     - -116.89
+     - 66.07
 

@@ -146,7 +146,7 @@ The plan of Honlo was reviewed before design work by reading and hand arithmetic
      - The datasheet gave phase noise at 1 MHz only and fine tuning at three points of vtune, and its sweeps were made with the model before it carried the varactor's loss.
      - Costs the datasheet's use
      - The phase_noise bench prints the estimate from 100 kHz to 10 MHz offset, the kvco bench gives frequency and KVCO at nine points of vtune at codes 0, 16 and 31, and ``make sweep-drift`` gives each code's drift per degree.
-     - The datasheet's curves and tables, each naming its run. ``make sweep-supply-temperature`` was rerun on the present model. ``make sweep-noise-codes`` was not rerun on the centred core and stands in ``signoff/pending`` as ``sweep-noise-codes``.
+     - The datasheet's curves and tables, each naming its run. ``make sweep-supply-temperature`` was rerun on the present model. ``make sweep-noise-codes`` was rerun on the centred core with the 2.77 nH inductor (sources of commit 30adfa7), all 32 codes.
    * - D6
      - The model read its parameters as arrays indexed by arithmetic, so its tank equation could not be checked against the notes without a table of offsets.
      - Costs maintenance
