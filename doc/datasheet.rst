@@ -128,7 +128,7 @@ done rises 560 reference cycles (14 µs) after en, whatever the VCO does, becaus
 Results
 -------
 
-Every row of the specification is listed at every corner that it judges, with the netlist and the bench that gave it. A dash marks a corner that the row does not judge. Every figure in the table was printed by one CI run, ``.ci/run`` in a fresh clone of commit a9758cc with an empty HOME on 8 cores, which ran each row at each of its corners. Every transistor figure comes from the extracted core.
+Every row of the specification is listed at every corner that it judges, with the netlist and the bench that gave it. A dash marks a corner that the row does not judge. Every figure in the table was printed by one CI run, ``.ci/run`` in a fresh clone of commit bd58cf2 with an empty HOME on 8 cores, which ran each row at each of its corners. Only the start-up figures differ from the CI run of commit a9758cc, by 0.06 to 0.15%, because the start-up benches now draw their noise every 30 ps (see the design notes under CI time). Every transistor figure comes from the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -143,10 +143,10 @@ Every row of the specification is listed at every corner that it judges, with th
      - Source and run
    * - startup, smallest amplitude at 100 ns of 10 mismatch samples (V)
      - at least 0.6
-     - 1.161
-     - 0.804
-     - 1.147
-     - 1.611
+     - 1.162
+     - 0.805
+     - 1.148
+     - 1.613
      - extracted core with the buffer load, bench startup
    * - phase_noise, estimate at 1 MHz (dBc/Hz)
      - at most -112

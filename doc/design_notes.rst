@@ -811,6 +811,64 @@ Two faster forms were tried and not adopted:
      - 14.94
      - 12.6
 
+A fresh-clone ``.ci/run`` of commit bd58cf2, with these three changes, exited 0 after 79.0 minutes and 399 CPU minutes (395.5 user and 3.6 system, from ``time``), on 8 cores with an empty HOME. signoff/honlo.toml ended SIGNOFF OPEN with 25 of 26 rows passed, the failure being model_agreement, which is listed, and all four faults caught in 134 s. signoff/honlo_core.toml ended SIGNOFF PASS. Every figure was the same as in the CI run of commit a9758cc except the start-up rows, whose worst corners moved by 0.06 to 0.15% (signoff/honlo.toml at tt, ss_hot, ss_cold and ff_cold: 1.1618, 0.804956, 1.14764 and 1.6134 V against 1.161, 0.804, 1.147 and 1.611, and signoff/honlo_core.toml 1.16048, 0.803441, 1.14603 and 1.61087 V).
+
+The CPU time of each bench below was read every 2 s from /proc for every process whose run folder lay under ``build/signoff``, so a process shorter than 2 s is missed. Starts and ends are minutes after CI began.
+
+.. list-table:: Bench CPU in the CI run of commit bd58cf2
+   :header-rows: 1
+
+   * - Configuration and bench
+     - Runs
+     - Start to end (min)
+     - CPU (min)
+   * - honlo, phase_noise
+     - 4 corners
+     - 2.9 to 32.8
+     - 102.7
+   * - honlo, calibration
+     - 1 (tt)
+     - 2.9 to 76.7
+     - 70.0, at 303 CPU s per µs by ngspice's own account
+   * - honlo, model
+     - 4 corners
+     - 32.6 to 52.4
+     - 54.6
+   * - honlo, first_decisions
+     - 4 corners
+     - 2.9 to 33.1
+     - 52.3
+   * - honlo, tuning
+     - 4 corners
+     - 29.5 to 40.4
+     - 30.2
+   * - honlo_core, startup
+     - 40 samples
+     - 2.9 to 38.0
+     - 25.9
+   * - honlo, startup
+     - 40 samples
+     - 16.9 to 29.7
+     - 21.9
+   * - honlo, div16
+     - 4 corners
+     - 41.0 to 46.4
+     - 10.0
+   * - honlo, flow
+     - 1
+     - 39.0 to 44.8
+     - 7.0
+   * - honlo, faults
+     - 3
+     - 76.8 to 79.0
+     - 6.3
+   * - the other benches, DRC, LVS and extraction
+     - 1 to 5 each
+     - 2.6 to 45.7
+     - 4.6
+
+The benches add up to 385.5 CPU minutes, and the build, the unit tests and the layout before them make up the rest of the 399. The start-up samples took 47.8 CPU minutes for both configurations, where 80 samples at the 80 s that one took at tt before the change would have taken about 107. The total did not fall, because every long run went slower on this machine: the calibration ran at 303 CPU s per µs against 264 in the run of commit a9758cc, and it ran alone for its last 24 minutes, after every other bench had ended 52.4 minutes after CI began. CI is 4 minutes over its 75-minute ceiling in this run, and it misses its 30-minute aim and the total of about 200 CPU minutes. All three stay in ``signoff/pending`` as ``ci-time``. The critical path is now the calibration alone, so only a shorter search on transistors, a faster solver or a calibration started with the machine to itself would bring CI under its ceiling with margin. The phase_noise, model and tuning benches are the largest part of the total.
+
 What would shorten CI further, none of it tried here:
 
 * Phase noise. Each injected transient spends 40 ns starting the oscillator before its pulse and 60 ns after it. Several pulses in one transient, with signs in a Hadamard pattern, would share that, but each pulse would then land on a phase already moved by the earlier ones, and that second-order error is about 1% of the ISF at the present 5 fC.

@@ -91,7 +91,7 @@ The plan of Honlo was reviewed before design work by reading and hand arithmetic
      - CI took 58 minutes on 8 cores, and the 33-minute calibration started 12 minutes into the sign-off.
      - Costs CI's 30-minute aim and headroom under its limit
      - The lock lists the longest rows first. Each bench's time is recorded from the CI run, and a faster bench must give the same figure within its row's resolution. The calibration bench solves with KLU, 12% faster on the same steps, at the same calibrated frequency within 0.0005%.
-     - The design notes' table of bench times and CPU time from the CI run. In the fresh-clone CI run of commit 35056e8, CI took 71 minutes and 330 CPU minutes, with the 68.7-minute calibration as its critical path. The 30-minute aim and the CPU total stand unmet in ``signoff/pending`` as ``ci-time``.
+     - The design notes' table of bench times and CPU time from the CI run. In the latest fresh-clone CI run, of commit bd58cf2, CI took 79.0 minutes and 399 CPU minutes, with the calibration (73.8 minutes from its start to its end) as its critical path. The 75-minute ceiling in that run, the 30-minute aim and the CPU total stand unmet in ``signoff/pending`` as ``ci-time``.
    * - C6
      - The README needed three commands to set up, and four benches each wrote out the top level's tank load.
      - Costs the two-command promise, keeps copies in step by hand

@@ -30,7 +30,7 @@ The datasheet, `doc/datasheet.rst`, gives every row of the specification at ever
 
 | Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
-| startup, 10 mismatch samples (V) | at least 0.6 | 0.804 | ss_hot | extracted core |
+| startup, 10 mismatch samples (V) | at least 0.6 | 0.805 | ss_hot | extracted core |
 | phase_noise at 1 MHz (dBc/Hz) | at most -112 | -114.55 | ff_cold | extracted core, estimate |
 | phase_noise_typical, stretch (dBc/Hz) | at most -118 | -114.69, not met | tt | extracted core, estimate |
 | fine_tuning (%) | at least 2 | 2.39 | ss_cold | extracted core |
