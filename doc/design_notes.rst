@@ -2250,3 +2250,6 @@ Design failures
    * - In the CI run of commit 44aa760 the planted reset fault counted as not caught.
      - The reset test stopped with an error when en low left fail set, so the bench gave signoff no figure, and a run without a figure does not count as a row going from pass to fail.
      - The test counts scenario errors as the figure ``scenario_errors``, held at 0 by the project row ``reset_scenarios``, and no longer stops on them (see Reset test).
+   * - The fresh-clone CI run of commit bd58cf2 took 79.0 minutes, over the 75-minute ceiling, although its start-up samples took less than half their former CPU.
+     - The whole-circuit calibration ran at 303 CPU s per µs against 264 in the run before, and it ran alone for its last 24 minutes, so it alone sets the length of CI.
+     - None yet. Only a shorter search on transistors, a faster solver or a calibration with the machine to itself would fix it, and it stays open in ``signoff/pending`` as ``ci-time`` (see CI time).
