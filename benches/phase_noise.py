@@ -197,14 +197,19 @@ def nearest_code(measure, first=16, step=CODE_STEP):
     return min(pair, key=lambda candidate: abs(found[candidate] - TARGET_HZ)), found
 
 
+def code_run(runner, code, probes):
+    """Free run at one code with the probes saved, and its frequency."""
+    run = oscillate(runner, code, f"code{code}", extra_save=probes)
+    time, (differential, *_) = run
+    return run, frequency(time, differential, SETTLE - 15e-9)
+
+
 def find_code(runner, probes):
     """The code nearest the target, as the calibration finds it, with the run at that code."""
     runs = {}
 
     def measure(code):
-        runs[code] = oscillate(runner, code, f"code{code}", extra_save=probes)
-        time, (differential, *_) = runs[code]
-        value = frequency(time, differential, SETTLE - 15e-9)
+        runs[code], value = code_run(runner, code, probes)
         say(f"phase_noise: code {code} runs at {value / 1e9:.4f} GHz")
         return value
 
@@ -320,8 +325,7 @@ def main():
         code = int(float(chosen))
         if not 0 <= code <= 31 or code != float(chosen):
             raise MeasureError(f"the code {chosen} is not a bank code")
-        reference = oscillate(runner, code, f"code{code}", extra_save=" ".join(probes))
-        f0 = frequency(reference[0], reference[1][0], SETTLE - 15e-9)
+        reference, f0 = code_run(runner, code, " ".join(probes))
         say(f"phase_noise: code {code}, set by the sweep, at {f0 / 1e9:.4f} GHz")
 
     # Densities from .noise at the biased core with its cross-coupling open
@@ -337,7 +341,7 @@ def main():
     # Reference run with the pairs' transconductance
     time, vectors = reference
     differential, gms = vectors[0], vectors[2:]
-    period = 1 / frequency(time, differential, SETTLE - 15e-9)
+    period = 1 / f0
 
     # Check that each pair device's transconductance follows the cycle
     cycle = (time > SETTLE - period) & (time <= SETTLE)
