@@ -71,8 +71,18 @@ build/merged/honlo_core.spice: build/layout/honlo_core.gds layout/merge_fingers.
 	$(SIGNOFF) extract signoff/honlo_core.toml honlo_core -D merged= --to build/magic
 	$(PYTHON) layout/merge_fingers.py
 
-# Run the project's own tests, then the sign-off
-test: build unit signoff pending
+# Run the project's own tests beside the sign-off, then list the open items
+# Start the sign-off before the unit tests, because its calibration bench sets the length of the run.
+test: build extract
+	@mkdir -p build/logs
+	@echo "running the unit tests in the background, log in build/logs/unit.log"
+	@$(MAKE) --no-print-directory unit > build/logs/unit.log 2>&1 & unit=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$unit; unit_status=$$?; \
+	echo "unit tests:"; cat build/logs/unit.log; \
+	if [ $$unit_status -ne 0 ]; then echo "the unit tests failed"; status=1; fi; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 unit: build
 	@echo "running the sizer and measurement tests"
@@ -93,14 +103,14 @@ unit: build
 signoff: build extract
 	@echo "checking the lock"
 	$(SIGNOFF) lock
-	@# Run the other configurations at low priority beside the main one, so that they take the
-	@# cores that the main run leaves idle while its calibration finishes on one thread
+	@# Run the other configurations on one core at low priority beside the main one, so that the main
+	@# run's calibration, which sets the length of CI, seldom shares its core
 	@mkdir -p build/logs
 	@pids=""; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml|$(CONFIG)) continue ;; esac; \
 	    name=$$(basename $$config .toml); \
 	    echo "running signoff on $$config in the background, log in build/logs/signoff_$$name.log"; \
-	    nice -n 10 $(SIGNOFF) run $$config > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	    nice -n 10 $(SIGNOFF) run -j 1 $$config > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
 	done; \
 	echo "running signoff on $(CONFIG)"; \
 	$(SIGNOFF) run $(CONFIG); status=$$?; \

@@ -76,7 +76,7 @@ make calibrate-model CORNER=ss_hot
 make calibrate-model PARAMETERS=tests/cases/honlo_vco_tt.parameters VDD=1.8 TEMPERATURE=27
 ```
 
-Run the tests, which do the same set-up, draw the core, run the project's own tests and then `signoff run` on each configuration in `signoff/`, and print the pending list:
+Run the tests, which do the same set-up, draw and extract the core, start `signoff run` on each configuration in `signoff/`, run the project's own tests beside it (their log is build/logs/unit.log, printed at the end), and print the pending list:
 
 ```
 make test
