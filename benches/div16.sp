@@ -93,27 +93,54 @@ end
 let i_ma = -irun*1e3
 set i_ma = "$&i_ma"
 
-* Check the division at each frequency of the list
+* Check the division at 1.8 GHz
+* The first 40 ns of this run are the 1.8 GHz check's own run, so read the check from them.
 set fmax_ghz = 0
 set searching = 1
-foreach trial 1.8e9 2.2e9 2.5e9 2.8e9 3.2e9 3.6e9
+let rise_b = -1
+meas tran rise_b when v(out)=$&vhalf rise=2 td=$&run_up1
+let ratio_ab = (rise_b-out_up1)/period
+let ratio_bc = (out_up3-rise_b)/period
+let good = (out_up1 gt 0) and (out_up3 lt 40e-9) and (abs(ratio_ab-16) lt 0.5) and (abs(ratio_bc-16) lt 0.5)
+if good > 0
+  set fmax_ghz = 1.8
+else
+  set searching = 0
+end
+
+* Check the division at each higher frequency of the list
+* End each run 46 input periods after run rises, a few periods past the third rise of out. Run it
+* again to 40 ns when it ended before a rise that could still pass, so that every verdict is the 40 ns one.
+foreach trial 2.2e9 2.5e9 2.8e9 3.2e9 3.6e9
   if $searching > 0
     alterparam freq = $trial
-    reset
-    tran 1p 40n 0 1p
-    let vhalf = v(vdd_divider)[0]/2
-    let trial_period = 1/$trial
-    let rise_run = -1
-    meas tran rise_run when v(run)=$&vhalf rise=1
-    let rise_a = -1
-    let rise_b = -1
-    let rise_c = -1
-    meas tran rise_a when v(out)=$&vhalf rise=1 td=$&rise_run
-    meas tran rise_b when v(out)=$&vhalf rise=2 td=$&rise_run
-    meas tran rise_c when v(out)=$&vhalf rise=3 td=$&rise_run
-    let ratio_ab = (rise_b-rise_a)/trial_period
-    let ratio_bc = (rise_c-rise_b)/trial_period
-    let good = (rise_a gt 0) and (abs(ratio_ab-16) lt 0.5) and (abs(ratio_bc-16) lt 0.5)
+    let trial_stop = 9e-9 + 46/$trial
+    set trial_stop = "$&trial_stop"
+    set rerun = 1
+    while $rerun > 0
+      reset
+      tran 1p $trial_stop 0 1p
+      let vhalf = v(vdd_divider)[0]/2
+      let trial_period = 1/$trial
+      let rise_run = -1
+      meas tran rise_run when v(run)=$&vhalf rise=1
+      let rise_a = -1
+      let rise_b = -1
+      let rise_c = -1
+      meas tran rise_a when v(out)=$&vhalf rise=1 td=$&rise_run
+      meas tran rise_b when v(out)=$&vhalf rise=2 td=$&rise_run
+      meas tran rise_c when v(out)=$&vhalf rise=3 td=$&rise_run
+      let ratio_ab = (rise_b-rise_a)/trial_period
+      let ratio_bc = (rise_c-rise_b)/trial_period
+      let good = (rise_a gt 0) and (abs(ratio_ab-16) lt 0.5) and (abs(ratio_bc-16) lt 0.5)
+      let failed_ab = (rise_a gt 0) and (rise_b gt 0) and (abs(ratio_ab-16) ge 0.5)
+      let decided = good or failed_ab or (rise_c gt 0)
+      set rerun = 0
+      if decided < 1 and $trial_stop < 40e-9
+        set trial_stop = 40e-9
+        set rerun = 1
+      end
+    end
     if good > 0
       let trial_ghz = $trial/1e9
       set fmax_ghz = "$&trial_ghz"
