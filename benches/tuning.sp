@@ -47,6 +47,7 @@ let vdd = $supply
 let failed = 0
 let fmid = vector(32)
 let fspan = vector(32)
+let flast = vector(3)
 save v(outp) v(outn) v(xdut.gatep) v(xdut.gaten) v(vtune) v(xdut.tail) i(vsup)
 save v(xdut.a0) v(xdut.b0) v(xdut.on0) v(xdut.a1) v(xdut.b1) v(xdut.on1) v(xdut.a2) v(xdut.b2) v(xdut.on2)
 save v(xdut.a3) v(xdut.b3) v(xdut.on3) v(xdut.a4) v(xdut.b4) v(xdut.on4)
@@ -79,8 +80,21 @@ while ncode < 32
     let vt = vdd/2 + (nstep - 1)*0.43
     alterparam vt = $&vt
     reset
+
+    * End the run after its 26th rise, 27 periods at 97% of the last code's frequency past 25 ns
+    * Each code lowers the frequency by at most 1.5%. Code 0, which has no code before it, and the runs
+    * that read the amplitude and the current keep their 50 ns.
+    let amplituderun = (nstep eq 1) and ((ncode eq 16) or (ncode eq 31))
+    let stoptime = 50e-9
+    if ncode > 0 and amplituderun < 1
+      let stoptime = 25e-9 + 27/(0.97*flast[nstep])
+    end
+    if stoptime > 50e-9
+      let stoptime = 50e-9
+    end
+
     * Start from the operating point with the tank held apart, so that the bank's nodes start settled
-    tran 10p 50n 0 10p
+    tran 10p $&stoptime 0 10p
 
     * Measure in the run's own plot and carry the values over as text
     let t1 = 0
@@ -92,9 +106,9 @@ while ncode < 32
     meas tran t26 when v(outp)=v(outn) rise=26 from=25n
     let vd = v(outp) - v(outn)
     let vg = v(vtune) - v(xdut.gatep)
-    meas tran vpp pp vd from=25n to=50n
-    meas tran iavg avg i(vsup) from=25n to=50n
-    meas tran vgb max vg from=25n to=50n
+    meas tran vpp pp vd from=25n to=$&stoptime
+    meas tran iavg avg i(vsup) from=25n to=$&stoptime
+    meas tran vgb max vg from=25n to=$&stoptime
 
     * Take the largest voltage between any two terminals of each device group
     let sw = 0*v(outp)
@@ -135,10 +149,10 @@ while ncode < 32
     let prpeak = -1
     let vrpeak = -1
     let trough = -100
-    meas tran swpeak max sw from=25n to=50n
-    meas tran prpeak max pr from=25n to=50n
-    meas tran vrpeak max vr from=25n to=50n
-    meas tran trough min low from=25n to=50n
+    meas tran swpeak max sw from=25n to=$&stoptime
+    meas tran prpeak max pr from=25n to=$&stoptime
+    meas tran vrpeak max vr from=25n to=$&stoptime
+    meas tran trough min low from=25n to=$&stoptime
     set swv = "$&swpeak"
     set prv = "$&prpeak"
     set vrv = "$&vrpeak"
@@ -176,6 +190,7 @@ while ncode < 32
       let t26 = t1 + 1
     end
     let f = 25/(t26 - t1)
+    let flast[nstep] = f
     if nstep = 0
       let fhigh = f
     end
@@ -221,7 +236,9 @@ alterparam b0 = 0
 let vt = vdd/2
 alterparam vt = $&vt
 reset
-tran 5p 50n 0 5p
+* End the run after its 26th rise
+let stoptime = 25e-9 + 27/(0.97*fmid[16])
+tran 5p $&stoptime 0 5p
 let t1 = 0
 let t26 = 0
 meas tran t1 when v(outp)=v(outn) rise=1 from=25n
