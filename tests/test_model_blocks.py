@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from model_blocks import (LISTS, SCALARS, CoreParts, MeasureError, admittance, element_nets, first_harmonic,  # noqa: E402
-                          first_harmonic_capacitance, first_harmonic_conductance, gate_admittance, read_results,
+from model_blocks import (LISTS, SCALARS, CoreParts, MeasureError, admittance, driven_copy, element_nets,  # noqa: E402
+                          first_harmonic, first_harmonic_capacitance, first_harmonic_conductance, gate_admittance, read_results,
                           step_toward_typical, write_parameters)
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -49,6 +49,37 @@ def test_admittance_of_a_capacitor_and_a_conductance():
 def test_admittance_needs_a_voltage():
     with pytest.raises(MeasureError):
         admittance(TIME, np.zeros(TIME.shape), np.sin(TIME), F0, 2e-9)
+
+
+def driven_columns(amplitude=0.9, capacitance=1e-12, conductance=-4e-3, supply=4.2e-3):
+    """Columns as wrdata writes them for one driven copy: a tank with a known admittance and a steady supply."""
+    omega = 2 * np.pi * F0
+    time = np.arange(0, 7e-9, 3e-12)
+    voltage = amplitude * np.cos(omega * time)
+    current = capacitance * -amplitude * omega * np.sin(omega * time) + conductance * voltage
+    vectors = (0.7 + voltage / 2, 0.7 - voltage / 2, -current, current, np.full(time.shape, -supply))
+    return np.column_stack([column for vector in vectors for column in (time, vector)])
+
+
+def test_driven_copy_known_answer():
+    result = driven_copy(driven_columns(), 0.9, F0, "copy")
+    assert result["admittance"].imag / (2 * np.pi * F0) == pytest.approx(1e-12, rel=1e-3)
+    assert result["admittance"].real == pytest.approx(-4e-3, rel=1e-3)
+    assert result["supply"] == pytest.approx(4.2e-3, rel=1e-3)
+
+
+def test_driven_copy_rejects_garbled_data():
+    data = driven_columns()
+    with pytest.raises(MeasureError):
+        driven_copy(data[:, :8], 0.9, F0, "copy")
+    with pytest.raises(MeasureError):
+        driven_copy(data, 1.8, F0, "copy")
+    garbled = data.copy()
+    garbled[100, 3] = np.nan
+    with pytest.raises(MeasureError):
+        driven_copy(garbled, 0.9, F0, "copy")
+    with pytest.raises(MeasureError):
+        driven_copy(data[:1000], 0.9, F0, "copy")
 
 
 def test_first_harmonic_capacitance_known_answers():
