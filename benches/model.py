@@ -162,8 +162,10 @@ def spread_reach(error_at, direction, step=REACH_STEP, span=REACH_SPAN, limit=RE
 
 def model_sweep(folder, parameters, vdd, temperature):
     """The model at every code at vtune = vdd/2, built in Verilator."""
+    # Build without optimization, which halves the build and prints the same sweep, because the sweep runs for about 1 s
     run_tool(["verilator", "--binary", "--timing", "-j", "1", "--timescale", "1ns/1fs", "--top-module", "honlo_vco_sweep",
-              "--Mdir", "sweep.obj", "-o", "honlo_vco_sweep", *map(str, MODEL_SOURCES)], folder, "model_compile")
+              "--Mdir", "sweep.obj", "-o", "honlo_vco_sweep", "-MAKEFLAGS", "OPT_GLOBAL=-O0 OPT_FAST=-O0 OPT_SLOW=-O0",
+              *map(str, MODEL_SOURCES)], folder, "model_compile")
     return read_sweep(run_tool([str(folder / "sweep.obj" / "honlo_vco_sweep"), f"+vco_parameters={parameters}", f"+vdd={vdd}",
                                 f"+temperature={temperature}"], folder, "model_sweep"))
 
