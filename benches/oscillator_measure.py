@@ -1,6 +1,7 @@
 """Oscillator measurements"""
 
 import re
+import struct
 import subprocess
 from pathlib import Path
 
@@ -16,6 +17,8 @@ class MeasureError(ValueError):
 
 # Lines of an ngspice log that mean the run did not complete
 NGSPICE_FAILURE = re.compile(r"(?im)^\s*error|timestep too small|singular matrix|no convergence")
+# Lines of a snapshot load that mean the state was not restored
+SNAPSHOT_FAILURE = re.compile(r"(?i)unable to read|but got \d+ for|size for vector")
 
 
 def run_ngspice(folder, name, text, timeout=1200):
@@ -29,6 +32,66 @@ def run_ngspice(folder, name, text, timeout=1200):
     if result.returncode != 0 or NGSPICE_FAILURE.search(log):
         raise MeasureError(f"ngspice failed on {name}; see {folder / name}.log")
     return log
+
+
+def resume_ngspice(folder, name, circuit, snapshot, commands, timeout=1200):
+    """Load a circuit into a transient snapshot, run commands after it and return the log, failing on any error.
+
+    ngspice loads a snapshot only with no circuit in memory, which batch mode never allows, so the
+    commands go to its pipe mode instead."""
+    folder = Path(folder)
+    (folder / f"{name}.cir").write_text(circuit)
+    script = "\n".join(["set num_threads=1", f"snload {name}.cir {snapshot}", *commands, "quit"]) + "\n"
+    (folder / f"{name}.cmd").write_text(script)
+    result = subprocess.run(["ngspice", "-p"], cwd=folder, input=script, capture_output=True, text=True, timeout=timeout)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or NGSPICE_FAILURE.search(log) or SNAPSHOT_FAILURE.search(log):
+        raise MeasureError(f"ngspice failed on {name}; see {folder / name}.log")
+    return log
+
+
+SPICE_NUMBER = re.compile(r"^([+-]?)(\d*)(?:\.(\d*))?(?:[eE]([+-]?\d+))?$")
+
+
+def spice_number(text):
+    """Value of a plain number as ngspice's netlist parser reads it.
+
+    The parser scales the integer of all the digits by a power of ten, which differs from a correctly
+    rounded reading in the last bit of about one number in 150. A pulse corner must match ngspice's
+    own value to be found in its table of breakpoints."""
+    match = SPICE_NUMBER.match(text.strip())
+    if not match or not (match[2] or match[3]):
+        raise MeasureError(f"{text!r} is not a plain number")
+    digits = match[2] + (match[3] or "")
+    exponent = int(match[4] or 0) - len(match[3] or "")
+    return (-1.0 if match[1] == "-" else 1.0) * float(int(digits)) * 10.0 ** exponent
+
+
+def move_breakpoint(snapshot, old, new):
+    """Bytes of an ngspice transient snapshot with its pending breakpoint at old moved to new.
+
+    A snapshot is a row of blocks, each a 4-byte length and its bytes, and the table of
+    breakpoints is the block of two doubles, the next breakpoint and the stop time. The table
+    must hold old exactly and nothing else must, so that a garbled snapshot fails."""
+    snapshot = bytes(snapshot)
+    position, found = 0, []
+    while position < len(snapshot):
+        if position + 4 > len(snapshot):
+            raise MeasureError("the snapshot ends inside a block length")
+        length = struct.unpack_from("<i", snapshot, position)[0]
+        position += 4
+        if length < 0 or position + length > len(snapshot):
+            raise MeasureError("the snapshot holds a block that runs past its end")
+        if length == 16 and struct.unpack_from("<d", snapshot, position)[0] == old:
+            found.append(position)
+        position += length
+    if len(found) != 1:
+        raise MeasureError(f"the snapshot holds {len(found)} breakpoint tables at {old!r} in place of one")
+    stop = struct.unpack_from("<d", snapshot, found[0] + 8)[0]
+    if not old < stop or not new < stop:
+        raise MeasureError(f"the breakpoints {old!r} and {new!r} do not come before the stop time {stop!r}")
+    return snapshot[:found[0]] + struct.pack("<d", new) + snapshot[found[0] + 8:]
 
 
 def crossings(time, value, level=0.0, rising=True):

@@ -1,6 +1,7 @@
 """Oscillator measurement tests"""
 
 import math
+import struct
 import sys
 from pathlib import Path
 
@@ -8,7 +9,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from oscillator_measure import MeasureError, crossings, device_noise, frequency, injection_isf, isf_figures, mirror_error, mirrored_period, periodic_resample, phase_noise_dbc, phase_shift, run_ngspice  # noqa: E402
+from oscillator_measure import (MeasureError, crossings, device_noise, frequency, injection_isf, isf_figures, mirror_error, mirrored_period, move_breakpoint,  # noqa: E402
+                                periodic_resample, phase_noise_dbc, phase_shift, resume_ngspice, run_ngspice, spice_number)
 
 F0 = 1.8e9
 TIME = np.arange(0, 20e-9, 2e-12)
@@ -164,3 +166,67 @@ def test_run_ngspice_fails_on_an_error(tmp_path):
     with pytest.raises(MeasureError):
         run_ngspice(tmp_path, "broken", "Broken\nv1 a 0 1\nm1 a a 0 0 nokit_nfet w=1 l=1\n.control\nop\n.endc\n.end\n")
     assert (tmp_path / "broken.log").exists()
+
+
+def test_spice_number_reads_as_ngspice_does():
+    print("oscillator_measure: numbers as the netlist parser reads them", flush=True)
+    assert spice_number("3.905194e-08") == 3905194 * 10.0 ** -14
+    assert spice_number("-2.500000e-03") == -0.0025
+    assert spice_number("40") == 40.0
+    assert spice_number(".5") == 0.5
+    # Read 3.900070e-08 one bit below the nearest double, as the parser does
+    assert spice_number("3.900070e-08") == 3.9000699999999997e-08
+    assert spice_number("3.900070e-08") != 3.900070e-08
+    for text in ("", "e-9", "1e", "3.9e-08s", "4k7", "--1"):
+        with pytest.raises(MeasureError):
+            spice_number(text)
+
+
+def snapshot(*blocks):
+    return b"".join(struct.pack("<i", len(block)) + block for block in blocks)
+
+
+def test_move_breakpoint_changes_only_the_pending_corner():
+    print("oscillator_measure: a pending breakpoint moved in a planted snapshot", flush=True)
+    table = struct.pack("<2d", 3.915194e-08, 1e-07)
+    state = snapshot(b"c" * 24, struct.pack("<4d", 1.0, 3.915194e-08, 2.0, 3.0), table, b"t" * 8)
+    moved = move_breakpoint(state, 3.915194e-08, 3.943068e-08)
+    assert len(moved) == len(state)
+    assert moved == snapshot(b"c" * 24, struct.pack("<4d", 1.0, 3.915194e-08, 2.0, 3.0), struct.pack("<2d", 3.943068e-08, 1e-07), b"t" * 8)
+    assert move_breakpoint(moved, 3.943068e-08, 3.915194e-08) == state
+
+
+def test_move_breakpoint_of_a_garbled_snapshot_fails():
+    print("oscillator_measure: garbled snapshots", flush=True)
+    table = struct.pack("<2d", 3.915194e-08, 1e-07)
+    for state, old, new in [(snapshot(b"c" * 24, b"t" * 8), 3.915194e-08, 3.9e-08),
+                            (snapshot(table, table), 3.915194e-08, 3.9e-08),
+                            (snapshot(b"c" * 24, table)[:-3], 3.915194e-08, 3.9e-08),
+                            (snapshot(b"c" * 24, table) + b"\x01", 3.915194e-08, 3.9e-08),
+                            (snapshot(table), 3.915194e-08, 2e-07)]:
+        with pytest.raises(MeasureError):
+            move_breakpoint(state, old, new)
+
+
+RC_LOWPASS = "v1 a 0 sin(0 1 100meg)\nr1 a b 1k\nc1 b 0 1p\n"
+
+
+def test_resume_ngspice_continues_a_snapshot(tmp_path):
+    print("oscillator_measure: an RC low-pass resumed from its snapshot", flush=True)
+    run_ngspice(tmp_path, "settle", f"Settle\n{RC_LOWPASS}.control\nstop when time > 20n\ntran 0.1n 60n 0 0.1n\n"
+                "snsave settle.snap\n.endc\n.end\n")
+    log = resume_ngspice(tmp_path, "resumed", f"Resumed\n{RC_LOWPASS}.save b\n.end\n", "settle.snap",
+                         ["resume", "wrdata resumed.dat v(b)"])
+    assert (tmp_path / "resumed.log").read_text() == log
+    data = np.loadtxt(tmp_path / "resumed.dat")
+    assert data[0, 0] > 19.9e-9 and data[-1, 0] == pytest.approx(60e-9)
+
+    # The last cycle swings by the low-pass gain 1 / sqrt(1 + (2 pi f R C)^2) at 100 MHz
+    last = data[data[:, 0] > 50e-9, 1]
+    assert np.max(last) == pytest.approx(1 / math.sqrt(1 + (2 * math.pi * 0.1) ** 2), abs=0.01)
+
+
+def test_resume_ngspice_without_a_snapshot_fails(tmp_path):
+    print("oscillator_measure: a resume from a missing snapshot", flush=True)
+    with pytest.raises(MeasureError):
+        resume_ngspice(tmp_path, "resumed", f"Resumed\n{RC_LOWPASS}.end\n", "missing.snap", ["resume", "wrdata resumed.dat v(b)"])
