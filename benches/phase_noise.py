@@ -10,8 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from oscillator_measure import (MeasureError, NOISY, assign_places, crossings, flatten, frequency, injection_isf, isf_figures, mirror_error, mirrored_period,  # noqa: E402
-                                noise_owners, periodic_resample, phase_noise_dbc, phase_shift, referred_densities, run_ngspice, spice_lines,
-                                subcircuits)
+                                move_breakpoint, noise_owners, periodic_resample, phase_noise_dbc, phase_shift, referred_densities, resume_ngspice,
+                                run_ngspice, spice_lines, spice_number, subcircuits)
 
 TARGET_HZ = 1.8e9
 OFFSET_HZ = 1e6
@@ -25,6 +25,13 @@ SETTLE = 40e-9
 AFTER = 60e-9
 READ_FROM = 40e-9
 STEP = 2e-12
+# Stop the shared settle 1 ns before the first pulse, so that every resumed run shows two cycles to compare with the reference
+SNAPSHOT_LEAD = 1e-9
+# A resistor from ground to ground stamps nothing, and its model is one that a resumed run can change. ngspice sets up
+# a loaded snapshot's devices at 27 C, and a model change is what makes it redo them at the run's temperature.
+TEMPERATURE_SYNC = "rtemperature 0 0 1 temperature_sync\n.model temperature_sync r tc1=0\n"
+# Largest difference from the reference run before the pulse of a resumed run
+RESUME_TOLERANCE = 1e-3
 
 # Tie settle low, as after the first window
 PORT_NETS = {"vdd": "vdd", "vss": "0", "iref": "iref", "en": "en", "settle": "0", "vtune": "vtune", "outp": "outp", "outn": "outn",
@@ -136,6 +143,12 @@ class Runner:
         return run_ngspice(self.folder, name, f"Honlo phase noise {name}\n.include \"{self.header}\"\n.include \"{self.netlist}\"\n"
                            f"{self.probe}\n{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
 
+    def resume(self, name, body, snapshot, commands):
+        """Load one circuit into a snapshot, run the commands and return the log, failing on any error."""
+        self.count += 1
+        return resume_ngspice(self.folder, name, f"Honlo phase noise {name}\n.include \"{self.header}\"\n.include \"{self.netlist}\"\n"
+                              f"{self.probe}\n{body}\n.save outp outn tail_node\n.end\n", snapshot, commands)
+
 
 def waveform(path, columns):
     data = np.loadtxt(path)
@@ -153,6 +166,45 @@ def oscillate(runner, code, tag, injection="", extra_save=""):
                f"wrdata {tag}.dat v(outp)-v(outn) v(tail_node) {extra_save}\n")
     runner.run(tag, body, control)
     return waveform(runner.folder / f"{tag}.dat", 2 + len(extra_save.split()))
+
+
+def settle(runner, code, corner, count):
+    """Snapshot of the transient after its first count points, with the first pulse's corner pending, and its time."""
+    body = runner.body(code, extra=f"\niinject outn outp pwl(0 0 {corner} 0)\n{TEMPERATURE_SYNC}\n.ic v(outp)=0.9 v(outn)=0.8\n")
+    # Stop after a count of points, because a stop at a time adds a breakpoint there and moves every later step
+    control = (f"save outp outn tail_node\nstop after {count}\ntran {STEP} {SETTLE + AFTER} 0 {STEP}\n"
+               f"print vecmax(time)\nsnsave settle.snap\n")
+    log = runner.run("settle", body, control)
+    match = re.search(r"(?m)^vecmax\(time\)\s*=\s*(\S+)", log)
+    path = runner.folder / "settle.snap"
+    if not match or not path.is_file():
+        raise MeasureError("the settle run wrote no snapshot")
+    return path.read_bytes(), float(match[1])
+
+
+def resumed_injection(runner, code, tag, pulse, snapshot, peak, reference, window):
+    """Injection run resumed from the settled state; returns time and the differential voltage after the snapshot."""
+    # Leave out the initial condition, because ngspice applies it again on a resume
+    body = runner.body(code, extra=pulse + TEMPERATURE_SYNC)
+
+    # Change the temperature model first, which has ngspice redo every device at the snapshot's temperature
+    commands = ["altermod temperature_sync tc1 = 0", "resume", f"print vecmin(abs(time - {peak}))", "linearize",
+                f"wrdata {tag}.dat v(outp)-v(outn) v(tail_node)"]
+    log = runner.resume(tag, body, snapshot, commands)
+
+    # Check that the run stepped onto the pulse's peak, as a run from the start does
+    match = re.search(r"(?m)^vecmin\(.*=\s*(\S+)", log)
+    if not match or not float(match[1]) < 1e-18:
+        raise MeasureError(f"{tag} did not step onto its pulse's peak at {peak} s")
+
+    # Keep the points after the snapshot, and check them against the reference run up to the pulse
+    time, (differential, _) = waveform(runner.folder / f"{tag}.dat", 2)
+    kept = time > window[0]
+    before = kept & (time < window[1])
+    gap = np.max(np.abs(differential[before] - np.interp(time[before], *reference))) if np.any(before) else np.inf
+    if not gap < RESUME_TOLERANCE:
+        raise MeasureError(f"{tag} leaves the reference run by {gap:.3g} V before its pulse")
+    return time[kept], differential[kept]
 
 
 def nearest_code(measure, first=16, step=CODE_STEP):
@@ -358,20 +410,33 @@ def main():
     push, _ = pushing(runner, code)
     say(f"pushing_mhz_per_ma = {push / 1e9:.4f}")
 
+    # Settle once up to 1 ns before the first pulse
+    # Every injection run is the same as the others up to its pulse, so each one resumes from this snapshot. The
+    # snapshot holds ngspice's table of breakpoints, whose one pending entry is the first pulse's first corner,
+    # and that entry is moved to each phase's own corner for its runs.
+    moments = start + period * np.arange(PHASES // 2 + 1) / PHASES
+    corners = [f"{moment:.6e}" for moment in moments]
+    state, paused = settle(runner, code, corners[0], int((moments[0] - SNAPSHOT_LEAD) / STEP))
+    if not 0 < paused < moments[0] - SNAPSHOT_LEAD / 2:
+        raise MeasureError(f"the settle run stopped at {paused:g} s, not before the first pulse at {moments[0]:g} s")
+    window = (paused + 2 * STEP, moments[0])
+
     # Inject charge of both signs at equal phases of the first half cycle, across the tank and into the tail
     # Inject at half of the phases and mirror the rest, because the balanced core is its own mirror image half
     # a cycle later. One more phase, the first of the second half, checks that symmetry on the drawn core.
     measured = {"tank": [], "tail": []}
     nodes = {"tank": ("outn", "outp"), "tail": ("0", "tail_node")}
     width = 4e-12
-    for index in range(PHASES // 2 + 1):
-        moment = start + period * index / PHASES
+    for index, moment in enumerate(moments):
+        snapshot = f"settle_{index}.snap"
+        (runner.folder / snapshot).write_bytes(move_breakpoint(state, spice_number(corners[0]), spice_number(corners[index])))
         for place, (low, high) in nodes.items():
             shifts = []
             for sign, tag in ((1, "positive"), (-1, "negative")):
-                pulse = (f"\niinject {low} {high} pwl(0 0 {moment:.6e} 0 {moment + width / 2:.6e} "
+                pulse = (f"\niinject {low} {high} pwl(0 0 {corners[index]} 0 {moment + width / 2:.6e} "
                          f"{2 * sign * CHARGE / width:.6e} {moment + width:.6e} 0)\n")
-                time_hit, (hit, _) = oscillate(runner, code, f"inject_{place}_{index}_{tag}", injection=pulse)
+                time_hit, hit = resumed_injection(runner, code, f"inject_{place}_{index}_{tag}", pulse, snapshot,
+                                                  f"{moment + width / 2:.6e}", (time, differential), window)
                 shifts.append(phase_shift(reference_edges, crossings(time_hit, hit), period, moment + READ_FROM))
             measured[place].append(injection_isf(shifts[0], shifts[1], CHARGE))
         say(f"phase_noise: phase {index + 1} of {PHASES // 2 + 1}, tank {measured['tank'][-1]:.4g} rad/C, "
