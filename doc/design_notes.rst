@@ -874,6 +874,69 @@ What would shorten CI further, none of it tried here:
 * Phase noise. Each injected transient spends 40 ns starting the oscillator before its pulse and 60 ns after it. Several pulses in one transient, with signs in a Hadamard pattern, would share that, but each pulse would then land on a phase already moved by the earlier ones, and that second-order error is about 1% of the ISF at the present 5 fC.
 * Start-up. Code 31 gave the smaller amplitude in every sample above, by about 0.11 V at tt and 0.16 V at ss_hot, so the run at code 16 sets no row figure. It is kept, because code 16 is the code at which the logic enables the core.
 
+Calibration's cost, and shorter tuning, divider, model and phase-noise runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The calibration deck was cut to its first 0.1 to 0.5 µs at tt and run with one setting changed at a time, on the netlist that ``signoff sim signoff/honlo.toml calibration --corner tt`` writes. Every step sits at the 6 ps cap. In the first 0.1 µs ngspice took 2.68 Newton iterations a time point, and loading the devices took 68% of the analysis time, factoring the matrix 13% and the truncation test 6%. Diagnostic copies with the standard-cell drivers replaced by ideal buffers, or with the divider removed, ran 15% and 10% faster, so the core and the buffer hold most of the cost. The calibration's rate is thus set by its device count and its step.
+
+.. list-table:: Calibration deck at tt, cut short, one setting changed at a time
+   :header-rows: 1
+
+   * - Setting
+     - Analysis time against the deck as it is
+     - Divided frequency against the deck as it is
+     - Adopted
+   * - ``bypass=1``
+     - 24% less (0.5 µs)
+     - -0.14%
+     - no
+   * - ``set xtrtol=7`` (ngspice lowers trtol to 1 for the XSPICE devices)
+     - 5% less (0.5 µs), within the load's spread
+     - 0.000%
+     - no, the steps are at the cap either way
+   * - 7 ps cap
+     - 10% less (0.3 µs, run side by side)
+     - -0.020%
+     - no
+   * - 8 ps cap
+     - stopped at 27 ns, time step too small at the enable source
+     - none
+     - no
+   * - ``reltol=2e-3``
+     - 11% less (0.3 µs, run side by side)
+     - -0.005%
+     - no, see below
+   * - 7 ps cap and ``reltol=2e-3``
+     - 18% less (0.3 µs, run side by side)
+     - -0.028%
+     - no
+
+The whole calibration with ``reltol=2e-3`` (``signoff sim signoff/honlo.toml calibration --corner tt`` in a copy of commit 6f660a3 with that option added) ended on the same code 16 with done at the same 13.976 µs, but read the calibrated VCO at 1.7959 GHz against 1.79624 GHz in the CI run of commit bd58cf2 (-0.019%), the error at 0.2255% against 0.2089% and the initial error at 0.2090% against 0.2000%. Those are at a frequency row's 0.02% resolution, for about 11% less time, so the deck keeps the default tolerance.
+
+The same 0.2 µs deck took 53.7 s alone on this machine, 268 CPU s per µs, against about 180 in earlier runs (see Charge tolerance and solver), and eight copies at once took 58 to 70 s each. The calibration thus takes about 65 CPU minutes on this machine at best, and a busy machine adds about 20%.
+
+first_decisions was also run at ss_hot and ss_cold with the calibration's settings, the default charge tolerance and a 6 ps cap. Both completed, unlike the default tolerance with the 10 ps cap, but ss_hot's first count rose from 44 to 45 and its first frequency by 0.03%, at 349 and 348 CPU s per µs, which is no faster than the fixture's tolerance. The bench keeps the fixture's settings.
+
+The calibration therefore stays as it is, and CI now starts it sooner and leaves it more of the machine.
+
+* ``make test`` draws and extracts the core first and starts the sign-off at once. The unit tests run beside it, and their log (build/logs/unit.log) is printed at the end. In the CI run of commit bd58cf2 the calibration started 170 s after CI began, after the unit tests.
+* The second configuration runs on one core (``signoff run -j 1``) at nice 10, so that at most eight runs share the eight cores.
+
+The tuning, div16 and model benches were shortened, each with its figures before and after.
+
+* div16 read its 1.8 GHz check from a second run of the first 40 ns, which gave the first run's rises to 7 digits at every corner, so the check now reads the first run. Each check at a higher frequency ends 46 input periods after run rises in place of at 40 ns, and is run again to 40 ns only if it stopped before a rise that could still have passed, so every verdict is the one a 40 ns run gives. Its time points fell from 298188 to 186023, and at tt it took 103.5 CPU s against 179.4 s for the old deck run beside it. Every figure is the same at all four corners as in the CI run of commit bd58cf2 (for example tt 296.673 ps first delay and 3.6 GHz top frequency). tests/test_div16_check.py runs the deck's control section on an ideal divider.
+* tuning ends each run 27 periods past 25 ns, at 97% of the previous code's frequency at the same tuning voltage, in place of at 50 ns. The largest fall from one code to the next in that CI run was 1.42% (ss_cold, lowest vtune). Code 0 and the two runs that read the amplitude and the current keep 50 ns, and the peaks are read up to each run's end. Its time points fell by 18% (490898 to 401024 at tt), and it took 12 to 17% less CPU than the old deck beside it. Every figure at tt, ss_hot and ss_cold is the same to the last digit, and at ff_cold every figure but the worst excess over the supply, which moved from -0.0694 to -0.06957 V. The 25 ns wait stays, because an off switch's node creeps up with a time constant of about 20 ns, and reading from 20 ns moved frequencies by up to 0.032%. No unit test covers the deck's stop time, and the four corner runs are its only check.
+* model runs each driven copy of its block simulations in its own deck, 63 decks a corner in place of 5, because ngspice's time per copy grew with the copies in one deck (2.5 s alone against about 8.9 s each in a deck of 14), while a copy's waveform stays the same to 6e-8 V. The driven and free-running decks solve with KLU, and the model's sweep is built without optimization, which halves its build. At tt the bench took 574 CPU s against 817 s for the CI run's own decks replayed beside it (30% less, before the old build's 23 s), with the driven runs at 145 s against 387 s. Every frequency at tt, ss_hot, ss_cold and ff_cold is within 0.0006% of the CI run, the agreement error within 0.0002 points, the reach figures the same, and the pushing within 0.04%. model_search at tt and ss_cold, which makes the model as first_decisions does, made the same decisions as that CI run's first_decisions.
+* phase_noise settles once and resumes every injection run from that state. Its 36 injection runs were the same deck up to their pulses, so one run now settles from the initial condition to 1 ns before the first pulse and saves ngspice's state with ``snsave``, and each injection run loads it (``snload``) and simulates only from there to 100 ns. The code runs and the pushing runs still start at zero. Each resumed run must step exactly onto its pulse's peak and stay within 1 mV of the reference run before its pulse, or the bench stops. At tt and ss_cold every figure that it prints, each share among them, came out the same as in the CI run of commit bd58cf2 to the last digit (-114.69 and -118.90 dBc/Hz), and no ISF sample moved by more than 1.2e-7 of itself. At ss_cold the old and new benches, run side by side, took 1652 and 1216 CPU s (26% less). tests/test_phase_noise_resume.py resumes an RC and diode circuit at -40 C and checks it against the same run from the start.
+
+Three traps of ngspice's snapshots had to be worked round, and the bench's own check caught the second.
+
+* ``snload`` runs only with no circuit loaded, which batch mode never allows, so the resumed runs go through ngspice's pipe mode (``ngspice -p``).
+* A loaded snapshot sets its devices up at 27 C. The resumed circuit therefore holds a resistor from ground to ground with a model of its own, and changing that model (``altermod``) has ngspice set every device up again at the run's temperature. In a first resumed version without it, ss_cold left the reference by 0.279 V before its pulse, and the check stopped the bench.
+* The snapshot holds ngspice's table of breakpoints, and a resumed run takes the saved one. The table's one pending entry, the first pulse's corner, is moved in the saved bytes to each phase's own corner, read as ngspice's parser reads the number. The settle stops after a count of time points and not at a time, because a stop at a time adds a breakpoint there. ngspice calls its snapshots experimental, so a change of ngspice version can break them, and the move then fails rather than guessing.
+
+Two other forms of the injections were tried at tt and not adopted. Every phase and place in one transient, with the signs of a 20-run Hadamard pattern, moved the estimate by -0.12 dB, brought the tank's mirror check from 5.25 to 1.20% and moved ISF samples by up to 5%. Tank and tail pulses at the same moment, three runs a phase, moved samples by up to 3% before the run was stopped. Several pulses 60 ns apart in one run were not run through, because the period still drifts after 100 ns (553.97 ps at 39 ns, 552.97 ps at 95 ns and 552.88 ps at 600 ns), so later pulses could not be placed from the 100 ns reference.
+
 Layout
 ------
 
