@@ -128,7 +128,7 @@ done rises 560 reference cycles (14 µs) after en, whatever the VCO does, becaus
 Results
 -------
 
-Every row of the specification is listed at every corner that it judges, with the netlist and the bench that gave it. A dash marks a corner that the row does not judge. Every figure in the table was printed by one CI run, ``.ci/run`` in a fresh clone of commit bd58cf2 with an empty HOME on 8 cores, which ran each row at each of its corners. Only the start-up figures differ from the CI run of commit a9758cc, by 0.06 to 0.15%, because the start-up benches now draw their noise every 30 ps (see the design notes under CI time). Every transistor figure comes from the extracted core.
+Every row of the specification is listed at every corner that it judges, with the netlist and the bench that gave it. A dash marks a corner that the row does not judge. Every figure in the table was printed by one CI run, ``.ci/run`` in a fresh clone of commit 3209cbe with an empty HOME on 8 cores, which ran each row at each of its corners. Three figures differ from the CI run of commit bd58cf2, because the tuning and model benches were shortened (see the design notes under CI time): the worst excess over the supply at ff_cold (-0.06957 V against -0.0694 V), the model's agreement at ss_cold and ff_cold (0.8955 and 0.7760% against 0.8953 and 0.7762%) and the initial error at ss_cold (1.7549% against 1.7550%). Every transistor figure comes from the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +215,7 @@ Every row of the specification is listed at every corner that it judges, with th
      - at most 0.5
      - 0.296
      - 0.376
-     - 0.895, not met
+     - 0.896, not met
      - 0.776, not met
      - model against the free-running extracted core at a 4 ps step, as above
    * - reach_slow, project row, largest slow tank spread that the search on the model still takes within 0.8% (%)
@@ -279,7 +279,7 @@ Every row of the specification is listed at every corner that it judges, with th
      - -0.081
      - -0.068
      - -0.017
-     - -0.069
+     - -0.070
      - extracted core, bench tuning
    * - bank_trough, lowest off-switch node (V)
      - at least 0

@@ -937,6 +937,78 @@ Three traps of ngspice's snapshots had to be worked round, and the bench's own c
 
 Two other forms of the injections were tried at tt and not adopted. Every phase and place in one transient, with the signs of a 20-run Hadamard pattern, moved the estimate by -0.12 dB, brought the tank's mirror check from 5.25 to 1.20% and moved ISF samples by up to 5%. Tank and tail pulses at the same moment, three runs a phase, moved samples by up to 3% before the run was stopped. Several pulses 60 ns apart in one run were not run through, because the period still drifts after 100 ns (553.97 ps at 39 ns, 552.97 ps at 95 ns and 552.88 ps at 600 ns), so later pulses could not be placed from the 100 ns reference.
 
+A fresh-clone ``.ci/run`` of commit 3209cbe, with every change above, exited 0 after 67.4 minutes and 295 CPU minutes (292.4 user and 3.0 system, from ``time``), on 8 cores with an empty HOME. signoff/honlo.toml ended SIGNOFF OPEN with 25 of 26 rows passed, the failure being model_agreement, which is listed, and all four faults caught in 73 s. signoff/honlo_core.toml ended SIGNOFF PASS. The calibration started 0.8 minutes after CI began, ran at 268 CPU s per µs by ngspice's own account and ended at 66.2 minutes, with the same code 16, done at 13.9756 µs and 0.2089% error as in the CI run of commit bd58cf2. Every other bench of signoff/honlo.toml had ended 33.9 minutes after CI began, and signoff/honlo_core.toml's 40 start-up samples on one core at 44.1 minutes, so the calibration ran alone for its last 22 minutes.
+
+Every figure that the two runs print is the same, except the worst excess over the supply at ff_cold (-0.06957 V against -0.0694 V, from the shorter tuning runs), the model's agreement at ss_cold and ff_cold (0.8955 and 0.7760% against 0.8953 and 0.7762%), its initial error at ss_cold (1.7549% against 1.7550%) and its pushing (by at most 0.04%, from the driven copies run one at a time), and div16's last third-rise time at ss_cold, an intermediate of its search that ``may_fail`` lists, because the shortened trial at 3.6 GHz ends before a third rise.
+
+The CPU time of each bench below was read every 2 s from /proc, as for the run of commit bd58cf2.
+
+.. list-table:: Bench CPU in the CI run of commit 3209cbe, against the run of commit bd58cf2
+   :header-rows: 1
+
+   * - Configuration and bench
+     - Runs
+     - Start to end (min)
+     - CPU (min)
+     - CPU in the run of commit bd58cf2 (min)
+   * - honlo, phase_noise
+     - 4 corners
+     - 0.8 to 20.2
+     - 67.6
+     - 102.7
+   * - honlo, calibration
+     - 1 (tt)
+     - 0.8 to 66.2
+     - 64.3, at 268 CPU s per µs
+     - 70.0, at 303 CPU s per µs
+   * - honlo, first_decisions
+     - 4 corners
+     - 0.8 to 21.9
+     - 37.8
+     - 52.3
+   * - honlo, model
+     - 4 corners
+     - 20.3 to 33.9
+     - 24.4
+     - 54.6
+   * - honlo, startup
+     - 40 samples
+     - 10.7 to 20.3
+     - 21.5
+     - 21.9
+   * - honlo, tuning
+     - 4 corners
+     - 20.0 to 25.8
+     - 20.7
+     - 30.2
+   * - honlo_core, startup
+     - 40 samples, one at a time
+     - 3.0 to 44.1
+     - 18.1
+     - 25.9
+   * - honlo, flow
+     - 1
+     - 25.5 to 31.2
+     - 6.9
+     - 7.0
+   * - honlo, div16
+     - 4 corners
+     - 26.9 to 30.3
+     - 6.7
+     - 10.0
+   * - honlo and honlo_core, faults
+     - 5
+     - 44.4 to 67.4
+     - 3.9
+     - 6.3
+   * - the other benches, DRC, LVS and extraction
+     - 1 to 5 each
+     - 0.6 to 29.4
+     - 4.5
+     - 4.6
+
+The benches add up to 276.9 CPU minutes. first_decisions, whose deck did not change, took 28% less CPU than in the run of commit bd58cf2, and the start-up samples of signoff/honlo_core.toml 30% less, so a bench's CPU moves by that much with the machine and its load, and the changes of this section are judged by the side-by-side runs above. CI is now 7.6 minutes under its 75-minute ceiling. It still misses its 30-minute aim, and its total of 295 CPU minutes is far from the about 200 that a 2-core machine could finish within 120 minutes: on 2 cores the calibration's 64 CPU minutes would share the machine with about 230 more, about 150 minutes in all. Both stay in ``signoff/pending`` as ``ci-time``. The calibration alone, one sequential transient that this section could not make cheaper without moving its figures, is about a fifth of the total, and phase_noise, first_decisions and the two start-up benches take most of the rest.
+
 Layout
 ------
 
@@ -2315,4 +2387,4 @@ Design failures
      - The test counts scenario errors as the figure ``scenario_errors``, held at 0 by the project row ``reset_scenarios``, and no longer stops on them (see Reset test).
    * - The fresh-clone CI run of commit bd58cf2 took 79.0 minutes, over the 75-minute ceiling, although its start-up samples took less than half their former CPU.
      - The whole-circuit calibration ran at 303 CPU s per µs against 264 in the run before, and it ran alone for its last 24 minutes, so it alone sets the length of CI.
-     - None yet. Only a shorter search on transistors, a faster solver or a calibration with the machine to itself would fix it, and it stays open in ``signoff/pending`` as ``ci-time`` (see CI time).
+     - CI starts the sign-off before the unit tests, runs the second configuration on one core, and runs shorter phase_noise, model, tuning and div16 benches with the same figures. The CI run of commit 3209cbe took 67.4 minutes. The 30-minute aim and the CPU total stay open in ``signoff/pending`` as ``ci-time`` (see CI time).

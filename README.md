@@ -39,7 +39,7 @@ The datasheet, `doc/datasheet.rst`, gives every row of the specification at ever
 | calibration, error from 1.8 GHz (%) | at most 0.8 | 0.209 (code 16) | tt | whole circuit on transistors |
 | power (mW) | at most 14 | 8.40 | tt | extracted core |
 | residual_error (%) | at most 0.8 | 0.300 | tt | model |
-| model_agreement (%) | at most 0.5 | 0.895, not met | ss_cold | model against extracted core |
+| model_agreement (%) | at most 0.5 | 0.896, not met | ss_cold | model against extracted core |
 | reach_slow, project row (%) | at least 8 | 10.2 | ff_cold | model |
 | reach_fast, project row (%) | at least 8 | 9.0 | ss_cold and ff_cold | model |
 | bank_steps, largest departure from the mean step (steps) | at most 0.5 | 0.392 (code 8) | ff_cold | extracted bank |
@@ -53,7 +53,7 @@ The drawn core passes DRC and LVS in `signoff/honlo_core.toml`. The table that `
 
 The project needs the `signoff` command installed on the machine, with ngspice 45, Verilator, Icarus Verilog, Magic, netgen, KLayout, OpenROAD-flow-scripts in `$FLOW_HOME` and the sky130A kit in `$PDK_ROOT`. `signoff` is the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Run the main job, the whole-circuit calibration at typical on transistors with the logic in the loop. It installs the Python packages and builds the logic on first use, prints each decision as the logic makes it (the reference cycle after en, the count of the window and the new code), and ends with the code found and its error from 1.8 GHz. It takes about 45 minutes on one thread:
+Run the main job, the whole-circuit calibration at typical on transistors with the logic in the loop. It installs the Python packages and builds the logic on first use, prints each decision as the logic makes it (the reference cycle after en, the count of the window and the new code), and ends with the code found and its error from 1.8 GHz. It takes 45 to 65 minutes on one thread, depending on the machine:
 
 ```
 make calibrate
