@@ -27,9 +27,14 @@ def run_ngspice(folder, name, text, timeout=1200):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    return checked_log(folder, name, result, NGSPICE_FAILURE)
+
+
+def checked_log(folder, name, result, *failures):
+    """Write an ngspice run's log beside its deck and return it, failing on a non-zero exit or any failure line."""
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or NGSPICE_FAILURE.search(log):
+    if result.returncode != 0 or any(failure.search(log) for failure in failures):
         raise MeasureError(f"ngspice failed on {name}; see {folder / name}.log")
     return log
 
@@ -44,11 +49,7 @@ def resume_ngspice(folder, name, circuit, snapshot, commands, timeout=1200):
     script = "\n".join(["set num_threads=1", f"snload {name}.cir {snapshot}", *commands, "quit"]) + "\n"
     (folder / f"{name}.cmd").write_text(script)
     result = subprocess.run(["ngspice", "-p"], cwd=folder, input=script, capture_output=True, text=True, timeout=timeout)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or NGSPICE_FAILURE.search(log) or SNAPSHOT_FAILURE.search(log):
-        raise MeasureError(f"ngspice failed on {name}; see {folder / name}.log")
-    return log
+    return checked_log(folder, name, result, NGSPICE_FAILURE, SNAPSHOT_FAILURE)
 
 
 SPICE_NUMBER = re.compile(r"^([+-]?)(\d*)(?:\.(\d*))?(?:[eE]([+-]?\d+))?$")

@@ -137,17 +137,19 @@ class Runner:
         core = core.replace("CODE_LINES", code_lines(code)).replace("VTUNE_LEVEL", self.vtune)
         return core + f".include \"{TANK_LOAD}\"\n" + extra
 
+    def circuit(self, name, body):
+        """Title, corner header, netlist, probe and bench of one run."""
+        return f"Honlo phase noise {name}\n.include \"{self.header}\"\n.include \"{self.netlist}\"\n{self.probe}\n{body}\n"
+
     def run(self, name, body, control):
         """Run one deck and return its log, failing on any error."""
         self.count += 1
-        return run_ngspice(self.folder, name, f"Honlo phase noise {name}\n.include \"{self.header}\"\n.include \"{self.netlist}\"\n"
-                           f"{self.probe}\n{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
+        return run_ngspice(self.folder, name, self.circuit(name, body) + f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
 
     def resume(self, name, body, snapshot, commands):
         """Load one circuit into a snapshot, run the commands and return the log, failing on any error."""
         self.count += 1
-        return resume_ngspice(self.folder, name, f"Honlo phase noise {name}\n.include \"{self.header}\"\n.include \"{self.netlist}\"\n"
-                              f"{self.probe}\n{body}\n.save outp outn tail_node\n.end\n", snapshot, commands)
+        return resume_ngspice(self.folder, name, self.circuit(name, body) + ".save outp outn tail_node\n.end\n", snapshot, commands)
 
 
 def waveform(path, columns):
