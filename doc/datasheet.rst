@@ -23,7 +23,7 @@ Ports
      - reference current of 200 µA drawn out of the pin (ideal and noiseless in every bench)
    * - en
      - input
-     - enable; low resets the logic and switches the core and buffer off
+     - enable; low resets the logic and switches the core and buffer off. Hold en low until the supply is within its range. The logic has no power-on reset, so a part powered up with en high may never calibrate.
    * - vtune
      - input
      - fine tuning voltage, from vdd/2 - 0.43 V to vdd/2 + 0.43 V

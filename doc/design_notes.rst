@@ -1295,7 +1295,7 @@ The inductor
      - 1.650
      - 4.15
 
-The run is ``signoff sim signoff/honlo.toml tuning inductor --corner tt,ss_cold,ff_cold,ss_hot -j 4 --out build/runs/tuning_l277``. 1.8 GHz lies 0.24% above f(16) at typical, where a step is about 0.65%. Against the 1.82 GHz threshold of 46 counts, f(16) clears by 1.3% (tt), 2.6% (ss_hot), 1.9% (ff_cold) and 1.3% upwards (ss_cold). Decision 1 then goes to code 8 at three corners and to code 24 at ss_cold, and f(8) clears 1.82 GHz by 3.0 to 4.0% and f(24) at ss_cold by 4.7%. From the bank's ends, a tank 8% slow still reaches within 0.8% of 1.8 GHz at every corner (f(0) of 1.991 GHz at ff_cold reaches 10.3%), and so does one 8% fast (f(31) of 1.657 GHz at ss_cold reaches 9.5%). The model bench prints both reaches from the search itself. In the CI run of commit a9758cc it gave a slow reach of 10.5, 10.9, 14.6 and 10.2% and a fast reach of 9.4, 9.6, 9.0 and 9.0% at tt, ss_hot, ss_cold and ff_cold, and the search on the model ended 0.30, 0.19, 0.21 and 0.25% from 1.8 GHz at codes 16, 14, 18 and 15. Every rating figure of the run holds (largest excess over the supply -0.017 V at ss_cold), and the inductor's Q is 9.96, 6.33, 9.97 and 18.2 at tt, ss_hot, ss_cold and ff_cold.
+The run is ``signoff sim signoff/honlo.toml tuning inductor --corner tt,ss_cold,ff_cold,ss_hot -j 4 --out build/runs/tuning_l277``. 1.8 GHz lies 0.24% above f(16) at typical, where a step is about 0.65%. From the bank's ends, a tank 8% slow still reaches within 0.8% of 1.8 GHz at every corner (f(0) of 1.991 GHz at ff_cold reaches 10.3%), and so does one 8% fast (f(31) of 1.657 GHz at ss_cold reaches 9.5%). The model bench prints both reaches from the search itself. In the CI run of commit a9758cc it gave a slow reach of 10.5, 10.9, 14.6 and 10.2% and a fast reach of 9.4, 9.6, 9.0 and 9.0% at tt, ss_hot, ss_cold and ff_cold, and the search on the model ended 0.30, 0.19, 0.21 and 0.25% from 1.8 GHz at codes 16, 14, 18 and 15. Every rating figure of the run holds (largest excess over the supply -0.017 V at ss_cold), and the inductor's Q is 9.96, 6.33, 9.97 and 18.2 at tt, ss_hot, ss_cold and ff_cold.
 
 With both targets at 46 counts, ``signoff sim signoff/honlo.toml first_decisions --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/runs/fd`` on commit 0e04ff1 (the model as it stood before its fifth attempt) made these decisions. The whole circuit and the model agreed at every corner.
 

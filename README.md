@@ -90,7 +90,7 @@ While designing, run one bench at one corner with `make BENCH CORNER=tt` (for ex
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V |
 | iref | input | reference current of 200 uA drawn out of the pin (ideal and noiseless in the benches) |
-| en | input | enable; low resets the logic and switches the core and buffer off |
+| en | input | enable; low resets the logic and switches the core and buffer off. Hold en low until the supply is within its range. The logic has no power-on reset, so a part powered up with en high may never calibrate. |
 | vtune | input | fine tuning voltage, from vdd/2 - 0.43 V to vdd/2 + 0.43 V |
 | ref | input | 40 MHz reference clock |
 | lo, lob | output | CMOS LO to the transceiver |
@@ -113,7 +113,7 @@ While designing, run one bench at one corner with `make BENCH CORNER=tt` (for ex
 | 6 | 1 | 160 | 450 |
 | final | choose the nearer of the last two codes | 160 | 450 |
 
-The divider's first edge comes half a division after run rises, so a count of N over 16 reference cycles stands for (N - 0.5) times 40 MHz, and both early targets of 46 counts sit at 1.82 GHz. On the extracted core f(16) clears 1.82 GHz by at least 1.3% at every corner, below it at tt, ss_hot and ff_cold and above it at ss_cold, and the code after decision 1 (8, or 24 at ss_cold) clears it by at least 3.0% (see Tank re-budget in `doc/design_notes.rst`).
+The divider's first edge comes half a division after run rises, so a count of N over 16 reference cycles stands for (N - 0.5) times 40 MHz, and both early targets of 46 counts sit at 1.82 GHz.
 
 The logic's settle output is high from the moment en rises until the first window opens, and low otherwise. It closes the switch across the core's tail-filter resistor, so that the reference diode charges the 10 pF filter directly while the oscillator starts. The filter's own time constant is about 11 µs, and with the switch open its 1.1 MOhm resistor keeps the diode's noise off the tail gate.
 
