@@ -1,19 +1,23 @@
 * Honlo VCO core
 .subckt honlo_core vdd vss iref en settle vtune outp outn code4 code3 code2 code1 code0
 
+* Every multi-finger device is written as copies of one drawn finger with m, and mult of the same
+* count so that the kit's mismatch scales with the whole device. ngspice gives a device written with
+* nf above 1 about half of its gate capacitance in accumulation at 1.8 GHz, which the varactor reaches.
+
 * Cross-coupled pairs
 * nfet at 16 uA/um, the density at which its gm equals the pfet's at the same current
-xmn1 outp outn vss vss sky130_fd_pr__nfet_01v8 w=130 l=0.15 nf=26 ad=18.8 as=18.8 pd=137 ps=137
-xmn2 outn outp vss vss sky130_fd_pr__nfet_01v8 w=130 l=0.15 nf=26 ad=18.8 as=18.8 pd=137 ps=137
+xmn1 outp outn vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 m=20 mult=20 ad=1.26 as=1.26 pd=8.19 ps=8.19
+xmn2 outn outp vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 m=20 mult=20 ad=1.26 as=1.26 pd=8.19 ps=8.19
 * pfet at 2.3 uA/um for headroom, n-well on its sources to remove body effect
-xmp1 outp outn tail tail sky130_fd_pr__pfet_01v8 w=925 l=0.15 nf=185 ad=134 as=134 pd=980 ps=980
-xmp2 outn outp tail tail sky130_fd_pr__pfet_01v8 w=925 l=0.15 nf=185 ad=134 as=134 pd=980 ps=980
+xmp1 outp outn tail tail sky130_fd_pr__pfet_01v8 w=23.125 l=0.15 m=40 mult=40 ad=3.82 as=4.49 pd=23.5 ps=28.1
+xmp2 outn outp tail tail sky130_fd_pr__pfet_01v8 w=23.125 l=0.15 m=40 mult=40 ad=3.82 as=4.49 pd=23.5 ps=28.1
 
 * Tail mirror and enable
 * 200 uA reference mirrored 1:21 to a 4.2 mA tail, which holds 0.75 V at ss_hot and code 31,
 * long channel for output resistance
-xmref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2
-xmtail tail nbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 m=21 ad=2.9 as=2.9 pd=21.2 ps=21.2
+xmref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=2 mult=2 ad=1.45 as=2.9 pd=10.3 ps=20.6
+xmtail tail nbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=42 mult=42 ad=1.66 as=1.66 pd=11.8 ps=11.8
 
 * Tail gate filter
 * 1.1 MOhm and 10 pF put the corner near 15 kHz, so the diode's flicker noise, multiplied by
@@ -22,15 +26,15 @@ xrfilter iref nfilter vss sky130_fd_pr__res_high_po_0p35 l=1094
 xcfilter nfilter vdd sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=6
 * Transmission gate across the resistor while settle is high, so that the diode recharges the
 * filter within tens of ns after enable instead of the filter's 11 us
-xmsettlen iref settle nfilter vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xmsettlep iref settleb nfilter vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmsettlen iref settle nfilter vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xmsettlep iref settleb nfilter vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xmsettleip settleb settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xmsettlein settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.6 ps=1.6
 
 * Switch only the tail gate and leave the diode and filter biased while en is low, so that the
 * reference current keeps its path and the filter does not discharge. The switch is wide because
 * its channel noise reaches the tail gate unfiltered.
-xmpass nfilter en nbias vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2
+xmpass nfilter en nbias vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=2 mult=2 ad=1.65 as=3.1 pd=10.3 ps=20.6
 xmoff nbias en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * Varactor pair
@@ -42,8 +46,8 @@ xccn outn gaten sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65 m=4
 xrgp gatep vss vss sky130_fd_pr__res_high_po_0p35 l=1.2
 xrgn gaten vss vss sky130_fd_pr__res_high_po_0p35 l=1.2
 * 4.13 pF in inversion, sized for a 2% span at ss_cold, where the C-V step sits highest
-xmvp vtune gatep vtune vtune sky130_fd_pr__pfet_01v8 w=1025 l=0.5 nf=205 ad=149 as=149 pd=1087 ps=1087
-xmvn vtune gaten vtune vtune sky130_fd_pr__pfet_01v8 w=1025 l=0.5 nf=205 ad=149 as=149 pd=1087 ps=1087
+xmvp vtune gatep vtune vtune sky130_fd_pr__pfet_01v8 w=25 l=0.5 m=41 mult=41 ad=3.71 as=3.71 pd=25.9 ps=25.9
+xmvn vtune gaten vtune vtune sky130_fd_pr__pfet_01v8 w=25 l=0.5 m=41 mult=41 ad=3.71 as=3.71 pd=25.9 ps=25.9
 
 * Bank drivers
 * Divider of 19 equal poly units sets the bank's two rails as fractions of vdd. bias (8/19) holds an off
@@ -87,35 +91,35 @@ xbd4 vdd vss high bias code4 on4 off4 honlo_core_driver
 * bias resistors scaled with the bit to settle within the 4-cycle code wait
 xc0p outp a0 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69
 xc0n outn b0 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69
-xs0 a0 on0 b0 vss sky130_fd_pr__nfet_01v8 w=9.2 l=0.15 nf=2 ad=1.33 as=1.33 pd=9.8 ps=9.8
+xs0 a0 on0 b0 vss sky130_fd_pr__nfet_01v8 w=9.2 l=0.15 ad=2.67 as=2.67 pd=19.0 ps=19.0
 xr0a a0 off0 vss sky130_fd_pr__res_high_po_0p35 l=153
 xr0b b0 off0 vss sky130_fd_pr__res_high_po_0p35 l=153
 
 * Bank bit 1
 xc1p outp a1 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69 m=2
 xc1n outn b1 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69 m=2
-xs1 a1 on1 b1 vss sky130_fd_pr__nfet_01v8 w=18.4 l=0.15 nf=4 ad=2.67 as=2.67 pd=19.6 ps=19.6
+xs1 a1 on1 b1 vss sky130_fd_pr__nfet_01v8 w=9.2 l=0.15 m=2 mult=2 ad=2.85 as=1.52 pd=19.0 ps=9.53
 xr1a a1 off1 vss sky130_fd_pr__res_high_po_0p35 l=76
 xr1b b1 off1 vss sky130_fd_pr__res_high_po_0p35 l=76
 
 * Bank bit 2
 xc2p outp a2 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69 m=4
 xc2n outn b2 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69 m=4
-xs2 a2 on2 b2 vss sky130_fd_pr__nfet_01v8 w=36.8 l=0.15 nf=8 ad=5.34 as=5.34 pd=39.0 ps=39.0
+xs2 a2 on2 b2 vss sky130_fd_pr__nfet_01v8 w=9.2 l=0.15 m=4 mult=4 ad=2.19 as=1.52 pd=14.3 ps=9.53
 xr2a a2 off2 vss sky130_fd_pr__res_high_po_0p35 l=37.6
 xr2b b2 off2 vss sky130_fd_pr__res_high_po_0p35 l=37.6
 
 * Bank bit 3
 xc3p outp a3 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69 m=8
 xc3n outn b3 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69 m=8
-xs3 a3 on3 b3 vss sky130_fd_pr__nfet_01v8 w=73.6 l=0.15 nf=16 ad=10.7 as=10.7 pd=78.0 ps=78.0
+xs3 a3 on3 b3 vss sky130_fd_pr__nfet_01v8 w=9.2 l=0.15 m=8 mult=8 ad=1.85 as=1.52 pd=11.9 ps=9.53
 xr3a a3 off3 vss sky130_fd_pr__res_high_po_0p35 l=18.4
 xr3b b3 off3 vss sky130_fd_pr__res_high_po_0p35 l=18.4
 
 * Bank bit 4
 xc4p outp a4 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69 m=16
 xc4n outn b4 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69 m=16
-xs4 a4 on4 b4 vss sky130_fd_pr__nfet_01v8 w=147.2 l=0.15 nf=32 ad=21.4 as=21.4 pd=156 ps=156
+xs4 a4 on4 b4 vss sky130_fd_pr__nfet_01v8 w=9.2 l=0.15 m=16 mult=16 ad=1.68 as=1.52 pd=10.7 ps=9.53
 xr4a a4 off4 vss sky130_fd_pr__res_high_po_0p35 l=8.8
 xr4b b4 off4 vss sky130_fd_pr__res_high_po_0p35 l=8.8
 
