@@ -14,7 +14,8 @@ from oscillator_measure import MeasureError, run_ngspice, spice_lines, subcircui
 BLOCK_HZ = 1.8e9
 CODES = 32
 BANK_WEIGHTS = (1, 2, 4, 8, 16)
-PAIR_AMPLITUDES = tuple(round(0.7 + 0.2 * index, 3) for index in range(7))
+# Reach down to the amplitude at ss_hot and code 31, about 0.7 V, and up to ff_cold's at code 0
+PAIR_AMPLITUDES = tuple(round(0.5 + 0.2 * index, 3) for index in range(8))
 VARACTOR_BIASES = tuple(round(-2.4 + 0.025 * index, 4) for index in range(121))
 TAIL_STEP = 200e-6
 VDD_STEP = 0.1

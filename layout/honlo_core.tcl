@@ -5,6 +5,19 @@ file mkdir $out
 load honlo_core
 snap internal
 
+# Tank device sizes, in microns
+set couple_side 25.95
+set couple_columns 3
+set couple_rows 2
+set varactor_finger 25.0
+set varactor_length 0.5
+set varactor_fingers 41
+set varactor_devices 2
+set bank_width 8.22
+set bank_length 7.63
+set switch_finger 12.88
+set tail_unit_fingers {9 8 8 8 8 9}
+
 # Drawing primitives, in microns
 proc q {v} { expr {round($v * 200.0) / 200.0} }
 proc R {layer x1 y1 x2 y2} {
@@ -58,9 +71,12 @@ proc place {gen name pars cx cy} {
     return [list [expr {$cx-$hw}] [expr {$cy-$hh}] [expr {$cx+$hw}] [expr {$cy+$hh}]]
 }
 
+# Outline of a generated MIM unit, which carries its plate contact on the right
+proc mim_size {w l} { list [expr {$w + 1.86}] [expr {$l + 0.4}] }
+
 # MIM unit with its top plate brought up to metal5 beside the plate contact
-proc mim {name w cx cy} {
-    set bb [place sky130_fd_pr__cap_mim_m3_1 $name [list w $w l $w ccov 20] $cx $cy]
+proc mim {name w l cx cy} {
+    set bb [place sky130_fd_pr__cap_mim_m3_1 $name [list w $w l $l ccov 20] $cx $cy]
     return $bb
 }
 proc mim_top {cx w cy} {
@@ -81,7 +97,7 @@ proc mos {name type w l nf cx cy} {
     set pars [list w $w l $l nf $nf]
     lappend pars viagt 100
     set bb [place sky130_fd_pr__${type}_01v8 $name $pars $cx $cy]
-    set p [expr {$l < 0.2 ? 0.48 : 0.79}]
+    set p [expr {$l < 0.2 ? 0.48 : $l + 0.29}]
     set D($name) [dict create cx $cx cy $cy w $w l $l nf $nf p $p type $type bb $bb]
     gate_bars $name
     return $bb
@@ -163,11 +179,11 @@ proc row {specs x gap} {
 
 # Bounding-box width of a generated MOS device
 proc mos_width {type w l nf} {
-    set p [expr {$l < 0.2 ? 0.48 : 0.79}]
+    set p [expr {$l < 0.2 ? 0.48 : $l + 0.29}]
     if {$type eq "nfet"} {
-        set base [expr {$l < 0.2 ? 2.52 : 3.14}]
+        set base [expr {$l < 0.2 ? 2.52 : 2.14 + 2 * $l}]
     } else {
-        set base [expr {$l < 0.2 ? 3.11 : 3.25}]
+        set base [expr {$l < 0.2 ? 3.11 : 2.25 + 2 * $l}]
         if {$l < 0.2} { return [expr {$base + ($nf - 3) * $p}] }
     }
     if {$nf == 1} { return [expr {$base - $p}] }
@@ -175,7 +191,8 @@ proc mos_width {type w l nf} {
 }
 
 # Floorplan
-set W 182.0
+# Hold the vdd riser, wide metal3, 0.4 um clear of the vtune riser
+set W 198.5
 set Ytop 298.0
 set yvtune 228.5
 set yvdd 293.5
@@ -245,15 +262,17 @@ proc pairs {} {
 
 # Tail mirror: reference diode among the tail units, dummies at both ends
 proc tail {} {
-    global yvdd pfet_rows pfet_track
+    global yvdd pfet_rows pfet_track tail_unit_fingers
     set cy 216.0
-    set gap 1.4
+    # Keep the row inside the settle gate's riser at x = 36.5
+    set gap 1.3
     set specs [list [list tail_dl pfet 10 0.5 2 $cy]]
-    foreach i {0 1 2} { lappend specs [list tail_t$i pfet 10 0.5 7 $cy] }
+    foreach i {0 1 2} { lappend specs [list tail_t$i pfet 10 0.5 [lindex $tail_unit_fingers $i] $cy] }
     lappend specs [list tail_ref pfet 10 0.5 2 $cy]
-    foreach i {3 4 5} { lappend specs [list tail_t$i pfet 10 0.5 7 $cy] }
+    foreach i {3 4 5} { lappend specs [list tail_t$i pfet 10 0.5 [lindex $tail_unit_fingers $i] $cy] }
     lappend specs [list tail_dr pfet 10 0.5 2 $cy]
-    set width [expr {4 * [mos_width pfet 10 0.5 2] + 6 * [mos_width pfet 10 0.5 7] + 8 * $gap}]
+    set width [expr {-$gap}]
+    foreach spec $specs { set width [expr {$width + [mos_width pfet 10 0.5 [lindex $spec 4]] + $gap}] }
     set x0 [expr {-$width / 2.0}]
     set x1 [expr {-$x0}]
     row $specs $x0 $gap
@@ -309,7 +328,7 @@ proc tail {} {
 # Enable switches and the tail-gate filter: the diode feeds the filter resistor and the
 # settle transmission gate, pass joins the filtered node to the tail gate, off pulls it to vdd
 proc tail_switches {cy yi ynb} {
-    global yvdd Ytop
+    global yvdd Ytop settle_x settleb_x
     set yen [expr {$Ytop - 1.5}]
     set yv [expr {$cy + 3.0}]
 
@@ -359,17 +378,20 @@ proc tail_switches {cy yi ynb} {
     stack 36.5 [expr {$cyg + 1.0}] 2 3
     vwire m3 36.5 [expr {$cyg + 1.0}] $yi 0.2
     stack 36.5 $yi 2 3
-    ring_tie settle_p 35.1 $yv
-    hwire m2 32.0 35.4 $yv 0.16
+
+    # Tie the n-well right of its ring, clear of the tail row's metal3
+    hwire m1 35.1 35.5 [ring_top settle_p] 0.115
+    ring_tie settle_p 35.5 $yv
+    hwire m2 32.0 35.5 $yv 0.16
     foreach {name x y} {settle_n 25.3 196.0 settle_p 32.8 196.7} {
         gate_side $name $x
         stack $x [bottom_bar $name] 1 3
         vwire m3 $x $y [bottom_bar $name] 0.2
         stack $x $y 2 3
     }
-    hwire m2 25.3 170.5 196.0 0.16
-    hwire m2 32.8 169.0 196.7 0.16
-    foreach {x y} {170.5 196.0 169.0 196.7} { stack $x $y 2 3 }
+    hwire m2 25.3 $settle_x 196.0 0.16
+    hwire m2 32.8 $settleb_x 196.7 0.16
+    foreach {x y} [list $settle_x 196.0 $settleb_x 196.7] { stack $x $y 2 3 }
 
     # Filter node up past the filter MIM to the resistor's far end
     stack 47.4 $ynf 2 3
@@ -411,7 +433,7 @@ proc tail_filter {} {
     # Six MIM units, top plates on the filter node, bottom plates on vdd
     foreach cx {-34.07 -2.01 30.05} {
         foreach cy {245.0 275.6} {
-            mim filter_c[expr {int($cx)}]_[expr {int($cy)}] 29.0 $cx $cy
+            mim filter_c[expr {int($cx)}]_[expr {int($cy)}] 29.0 29.0 $cx $cy
             foreach dy {-8 0 8} { mim_top $cx 29.0 [expr {$cy + $dy}] }
         }
     }
@@ -427,18 +449,19 @@ proc tail_filter {} {
 
 # Settle inverter among the bit drivers
 proc settle_inverter {} {
+    global settle_x settleb_x
     column settle_inv 72.0 0.5 pfet 1 vdd 12.5 1
     vwire m3 70.5 0 18.5 0.2
     pin settle m3 70.3 0 70.7 1.0 5
     stack 70.5 18.5 2 3
-    hwire m2 70.5 170.5 18.5 0.16
-    stack 170.5 18.5 2 3
-    vwire m3 170.5 18.5 196.0 0.2
+    hwire m2 70.5 $settle_x 18.5 0.16
+    stack $settle_x 18.5 2 3
+    vwire m3 $settle_x 18.5 196.0 0.2
     vwire m3 72.24 12.5 19.2 0.2
     stack 72.24 19.2 2 3
-    hwire m2 72.24 169.0 19.2 0.16
-    stack 169.0 19.2 2 3
-    vwire m3 169.0 19.2 196.7 0.2
+    hwire m2 72.24 $settleb_x 19.2 0.16
+    stack $settleb_x 19.2 2 3
+    vwire m3 $settleb_x 19.2 196.7 0.2
 }
 
 # Extend both gate bars sideways to x
@@ -458,37 +481,48 @@ set bank_pattern {
     {4 3 2 1 4 3 4}
     {d 4 4 4 4 3 d}
 }
-set bank_y0 75.0
-set bank_pitch {9.75 8.3}
+set bank_y0 73.0
+set bank_x0 28.875
+# Space the units for Magic's 1.34 um from a top plate to the next unit's bottom plate (capm.11).
+# The top plate sits 0.2 um inside the unit's left and lower edges.
+lassign [mim_size $bank_width $bank_length] bank_w bank_h
+set bank_pitch [list [expr {$bank_w + 1.14}] [expr {$bank_h + 1.14}]]
 proc bank_unit {x y} { expr {0} }
 proc a_x {k side} { expr {$side * (23.0 - $k)} }
 
+# Plate via inset from the unit's right edge, clear of the top plate
+proc bank_via_x {} {
+    global bank_width
+    expr {$bank_width / 2.0 - 0.345}
+}
+
 proc bank {} {
-    global bank_pattern bank_y0 bank_pitch
+    global bank_pattern bank_y0 bank_x0 bank_pitch bank_width bank_length
     lassign $bank_pitch px py
+    set dx [bank_via_x]
     foreach side {-1 1} {
         set half [expr {$side < 0 ? "p" : "n"}]
         set track_span [dict create]
         for {set r 0} {$r < 7} {incr r} {
             set uy [expr {$bank_y0 + 3.545 + $r * $py}]
             for {set c 0} {$c < 9} {incr c} {
-                set ux [expr {$side * (24.0 + 4.275 + (8 - $c) * $px)}]
+                set ux [expr {$side * ($bank_x0 + (8 - $c) * $px)}]
                 set bit d
                 if {$r >= 1 && $r <= 5 && $c >= 1 && $c <= 7} {
                     set bit [lindex $bank_pattern [expr {$r - 1}] [expr {$c - 1}]]
                 }
                 if {$side > 0} { set ux [expr {$ux + 1.46}] }
                 set name bank_${half}_${r}_$c
-                mim $name 6.69 $ux $uy
+                mim $name $bank_width $bank_length $ux $uy
                 if {$bit eq "d"} {
                     # Dummy: both plates on vss, since a floating plate leaves ngspice a singular matrix
-                    mim_dummy $ux 6.69 $uy
-                    stack [expr {$ux + 3.0}] [expr {$uy - 3.2}] 2 3
+                    mim_dummy $ux $bank_width $uy
+                    stack [expr {$ux + $dx}] [expr {$uy - 3.2}] 2 3
                     continue
                 }
-                mim_top $ux 6.69 $uy
+                mim_top $ux $bank_width $uy
                 set ty [expr {$uy - 2.6 + 1.2 * $bit}]
-                set vx [expr {$ux + 3.0}]
+                set vx [expr {$ux + $dx}]
                 stack $vx $ty 2 3
                 set ax [a_x $bit $side]
                 hwire m2 $vx $ax $ty 0.16
@@ -499,7 +533,7 @@ proc bank {} {
         global W
         for {set r 0} {$r < 7} {incr r} {
             set y [expr {$bank_y0 + 3.545 + $r * $py - 3.2}]
-            set xin [expr {$side * 28.275 + ($side > 0 ? 1.46 : 0) + 3.0}]
+            set xin [expr {$side * $bank_x0 + ($side > 0 ? 1.46 : 0) + $dx}]
             hwire m2 $xin [expr {$side * ($W - 2)}] $y 0.16
             stack [expr {$side * ($W - 2)}] $y 2 3
         }
@@ -518,8 +552,8 @@ proc bank {} {
         }
 
         # Tank sheet over the active units
-        set x1 [expr {$side * (24.0 + 4.275 + 7 * $px + 4.5)}]
-        set x2 [expr {$side * (24.0 + 4.275 + 1 * $px - 4.5)}]
+        set x1 [expr {$side * ($bank_x0 + 7 * $px + 4.5)}]
+        set x2 [expr {$side * ($bank_x0 + 1 * $px - 4.5)}]
         R m5 [expr {min($x1,$x2)}] [expr {$bank_y0 + $py - 1.0}] [expr {max($x1,$x2)}] [expr {$bank_y0 + 6 * $py + 0.2}]
     }
 }
@@ -574,15 +608,15 @@ proc bank_resistors {} {
 }
 
 # Bank switches side by side below the array
-set switch_cy 66.0
+set switch_cy 64.5
 proc bank_switches {} {
-    global switch_cy
+    global switch_cy switch_finger
     set specs {}
     foreach k {4 3 2 1 0} {
-        lappend specs [list switch$k nfet 9.2 0.15 [expr {1 << $k}] $switch_cy]
+        lappend specs [list switch$k nfet $switch_finger 0.15 [expr {1 << $k}] $switch_cy]
     }
     set width 0
-    foreach s $specs { set width [expr {$width + [mos_width nfet 9.2 0.15 [lindex $s 4]] + 1.2}] }
+    foreach s $specs { set width [expr {$width + [mos_width nfet $switch_finger 0.15 [lindex $s 4]] + 1.2}] }
     row $specs [expr {-($width - 1.2) / 2.0}] 1.2
     foreach k {0 1 2 3 4} {
         set name switch$k
@@ -732,7 +766,7 @@ proc bank_bias {} {
     # Rail capacitors, bottom plates on vss
     foreach {rail cx} {bias 112.0 high 152.0} {
         set cy 47.0
-        set bb [mim rail_$rail 30.0 $cx $cy]
+        set bb [mim rail_$rail 30.0 30.0 $cx $cy]
         mim_top $cx 30.0 $cy
         set xv [expr {[lindex $bb 0] - 2.0}]
         R m5 $xv [expr {$cy - 1.0}] [expr {$cx - 10.0}] [expr {$cy + 1.0}]
@@ -746,48 +780,85 @@ proc bank_bias {} {
 }
 
 # Varactors, coupling MIMs and gate resistors, mirrored about the axis
+set couple_inner 61.0
+set couple_top 207.3
+set couple_gap 1.2
+lassign [mim_size $couple_side $couple_side] couple_w couple_h
+set couple_outer [expr {$couple_inner + $couple_columns * $couple_w + ($couple_columns - 1) * $couple_gap}]
+set varactor_gate_x [expr {$couple_outer + 2.5}]
+set varactor_width [mos_width pfet $varactor_finger $varactor_length $varactor_fingers]
+set vtune_x [expr {$varactor_gate_x + 3.0 + $varactor_width + 2.4}]
+
+# Run the settle risers up beside the vtune riser, where the column has no metal3
+set settle_x [q [expr {$vtune_x - 1.0}]]
+set settleb_x [q [expr {$vtune_x - 1.8}]]
+
 proc varactors {} {
-    global yvtune
+    global yvtune couple_side couple_columns couple_rows couple_inner couple_top couple_gap couple_w couple_h couple_outer
+    global varactor_finger varactor_length varactor_fingers varactor_devices varactor_gate_x varactor_width vtune_x
+
+    # Coupling block and varactor column, from the axis out
+    set uw $couple_w; set uh $couple_h; set gap $couple_gap; set outer $couple_outer
+    set bottom [expr {$couple_top - $couple_rows * $uh - ($couple_rows - 1) * $gap}]
+    set ymid [expr {($couple_top + $bottom) / 2.0}]
+    set xg $varactor_gate_x
+    set vx [expr {$xg + 3.0 + $varactor_width / 2.0}]
+    set xt $vtune_x
+    set pitch [expr {$varactor_finger + 2.19 + 1.4}]
+    # Centre the column on the block. Its metal2 tracks must clear the pair rows' vss tracks and the
+    # settle lines, which cross the column, so recheck them whenever the sizes change.
+    set y0 [expr {$ymid - ($varactor_devices - 1) * $pitch / 2.0}]
+    set spread [expr {0.27 * $couple_side}]
+
     foreach side {-1 1} {
         set half [expr {$side < 0 ? "p" : "n"}]
-        set xg [expr {$side * 120.0}]
-        set xt [expr {$side * 159.0}]
+        set xgs [expr {$side * $xg}]
+        set xts [expr {$side * $xt}]
+        set xa [expr {$side * $couple_inner}]; set xb [expr {$side * $outer}]
 
-        # Coupling MIM, four equal units
-        foreach {i cx cy} {0 92.25 170.4 1 92.25 194.65 2 66.54 170.4 3 66.54 194.65} {
-            set x [expr {$side * ($cx + 12.86)}]
-            mim couple_${half}$i 22.65 $x $cy
-            foreach dy {-6 0 6} { mim_top $x 22.65 [expr {$cy + $dy}] }
+        # Coupling MIM of equal units
+        set i 0
+        for {set column 0} {$column < $couple_columns} {incr column} {
+            for {set row 0} {$row < $couple_rows} {incr row} {
+                set x [expr {$side * ($couple_inner + $uw / 2.0 + $column * ($uw + $gap))}]
+                set y [expr {$couple_top - $uh / 2.0 - $row * ($uh + $gap)}]
+                mim couple_${half}$i $couple_side $couple_side $x $y
+                foreach dy [list -$spread 0 $spread] { mim_top $x $couple_side [expr {$y + $dy}] }
+                incr i
+            }
         }
-        set xa [expr {$side * 67.0}]; set xb [expr {$side * 118.0}]
-        R m3 [expr {min($xa,$xb)}] 158.9 [expr {max($xa,$xb)}] 206.2
-        R m5 [expr {min($xa,$xb) - ($side < 0 ? 0 : 0)}] 158.9 [expr {max($xa,$xb)}] 206.2
-        R m5 [expr {min($side * 50.0, $xa)}] 158.9 [expr {max($side * 50.0, $xa)}] 206.2
-        hwire m3 $xg $xb 180.0 1.0
+        R m3 [expr {min($xa,$xb)}] $bottom [expr {max($xa,$xb)}] $couple_top
+        R m5 [expr {min($xa,$xb)}] $bottom [expr {max($xa,$xb)}] $couple_top
+        R m5 [expr {min($side * 50.0, $xa)}] $bottom [expr {max($side * 50.0, $xa)}] $couple_top
 
-        # Varactor, wide fingers to keep the extracted device count low
-        set cy 172.0
-        set name var_$half
-        mos $name pfet 25 0.5 41 [expr {$side * 138.5}] $cy
-        foreach dy {-8.0 0.0 8.0} {
-            sd_track $name all [expr {$cy + $dy}] $xt [expr {$side * 121.0}]
-            stack $xt [expr {$cy + $dy}] 2 3
+        # Varactors stacked in a column, wide fingers to keep the extracted device count low
+        set cx [expr {$side * $vx}]
+        for {set k 0} {$k < $varactor_devices} {incr k} {
+            set cy [expr {$y0 + $k * $pitch}]
+            set name var_${half}$k
+            mos $name pfet $varactor_finger $varactor_length $varactor_fingers $cx $cy
+            foreach dy {-8.0 0.0 8.0} {
+                sd_track $name all [expr {$cy + $dy}] $xts $cx
+                stack $xts [expr {$cy + $dy}] 2 3
+            }
+            ring_tie $name [expr {$cx + 1.0}] [expr {$cy + 8.0}]
+            set yb [top_bar $name]
+            hwire m1 $cx $xgs $yb 0.14
+            stack $xgs $yb 1 3
+            if {$k == 0} { hwire m3 $xgs $xb $yb 1.0 }
         }
-        ring_tie $name [expr {$side * 138.5 + 1.0}] [expr {$cy + 8.0}]
-        set yb [top_bar $name]
-        hwire m1 [expr {$side * 137.0}] $xg $yb 0.14
-        stack $xg $yb 1 3
-        vwire m3 $xt [expr {$cy - 8.0}] $yvtune 0.2
-        stack $xt $yvtune 3 4
-        vwire m3 $xg 148.4 $yb 0.2
+        vwire m3 $xts [expr {$y0 - 8.0}] $yvtune 0.2
+        stack $xts $yvtune 3 4
+        vwire m3 $xgs 148.4 $yb 0.2
 
         # Gate bias resistor
-        place sky130_fd_pr__res_high_po_0p35 rgate_$half {l 1.2} $xg 150.0
-        stack $xg 152.3 1 2
-        stack $xg 148.4 1 3
+        place sky130_fd_pr__res_high_po_0p35 rgate_$half {l 1.2} $xgs 150.0
+        stack $xgs 152.3 1 2
+        stack $xgs 148.4 1 3
     }
-    hwire m4 -159.5 159.5 $yvtune 0.5
-    pin vtune m4 -159 [expr {$yvtune - 0.5}] -158 [expr {$yvtune + 0.5}] 6
+    set xe [expr {$xt + 0.5}]
+    hwire m4 -$xe $xe $yvtune 0.5
+    pin vtune m4 -$xe [expr {$yvtune - 0.5}] [expr {1.0 - $xe}] [expr {$yvtune + 0.5}] 6
 }
 
 # Tank buses, supply rails and the remaining pins

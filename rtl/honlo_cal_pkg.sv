@@ -11,10 +11,10 @@ package honlo_cal_pkg;
   parameter int INITIAL_CODE     = 16;
   parameter int CODE_MAX         = 31;
   parameter int DECISIONS        = 6;
-  // Place both early thresholds at 1.82 GHz (46 counts). The re-centred tank's budget puts f(16)
-  // near 1.80, 1.78, 1.85 and 1.79 GHz at tt, ss_hot, ss_cold and ff_cold, so 1.82 GHz clears every
-  // corner by at least 1%, and f(8) or f(24) clears it by more than 3%. Recheck both targets
-  // against the extracted corner table.
+  // Place both early thresholds at 1.82 GHz (46 counts). The extracted core runs f(16) at 1.80, 1.76,
+  // 1.84 and 1.80 GHz at tt, ss_hot, ss_cold and ff_cold, so 1.82 GHz clears every corner by about
+  // 1% or more, and f(8) or f(24) clears it by more than 3%. Recheck both targets against the
+  // extracted corner table.
   parameter int FIRST_TARGET     = 46;
   parameter int SECOND_TARGET    = 46;
   parameter int EARLY_TARGET_MAX = 46;

@@ -14,14 +14,14 @@ xmp1 outp outn tail tail sky130_fd_pr__pfet_01v8 w=23.125 l=0.15 m=40 mult=40 ad
 xmp2 outn outp tail tail sky130_fd_pr__pfet_01v8 w=23.125 l=0.15 m=40 mult=40 ad=3.82 as=4.49 pd=23.5 ps=28.1
 
 * Tail mirror and enable
-* 200 uA reference mirrored 1:21 to a 4.2 mA tail, which holds 0.75 V at ss_hot and code 31,
-* long channel for output resistance
+* 200 uA reference mirrored 1:25 to a 5.0 mA tail, which holds the amplitude at ss_hot and code 31
+* against the 2.0 nH tank, long channel for output resistance
 xmref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=2 mult=2 ad=1.45 as=2.9 pd=10.3 ps=20.6
-xmtail tail nbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=42 mult=42 ad=1.66 as=1.66 pd=11.8 ps=11.8
+xmtail tail nbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=50 mult=50 ad=1.66 as=1.66 pd=11.8 ps=11.8
 
 * Tail gate filter
 * 1.1 MOhm and 10 pF put the corner near 15 kHz, so the diode's flicker noise, multiplied by
-* 21 squared in the tail, is filtered at 1 MHz, and the resistor's own noise, 4kT/(R(wC)^2), stays small
+* 25 squared in the tail, is filtered at 1 MHz, and the resistor's own noise, 4kT/(R(wC)^2), stays small
 xrfilter iref nfilter vss sky130_fd_pr__res_high_po_0p35 l=1094
 xcfilter nfilter vdd sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=6
 * Transmission gate across the resistor while settle is high, so that the diode recharges the
@@ -38,16 +38,18 @@ xmpass nfilter en nbias vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=2 mult=2 ad=1.
 xmoff nbias en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * Varactor pair
-* Coupling MIM equals the varactor's largest capacitance, so the gate sees half the tank swing;
-* four 22.65 um units in place of one 45.3 um plate, which the kit's generator cannot draw
-xccp outp gatep sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65 m=4
-xccn outn gaten sky130_fd_pr__cap_mim_m3_1 w=22.65 l=22.65 m=4
-* Gates held at vss through 2 kOhm, which puts the C-V step near vdd/2 and settles in about 15 ns
+* Coupling MIM of 8.2 pF, near the varactor's largest capacitance, so the gate sees about half the
+* tank swing in inversion. A larger coupling widens the span at ss_cold most per fF of tank, and the
+* gate-to-body peak at ff_cold limits it. Six 25.95 um units.
+xccp outp gatep sky130_fd_pr__cap_mim_m3_1 w=25.95 l=25.95 m=6
+xccn outn gaten sky130_fd_pr__cap_mim_m3_1 w=25.95 l=25.95 m=6
+* Gates held at vss through 2 kOhm, which puts the C-V step near vdd/2 and settles in about 30 ns
 xrgp gatep vss vss sky130_fd_pr__res_high_po_0p35 l=1.2
 xrgn gaten vss vss sky130_fd_pr__res_high_po_0p35 l=1.2
-* 4.13 pF in inversion, sized for a 2% span at ss_cold, where the C-V step sits highest
-xmvp vtune gatep vtune vtune sky130_fd_pr__pfet_01v8 w=25 l=0.5 m=41 mult=41 ad=3.71 as=3.71 pd=25.9 ps=25.9
-xmvn vtune gaten vtune vtune sky130_fd_pr__pfet_01v8 w=25 l=0.5 m=41 mult=41 ad=3.71 as=3.71 pd=25.9 ps=25.9
+* 7.9 pF in inversion, two drawn devices of 41 fingers, sized for a 2% span above vdd/2 at ss_cold and
+* code 31, where the C-V step sits highest and the bank dilutes it most
+xmvp vtune gatep vtune vtune sky130_fd_pr__pfet_01v8 w=25 l=0.5 m=82 mult=82 ad=3.71 as=3.71 pd=25.9 ps=25.9
+xmvn vtune gaten vtune vtune sky130_fd_pr__pfet_01v8 w=25 l=0.5 m=82 mult=82 ad=3.71 as=3.71 pd=25.9 ps=25.9
 
 * Bank drivers
 * Divider of 19 equal poly units sets the bank's two rails as fractions of vdd. bias (8/19) holds an off
@@ -87,39 +89,39 @@ xbd3 vdd vss high bias code3 on3 off3 honlo_core_driver
 xbd4 vdd vss high bias code4 on4 off4 honlo_core_driver
 
 * Bank bit 0
-* Unit MIM of 93 fF a side, switch of 9.2 um a unit for a bank Q near 40,
+* Unit MIM of 130 fF a side, switch of 12.88 um a unit for a bank Q near 40,
 * bias resistors scaled with the bit to settle within the 4-cycle code wait
-xc0p outp a0 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69
-xc0n outn b0 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69
-xs0 a0 on0 b0 vss sky130_fd_pr__nfet_01v8 w=9.2 l=0.15 ad=2.67 as=2.67 pd=19.0 ps=19.0
+xc0p outp a0 sky130_fd_pr__cap_mim_m3_1 w=8.22 l=7.63
+xc0n outn b0 sky130_fd_pr__cap_mim_m3_1 w=8.22 l=7.63
+xs0 a0 on0 b0 vss sky130_fd_pr__nfet_01v8 w=12.88 l=0.15 ad=2.67 as=2.67 pd=19.0 ps=19.0
 xr0a a0 off0 vss sky130_fd_pr__res_high_po_0p35 l=153
 xr0b b0 off0 vss sky130_fd_pr__res_high_po_0p35 l=153
 
 * Bank bit 1
-xc1p outp a1 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69 m=2
-xc1n outn b1 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69 m=2
-xs1 a1 on1 b1 vss sky130_fd_pr__nfet_01v8 w=9.2 l=0.15 m=2 mult=2 ad=2.85 as=1.52 pd=19.0 ps=9.53
+xc1p outp a1 sky130_fd_pr__cap_mim_m3_1 w=8.22 l=7.63 m=2
+xc1n outn b1 sky130_fd_pr__cap_mim_m3_1 w=8.22 l=7.63 m=2
+xs1 a1 on1 b1 vss sky130_fd_pr__nfet_01v8 w=12.88 l=0.15 m=2 mult=2 ad=2.85 as=1.52 pd=19.0 ps=9.53
 xr1a a1 off1 vss sky130_fd_pr__res_high_po_0p35 l=76
 xr1b b1 off1 vss sky130_fd_pr__res_high_po_0p35 l=76
 
 * Bank bit 2
-xc2p outp a2 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69 m=4
-xc2n outn b2 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69 m=4
-xs2 a2 on2 b2 vss sky130_fd_pr__nfet_01v8 w=9.2 l=0.15 m=4 mult=4 ad=2.19 as=1.52 pd=14.3 ps=9.53
+xc2p outp a2 sky130_fd_pr__cap_mim_m3_1 w=8.22 l=7.63 m=4
+xc2n outn b2 sky130_fd_pr__cap_mim_m3_1 w=8.22 l=7.63 m=4
+xs2 a2 on2 b2 vss sky130_fd_pr__nfet_01v8 w=12.88 l=0.15 m=4 mult=4 ad=2.19 as=1.52 pd=14.3 ps=9.53
 xr2a a2 off2 vss sky130_fd_pr__res_high_po_0p35 l=37.6
 xr2b b2 off2 vss sky130_fd_pr__res_high_po_0p35 l=37.6
 
 * Bank bit 3
-xc3p outp a3 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69 m=8
-xc3n outn b3 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69 m=8
-xs3 a3 on3 b3 vss sky130_fd_pr__nfet_01v8 w=9.2 l=0.15 m=8 mult=8 ad=1.85 as=1.52 pd=11.9 ps=9.53
+xc3p outp a3 sky130_fd_pr__cap_mim_m3_1 w=8.22 l=7.63 m=8
+xc3n outn b3 sky130_fd_pr__cap_mim_m3_1 w=8.22 l=7.63 m=8
+xs3 a3 on3 b3 vss sky130_fd_pr__nfet_01v8 w=12.88 l=0.15 m=8 mult=8 ad=1.85 as=1.52 pd=11.9 ps=9.53
 xr3a a3 off3 vss sky130_fd_pr__res_high_po_0p35 l=18.4
 xr3b b3 off3 vss sky130_fd_pr__res_high_po_0p35 l=18.4
 
 * Bank bit 4
-xc4p outp a4 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69 m=16
-xc4n outn b4 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69 m=16
-xs4 a4 on4 b4 vss sky130_fd_pr__nfet_01v8 w=9.2 l=0.15 m=16 mult=16 ad=1.68 as=1.52 pd=10.7 ps=9.53
+xc4p outp a4 sky130_fd_pr__cap_mim_m3_1 w=8.22 l=7.63 m=16
+xc4n outn b4 sky130_fd_pr__cap_mim_m3_1 w=8.22 l=7.63 m=16
+xs4 a4 on4 b4 vss sky130_fd_pr__nfet_01v8 w=12.88 l=0.15 m=16 mult=16 ad=1.68 as=1.52 pd=10.7 ps=9.53
 xr4a a4 off4 vss sky130_fd_pr__res_high_po_0p35 l=8.8
 xr4b b4 off4 vss sky130_fd_pr__res_high_po_0p35 l=8.8
 
