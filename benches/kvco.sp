@@ -65,13 +65,13 @@ foreach ncode 0 16 31
     let volts[npoint] = vt
     alterparam vt = $&vt
     reset
-    tran 10p 50n 0 10p
+    tran 10p 145n 0 10p
 
-    * Count 25 whole cycles after the start-up
+    * Count 25 whole cycles from 120 ns, once the varactor gates have settled as in the tuning bench
     let t1 = 0
     let t26 = 0
-    meas tran t1 when v(outp)=v(outn) rise=1 from=25n
-    meas tran t26 when v(outp)=v(outn) rise=26 from=25n
+    meas tran t1 when v(outp)=v(outn) rise=1 from=120n
+    meas tran t26 when v(outp)=v(outn) rise=26 from=120n
     set t1v = "$&t1"
     set t26v = "$&t26"
     setplot const

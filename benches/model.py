@@ -17,10 +17,11 @@ TANK_LOAD = Path(__file__).resolve().parent / "tank_load.inc"
 MODEL_SOURCES = [ROOT / "model" / "honlo_vco.sv", ROOT / "model" / "honlo_vco_sweep.sv"]
 SEARCH = ROOT / "build" / "model" / "honlo_search"
 CODES = 32
-# Run each code 60 ns at a 4 ps maximum step and count whole cycles from 30 ns, after the varactor gates have settled
-STEP = 4e-12
-STOP = 60e-9
-READ = 30e-9
+# Run each code 150 ns at a 3 ps maximum step and count whole cycles from 120 ns, after the varactor gates
+# have settled from the start-up's offset, which decays with a time constant near 30 ns
+STEP = 3e-12
+STOP = 150e-9
+READ = 120e-9
 PUSHING_STEP = 200e-6
 # Scan the tank's spread in 0.1% steps out to 25% each way, against the residual-error limit
 REACH_STEP = 0.001

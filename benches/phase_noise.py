@@ -21,9 +21,10 @@ MIRROR_SIGN = {"tank": -1, "tail": 1}
 FINE_PHASES = 256
 CHARGE = 5e-15
 SETTLE = 40e-9
-# Read the phase 40 to 60 ns after each pulse, because the varactor gates settle for about 40 ns and carry part of it
-AFTER = 60e-9
-READ_FROM = 40e-9
+# Read the phase 80 to 100 ns after each pulse, because the varactor gates settle with a time constant near 30 ns
+# and carry part of it
+AFTER = 100e-9
+READ_FROM = 80e-9
 STEP = 2e-12
 # Stop the shared settle 1 ns before the first pulse, so that every resumed run shows two cycles to compare with the reference
 SNAPSHOT_LEAD = 1e-9

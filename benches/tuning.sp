@@ -81,33 +81,36 @@ while ncode < 32
     alterparam vt = $&vt
     reset
 
-    * End the run after its 26th rise, 27 periods at 97% of the last code's frequency past 25 ns
+    * Read from 120 ns, because the varactor gates carry an offset from the start-up that decays with a
+    * time constant near 30 ns, and a read from 25 ns gave the span at ss_cold about 0.3 points wide
+    * End the run after its 26th rise, 27 periods at 97% of the last code's frequency past 120 ns
     * Each code lowers the frequency by at most 1.5%. Code 0, which has no code before it, and the runs
-    * that read the amplitude and the current keep their 50 ns.
+    * that read the amplitude and the current keep their 145 ns.
     let amplituderun = (nstep eq 1) and ((ncode eq 16) or (ncode eq 31))
-    let stoptime = 50e-9
+    let stoptime = 145e-9
     if ncode > 0 and amplituderun < 1
-      let stoptime = 25e-9 + 27/(0.97*flast[nstep])
+      let stoptime = 120e-9 + 27/(0.97*flast[nstep])
     end
-    if stoptime > 50e-9
-      let stoptime = 50e-9
+    if stoptime > 145e-9
+      let stoptime = 145e-9
     end
 
     * Start from the operating point with the tank held apart, so that the bank's nodes start settled
     tran 10p $&stoptime 0 10p
 
     * Measure in the run's own plot and carry the values over as text
+    * Take the peaks from 25 ns, so that they hold the start-up as well as the settled swing
     let t1 = 0
     let t26 = 0
     let vpp = 0
     let iavg = 0
     let vgb = 0
-    meas tran t1 when v(outp)=v(outn) rise=1 from=25n
-    meas tran t26 when v(outp)=v(outn) rise=26 from=25n
+    meas tran t1 when v(outp)=v(outn) rise=1 from=120n
+    meas tran t26 when v(outp)=v(outn) rise=26 from=120n
     let vd = v(outp) - v(outn)
     let vg = v(vtune) - v(xdut.gatep)
-    meas tran vpp pp vd from=25n to=$&stoptime
-    meas tran iavg avg i(vsup) from=25n to=$&stoptime
+    meas tran vpp pp vd from=120n to=$&stoptime
+    meas tran iavg avg i(vsup) from=120n to=$&stoptime
     meas tran vgb max vg from=25n to=$&stoptime
 
     * Take the largest voltage between any two terminals of each device group
@@ -237,12 +240,12 @@ let vt = vdd/2
 alterparam vt = $&vt
 reset
 * End the run after its 26th rise
-let stoptime = 25e-9 + 27/(0.97*fmid[16])
+let stoptime = 120e-9 + 27/(0.97*fmid[16])
 tran 5p $&stoptime 0 5p
 let t1 = 0
 let t26 = 0
-meas tran t1 when v(outp)=v(outn) rise=1 from=25n
-meas tran t26 when v(outp)=v(outn) rise=26 from=25n
+meas tran t1 when v(outp)=v(outn) rise=1 from=120n
+meas tran t26 when v(outp)=v(outn) rise=26 from=120n
 set t1v = "$&t1"
 set t26v = "$&t26"
 setplot const
