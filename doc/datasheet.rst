@@ -3,7 +3,7 @@ Honlo datasheet
 
 Honlo is a self-calibrating 1.8 GHz complementary LC VCO on SKY130 for the local oscillator of a sub-GHz transceiver, which divides it by two to its band. A cross-coupled NMOS and PMOS core with a PMOS tail mirror drives a lumped tank inductor, a 5-bit binary bank of MIM capacitors with nfet switches and an inversion-mode pfet varactor. A differential-to-CMOS buffer gives the LO, and a TSPC divide-by-16 gives div. At every power-up the calibration logic, written in SystemVerilog, searches the bank by counting div against a 40 MHz reference, so process spread and wiring are taken up by the bank and the varactor only has to cover a few percent.
 
-Every figure below names the run that made it and says whether it comes from the model, the schematic or the extracted core (the core drawn in Magic and extracted with its capacitance, its parallel fingers merged). The inductor, buffer, divider and the standard cells at the logic's pins are always schematics. Phase noise is an estimate from ``.noise`` and impulse injection, because ngspice has no periodic noise analysis.
+Every figure below names the run that made it and says whether it comes from the model, the schematic or the extracted core (the core drawn in Magic and extracted with its capacitance, each group of parallel fingers simulated as copies of one finger). The inductor, buffer, divider and the standard cells at the logic's pins are always schematics. Phase noise is an estimate from ``.noise`` and impulse injection, because ngspice has no periodic noise analysis.
 
 Ports
 -----
@@ -63,7 +63,7 @@ Operating conditions
      - corners at -40, 27 and 85 C
    * - Reference current
      - 200 µA
-     - mirrored 1 to 21 into the tail
+     - mirrored 1 to 25 into the tail
    * - Reference clock
      - 40 MHz
      - fed through 200 Ohm with 200 ps edges in the benches
@@ -128,7 +128,7 @@ done rises 560 reference cycles (14 µs) after en, whatever the VCO does, becaus
 Results
 -------
 
-Every row of the specification is listed at every corner that it judges, with the netlist and the bench that gave it. A dash marks a corner that the row does not judge. Every figure in the table was printed by one CI run, ``.ci/run`` in a fresh clone of commit 3209cbe with an empty HOME on 8 cores, which ran each row at each of its corners. Three figures differ from the CI run of commit bd58cf2, because the tuning and model benches were shortened (see the design notes under CI time): the worst excess over the supply at ff_cold (-0.06957 V against -0.0694 V), the model's agreement at ss_cold and ff_cold (0.8955 and 0.7760% against 0.8953 and 0.7762%) and the initial error at ss_cold (1.7549% against 1.7550%). Every transistor figure comes from the extracted core.
+Every row of the specification is listed at every corner that it judges, with the netlist and the bench that gave it. A dash marks a corner that the row does not judge. Every figure in the table was printed by the sign-off run of commit 1dc72a8 (``make signoff`` on 8 cores), which ran each row at each of its corners. Every transistor figure comes from the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -143,31 +143,31 @@ Every row of the specification is listed at every corner that it judges, with th
      - Source and run
    * - startup, smallest amplitude at 100 ns of 10 mismatch samples (V)
      - at least 0.6
-     - 1.162
-     - 0.805
-     - 1.148
-     - 1.613
+     - 1.109
+     - 0.653
+     - 1.117
+     - 1.624
      - extracted core with the buffer load, bench startup
    * - phase_noise, estimate at 1 MHz (dBc/Hz)
      - at most -112
-     - -114.69
-     - -118.06
-     - -118.90
-     - -114.55
-     - extracted core at the calibrated code (15, 14, 19, 14), bench phase_noise
+     - -117.98
+     - -122.72
+     - -121.84
+     - -118.41
+     - extracted core at the calibrated code (16, 13, 18, 16), bench phase_noise
    * - phase_noise_typical, stretch (dBc/Hz)
      - at most -118
-     - -114.69, not met
+     - -117.98, not met
      - -
      - -
      - -
      - as above
    * - fine_tuning, smallest span up or down over the codes (%)
      - at least 2
-     - 3.56
-     - 3.24
-     - 2.39
-     - 4.15
+     - 4.66
+     - 4.71
+     - 2.09
+     - 3.22
      - extracted core, bench tuning
    * - first_decisions, match with the model
      - 1
@@ -192,45 +192,45 @@ Every row of the specification is listed at every corner that it judges, with th
      - whole circuit on transistors, bench calibration at the default charge tolerance and a 6 ps cap, which read 0.022% higher than the fixture's tolerance (see the design notes)
    * - power (mW)
      - at most 14
-     - 8.40
+     - 9.69
      - -
      - -
      - -
      - extracted core, buffer and divider, bench power
    * - residual_error, after calibration on the model (%)
      - at most 0.8
-     - 0.300
-     - 0.193
-     - 0.211
-     - 0.247
+     - 0.034
+     - 0.355
+     - 0.234
+     - 0.135
      - model, bench model
    * - initial_error, code 16 on the model, printed (%)
      - none
-     - 0.300
-     - 1.331
-     - 1.755
-     - 0.373
+     - 0.034
+     - 1.872
+     - 1.757
+     - 0.489
      - as above
    * - model_agreement, largest error over the codes (%)
      - at most 0.5
-     - 0.296
-     - 0.376
-     - 0.896, not met
-     - 0.776, not met
+     - 0.308
+     - 0.326
+     - 0.595, not met
+     - 0.708, not met
      - model against the free-running extracted core at a 4 ps step, as above
    * - reach_slow, project row, largest slow tank spread that the search on the model still takes within 0.8% (%)
      - at least 8
-     - 10.5
      - 10.9
-     - 14.6
-     - 10.2
+     - 10.8
+     - 14.7
+     - 10.1
      - model, bench model
    * - reach_fast, project row, the same for a fast tank (%)
      - at least 8
-     - 9.4
-     - 9.6
-     - 9.0
-     - 9.0
+     - 9.7
+     - 12.0
+     - 9.1
+     - 8.4
      - as above
    * - logic_bench, failed checks
      - 0
@@ -276,38 +276,38 @@ Every row of the specification is listed at every corner that it judges, with th
      - as above
    * - device_rating, worst excess over the supply (V)
      - at most 0
-     - -0.081
-     - -0.068
-     - -0.017
-     - -0.070
+     - -0.089
+     - -0.069
+     - -0.019
+     - -0.067
      - extracted core, bench tuning
    * - bank_trough, lowest off-switch node (V)
      - at least 0
-     - 0.110
-     - 0.119
-     - 0.051
-     - 0.109
+     - 0.082
+     - 0.095
+     - 0.017
+     - 0.075
      - as above
    * - varactor_gate_body (V)
      - at most 1.8
-     - 1.707
-     - 1.628
-     - 1.683
-     - 1.782
+     - 1.710
+     - 1.622
+     - 1.681
+     - 1.786
      - as above
    * - bank_steps, largest departure of a code's step from the mean step (steps)
      - at most 0.5
-     - 0.356
-     - 0.324
+     - 0.294
+     - 0.269
+     - 0.268
      - 0.323
-     - 0.392
      - extracted bank from AC at 1.8 GHz, at code 8 at every corner, bench bank_steps
    * - device_rating_mismatch, code 0, 5 samples (V)
      - at most 0
      - -
      - -
      - -
-     - -0.111
+     - -0.072
      - extracted core, bench bank_rating
    * - inductor_q at 1.8 GHz, printed
      - none
@@ -338,7 +338,7 @@ Every row of the specification is listed at every corner that it judges, with th
      - 4.68
      - schematic, bench buffer
 
-The phase-noise estimate is highest at ff_cold (-114.55 dBc/Hz), 2.55 dB inside the binding -112, and at typical it misses the -118 dBc/Hz stretch row by 3.3 dB. The tank place's flicker noise, mostly the nfet pair's, gives 57 to 61% of it at every corner, and the pushing at the calibrated code is -20 to -37 MHz/mA. The model's agreement is missed at ss_cold, where the model reads up to 0.90% low, and at ff_cold, where it reads up to 0.78% high (see VCO model in the design notes, where five attempts are recorded). Both stand in ``signoff/pending``.
+The phase-noise estimate is highest at tt (-117.98 dBc/Hz), 5.98 dB inside the binding -112, and misses the -118 dBc/Hz stretch row there by 0.02 dB. The tank place's flicker noise, mostly the nfet pair's, gives 46 to 70% of it, and the pushing at the calibrated code is -7.6 to -22.6 MHz/mA. The model's agreement is missed at ss_cold, where the model reads up to 0.60% low, and at ff_cold, where it reads up to 0.71% high (see VCO model in the design notes, where five attempts are recorded). Both stand in ``signoff/pending``.
 
 Curves
 ------
@@ -373,7 +373,7 @@ The plots are made by ``doc/plot_datasheet.py`` with ``make plots RUNS="FOLDER..
 
    The drawn core, made by ``layout/render_core.py`` from the GDS that ``make layout`` builds.
 
-You set the loop gain of a PLL around Honlo from KVCO at the calibrated code. The kvco bench runs the extracted core with its inductor and tank load for 50 ns at each point and counts 25 whole cycles after 25 ns, with a 10 ps step that reads about 0.07% low. KVCO falls toward the ends of the vtune range, where the varactor's C-V step flattens. At ss_cold the step sits highest, so KVCO at code 31 falls to 13 MHz/V at the lowest vtune. The run is ``signoff sim signoff/honlo.toml kvco --corner tt`` and ``--corner ss_hot,ss_cold,ff_cold -j 3`` on commit c1e47d2, with the 2.77 nH inductor.
+You set the loop gain of a PLL around Honlo from KVCO at the calibrated code. The kvco bench runs the extracted core with its inductor and tank load for 145 ns at each point and counts 25 whole cycles after 120 ns, once the varactor gates have settled, with a 10 ps step that reads about 0.1% low. KVCO falls toward the ends of the vtune range, where the varactor's C-V step flattens. At ss_cold the curve turns over in the lowest step of the range, where the varactor's gate rises into accumulation, and KVCO there is +41 to +55 MHz/V at codes 0, 16 and 31, against a negative KVCO everywhere else. A loop around Honlo should therefore hold vtune above vdd/2 - 0.32 V at the cold slow corner, where its gain would change sign. The smallest magnitude in the table below is that positive slope at ss_cold. The run is ``make kvco JOBS=4`` (``signoff sim signoff/honlo.toml kvco --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/kvco``) on commit 1dc72a8, with the 2.0 nH inductor.
 
 .. list-table:: Frequency (GHz) at vtune = vdd/2, and KVCO (MHz/V) there with its smallest and largest magnitude over the vtune range, extracted core, kvco bench
    :header-rows: 1
@@ -383,21 +383,21 @@ You set the loop gain of a PLL around Honlo from KVCO at the calibrated code. Th
      - Code 16
      - Code 31
    * - tt
-     - 2.016, -352 (144 to 368)
-     - 1.794, -261 (89 to 266)
-     - 1.645, -205 (64 to 208)
+     - 2.025, -376 (159 to 384)
+     - 1.800, -306 (115 to 308)
+     - 1.646, -259 (85 to 260)
    * - ss_hot
-     - 2.030, -360 (117 to 380)
-     - 1.771, -257 (75 to 271)
-     - 1.596, -199 (56 to 209)
+     - 2.027, -436 (158 to 441)
+     - 1.762, -349 (105 to 362)
+     - 1.577, -290 (79 to 304)
    * - ss_cold
-     - 2.134, -405 (195 to 413)
-     - 1.842, -264 (54 to 292)
-     - 1.657, -189 (13 to 226)
+     - 2.117, -360 (55 to 444)
+     - 1.839, -282 (42 to 344)
+     - 1.657, -232 (40 to 296)
    * - ff_cold
-     - 1.991, -319 (214 to 337)
-     - 1.784, -235 (151 to 239)
-     - 1.650, -190 (114 to 190)
+     - 2.011, -303 (75 to 337)
+     - 1.799, -233 (62 to 252)
+     - 1.661, -194 (52 to 208)
 
 Sweeps
 ------

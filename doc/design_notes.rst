@@ -1033,20 +1033,20 @@ The floorplan is symmetric about a vertical axis, with outp on the left and outn
      - W = 925 µm a side
      - four devices a side of 10 fingers of 23.125 µm, ABBA and BAAB in two rows, each in its own n-well on the tail node
    * - Tail mirror
-     - 21 units and the diode, W = 20 µm each
-     - six devices of 7 fingers of 10 µm, the diode (2 fingers) in the middle, a dummy at each end
+     - 50 fingers of 10 µm by 0.5 µm, and the diode of 2
+     - six devices of 9, 8, 8, 8, 8 and 9 fingers, the diode in the middle, a dummy at each end
    * - Varactors
-     - W = 1025 µm a side
-     - one device a side of 41 fingers of 25 µm
+     - 82 fingers of 25 µm by 0.5 µm a side
+     - two devices a side of 41 fingers, stacked outside the coupling MIMs
    * - Coupling MIMs
-     - four 22.65 µm units a side
-     - a 2 by 2 array a side, mirrored
+     - six 25.95 µm units a side
+     - a 3 by 2 array a side, mirrored
    * - Bank
-     - 1, 2, 4, 8 and 16 units of 6.69 µm a side
+     - 1, 2, 4, 8 and 16 units of 8.22 by 7.63 µm a side
      - two mirrored halves of 5 by 7 units in one orientation, each bit's centroid on the centre row, four inner dummies and a ring of dummies on vss
    * - Bank switches
-     - W = 9.2 µm times 1 to 16
-     - fingers of 9.2 µm, 1 to 16 a switch
+     - W = 12.88 µm times 1 to 16
+     - fingers of 12.88 µm, 1 to 16 a switch
    * - Bias resistors
      - 153 to 8.8 µm
      - 7, 3, 3, 1 and 1 equal segments in series for bits 0 to 4
@@ -1065,7 +1065,7 @@ The floorplan is symmetric about a vertical axis, with outp on the left and outn
 
 The switches sit under the array rather than between its halves, so that the bit lines leave the array without crossing the switches' own tracks. Every device lies within its generator's limits, and the script stops with an error when a request would be clamped.
 
-Magic extracts one transistor per finger, so the extracted MOS count follows the number of fingers, not the number of drawn devices. Wide fingers keep it at 334. With the schematic's 5 µm fingers the core without the filter and the divider extracted 916 transistors.
+Magic extracts one transistor per finger, so the extracted MOS count follows the number of fingers, not the number of drawn devices. Wide fingers keep it at 424.
 
 .. list-table:: Sign-off of the drawn core
    :header-rows: 1
@@ -1077,23 +1077,23 @@ Magic extracts one transistor per finger, so the extracted MOS count follows the
    * - LVS (netgen against the schematic)
      - match
    * - Extraction
-     - capacitance only, 3660 fF of wiring in all, 364 by 298 µm
-   * - Start-up amplitude at 100 ns, tt, 10 mismatch samples
-     - 1.165 V at the worse code (31) in the worst sample, 1.165 to 1.179 V over the samples, against 0.6 V
+     - capacitance only, 4462 fF of wiring in all, 397 by 298 µm
+   * - Start-up amplitude at 100 ns, 10 mismatch samples a corner
+     - 0.655 V at ss_hot, the worst corner, at the worse code (31) in the worst sample, against 0.6 V, and 1.110 V at tt
 
-The start-up figure comes from ``signoff sim signoff/honlo_core.toml startup --corner tt`` on the extracted core with its fingers merged (below). The ten samples took 9 minutes of CPU time. On Magic's netlist as extracted, one device per finger, the same ten samples took 43 minutes and gave 1.196 to 1.215 V.
+The start-up figures come from the sign-off run of ``signoff/honlo_core.toml`` beside the sign-off run of commit 1dc72a8 (``make signoff``), on the extracted core with its fingers written as copies (below).
 
 Extracted netlist for simulation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Magic writes one transistor per finger, and ngspice's time per step follows the device count. ``make extract`` therefore runs ``signoff extract`` on the drawn core into ``build/magic/`` and ``layout/merge_fingers.py`` writes ``build/merged/honlo_core.spice``, which both configurations name as the core's extracted netlist. The script joins fingers that share model, length, gate, body and channel nets into one multi-finger device, with the widths, areas and perimeters summed on the nets that they touch, and drops shorted dummies. Every wiring capacitance is kept. A merged device that matches exactly one schematic device takes its name and its drain and source order, so that benches probe the tail as ``xmtail`` on either netlist. sign-off matches the merged netlist against the schematic before any bench uses it.
+Magic writes one transistor per finger, and ngspice's time per step follows the device count. ``make extract`` therefore runs ``signoff extract`` on the drawn core into ``build/magic/`` and ``layout/merge_fingers.py`` writes ``build/merged/honlo_core.spice``, which both configurations name as the core's extracted netlist. The script groups fingers that share model, length, gate, body and channel nets, writes each group as one finger with m set to the number of fingers and mult set to the same number, shares the group's areas and perimeters equally among the copies on the nets that they touch, and drops shorted dummies. mult is the kit's own parameter for the mismatch of a multiplied device, so a group draws the mismatch of its whole area. Every wiring capacitance is kept. A group that matches exactly one schematic device takes its name and its drain and source order, so that benches probe the tail as ``xmtail`` on either netlist. sign-off matches the merged netlist against the schematic before any bench uses it.
 
-The merge turns 334 fingers into 49 devices and drops 84 shorted dummies (64 MIM units and 20 MOS dummies). A 30 ns transient of the core with its tank and load at typical and code 16 took 1.55 s of analysis on the schematic, 2.18 s on the merged netlist and 9.98 s on Magic's netlist as extracted. The merged devices are modelled as the kit's multi-finger devices, with BSIM4's shared diffusions. At the same bias, twenty separate 6.5 µm nfet fingers carry 2.2% more current than one 130 µm device of 20 fingers, so the merged core starts 2 to 4% lower than Magic's netlist, on the conservative side.
+The merge turns Magic's 424 MOS devices, 20 of them shorted dummies, into 49 groups, and drops 84 shorted dummies in all (64 MIM units and the 20 MOS dummies). The groups are never written as one device with nf above 1: ngspice gives such a sky130 device about half of its gate capacitance in accumulation at 1.8 GHz, which the varactor's gate reaches every cycle. In the merge's unit test, 41 varactor fingers of 25 µm by 0.5 µm at tt with the gate 0.4 V above the body read 3.66 pF as separate devices and as copies, and 1.92 pF as one device with nf = 41. The schematic writes its multi-finger devices the same way.
 
 Wiring capacitance
 ~~~~~~~~~~~~~~~~~~
 
-The extraction holds 3660 fF of wiring. Each tank node carries about 630 fF of it: 186 fF to the PMOS pair's tail node, 141 fF to vss, 112 fF to its varactor gate in parallel with the coupling MIMs, 68 fF to bit 4's plates and 47 fF to the other tank node. That moved every code down by about 6% at typical:
+This section and Tank re-budget record the first drawn core and its centring, simulated from the finger merge in the nf form, which gave the varactor about half of its capacitance in accumulation. Varactor redraw below gives the present core. The first drawn core's extraction held 3660 fF of wiring. Each tank node carried about 630 fF of it: 186 fF to the PMOS pair's tail node, 141 fF to vss, 112 fF to its varactor gate in parallel with the coupling MIMs, 68 fF to bit 4's plates and 47 fF to the other tank node. That moved every code down by about 6% at typical:
 
 .. list-table:: Tuning bench at tt, vtune = vdd/2, 10 ps step
    :header-rows: 1
@@ -1216,7 +1216,7 @@ The fixed MIM
     The 91 fF a side of fixed MIM evened the first two decisions' clearances on the off-centre bank. With the bank centred, both decisions clear their thresholds by more than 1% without it, so it is dropped from the schematic and the layout.
 
 The sizer
-    ``make sizer`` now carries the drawn core's wiring, 630 fF a tank node, as a fixed capacitance, lets the tail take up to 5.6 mA (about 11 mW at typical with the buffer and divider), and keeps the inductance free from 2.5 to 3 nH at Q = 10 (its series resistance scales with it). With the wiring counted, its model put the drawn core at 3 nH at 1.7135 GHz, where the tuning bench read 1.7082 GHz on the extraction, so code 16 is placed at 1.803 GHz in the model. The sizer's varactor span, a budget of its own, went from 0.18 to 0.14 of the largest tank. The drawn core holds 0.163, and its smallest fine-tuning span is 2.39% (ss_cold) against the 2% row, so 0.14 still keeps that row. At 0.18 no inductance from 2.5 to 3 nH was feasible with the wiring counted.
+    ``make sizer`` now carries the drawn core's wiring, 630 fF a tank node, as a fixed capacitance, lets the tail take up to 5.6 mA (about 11 mW at typical with the buffer and divider), and keeps the inductance free from 2.5 to 3 nH at Q = 10 (its series resistance scales with it). With the wiring counted, its model put the drawn core at 3 nH at 1.7135 GHz, where the tuning bench read 1.7082 GHz on the extraction, so code 16 is placed at 1.803 GHz in the model. The sizer's varactor span, a budget of its own, went from 0.18 to 0.14 of the largest tank. The drawn core held 0.163, and its smallest fine-tuning span read 2.39% (ss_cold) in the nf form but 1.47% finger by finger, so the sizer's varactor budget does not keep that row (see Varactor redraw). At 0.18 no inductance from 2.5 to 3 nH was feasible with the wiring counted.
 
 .. list-table:: The sizer's point with the wiring counted, against the drawn core
    :header-rows: 1
@@ -1339,6 +1339,208 @@ With both targets at 46 counts, ``signoff sim signoff/honlo.toml first_decisions
      - 453
 
 Against 1.82 GHz the windows clear by 1.3% (tt), 2.2% (ss_hot), 1.6% (ss_cold, upwards) and 2.0% (ff_cold) in decision 1, and by 2.9 to 4.4% in decision 2.
+
+Varactor redraw
+~~~~~~~~~~~~~~~
+
+Simulated finger by finger, the core of Tank re-budget spans only 1.47% above vdd/2 at ss_cold and code 31, and 1.88% at ff_cold, in the tuning bench's window, against the specification's 2%. At -40 C the varactor's C-V step sits above vdd/2, so at vdd/2 its gate already spends most of each cycle near the depletion floor, and lowering vtune gains little. Every downward span was above 3.1%.
+
+The candidates were tried on a scratch copy of the tuning deck, with the varactor network edited in the finger-by-finger netlist of that core, at codes 0, 16 and 31 of the four corners. None of the scratch files is kept in the project.
+
+.. list-table:: Candidates on the earlier core, tuning deck's window, code 31, 2.77 nH unless named
+   :header-rows: 1
+
+   * - Change
+     - Span up, ss_cold (%)
+     - Smallest span down (%)
+     - Gate-to-body peak, ff_cold (V)
+   * - none
+     - 1.47
+     - 3.13 (ss_hot)
+     - 1.788
+   * - varactor 1.5 times (61 fingers)
+     - 1.61
+     - not run
+     - 1.709
+   * - coupling MIM 1.5 times
+     - 1.85
+     - not run
+     - 1.863
+   * - varactor at 0.2 µm, 100 fingers
+     - 2.03
+     - 1.60 (ss_hot)
+     - 1.773
+   * - both 1.75 times, bank 1.2 times, 2.27 nH
+     - 2.46
+     - 4.52 (tt)
+     - 1.779
+
+A shorter channel moves the step down and takes the downward span at the hot corners with it. A larger coupling MIM widens the span most for each femtofarad that it adds to the tank, but raises the gate-to-body peak at ff_cold. The varactor's own size helps least, because its smallest capacitance grows with it. Every candidate that meets the span adds capacitance, so the bank's range shrinks, and the bank, the inductor and the tail had to follow to keep the ±8% reach and the start-up amplitude. On a drawn candidate (coupling 1.75 times, varactor 2 times, bank 1.3 times, 2.08 nH) the span at ss_cold read 2.27% in the window and 1.99% once the gates had settled, so the tuning bench now reads from 120 ns (see Design failures).
+
+The chosen core doubles the coupling MIM and the varactor, and moves the bank, the tail and the inductor with them.
+
+.. list-table:: The core before and after the varactor redraw
+   :header-rows: 1
+
+   * - Part
+     - Before
+     - After
+   * - Coupling MIM, a side
+     - four 22.65 µm units, 4.1 pF
+     - six 25.95 µm units, 8.2 pF
+   * - Varactor, a side
+     - 41 fingers of 25 µm by 0.5 µm, 4.0 pF in inversion at tt
+     - 82 fingers, 7.9 pF
+   * - Bank unit
+     - 6.69 µm square, 93 fF, switch finger 9.2 µm
+     - 8.22 by 7.63 µm, 130 fF, switch finger 12.88 µm
+   * - Tail
+     - 21 units, 4.2 mA
+     - 25 units, 5.0 mA
+   * - Inductor
+     - 2.77 nH
+     - 2.0 nH, Q = 10 kept
+   * - Die
+     - 364 by 298 µm
+     - 397 by 298 µm
+
+Each tank node now carries about 751 fF of wiring: 207 fF to its varactor gate in parallel with the coupling MIM, 186 fF to the tail node, 138 fF to vss, 82 fF to bit 4's plates and 47 fF to the other tank node.
+
+The tables below come from the sign-off run of commit 1dc72a8 (``make signoff``), on the extracted core with each group of fingers written as copies. The tuning bench reads each frequency from 120 ns.
+
+.. list-table:: Tuning bench on the redrawn core, vtune = vdd/2, 10 ps step
+   :header-rows: 1
+
+   * - Corner
+     - f(0) (GHz)
+     - f(8) (GHz)
+     - f(16) (GHz)
+     - f(16) at 5 ps (GHz)
+     - f(24) (GHz)
+     - f(31) (GHz)
+     - Smallest span (%)
+   * - tt
+     - 2.025
+     - 1.901
+     - 1.800
+     - 1.802
+     - 1.711
+     - 1.646
+     - 4.66
+   * - ss_hot
+     - 2.027
+     - 1.882
+     - 1.762
+     - 1.764
+     - 1.656
+     - 1.577
+     - 4.71
+   * - ss_cold
+     - 2.117
+     - 1.960
+     - 1.839
+     - 1.840
+     - 1.734
+     - 1.657
+     - 2.09
+   * - ff_cold
+     - 2.011
+     - 1.892
+     - 1.799
+     - 1.800
+     - 1.718
+     - 1.661
+     - 3.22
+
+The smallest span is upward at code 31 at ss_cold and ff_cold. At ss_cold the frequency turns over in the lowest 0.11 V of the vtune range, where the varactor's gate rises into accumulation (KVCO +41 to +55 MHz/V there at codes 0, 16 and 31, ``make kvco JOBS=4`` on commit 1dc72a8), so the upward span is read at the range's end, just below the curve's peak.
+
+.. list-table:: First decisions on the redrawn core, targets 46 and 46 counts
+   :header-rows: 1
+
+   * - Corner
+     - f in window 1 (GHz)
+     - Count 1, code after
+     - f in window 2 (GHz)
+     - Count 2, code after
+     - Model's counts
+     - Rate (CPU s per simulated µs)
+   * - tt
+     - 1.8029
+     - 45, 8
+     - 1.9025
+     - 48, 12
+     - 45, 48
+     - 381
+   * - ss_hot
+     - 1.7672
+     - 44, 8
+     - 1.8873
+     - 47, 12
+     - 44, 47
+     - 257
+   * - ss_cold
+     - 1.8445
+     - 46, 24
+     - 1.7395
+     - 44, 20
+     - 46, 43
+     - 362
+   * - ff_cold
+     - 1.8010
+     - 45, 8
+     - 1.8944
+     - 47, 12
+     - 45, 48
+     - 521
+
+The first window sits 0.9% (tt), 2.9% (ss_hot), 1.3% (ss_cold, upwards) and 1.0% (ff_cold) from the 1.82 GHz threshold, and the second window 3.7 to 4.5% from it. The whole circuit and the model made the same decisions at every corner.
+
+.. list-table:: Other rows on the redrawn core
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - startup, worst of 10 samples (V)
+     - 1.109
+     - 0.653
+     - 1.117
+     - 1.624
+   * - phase_noise at 1 MHz (dBc/Hz), code
+     - -117.98, 16
+     - -122.72, 13
+     - -121.84, 18
+     - -118.41, 16
+   * - amplitude at the calibrated code (V)
+     - 1.28
+     - 0.96
+     - 1.32
+     - 1.74
+   * - reach_slow and reach_fast (%)
+     - 10.9, 9.7
+     - 10.8, 12.0
+     - 14.7, 9.1
+     - 10.1, 8.4
+   * - residual_error (%)
+     - 0.034
+     - 0.355
+     - 0.234
+     - 0.135
+   * - model_agreement (%)
+     - 0.308
+     - 0.326
+     - 0.595
+     - 0.708
+   * - varactor_gate_body (V)
+     - 1.710
+     - 1.622
+     - 1.681
+     - 1.786
+
+The start-up amplitude at ss_hot fell from 0.805 V to 0.653 V with the lower inductance, and the fast reach at ff_cold from 9.0 to 8.4%, both inside their rows. The phase-noise estimate improved at every corner, by 3.3 dB at tt against the core before the redraw. The finger-by-finger netlist, the new tank and the later phase read changed together, and their shares were not separated. Power at typical is 9.69 mW (bench power).
+
 
 Phase noise on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1695,7 +1897,7 @@ The parts come from these block simulations.
 
 The amplitude output is the fundamental's, not the waveform's peak. At tt and code 0 the two differ by about 5%.
 
-You run the model bench with ``signoff sim signoff/honlo.toml model --corner CORNER``. It runs the free-running extracted core with its inductor and tank load at all 32 codes at vtune = vdd/2, with a 4 ps maximum step, and counts whole cycles from 30 to 60 ns. Halving the step moved f(16) by 0.012 to 0.018%, under the 0.02% that a frequency figure may carry. The model's pushing is printed from two copies with 200 µA added to and taken from the tail.
+You run the model bench with ``signoff sim signoff/honlo.toml model --corner CORNER``. It runs the free-running extracted core with its inductor and tank load at all 32 codes at vtune = vdd/2, with a 3 ps maximum step, and counts whole cycles from 120 to 150 ns, after the varactor gates have settled from the start-up's offset. Halving the step moved f(16) by 0.003 to 0.013% in the sign-off run of commit 1dc72a8, under the 0.02% that a frequency figure may carry. A 4 ps step moved it by 0.023% at ff_cold on a candidate of the varactor redraw. The model's pushing is printed from two copies with 200 µA added to and taken from the tail.
 
 Spread reach
 ~~~~~~~~~~~~
@@ -2388,3 +2590,9 @@ Design failures
    * - The fresh-clone CI run of commit bd58cf2 took 79.0 minutes, over the 75-minute ceiling, although its start-up samples took less than half their former CPU.
      - The whole-circuit calibration ran at 303 CPU s per µs against 264 in the run before, and it ran alone for its last 24 minutes, so it alone sets the length of CI.
      - CI starts the sign-off before the unit tests, runs the second configuration on one core, and runs shorter phase_noise, model, tuning and div16 benches with the same figures. The CI run of commit 3209cbe took 67.4 minutes. The 30-minute aim and the CPU total stay open in ``signoff/pending`` as ``ci-time`` (see CI time).
+   * - On the drawn core simulated finger by finger, fine tuning spanned 1.47% above vdd/2 at ss_cold and 1.88% at ff_cold (code 31), against 2%, while the benches had read 2.39% and 4.15%.
+     - The finger merge wrote each group as one device with nf, and ngspice gives a sky130 pfet written so about half of its gate capacitance in accumulation at 1.8 GHz, which the varactor's gate reaches every cycle. The schematic used the same form, so the varactor was sized on it. At -40 C the C-V step sits above vdd/2.
+     - The merge writes each group as copies of one finger, and its unit test compares 41 varactor fingers merged and unmerged in accumulation. The coupling MIM and the varactor were doubled and the tank re-centred (see Varactor redraw).
+   * - The tuning bench read the span at ss_cold about 0.3 points wider than the settled oscillator gives.
+     - The larger gate network settles from the start-up's rectified offset with a time constant near 30 ns, and the bench read from 25 ns.
+     - The tuning and kvco benches read from 120 ns, the model bench's free-running runs from 120 ns and phase_noise 80 to 100 ns after each pulse.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Honlo was reviewed before design work by reading and hand arithmetic on the kit's model parameters. A second review of the plan added three cases (S1 to S3). The first circuit on transistors was then read netlist by netlist and bench by bench, with the doubtful points simulated at one corner (C1 to C6), and the changed plan was read once more by hand (C7 to C10). A later look at the benches' time step added C11. The first drawn core, its benches and the model were then read netlist by netlist, with the doubtful points checked on a CI run (D1 to D6). This table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. Where the test is not built yet, the row says so, and the matching item stands in ``signoff/pending``.
+The plan of Honlo was reviewed before design work by reading and hand arithmetic on the kit's model parameters. A second review of the plan added three cases (S1 to S3). The first circuit on transistors was then read netlist by netlist and bench by bench, with the doubtful points simulated at one corner (C1 to C6), and the changed plan was read once more by hand (C7 to C10). A later look at the benches' time step added C11. The first drawn core, its benches and the model were then read netlist by netlist, with the doubtful points checked on a CI run (D1 to D6). The varactor's fault, found on the extraction simulated finger by finger, is D7. This table keeps each finding with its failing case, its severity, the fix and the test or run that covers it. Where the test is not built yet, the row says so, and the matching item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -125,8 +125,8 @@ The plan of Honlo was reviewed before design work by reading and hand arithmetic
    * - D1
      - The wiring lowered every code by about 6% and the bank was left there, so 1.8 GHz sat at code 8 at typical. On the model a tank 7% slow ended at code 0 and 1.11% off, and the slow reach was 6.6% at typical and near 5% at ff_cold.
      - Costs the bank's purpose
-     - The tank inductor is 2.77 nH (Q = 10 kept), which puts f(16) at 1.796 GHz at typical on the extracted core, and the fixed MIM is dropped. Both early targets are 46 counts (1.82 GHz), which f(16) clears by at least 1.3% at every corner. The sizer carries the extracted wiring and chooses the inductance. Its own point (2.5 nH with a larger bank and pairs) is not drawn, and stands in ``signoff/pending`` as ``tank-redraw``.
-     - ``reach_slow`` and ``reach_fast`` on the model bench, at least 8% at every corner, and first_decisions at every corner. The tuning table at the four corners is in the design notes under Tank re-budget.
+     - The tank inductor centres the bank on the extracted core (2.0 nH since D7's redraw, Q = 10 kept), and the fixed MIM is dropped. Both early targets are 46 counts (1.82 GHz), which f(16) clears by about 1% at every corner. The sizer carries the extracted wiring and chooses the inductance. Its own point (2.5 nH with a larger bank and pairs) is not drawn, and stands in ``signoff/pending`` as ``tank-redraw``.
+     - ``reach_slow`` and ``reach_fast`` on the model bench, at least 8% at every corner, and first_decisions at every corner. The tuning table at the four corners is in the design notes under Varactor redraw.
    * - D2
      - In D1's cases done rose with fail low at 1.11% and 2.18% error, because fail needed the final count more than 10% from 450.
      - Costs reliability
@@ -146,9 +146,14 @@ The plan of Honlo was reviewed before design work by reading and hand arithmetic
      - The datasheet gave phase noise at 1 MHz only and fine tuning at three points of vtune, and its sweeps were made with the model before it carried the varactor's loss.
      - Costs the datasheet's use
      - The phase_noise bench prints the estimate from 100 kHz to 10 MHz offset, the kvco bench gives frequency and KVCO at nine points of vtune at codes 0, 16 and 31, and ``make sweep-drift`` gives each code's drift per degree.
-     - The datasheet's curves and tables, each naming its run. ``make sweep-supply-temperature`` was rerun on the present model. ``make sweep-noise-codes`` was rerun on the centred core with the 2.77 nH inductor (sources of commit 30adfa7), all 32 codes.
+     - The datasheet's curves and tables, each naming its run. ``make sweep-supply-temperature`` was rerun on the present model. ``make sweep-noise-codes`` was last run on the core before D7's redraw (sources of commit 30adfa7), all 32 codes.
    * - D6
      - The model read its parameters as arrays indexed by arithmetic, so its tank equation could not be checked against the notes without a table of offsets.
      - Costs maintenance
      - The model reads each parameter by name into a named variable, and its tank, gate-network, pair, amplitude and resonance equations are written as the design notes give them.
      - The model's unit tests, and the model bench at tt before and after the change, which gave the same figures and the same parameter file.
+   * - D7
+     - The nf-form merge halved the varactor's accumulation capacitance, so ss_cold's upward span read 2.39% against 1.47% drawn.
+     - Blocks fine_tuning
+     - Copies of one finger, and the varactor network redrawn.
+     - The merge's unit test and fine_tuning.

@@ -26,23 +26,23 @@ Honlo is a self-calibrating 1.8 GHz complementary LC VCO on SKY130 for the local
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, gives every row of the specification at every corner with the netlist and the run that made it, the calibration sequence, the main curves and the two long sweeps. The table below gives each row's worst corner from it. Transistor figures come from the drawn core as Magic extracted it, with its parallel fingers merged; the inductor, buffer, divider and standard cells are schematics. Phase noise is an estimate from `.noise` and impulse injection, because ngspice has no periodic noise analysis.
+The datasheet, `doc/datasheet.rst`, gives every row of the specification at every corner with the netlist and the run that made it, the calibration sequence, the main curves and the two long sweeps. The table below gives each row's worst corner from it. Transistor figures come from the drawn core as Magic extracted it, each group of parallel fingers simulated as copies of one finger; the inductor, buffer, divider and standard cells are schematics. Phase noise is an estimate from `.noise` and impulse injection, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
-| startup, 10 mismatch samples (V) | at least 0.6 | 0.805 | ss_hot | extracted core |
-| phase_noise at 1 MHz (dBc/Hz) | at most -112 | -114.55 | ff_cold | extracted core, estimate |
-| phase_noise_typical, stretch (dBc/Hz) | at most -118 | -114.69, not met | tt | extracted core, estimate |
-| fine_tuning (%) | at least 2 | 2.39 | ss_cold | extracted core |
+| startup, 10 mismatch samples (V) | at least 0.6 | 0.653 | ss_hot | extracted core |
+| phase_noise at 1 MHz (dBc/Hz) | at most -112 | -117.98 | tt | extracted core, estimate |
+| phase_noise_typical, stretch (dBc/Hz) | at most -118 | -117.98, not met | tt | extracted core, estimate |
+| fine_tuning (%) | at least 2 | 2.09 | ss_cold | extracted core |
 | first_decisions, match with the model | 1 | 1 at every corner | | extracted core and model |
 | first_decisions_time (µs) | at most 2 | 1.226 | every corner | extracted core |
-| calibration, error from 1.8 GHz (%) | at most 0.8 | 0.209 (code 16) | tt | whole circuit on transistors |
-| power (mW) | at most 14 | 8.40 | tt | extracted core |
-| residual_error (%) | at most 0.8 | 0.300 | tt | model |
-| model_agreement (%) | at most 0.5 | 0.896, not met | ss_cold | model against extracted core |
-| reach_slow, project row (%) | at least 8 | 10.2 | ff_cold | model |
-| reach_fast, project row (%) | at least 8 | 9.0 | ss_cold and ff_cold | model |
-| bank_steps, largest departure from the mean step (steps) | at most 0.5 | 0.392 (code 8) | ff_cold | extracted bank |
+| calibration, error from 1.8 GHz (%) | at most 0.8 | 0.175 (code 16) | tt | whole circuit on transistors |
+| power (mW) | at most 14 | 9.69 | tt | extracted core |
+| residual_error (%) | at most 0.8 | 0.355 | ss_hot | model |
+| model_agreement (%) | at most 0.5 | 0.708, not met | ff_cold | model against extracted core |
+| reach_slow, project row (%) | at least 8 | 10.1 | ff_cold | model |
+| reach_fast, project row (%) | at least 8 | 8.4 | ff_cold | model |
+| bank_steps, largest departure from the mean step (steps) | at most 0.5 | 0.323 (code 8) | ff_cold | extracted bank |
 | logic_bench, failures | 0 | 0 | | model and logic |
 | logic_reset, unknown outputs, and reset_scenarios | 0 and 0 | 0 and 0 | | logic |
 | flow violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 1.158, 0.191 | slow and fast Liberty | sky130hd stock flow |
@@ -113,7 +113,7 @@ While designing, run one bench at one corner with `make BENCH CORNER=tt` (for ex
 | 6 | 1 | 160 | 450 |
 | final | choose the nearer of the last two codes | 160 | 450 |
 
-The divider's first edge comes half a division after run rises, so a count of N over 16 reference cycles stands for (N - 0.5) times 40 MHz, and both early targets of 46 counts sit at 1.82 GHz.
+The divider's first edge comes half a division after run rises, so a count of N over 16 reference cycles stands for (N - 0.5) times 40 MHz, and both early targets of 46 counts sit at 1.82 GHz. On the extracted core the first window reads 1.803, 1.767, 1.845 and 1.801 GHz at tt, ss_hot, ss_cold and ff_cold in the sign-off run of commit 1dc72a8, so decision 1 goes to code 8, or to 24 at ss_cold, with at least 0.9% between the window and the threshold, and the second window clears it by at least 3.7% (see Varactor redraw in `doc/design_notes.rst`).
 
 The logic's settle output is high from the moment en rises until the first window opens, and low otherwise. It closes the switch across the core's tail-filter resistor, so that the reference diode charges the 10 pF filter directly while the oscillator starts. The filter's own time constant is about 11 µs, and with the switch open its 1.1 MOhm resistor keeps the diode's noise off the tail gate.
 
