@@ -402,14 +402,14 @@ You set the loop gain of a PLL around Honlo from KVCO at the calibrated code. Th
 Sweeps
 ------
 
-The two sweeps are too long for CI. Each is a make target that prints its progress, writes a table under ``build/`` and fails if a run fails.
+The sweeps are too long for CI. Each is a make target that prints its progress, writes a table under ``build/`` and fails if a run fails.
 
 Supply and temperature
 ~~~~~~~~~~~~~~~~~~~~~~
 
 ``make sweep-supply-temperature`` runs a full search on the model at vdd of 1.7, 1.8 and 1.9 V and at -40, 27 and 85 C, at the process and res and cap of tt, ss_hot and ff_cold (ss_cold has the process and res and cap of ss_hot, so with vdd and temp set it would repeat them). Each point makes its own parameters from block simulations of the extracted core there, so no point leans on the model's first-order terms. The table is ``build/sweep_supply_temperature.md``.
 
-Every one of the 27 searches raised done after 14 µs without fail. The largest error from 1.8 GHz was 0.353% (ss_hot at 1.9 V and 85 C), under the residual-error row's 0.8%, and the codes found ran from 12 to 19. Before the search, code 16 was 0.13 to 2.68% from 1.8 GHz. The run was ``make sweep-supply-temperature JOBS=6`` on commit 74d56fd with the 2.77 nH inductor and the present model, 27 runs that took 8 minutes on the machine, nearly all of it in the block simulations. Each point's block simulations leave out the supply, temperature and tail runs, because the search runs at the point itself. The model's agreement with the transistors is only checked at the four corners.
+Every one of the 27 searches raised done after 14 µs without fail. The largest error from 1.8 GHz was 0.355% (ss_hot at 1.7 V and 85 C), under the residual-error row's 0.8%, and the codes found ran from 11 to 21. Before the search, code 16 was 0.007 to 3.63% from 1.8 GHz. The run was ``make sweep-supply-temperature JOBS=3`` on commit 1dc72a8 with the 2.0 nH inductor, 27 runs that took about 15 minutes with other runs on the machine, nearly all of it in the block simulations. Each point's block simulations leave out the supply, temperature and tail runs, because the search runs at the point itself. The model's agreement with the transistors is only checked at the four corners.
 
 .. list-table:: Full searches on the model, ``make sweep-supply-temperature`` (build/sweep_supply_temperature.md)
    :header-rows: 1
@@ -425,539 +425,198 @@ Every one of the 27 searches raised done after 14 µs without fail. The largest 
      - 1.7
      - -40
      - 19
-     - 0.1860
-     - 1.9423
+     - 0.2067
+     - 2.3572
      - 0
    * - tt
      - 1.8
      - -40
-     - 17
-     - 0.1335
-     - 0.8233
+     - 18
+     - 0.2021
+     - 1.1686
      - 0
    * - tt
      - 1.9
      - -40
      - 16
-     - 0.1554
-     - 0.1554
+     - 0.1341
+     - 0.1341
      - 0
    * - tt
      - 1.7
      - 27
      - 17
-     - 0.1031
-     - 0.5560
+     - 0.2268
+     - 0.9022
      - 0
    * - tt
      - 1.8
      - 27
      - 16
-     - 0.3000
-     - 0.3000
+     - 0.0340
+     - 0.0340
      - 0
    * - tt
      - 1.9
      - 27
-     - 14
-     - 0.2052
-     - 1.0662
+     - 15
+     - 0.2812
+     - 0.9184
      - 0
    * - tt
      - 1.7
      - 85
      - 15
-     - 0.1700
-     - 0.8062
+     - 0.0074
+     - 0.6566
      - 0
    * - tt
      - 1.8
      - 85
      - 14
-     - 0.2388
-     - 1.5017
+     - 0.2055
+     - 1.5013
      - 0
    * - tt
      - 1.9
      - 85
-     - 13
-     - 0.2328
-     - 2.1183
+     - 12
+     - 0.3142
+     - 2.2716
      - 0
    * - ss_hot
      - 1.7
      - -40
      - 18
-     - 0.2105
-     - 1.7550
+     - 0.2342
+     - 1.7566
      - 0
    * - ss_hot
      - 1.8
      - -40
      - 17
-     - 0.0312
-     - 0.7176
+     - 0.0676
+     - 0.6700
      - 0
    * - ss_hot
      - 1.9
      - -40
      - 16
-     - 0.1264
-     - 0.1264
+     - 0.2648
+     - 0.2648
      - 0
    * - ss_hot
      - 1.7
      - 27
      - 16
-     - 0.3476
-     - 0.3476
+     - 0.2272
+     - 0.2272
      - 0
    * - ss_hot
      - 1.8
      - 27
      - 15
-     - 0.2765
-     - 0.4686
+     - 0.0216
+     - 0.7623
      - 0
    * - ss_hot
      - 1.9
      - 27
      - 14
-     - 0.2539
-     - 1.2308
+     - 0.2455
+     - 1.7190
      - 0
    * - ss_hot
      - 1.7
      - 85
      - 14
-     - 0.1929
-     - 1.3308
+     - 0.3554
+     - 1.8724
      - 0
    * - ss_hot
      - 1.8
-     - 85
-     - 13
-     - 0.2437
-     - 2.0362
-     - 0
-   * - ss_hot
-     - 1.9
      - 85
      - 12
-     - 0.3526
-     - 2.6806
+     - 0.2651
+     - 2.7859
+     - 0
+   * - ss_hot
+     - 1.9
+     - 85
+     - 11
+     - 0.1603
+     - 3.6276
      - 0
    * - ff_cold
      - 1.7
+     - -40
+     - 21
+     - 0.1220
+     - 3.1062
+     - 0
+   * - ff_cold
+     - 1.8
      - -40
      - 19
-     - 0.2834
-     - 2.2156
-     - 0
-   * - ff_cold
-     - 1.8
-     - -40
-     - 17
-     - 0.1544
-     - 0.7753
+     - 0.2371
+     - 1.6562
      - 0
    * - ff_cold
      - 1.9
      - -40
-     - 15
-     - 0.2469
-     - 0.3727
+     - 17
+     - 0.1347
+     - 0.4892
      - 0
    * - ff_cold
      - 1.7
      - 27
-     - 17
-     - 0.2513
-     - 0.3376
+     - 18
+     - 0.0407
+     - 1.2445
      - 0
    * - ff_cold
      - 1.8
      - 27
-     - 15
-     - 0.0830
-     - 0.6723
+     - 16
+     - 0.1478
+     - 0.1478
      - 0
    * - ff_cold
      - 1.9
      - 27
-     - 13
-     - 0.2379
-     - 1.4783
+     - 15
+     - 0.1534
+     - 0.7342
      - 0
    * - ff_cold
      - 1.7
      - 85
-     - 15
-     - 0.0996
-     - 0.4687
+     - 16
+     - 0.1852
+     - 0.1852
      - 0
    * - ff_cold
      - 1.8
+     - 85
+     - 15
+     - 0.0448
+     - 0.6215
+     - 0
+   * - ff_cold
+     - 1.9
      - 85
      - 14
-     - 0.0093
-     - 1.1366
-     - 0
-   * - ff_cold
-     - 1.9
-     - 85
-     - 13
-     - 0.0490
-     - 1.7137
+     - 0.1925
+     - 1.3363
      - 0
 
 Frequency drift
 ~~~~~~~~~~~~~~~
 
-``make sweep-drift`` runs the tuning bench at -40 and 85 C at vdd = 1.8 V for the tt, ss and ff processes (the corners tt, ss_hot and ff_cold with their temperature and supply overridden) and writes each code's drift per degree, taken about the mean of the two frequencies, to ``build/drift_table.md``. Every code falls as the die warms. The drift is largest at code 0 and at the ss process, where code 16 moves by 3.8% from -40 to 85 C, which the residual-error row does not cover once the part has been calibrated at one temperature. The run was ``signoff sim signoff/honlo.toml tuning --corner tt,ss_hot,ff_cold --at vdd=1.8 --at temp=-40,85 -j 3 --out build/drift`` on commit 736cb63, followed by the target's table script, all six runs finishing.
-
-.. list-table:: Drift of each code's frequency from -40 to 85 C at vdd = 1.8 V and vtune = vdd/2 (ppm/C), extracted core, ``make sweep-drift`` (build/drift_table.md)
-   :header-rows: 1
-
-   * - Code
-     - tt
-     - ss
-     - ff
-   * - 0
-     - -337.4
-     - -366.1
-     - -279.2
-   * - 1
-     - -327.2
-     - -359.2
-     - -268.1
-   * - 2
-     - -316.1
-     - -352.3
-     - -256.1
-   * - 3
-     - -308.4
-     - -346.9
-     - -247.3
-   * - 4
-     - -298.6
-     - -341.5
-     - -235.9
-   * - 5
-     - -291.4
-     - -337.0
-     - -226.5
-   * - 6
-     - -284.6
-     - -332.5
-     - -219.3
-   * - 7
-     - -278.7
-     - -329.3
-     - -211.9
-   * - 8
-     - -272.0
-     - -325.5
-     - -202.8
-   * - 9
-     - -266.2
-     - -322.6
-     - -195.3
-   * - 10
-     - -260.5
-     - -319.5
-     - -187.2
-   * - 11
-     - -256.1
-     - -316.7
-     - -181.1
-   * - 12
-     - -252.1
-     - -314.6
-     - -176.1
-   * - 13
-     - -248.1
-     - -312.3
-     - -169.9
-   * - 14
-     - -244.3
-     - -310.0
-     - -164.3
-   * - 15
-     - -241.2
-     - -308.5
-     - -159.9
-   * - 16
-     - -237.6
-     - -306.8
-     - -154.5
-   * - 17
-     - -234.2
-     - -305.1
-     - -148.8
-   * - 18
-     - -231.3
-     - -304.1
-     - -143.4
-   * - 19
-     - -228.6
-     - -302.7
-     - -139.6
-   * - 20
-     - -226.0
-     - -301.7
-     - -134.4
-   * - 21
-     - -223.6
-     - -300.9
-     - -130.1
-   * - 22
-     - -221.8
-     - -300.1
-     - -126.6
-   * - 23
-     - -219.8
-     - -299.0
-     - -123.5
-   * - 24
-     - -218.1
-     - -298.9
-     - -121.0
-   * - 25
-     - -216.2
-     - -298.4
-     - -117.2
-   * - 26
-     - -214.8
-     - -298.0
-     - -113.7
-   * - 27
-     - -213.2
-     - -297.6
-     - -110.9
-   * - 28
-     - -212.1
-     - -297.8
-     - -109.0
-   * - 29
-     - -210.7
-     - -297.7
-     - -106.0
-   * - 30
-     - -209.5
-     - -297.6
-     - -103.8
-   * - 31
-     - -208.6
-     - -297.4
-     - -101.4
+``make sweep-drift`` runs the tuning bench at -40 and 85 C at vdd = 1.8 V for the tt, ss and ff processes (the corners tt, ss_hot and ff_cold with their temperature and supply overridden) and writes each code's drift per degree, taken about the mean of the two frequencies, to ``build/drift_table.md``. It has not been run on the present core, and the table of the core before the varactor redraw was withdrawn with that core. The first_decisions and model benches place every code at each corner's temperature, and the supply and temperature sweep above covers calibration from -40 to 85 C, but nothing here covers drift after calibration at one temperature.
 
 Phase noise over the codes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make sweep-noise-codes`` runs the phase_noise bench at every code at tt on the extracted core. The table is ``build/sweep_noise_codes.md``.
-
-The estimate ran from -113.14 dBc/Hz (code 0, 2.010 GHz) to -116.89 dBc/Hz (code 31, 1.646 GHz), inside the binding -112 at every code, and it improves as the bank adds capacitance. At code 15, the code that the bench finds at tt, it is -114.69 dBc/Hz, the figure of the results above. The tank place's flicker noise gave 57 to 66% of it at every code, and the pushing ran from -25 to -46 MHz/mA. All 32 runs finished. The runs were the command of ``make sweep-noise-codes JOBS=6`` on the sources of commit 30adfa7, the core with the 2.77 nH inductor and the centred bank. The phase_noise bench has since changed only in how it finds the calibrated code and in taking that code's run as its reference, and at tt it gave the same figures to the last digit afterwards. To use idle cores, codes 26 to 31 were run in a second ``signoff sim`` call of the same bench, their runs in the first call were stopped, and the table was made from the 32 finished runs with the target's own table script. Each code took 23 to 30 minutes with eight or nine runs on the 8 cores.
-
-.. list-table:: Phase-noise estimate at every code at tt, extracted core, ``make sweep-noise-codes`` (build/sweep_noise_codes.md)
-   :header-rows: 1
-
-   * - Code
-     - f (GHz)
-     - Amplitude (V)
-     - Pushing (MHz/mA)
-     - Estimate (dBc/Hz)
-     - Tank flicker (%)
-   * - 0
-     - 2.01037
-     - 1.4809
-     - -45.7379
-     - -113.14
-     - 59.38
-   * - 1
-     - 1.99528
-     - 1.4677
-     - -45.7537
-     - -113.45
-     - 59.51
-   * - 2
-     - 1.97779
-     - 1.4525
-     - -45.5918
-     - -113.54
-     - 57.35
-   * - 3
-     - 1.96471
-     - 1.4419
-     - -45.3055
-     - -113.25
-     - 58.73
-   * - 4
-     - 1.94647
-     - 1.4260
-     - -44.7567
-     - -113.18
-     - 59.44
-   * - 5
-     - 1.93335
-     - 1.4149
-     - -44.2898
-     - -113.36
-     - 59.40
-   * - 6
-     - 1.91914
-     - 1.4036
-     - -43.6239
-     - -113.57
-     - 59.47
-   * - 7
-     - 1.90769
-     - 1.3946
-     - -43.0689
-     - -113.79
-     - 58.45
-   * - 8
-     - 1.89007
-     - 1.3795
-     - -42.0765
-     - -113.96
-     - 59.38
-   * - 9
-     - 1.87762
-     - 1.3689
-     - -41.3430
-     - -114.02
-     - 59.49
-   * - 10
-     - 1.86312
-     - 1.3566
-     - -40.4481
-     - -114.20
-     - 59.62
-   * - 11
-     - 1.85226
-     - 1.3481
-     - -39.7503
-     - -114.16
-     - 60.94
-   * - 12
-     - 1.83948
-     - 1.3386
-     - -38.8585
-     - -114.38
-     - 60.52
-   * - 13
-     - 1.82847
-     - 1.3296
-     - -38.1191
-     - -114.49
-     - 60.32
-   * - 14
-     - 1.81645
-     - 1.3203
-     - -37.2826
-     - -114.63
-     - 60.98
-   * - 15
-     - 1.80679
-     - 1.3130
-     - -36.6168
-     - -114.69
-     - 61.46
-   * - 16
-     - 1.79312
-     - 1.3025
-     - -35.6373
-     - -114.86
-     - 61.75
-   * - 17
-     - 1.78219
-     - 1.2934
-     - -34.8483
-     - -115.08
-     - 61.31
-   * - 18
-     - 1.77003
-     - 1.2835
-     - -33.9151
-     - -115.26
-     - 61.71
-   * - 19
-     - 1.76051
-     - 1.2761
-     - -33.2488
-     - -115.24
-     - 62.59
-   * - 20
-     - 1.74690
-     - 1.2647
-     - -32.2086
-     - -115.27
-     - 62.96
-   * - 21
-     - 1.73729
-     - 1.2570
-     - -31.4783
-     - -115.50
-     - 62.95
-   * - 22
-     - 1.72728
-     - 1.2496
-     - -30.7693
-     - -115.65
-     - 63.37
-   * - 23
-     - 1.71882
-     - 1.2433
-     - -30.1330
-     - -115.76
-     - 63.63
-   * - 24
-     - 1.70771
-     - 1.2350
-     - -29.3388
-     - -115.99
-     - 63.77
-   * - 25
-     - 1.69837
-     - 1.2275
-     - -28.6470
-     - -116.10
-     - 64.15
-   * - 26
-     - 1.68795
-     - 1.2191
-     - -27.8461
-     - -116.29
-     - 63.61
-   * - 27
-     - 1.67977
-     - 1.2130
-     - -27.2787
-     - -116.40
-     - 64.04
-   * - 28
-     - 1.66999
-     - 1.2057
-     - -26.5318
-     - -116.54
-     - 64.88
-   * - 29
-     - 1.66161
-     - 1.1991
-     - -25.9500
-     - -116.62
-     - 65.28
-   * - 30
-     - 1.65295
-     - 1.1927
-     - -25.3043
-     - -116.77
-     - 65.21
-   * - 31
-     - 1.64562
-     - 1.1872
-     - -24.8093
-     - -116.89
-     - 66.07
-
+``make sweep-noise-codes`` runs the phase_noise bench at every code at tt on the extracted core and writes ``build/sweep_noise_codes.md``. It has not been run on the present core, about 30 CPU minutes a code, and the table of the core before the varactor redraw was withdrawn with that core. On the present core the phase_noise bench gives -117.98 dBc/Hz at code 16 at tt, the calibrated code (results above).

@@ -26,7 +26,7 @@ Honlo is a self-calibrating 1.8 GHz complementary LC VCO on SKY130 for the local
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, gives every row of the specification at every corner with the netlist and the run that made it, the calibration sequence, the main curves and the two long sweeps. The table below gives each row's worst corner from it. Transistor figures come from the drawn core as Magic extracted it, each group of parallel fingers simulated as copies of one finger; the inductor, buffer, divider and standard cells are schematics. Phase noise is an estimate from `.noise` and impulse injection, because ngspice has no periodic noise analysis.
+The datasheet, `doc/datasheet.rst`, gives every row of the specification at every corner with the netlist and the run that made it, the calibration sequence, the main curves and the long sweeps that have been run on the present core. The table below gives each row's worst corner from it. Transistor figures come from the drawn core as Magic extracted it, each group of parallel fingers simulated as copies of one finger; the inductor, buffer, divider and standard cells are schematics. Phase noise is an estimate from `.noise` and impulse injection, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
@@ -82,7 +82,7 @@ Run the tests, which do the same set-up, draw and extract the core, start `signo
 make test
 ```
 
-While designing, run one bench at one corner with `make BENCH CORNER=tt` (for example `make startup`), which calls `signoff sim signoff/honlo.toml BENCH --corner tt`. The sweeps that are too long for CI are `make sweep-supply-temperature`, `make sweep-noise-codes` and `make sweep-drift` (`JOBS=3` runs at a time), which write their tables under `build/`. `make kvco` gives frequency and KVCO against vtune at codes 0, 16 and 31 at the four corners, and `make pushing` the pushing against vtune at code 16. Their results are in the datasheet and the design notes.
+While designing, run one bench at one corner with `make BENCH CORNER=tt` (for example `make startup`), which calls `signoff sim signoff/honlo.toml BENCH --corner tt`. The sweeps that are too long for CI are `make sweep-supply-temperature`, `make sweep-noise-codes` and `make sweep-drift` (`JOBS=3` runs at a time), which write their tables under `build/`. `make kvco` gives frequency and KVCO against vtune at codes 0, 16 and 31 at the four corners, and `make pushing` the pushing against vtune at code 16. The datasheet gives the results of `make kvco` and `make sweep-supply-temperature` on the present core, and says which of the others have not been run on it.
 
 ## Ports of honlo_top
 
