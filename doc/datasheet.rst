@@ -185,11 +185,11 @@ Every row of the specification is listed at every corner that it judges, with th
      - as above
    * - calibration, error from 1.8 GHz (%)
      - at most 0.8
-     - 0.209 (code 16, 1.7962 GHz)
+     - 0.175 (code 16)
      - -
      - -
      - -
-     - whole circuit on transistors, bench calibration at the default charge tolerance and a 6 ps cap, which read 0.022% higher than the fixture's tolerance (see the design notes)
+     - whole circuit on transistors, bench calibration, run at the default charge tolerance and a 6 ps cap. The bench now also sets reltol 2e-3 and caps the step at 7 ps, which moved the divided frequency by -0.028% in a cut deck (see the design notes)
    * - power (mW)
      - at most 14
      - 9.69
@@ -343,37 +343,13 @@ The phase-noise estimate is highest at tt (-117.98 dBc/Hz), 5.98 dB inside the b
 Curves
 ------
 
-The plots are made by ``doc/plot_datasheet.py`` with ``make plots RUNS="FOLDER..."``, where each folder is the output folder of a ``signoff run`` or ``signoff sim``. The frequency, fine-tuning, phase-noise and calibration plots below come from the CI run of commit a9758cc, and the KVCO plot from the kvco runs named under it (``make plots RUNS="FOLDER build/runs/kvco_tt build/runs/kvco_corners"``).
-
-.. figure:: datasheet_frequency_code.png
-
-   Frequency against bank code at vtune = vdd/2 at the four corners, extracted core, tuning bench (10 ps step, which reads about 0.07% low).
-
-.. figure:: datasheet_fine_tuning.png
-
-   Frequency at code 16 at the ends and middle of the vtune range, extracted core, tuning bench.
-
-.. figure:: datasheet_phase_noise.png
-
-   Share of each place and band in the phase-noise estimate at 1 MHz at the calibrated code, extracted core, phase_noise bench.
-
-.. figure:: datasheet_phase_noise_offset.png
-
-   Phase-noise estimate from 100 kHz to 10 MHz offset at the calibrated code at the four corners, extracted core, phase_noise bench. The baseband densities are read with ``.noise`` at each offset, so the 1/f^3 region and the tail filter's roll-off come from the devices themselves.
-
-.. figure:: datasheet_kvco.png
-
-   Frequency and KVCO against vtune at nine points over the vtune range at codes 0, 16 and 31 at the four corners, extracted core, kvco bench (``make kvco``).
-
-.. figure:: datasheet_calibration.png
-
-   Code and count of each decision against time after enable, whole circuit at typical, calibration bench.
+The present core's curves have not been plotted, so this section gives its layout alone, and the tables above and below give its figures. You plot the curves with ``make plots RUNS="FOLDER build/kvco"``, where FOLDER is the output folder of a ``signoff run`` of signoff/honlo.toml and build/kvco that of ``make kvco``. ``doc/plot_datasheet.py`` then writes frequency against code, fine tuning at code 16, the phase-noise shares, phase noise against offset, KVCO against vtune and the calibration sequence into doc/.
 
 .. figure:: honlo_core_layout.png
 
    The drawn core, made by ``layout/render_core.py`` from the GDS that ``make layout`` builds.
 
-You set the loop gain of a PLL around Honlo from KVCO at the calibrated code. The kvco bench runs the extracted core with its inductor and tank load for 145 ns at each point and counts 25 whole cycles after 120 ns, once the varactor gates have settled, with a 10 ps step that reads about 0.1% low. KVCO falls toward the ends of the vtune range, where the varactor's C-V step flattens. At ss_cold the curve turns over in the lowest step of the range, where the varactor's gate rises into accumulation, and KVCO there is +41 to +55 MHz/V at codes 0, 16 and 31, against a negative KVCO everywhere else. A loop around Honlo should therefore hold vtune above vdd/2 - 0.32 V at the cold slow corner, where its gain would change sign. The smallest magnitude in the table below is that positive slope at ss_cold. The run is ``make kvco JOBS=4`` (``signoff sim signoff/honlo.toml kvco --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/kvco``) on commit 1dc72a8, with the 2.0 nH inductor.
+You set the loop gain of a PLL around Honlo from KVCO at the calibrated code. The kvco bench runs the extracted core with its inductor and tank load for 145 ns at each point and counts 25 whole cycles after 120 ns, once the varactor gates have settled, with a 10 ps step that reads about 0.1% low. KVCO falls toward the ends of the vtune range, where the varactor's C-V step flattens. At -40 C the curve can turn over in the lowest step of the range with every process, where the varactor's gate rises into accumulation, so a loop around Honlo should hold vtune above vdd/2 - 0.32 V at -40 C. Of the four corners of the run below, it turns over at ss_cold, where KVCO in that step is +41 to +55 MHz/V at codes 0, 16 and 31, and the smallest magnitude in the table is that positive slope. The run is ``make kvco JOBS=4`` (``signoff sim signoff/honlo.toml kvco --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/kvco``) on commit 1dc72a8, with the 2.0 nH inductor.
 
 .. list-table:: Frequency (GHz) at vtune = vdd/2, and KVCO (MHz/V) there with its smallest and largest magnitude over the vtune range, extracted core, kvco bench
    :header-rows: 1

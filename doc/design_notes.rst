@@ -909,9 +909,9 @@ The calibration deck was cut to its first 0.1 to 0.5 µs at tt and run with one 
    * - 7 ps cap and ``reltol=2e-3``
      - 18% less (0.3 µs, run side by side)
      - -0.028%
-     - no
+     - yes, on the redrawn core (below)
 
-The whole calibration with ``reltol=2e-3`` (``signoff sim signoff/honlo.toml calibration --corner tt`` in a copy of commit 6f660a3 with that option added) ended on the same code 16 with done at the same 13.976 µs, but read the calibrated VCO at 1.7959 GHz against 1.79624 GHz in the CI run of commit bd58cf2 (-0.019%), the error at 0.2255% against 0.2089% and the initial error at 0.2090% against 0.2000%. Those are at a frequency row's 0.02% resolution, for about 11% less time, so the deck keeps the default tolerance.
+The whole calibration with ``reltol=2e-3`` (``signoff sim signoff/honlo.toml calibration --corner tt`` in a copy of commit 6f660a3 with that option added) ended on the same code 16 with done at the same 13.976 µs, but read the calibrated VCO at 1.7959 GHz against 1.79624 GHz in the CI run of commit bd58cf2 (-0.019%), the error at 0.2255% against 0.2089% and the initial error at 0.2090% against 0.2000%. Those are at a frequency row's 0.02% resolution, for about 11% less time, so the deck kept the default tolerance. On the redrawn core the calibration took 77 minutes of the sign-off run of commit 1dc72a8 at the 6 ps cap, over CI's ceiling, so the bench now caps the step at 7 ps with ``reltol=2e-3``.
 
 The same 0.2 µs deck took 53.7 s alone on this machine, 268 CPU s per µs, against about 180 in earlier runs (see Charge tolerance and solver), and eight copies at once took 58 to 70 s each. The calibration thus takes about 65 CPU minutes on this machine at best, and a busy machine adds about 20%.
 
@@ -1539,7 +1539,7 @@ The first window sits 0.9% (tt), 2.9% (ss_hot), 1.3% (ss_cold, upwards) and 1.0%
      - 1.681
      - 1.786
 
-The start-up amplitude at ss_hot fell from 0.805 V to 0.653 V with the lower inductance, and the fast reach at ff_cold from 9.0 to 8.4%, both inside their rows. The phase-noise estimate improved at every corner, by 3.3 dB at tt against the core before the redraw. The finger-by-finger netlist, the new tank and the later phase read changed together, and their shares were not separated. Power at typical is 9.69 mW (bench power).
+The start-up amplitude at ss_hot fell from 0.805 V to 0.653 V with the lower inductance, and the fast reach at ff_cold from 9.0 to 8.4%, both inside their rows. The phase-noise estimate improved at every corner, by 3.3 dB at tt against the core before the redraw. The bench reads each injected phase 80 to 100 ns after its pulse, because the larger gate network still carries phase after 60 ns. With the former read, 40 to 60 ns after the pulse, the same core gave -118.54 dBc/Hz at tt, 0.56 dB better than the -117.98 of the later read (``signoff sim signoff/honlo.toml phase_noise --corner tt`` in a copy of commit 1dc72a8 with the former read). How much of the improvement comes from the finger-by-finger netlist and how much from the new tank was not separated. Power at typical is 9.69 mW (bench power).
 
 
 Phase noise on the extracted core

@@ -26,7 +26,7 @@ Honlo is a self-calibrating 1.8 GHz complementary LC VCO on SKY130 for the local
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, gives every row of the specification at every corner with the netlist and the run that made it, the calibration sequence, the main curves and the long sweeps that have been run on the present core. The table below gives each row's worst corner from it. Transistor figures come from the drawn core as Magic extracted it, each group of parallel fingers simulated as copies of one finger; the inductor, buffer, divider and standard cells are schematics. Phase noise is an estimate from `.noise` and impulse injection, because ngspice has no periodic noise analysis.
+The datasheet, `doc/datasheet.rst`, gives every row of the specification at every corner with the netlist and the run that made it, the calibration sequence, the KVCO table and the long sweeps that have been run on the present core. Its curves have not been plotted for the present core. The table below gives each row's worst corner from it. Transistor figures come from the drawn core as Magic extracted it, each group of parallel fingers simulated as copies of one finger; the inductor, buffer, divider and standard cells are schematics. Phase noise is an estimate from `.noise` and impulse injection, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
@@ -134,4 +134,4 @@ The final code is whichever of the last two codes counted nearer to 450 in its 1
 | `sizer/` | the geometric-program sizer, its device sweep and the generated device fit |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, test cases and planted faults |
-| `doc/` | the datasheet with its plots and their script, the design review table and the design notes |
+| `doc/` | the datasheet with the layout plot and the script for its curves, the design review table and the design notes |
