@@ -103,14 +103,15 @@ unit: build
 signoff: build extract
 	@echo "checking the lock"
 	$(SIGNOFF) lock
-	@# Run the other configurations on one core at low priority beside the main one, so that the main
-	@# run's calibration, which sets the length of CI, seldom shares its core
+	@# Run the other configurations on two cores at low priority beside the main one, so that the main
+	@# run's calibration, which sets the length of CI, seldom shares its core. On one core the second
+	@# configuration's 40 start-up samples took 94 minutes on a machine at half the usual speed.
 	@mkdir -p build/logs
 	@pids=""; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml|$(CONFIG)) continue ;; esac; \
 	    name=$$(basename $$config .toml); \
 	    echo "running signoff on $$config in the background, log in build/logs/signoff_$$name.log"; \
-	    nice -n 10 $(SIGNOFF) run -j 1 $$config > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	    nice -n 10 $(SIGNOFF) run -j 2 $$config > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
 	done; \
 	echo "running signoff on $(CONFIG)"; \
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
