@@ -189,7 +189,7 @@ Every row of the specification is listed at every corner that it judges, with th
      - -
      - -
      - -
-     - whole circuit on transistors, bench calibration, run at the default charge tolerance and a 6 ps cap. The bench now also sets reltol 2e-3 and caps the step at 7 ps, which moved the divided frequency by -0.028% in a cut deck (see the design notes)
+     - whole circuit on transistors, bench calibration, run at the default charge tolerance and a 6 ps cap. The bench now also sets reltol 2e-3 and caps the step at 7 ps, with which the CI run of commit db165b5 gave 0.1285% (code 16, 1.80231 GHz, see CI on a slower machine in the design notes)
    * - power (mW)
      - at most 14
      - 9.69

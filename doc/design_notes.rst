@@ -920,7 +920,7 @@ first_decisions was also run at ss_hot and ss_cold with the calibration's settin
 The calibration therefore stays as it is, and CI now starts it sooner and leaves it more of the machine.
 
 * ``make test`` draws and extracts the core first and starts the sign-off at once. The unit tests run beside it, and their log (build/logs/unit.log) is printed at the end. In the CI run of commit bd58cf2 the calibration started 170 s after CI began, after the unit tests.
-* The second configuration runs on one core (``signoff run -j 1``) at nice 10, so that at most eight runs share the eight cores.
+* The second configuration ran on one core (``signoff run -j 1``) at nice 10, so that at most eight runs shared the eight cores. It now runs on two (see CI on a slower machine).
 
 The tuning, div16 and model benches were shortened, each with its figures before and after.
 
@@ -1008,6 +1008,108 @@ The CPU time of each bench below was read every 2 s from /proc, as for the run o
      - 4.6
 
 The benches add up to 276.9 CPU minutes. first_decisions, whose deck did not change, took 28% less CPU than in the run of commit bd58cf2, and the start-up samples of signoff/honlo_core.toml 30% less, so a bench's CPU moves by that much with the machine and its load, and the changes of this section are judged by the side-by-side runs above. CI is now 7.6 minutes under its 75-minute ceiling. It still misses its 30-minute aim, and its total of 295 CPU minutes is far from the about 200 that a 2-core machine could finish within 120 minutes: on 2 cores the calibration's 64 CPU minutes would share the machine with about 230 more, about 150 minutes in all. Both stay in ``signoff/pending`` as ``ci-time``. The calibration alone, one sequential transient that this section could not make cheaper without moving its figures, is about a fifth of the total, and phase_noise, first_decisions and the two start-up benches take most of the rest.
+
+CI on a slower machine
+~~~~~~~~~~~~~~~~~~~~~~
+
+Fresh-clone runs of ``.ci/run`` of commits e1b228d and 0ad8c17, which changed no bench, deck or circuit after commit 91a9d31 (CI passed in 53 minutes), took 115 and 104 minutes and 792 and 740 CPU minutes on a machine that ran ngspice at about half the speed of the earlier one. In both the calibration stopped at its 100-minute limit after decision 6, at 9.85 µs. The figures that were compared with the sign-off run of commit 1dc72a8 (phase noise, start-up, fine tuning, power, residual error, reach, the ratings and the bank steps) were the same.
+
+The machine's speed also varied from hour to hour. The calibration deck cut to 0.6 µs ran at 272 CPU s per µs, and cut to 2.5 µs 40 minutes later at 400, with 452 000 and 465 000 Newton iterations per µs. The whole calibration (``signoff sim signoff/honlo.toml calibration --corner tt``, stopped after decision 5) reached decision 4 within 37 CPU minutes and decision 5 within 53, near 550 CPU s per µs with up to six runs beside it. The model bench took 38.5 minutes at tt, against 12 to 14 minutes a corner in CI on the earlier machine, and the phase_noise bench at tt reached the sixth of its nine phases after 35 minutes.
+
+Iteration counts do not depend on the machine, so the settings below were compared by them. Each row is the calibration deck cut to 0.45 or 0.6 µs at tt with one setting changed, and its frequency is the tank's from 0.3 µs to the end.
+
+.. list-table:: Calibration deck at tt, cut short, one setting changed at a time, on the redrawn core
+   :header-rows: 1
+
+   * - Setting
+     - Newton iterations against the deck as it is
+     - Tank frequency against the deck as it is
+     - Adopted
+   * - ``bypass=1``
+     - the same, with 17% less load time per iteration
+     - falls to 1.9% below by 0.6 µs, while the amplitude rises from 1.28 to 1.57 V against a steady 1.27 V
+     - no
+   * - 9 ps cap
+     - 17% fewer
+     - -0.066%
+     - no
+   * - 10 ps cap
+     - stopped at 64.5 ns, time step too small at the enable source
+     - none
+     - no
+   * - 12 ps cap
+     - 32% fewer
+     - -0.15%
+     - no
+   * - ``vntol=1e-4``
+     - 2% fewer
+     - 0.000%
+     - no
+   * - ``vntol=1e-4`` and ``abstol=1e-10``
+     - 6% fewer
+     - -0.003%
+     - no
+
+The last row's option line also repeated reltol at 5e-3, which ngspice did not apply: with that repeat alone the deck gave the same iterations and frequency as before. None halves the cost while it holds the frequency within a frequency row's 0.02%, so the deck stays as it is. The frequency follows the square of the step, as the trapezoidal rule's does: the tank ran at 1.8030, 1.8018 and 1.8002 GHz with the 7, 9 and 12 ps caps, which puts the 7 ps reading about 0.08% below a run with no step error.
+
+CI therefore waits for the calibration on such a machine. The long benches' limits were raised so that it finishes them, and the second configuration runs on two cores, because on one its 40 start-up samples took 94 minutes in a CI run of commit 0ad8c17.
+
+.. list-table:: Limits of the long benches, minutes
+   :header-rows: 1
+
+   * - Bench
+     - Before
+     - Now
+   * - calibration
+     - 100
+     - 170
+   * - phase_noise
+     - 90
+     - 150
+   * - model
+     - 60
+     - 120
+   * - first_decisions
+     - 45
+     - 90
+   * - flow
+     - 20
+     - 45
+
+A fresh-clone ``.ci/run`` of commit db165b5, with these limits, exited 0 on that machine after 111.4 minutes and 748 CPU minutes (742.0 user and 5.8 system, from ``time``), on 8 cores with an empty HOME. signoff/honlo.toml ended SIGNOFF OPEN with 25 of 26 rows passed, the failure being model_agreement, which is listed, and all four faults caught in 99 s. signoff/honlo_core.toml ended SIGNOFF PASS. Each row's worst figure other than the calibration's, read from the run's table, is the one that the README gives from the sign-off run of commit 1dc72a8. The calibration, the first with the 7 ps cap and ``reltol=2e-3`` on the redrawn core, ended at code 16 with done at 13.976 µs, at 1.80231 GHz, 0.1285% from 1.8 GHz, against 0.175% in the run of commit 1dc72a8 at the 6 ps cap and the default tolerance.
+
+.. list-table:: Bench times in the CI run of commit db165b5, minutes after CI began, read from the files of each run folder
+   :header-rows: 1
+
+   * - Configuration and bench
+     - Runs
+     - Start to end (min)
+   * - honlo, calibration
+     - 1 (tt)
+     - 1.2 to 109.7, 107.7 CPU minutes at 446 CPU s per µs
+   * - honlo, phase_noise
+     - 4 corners
+     - 1.2 to 54.2
+   * - honlo, first_decisions
+     - 4 corners
+     - 1.2 to 39.9
+   * - honlo, startup
+     - 40 samples
+     - 23.5 to 41.9
+   * - honlo, tuning
+     - 4 corners
+     - 41.6 to 83.4
+   * - honlo, model
+     - 4 corners
+     - 52.9 to 103.7
+   * - honlo, flow, logic, div16 and the short benches
+     - 1 to 5 each
+     - 70.5 to 84.6
+   * - honlo_core, 40 start-up samples at nice 10 on two cores
+     - 40
+     - 1.3 to 92.4
+
+The calibration still sets the length of CI, but the model bench, which signoff starts after the rows before it, ended only 6 minutes earlier. On such a machine a calibration at half its cost would therefore leave CI near 104 minutes unless the model bench also ran sooner or shorter. CI is 36 minutes over its 75-minute ceiling there, which stays in ``signoff/pending`` as ``ci-time``.
 
 Layout
 ------
@@ -2596,3 +2698,6 @@ Design failures
    * - The tuning bench read the span at ss_cold about 0.3 points wider than the settled oscillator gives.
      - The larger gate network settles from the start-up's rectified offset with a time constant near 30 ns, and the bench read from 25 ns.
      - The tuning and kvco benches read from 120 ns, the model bench's free-running runs from 120 ns and phase_noise 80 to 100 ns after each pulse.
+   * - The fresh-clone CI runs of commits e1b228d and 0ad8c17 failed, with the calibration stopped at its 100-minute limit after decision 6.
+     - The machine ran ngspice at about half the speed of the one on which the limits were set, and the calibration is one 14.5 µs transient on one thread.
+     - The long benches' limits were raised and the second configuration runs on two cores (see CI on a slower machine). CI on such a machine waits for the calibration, which stays in ``signoff/pending`` as ``ci-time``.
