@@ -104,8 +104,9 @@ signoff: build extract
 	@echo "checking the lock"
 	$(SIGNOFF) lock
 	@# Run the other configurations on two cores at low priority beside the main one, so that the main
-	@# run's calibration, which sets the length of CI, seldom shares its core. On one core the second
-	@# configuration's 40 start-up samples took 94 minutes on a machine at half the usual speed.
+	@# run's calibration, which sets the length of CI, seldom shares its core. On a machine at half the
+	@# usual speed the second configuration's 40 start-up samples took 94 minutes on one core and 91 on two,
+	@# so at nice 10 they gain little from the second core, but they still end before the calibration.
 	@mkdir -p build/logs
 	@pids=""; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml|$(CONFIG)) continue ;; esac; \

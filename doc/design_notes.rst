@@ -1109,7 +1109,7 @@ A fresh-clone ``.ci/run`` of commit db165b5, with these limits, exited 0 on that
      - 40
      - 1.3 to 92.4
 
-The calibration still sets the length of CI, but the model bench, which signoff starts after the rows before it, ended only 6 minutes earlier. On such a machine a calibration at half its cost would therefore leave CI near 104 minutes unless the model bench also ran sooner or shorter. CI is 36 minutes over its 75-minute ceiling there, which stays in ``signoff/pending`` as ``ci-time``.
+The second configuration's start-up samples on two cores at nice 10 still took 91 minutes, about as long as the 94 on one core, because a nice 10 process gets little of a full machine. They ended before the calibration. The calibration still sets the length of CI, but the model bench, which signoff starts after the rows before it, ended only 6 minutes earlier. On such a machine a calibration at half its cost would therefore leave CI near 104 minutes unless the model bench also ran sooner or shorter. CI is 36 minutes over its 75-minute ceiling there, which stays in ``signoff/pending`` as ``ci-time``.
 
 Layout
 ------

@@ -36,7 +36,7 @@ The datasheet, `doc/datasheet.rst`, gives every row of the specification at ever
 | fine_tuning (%) | at least 2 | 2.09 | ss_cold | extracted core |
 | first_decisions, match with the model | 1 | 1 at every corner | | extracted core and model |
 | first_decisions_time (µs) | at most 2 | 1.226 | every corner | extracted core |
-| calibration, error from 1.8 GHz (%) | at most 0.8 | 0.175 (code 16), and 0.129 (code 16) at the bench's present settings | tt | whole circuit on transistors |
+| calibration, error from 1.8 GHz (%) | at most 0.8 | 0.175 (code 16), and 0.129 (code 16) at the bench's present settings in the CI run of commit db165b5 | tt | whole circuit on transistors |
 | power (mW) | at most 14 | 9.69 | tt | extracted core |
 | residual_error (%) | at most 0.8 | 0.355 | ss_hot | model |
 | model_agreement (%) | at most 0.5 | 0.708, not met | ff_cold | model against extracted core |
