@@ -55,8 +55,16 @@ alterparam sigma = $&sigma_new
 * Start at code 16
 alterparam code = 16
 reset
+* Stop the noise at 50 ns, when the swing has grown far above it, because every draw is a breakpoint
+* and ngspice restarts at first order after each one, which nearly doubles the run's time points and damps the tank
+stop when time > 50n
 tran 10p 105n 0 10p
+alter @inoise[trrandom] = [ 2 1 0 0 ]
+delete all
+resume
 let differential = v(outp)-v(outn)
+meas tran grown16 max differential from=49n to=50n
+set grown16 = "$&grown16"
 meas tran high16 max differential from=100n to=105n
 meas tran low16 min differential from=100n to=105n
 let amplitude16 = (high16-low16)/2
@@ -66,8 +74,13 @@ echo "amplitude_code16 = $&amplitude16"
 * Start at code 31
 alterparam code = 31
 reset
+stop when time > 50n
 tran 10p 105n 0 10p
+alter @inoise[trrandom] = [ 2 1 0 0 ]
+delete all
+resume
 let differential = v(outp)-v(outn)
+meas tran grown31 max differential from=49n to=50n
 meas tran high31 max differential from=100n to=105n
 meas tran low31 min differential from=100n to=105n
 let amplitude31 = (high31-low31)/2
@@ -78,6 +91,16 @@ let amplitude = $amplitude16
 if amplitude31 < amplitude
   let amplitude = amplitude31
 end
-echo "amplitude_v = $&amplitude"
+
+* Print no amplitude if either run was still near the noise when it stopped
+let grown = $grown16
+if grown31 < grown
+  let grown = grown31
+end
+if grown < 0.005
+  echo "startup: the swing was $&grown V when the noise stopped, under 5 mV"
+else
+  echo "amplitude_v = $&amplitude"
+end
 .endc
 .end
