@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +24,9 @@ STEP = 3e-12
 STOP = 150e-9
 READ = 120e-9
 PUSHING_STEP = 200e-6
+# Run two free-running codes at a time, each ngspice run on one thread, because signoff starts this bench late
+# in CI and its free-running runs were the last to end
+FREE_RUNNING_WORKERS = 2
 # Scan the tank's spread in 0.1% steps out to 25% each way, against the residual-error limit
 REACH_STEP = 0.001
 REACH_SPAN = 0.25
@@ -190,13 +194,15 @@ def main():
     say(f"model_pushing_mhz_per_ma = {pushing / 1e9:.4f}")
     say(f"model: amplitude pushing {amplitude_push / 1e3:.4f} V/mA at code 16")
 
-    # Free-running core at every code
-    transistor = []
+    # Free-running core at every code and at code 16 with half the step
+    runs = [(code, STEP) for code in range(CODES)] + [(16, STEP / 2)]
+    say(f"model: running the free-running core at {len(runs)} points, {FREE_RUNNING_WORKERS} at a time")
+    with ThreadPoolExecutor(max_workers=FREE_RUNNING_WORKERS) as pool:
+        found = list(pool.map(lambda run: free_running(folder, header, netlist_path, vdd, *run), runs))
+    transistor, half = found[:CODES], found[CODES]
     for code in range(CODES):
-        transistor.append(free_running(folder, header, netlist_path, vdd, code, STEP))
-        say(f"model: code {code} transistors {transistor[-1] / 1e9:.5f} GHz, model {table[code, 0] / 1e9:.5f} GHz, "
-            f"{(table[code, 0] - transistor[-1]) / transistor[-1] * 100:+.3f}%")
-    half = free_running(folder, header, netlist_path, vdd, 16, STEP / 2)
+        say(f"model: code {code} transistors {transistor[code] / 1e9:.5f} GHz, model {table[code, 0] / 1e9:.5f} GHz, "
+            f"{(table[code, 0] - transistor[code]) / transistor[code] * 100:+.3f}%")
     shift = (half - transistor[16]) / half * 100
     say(f"f16_ghz = {transistor[16] / 1e9:.5f}")
     say(f"f16_half_step_ghz = {half / 1e9:.5f}")

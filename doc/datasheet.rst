@@ -147,7 +147,7 @@ Every row of the specification is listed at every corner that it judges, with th
      - 0.653
      - 1.117
      - 1.624
-     - extracted core with the buffer load, bench startup
+     - extracted core with the buffer load, bench startup. The bench now stops its noise at 50 ns, with which the CI run of commit 17cf85e gave 1.111, 0.655, 1.119 and 1.627 (see Calibration step and start-up noise in the design notes)
    * - phase_noise, estimate at 1 MHz (dBc/Hz)
      - at most -112
      - -117.98
@@ -189,7 +189,7 @@ Every row of the specification is listed at every corner that it judges, with th
      - -
      - -
      - -
-     - whole circuit on transistors, bench calibration, run at the default charge tolerance and a 6 ps cap. The bench now also sets reltol 2e-3 and caps the step at 7 ps, with which the CI run of commit db165b5 gave 0.1285% (code 16, 1.80231 GHz, see CI on a slower machine in the design notes)
+     - whole circuit on transistors, bench calibration, run at the default charge tolerance and a 6 ps cap. The bench now also sets reltol 2e-3 and caps the step at 12 ps, with which the CI run of commit 17cf85e gave 0.087% (code 16, 1.79844 GHz). The 12 ps step reads the VCO about 0.3% low, which the search takes up (see Calibration step and start-up noise in the design notes)
    * - power (mW)
      - at most 14
      - 9.69

@@ -1111,6 +1111,99 @@ A fresh-clone ``.ci/run`` of commit db165b5, with these limits, exited 0 on that
 
 The second configuration's start-up samples on two cores at nice 10 still took 91 minutes, about as long as the 94 on one core, because a nice 10 process gets little of a full machine. They ended before the calibration. The calibration still sets the length of CI, but the model bench, which signoff starts after the rows before it, ended only 6 minutes earlier. On such a machine a calibration at half its cost would therefore leave CI near 104 minutes unless the model bench also ran sooner or shorter. CI is 36 minutes over its 75-minute ceiling there, which stays in ``signoff/pending`` as ``ci-time``.
 
+Calibration step and start-up noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A CI run of commit 93afc4d, whose benches are those of commit db165b5, did not finish within its 120 minutes, so the calibration and the two start-up decks were made cheaper. On the machine used for the runs below, the calibration deck cut short ran at 205 to 272 CPU s per µs, alone and beside seven other runs, so there CI is bound by the total CPU of its benches about as much as by the calibration.
+
+The calibration deck was cut to 0.47 µs at tt, where code 16 holds throughout, and run with one setting changed at a time, in two batches of eight and six runs side by side. The frequency is read from the 200th to the 700th rising zero crossing of the tank.
+
+.. list-table:: Calibration deck at tt cut to 0.47 µs
+   :header-rows: 1
+
+   * - Setting
+     - Newton iterations
+     - Tank frequency (GHz)
+   * - 3.5 ps cap
+     - 395484
+     - 1.805216
+   * - 7 ps cap (the bench before)
+     - 210082
+     - 1.804028
+   * - 9 ps cap
+     - 173588
+     - 1.802717
+   * - 12 ps cap
+     - 142315
+     - 1.801112
+   * - 8 ps and 10 ps caps
+     - stopped at 27 ns and 64.5 ns, a time step too small at a reference edge
+     -
+   * - method gear, order 2, 7 ps cap
+     - 210275
+     - 1.801341
+   * - method gear, orders up to 3 and 4, 12 ps cap
+     - 180141 and 183185
+     - 1.796968 and 1.796994
+   * - reltol 5e-3 and 1e-2, 7 ps cap
+     - 203855 and 200453
+     - 1.804010 and 1.804016
+
+Every run took about three Newton iterations a time point, whatever the tolerance, so only the step cap moves the cost. The trapezoidal rule reads an oscillator low by the square of the step, so the 3.5 and 7 ps runs put the tank at 1.80562 GHz with no step error, 0.088% above the 7 ps reading and 0.25% above the 12 ps one. Gear integration reads lower still for the same cost.
+
+The whole search was then run at 9 and 12 ps as copies of the bench's deck, side by side with each other and up to six other runs. They took 3446 and 2703 s of analysis, 238 and 186 CPU s per µs.
+
+.. list-table:: Whole calibration at tt on the extracted core
+   :header-rows: 1
+
+   * - Step cap
+     - Counts of the seven windows
+     - Code, done (µs)
+     - Calibrated frequency (GHz)
+     - Error from 1.8 GHz (%)
+   * - 7 ps, CI run of commit db165b5
+     - 45, 48, 93, 182, 179, 451, 448
+     - 16, 13.976
+     - 1.80231
+     - 0.1285
+   * - 9 ps
+     - 45, 48, 92, 182, 179, 450, 447
+     - 16, 13.976
+     - 1.80074
+     - 0.041
+   * - 12 ps, adopted
+     - 45, 47, 92, 181, 179, 450, 447
+     - 16, 13.976
+     - 1.79844
+     - 0.087
+
+Every cap took the search through the same codes to code 16. A larger step lowers every frequency alike, which the search takes up as it would a slightly larger tank, so the row's error is that of the circuit as simulated, and the 12 ps figure carries about 0.3% of step error against a run with no step error. That is well inside the row's 0.8%, and 12 ps took 22% less time than 9 ps beside it, so the bench now caps the step at 12 ps. first_decisions keeps the fixture's tolerance and its 10 ps cap, because it compares its counts with the model's and its first count at ss_cold sits on its target. With the calibration's settings and a 12 ps cap it ran at 232 to 253 CPU s per µs at tt, ss_hot and ss_cold, against 380 to 476 with its own settings in runs at other times, but its second count at tt fell from 48 to 47, against the model's 48.
+
+Both start-up decks drew noise over the whole 105 ns of each run. Every draw is a breakpoint, after which ngspice restarts at first order, so a run took 21008 time points at tt, against 12515 with the noise stopped at 20 ns, and the first-order steps damp the tank a little. The noise now stops at 50 ns. At ss_cold, the slowest start, the swing at code 31 had then reached 13.8 to 34.7 mV in the 10 samples, over a hundred times the tank's kT/C noise voltage of about 30 µV. The decks print no amplitude if either code is still under 5 mV when the noise stops, so that the row fails rather than reads a run that the noise did not start. A stop at 30 ns was tried first, and this check stopped ss_cold, where code 31 had reached only 0.3 to 1.4 mV. tests/test_startup_noise_stop.py runs both decks' control sections on a tank stand-in with a set swing at each code, 4 and 8 mV at the stop among them.
+
+.. list-table:: Start-up in signoff/honlo.toml, smallest amplitude at 100 ns of 10 mismatch samples (V)
+   :header-rows: 1
+
+   * - Noise
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - throughout, sign-off run of commit 1dc72a8
+     - 1.109
+     - 0.653
+     - 1.117
+     - 1.624
+   * - to 50 ns, CI run of commit 17cf85e
+     - 1.1109
+     - 0.6547
+     - 1.1188
+     - 1.6273
+
+Every amplitude rose by 1.5 to 3.3 mV, which is likely the damping of the first-order steps taken away, since the noise itself is far smaller. signoff/honlo_core.toml's start-up row moved in the same way, from 0.655 to 0.657 V at ss_hot and from 1.110 to 1.112 V at tt, with 1.119 V at ss_cold and 1.629 V at ff_cold.
+
+Two other changes were measured and not made. KLU in the tuning deck gave the same 17 figures at tt and took 4.5% less time than the deck beside it. KLU in phase_noise cannot reach the injection runs, which are 88% of the bench. ngspice solves a circuit loaded from a snapshot with Sparse 1.3 even when its deck sets KLU, and the first resumed run failed when the snapshot came from a run with KLU. ngspice's .noise does not run with KLU either.
+
 Layout
 ------
 
@@ -1181,7 +1274,7 @@ Magic extracts one transistor per finger, so the extracted MOS count follows the
    * - Extraction
      - capacitance only, 4462 fF of wiring in all, 397 by 298 µm
    * - Start-up amplitude at 100 ns, 10 mismatch samples a corner
-     - 0.655 V at ss_hot, the worst corner, at the worse code (31) in the worst sample, against 0.6 V, and 1.110 V at tt
+     - 0.655 V at ss_hot, the worst corner, at the worse code (31) in the worst sample, against 0.6 V, and 1.110 V at tt. With the noise stopped at 50 ns, 0.657 and 1.112 V in the CI run of commit 17cf85e
 
 The start-up figures come from the sign-off run of ``signoff/honlo_core.toml`` beside the sign-off run of commit 1dc72a8 (``make signoff``), on the extracted core with its fingers written as copies (below).
 
@@ -2701,3 +2794,6 @@ Design failures
    * - The fresh-clone CI runs of commits e1b228d and 0ad8c17 failed, with the calibration stopped at its 100-minute limit after decision 6.
      - The machine ran ngspice at about half the speed of the one on which the limits were set, and the calibration is one 14.5 µs transient on one thread.
      - The long benches' limits were raised and the second configuration runs on two cores (see CI on a slower machine). CI on such a machine waits for the calibration, which stays in ``signoff/pending`` as ``ci-time``.
+   * - A CI run of commit 93afc4d did not finish within its 120 minutes.
+     - The calibration is one 14.5 µs transient on one thread, and the benches took about 750 CPU minutes in all on the slower machine of CI on a slower machine.
+     - The calibration caps its step at 12 ps and the start-up decks stop their noise at 50 ns, which cut their time points by about a third (see Calibration step and start-up noise).

@@ -30,13 +30,13 @@ The datasheet, `doc/datasheet.rst`, gives every row of the specification at ever
 
 | Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
-| startup, 10 mismatch samples (V) | at least 0.6 | 0.653 | ss_hot | extracted core |
+| startup, 10 mismatch samples (V) | at least 0.6 | 0.653, and 0.655 with the bench's noise stopped at 50 ns in the CI run of commit 17cf85e | ss_hot | extracted core |
 | phase_noise at 1 MHz (dBc/Hz) | at most -112 | -117.98 | tt | extracted core, estimate |
 | phase_noise_typical, stretch (dBc/Hz) | at most -118 | -117.98, not met | tt | extracted core, estimate |
 | fine_tuning (%) | at least 2 | 2.09 | ss_cold | extracted core |
 | first_decisions, match with the model | 1 | 1 at every corner | | extracted core and model |
 | first_decisions_time (µs) | at most 2 | 1.226 | every corner | extracted core |
-| calibration, error from 1.8 GHz (%) | at most 0.8 | 0.175 (code 16), and 0.129 (code 16) at the bench's present settings in the CI run of commit db165b5 | tt | whole circuit on transistors |
+| calibration, error from 1.8 GHz (%) | at most 0.8 | 0.175 (code 16), and 0.087 (code 16) at the bench's present 12 ps step cap in the CI run of commit 17cf85e | tt | whole circuit on transistors |
 | power (mW) | at most 14 | 9.69 | tt | extracted core |
 | residual_error (%) | at most 0.8 | 0.355 | ss_hot | model |
 | model_agreement (%) | at most 0.5 | 0.708, not met | ff_cold | model against extracted core |
@@ -53,22 +53,22 @@ The drawn core passes DRC and LVS in `signoff/honlo_core.toml`. The table that `
 
 The project needs the `signoff` command installed on the machine, with ngspice 45, Verilator, Icarus Verilog, Magic, netgen, KLayout, OpenROAD-flow-scripts in `$FLOW_HOME` and the sky130A kit in `$PDK_ROOT`. `signoff` is the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Run the main job, the whole-circuit calibration at typical on transistors with the logic in the loop. It installs the Python packages and builds the logic on first use, prints each decision as the logic makes it (the reference cycle after en, the count of the window and the new code), and ends with the code found and its error from 1.8 GHz. It takes 45 to 65 minutes on one thread on a fast machine, and about 110 minutes on one that runs ngspice at half that speed:
+Run the main job, the whole-circuit calibration at typical on transistors with the logic in the loop. It installs the Python packages and builds the logic on first use, prints each decision as the logic makes it (the reference cycle after en, the count of the window and the new code), and ends with the code found and its error from 1.8 GHz. It takes about 45 minutes on one thread beside seven other runs, and twice that on a machine that runs ngspice at half the speed:
 
 ```
 make calibrate
 ```
 
-The calibration bench of the CI run of commit db165b5 printed these decisions, and ended at 1.80231 GHz, 0.1285% from 1.8 GHz:
+The calibration bench of the CI run of commit 17cf85e printed these decisions, and ended at 1.79844 GHz, 0.087% from 1.8 GHz:
 
 ```
 decision 1 cycle 28 count 45 code 8
-decision 2 cycle 50 count 48 code 12
-decision 3 cycle 88 count 93 code 15
-decision 4 cycle 158 count 182 code 17
+decision 2 cycle 50 count 47 code 12
+decision 3 cycle 88 count 92 code 15
+decision 4 cycle 158 count 181 code 17
 decision 5 cycle 228 count 179 code 16
-decision 6 cycle 394 count 451 code 17
-decision final cycle 560 count 448 code 16 done 1 fail 0
+decision 6 cycle 394 count 450 code 17
+decision final cycle 560 count 447 code 16 done 1 fail 0
 ```
 
 Run the same search on the model at a corner. It makes the model's parameters from block simulations of the extracted core at that corner (about 5 minutes), then searches in seconds. With a parameter file that you already have, it runs the search alone in seconds:
