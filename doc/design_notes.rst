@@ -1204,6 +1204,10 @@ Every amplitude rose by 1.5 to 3.3 mV, which is likely the damping of the first-
 
 Two other changes were measured and not made. KLU in the tuning deck gave the same 17 figures at tt and took 4.5% less time than the deck beside it. KLU in phase_noise cannot reach the injection runs, which are 88% of the bench. ngspice solves a circuit loaded from a snapshot with Sparse 1.3 even when its deck sets KLU, and the first resumed run failed when the snapshot came from a run with KLU. ngspice's .noise does not run with KLU either.
 
+A fresh-clone ``.ci/run`` of commit 17cf85e, with the 12 ps cap and the noise stop, exited 0 after 62.5 minutes and 422 CPU minutes (417.6 user and 4.2 system, from ``time``), on 8 cores with an empty HOME, on the machine of the runs above. signoff/honlo.toml ended SIGNOFF OPEN with 25 of 26 rows passed, the failure being model_agreement, which is listed, and all four faults caught in 73 s. signoff/honlo_core.toml ended SIGNOFF PASS. The calibration and the start-up rows gave the figures above, and every other row's worst figure is the one that the README gives from the sign-off run of commit 1dc72a8. The calibration ran from 0.7 to 47.7 minutes after CI began, at 193 CPU s per µs. The model bench, which signoff starts after the rows before it, ran from 29.4 to 61.2 minutes and set the length of the run, its last corner running almost alone after the calibration ended.
+
+The model bench therefore runs its 33 free-running runs two at a time, each ngspice run on one thread. At tt, run alone, it printed the same figures as in that CI run, every code's frequency among them, and took 17.6 minutes and 28.7 CPU minutes.
+
 Layout
 ------
 
